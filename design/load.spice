@@ -1,0 +1,56 @@
+* ============================================================================
+* load.spice -- IF load, gain-mode switch and trim sink
+* ============================================================================
+
+.subckt load if_p if_n vbp vbn mode trim3 trim2 trim1 trim0 vdd vss
+
+* common-mode resistors
+* 2.2 k: sets VDD - VCM with the device, source and sink currents
+XRCP vdd if_p vss sky130_fd_pr__res_high_po w=1.41 l=8.4
+XRCN vdd if_n vss sky130_fd_pr__res_high_po w=1.41 l=8.4
+
+* PMOS current sources
+* 16 units of 2 / 1 from vbp, 240 uA; L = 1 for low flicker and a
+* Vsg - Vt near 0.35 V, which keeps gm low
+XMSP if_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.6 ps=41.2
+XMSN if_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.6 ps=41.2
+
+* gain-mode resistor
+* Two halves joined by the switch in low mode. lvt because its gate drive
+* is only VDD - VCM = 0.9 V; W 60 gives about 170 ohm at tt.
+XRDP if_p rd_p vss sky130_fd_pr__res_high_po w=1.41 l=4.0
+XRDN rd_n if_n vss sky130_fd_pr__res_high_po w=1.41 l=4.0
+XMD rd_p mode_b rd_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.70 as=11.6 pd=61.7 ps=82.3
+
+* mode inverter
+XMIN mode_b mode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIP mode_b mode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* trim sink, positive side
+* unit 2 / 1 from vbn, 12.5 uA; bit k has 2^k units and a switch scaled
+* with it, so every bit drops the same few tens of mV
+XTP0 tp0 trim0 if_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP0 tp0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP1 tp1 trim1 if_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP1 tp1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XTP2 tp2 trim2 if_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKP2 tp2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
+XTP3 tp3 trim3 if_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKP3 tp3 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.90 pd=18.3 ps=22.9
+
+* trim sink, negative side
+XTN0 tn0 trim0 if_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN0 tn0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTN1 tn1 trim1 if_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN1 tn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XTN2 tn2 trim2 if_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKN2 tn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
+XTN3 tn3 trim3 if_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKN3 tn3 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.90 pd=18.3 ps=22.9
+
+* IF filter
+* about 1 pF per side, with the next stage's 0.5 pF a pole near 50 MHz
+XCFP if_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCFN if_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+.ends load
