@@ -1,0 +1,81 @@
+power -- supply power of each block, both gain modes
+
+* ============================================================================
+* power.sp -- supply power by block, both modes
+* ============================================================================
+
+.include ../design/rf_input.spice
+.include ../design/lo_buffer.spice
+.include ../design/mixer_core.spice
+.include ../design/bias.spice
+
+* timing
+* High mode for one window after settling, then low mode. Each window is
+* averaged over its last tavg, a whole number of LO periods.
+.param flo     = 2.4e9
+.param tsettle = 300n
+.param twin    = 30n
+.param tavg    = {48/flo}
+
+* supply with one ammeter per block
+* The blocks are wired as in estuary_mixer, each on its own supply branch.
+VDD   vdd 0 {vdd}
+VILO  vdd vdd_lo   0
+VICO  vdd vdd_core 0
+VIBI  vdd vdd_bias 0
+
+* static pins
+VREF  vref_s  0 0.45
+RREF  vref_s  vref 1k
+VMODE mode_s  0 pwl(0 {vdd} {tsettle+twin} {vdd} {tsettle+twin+10p} 0)
+RMODE mode_s  mode 1k
+VT3   trim3_s 0 {vdd}
+RT3   trim3_s trim3 1k
+RT2   0 trim2 1k
+RT1   0 trim1 1k
+RT0   0 trim0 1k
+
+* LO, 0.3 V peak per side from 50 ohm
+VLOP  lo_p_s 0 sin(0  0.3 {flo})
+VLON  lo_n_s 0 sin(0 -0.3 {flo})
+RLOP  lo_p_s lo_p 50
+RLON  lo_n_s lo_n 50
+
+* RF port terminated by the source
+RRFP  rf_p_c 0 25
+RRFN  rf_n_c 0 25
+CRFP  rf_p_c rf_p 100p
+CRFN  rf_n_c rf_n 100p
+
+* blocks
+Xrf   rf_p rf_n gate_p gate_n vb 0 rf_input
+Xlo   lo_p lo_n drv_p drv_n vdd_lo 0 lo_buffer
+Xcore gate_p gate_n drv_p drv_n if_p if_n vbp vbn mode trim3 trim2 trim1 trim0 vdd_core 0 mixer_core
+Xbias vref drv_p drv_n vb vbp vbn vdd_bias 0 bias
+
+* next-stage load
+XCLP  if_p 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCLN  if_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* block shares, then totals
+.meas tran lo_high   avg i(VILO) from={tsettle+1*twin-tavg} to={tsettle+1*twin}
+.meas tran core_high avg i(VICO) from={tsettle+1*twin-tavg} to={tsettle+1*twin}
+.meas tran bias_high avg i(VIBI) from={tsettle+1*twin-tavg} to={tsettle+1*twin}
+.meas tran lo_low    avg i(VILO) from={tsettle+2*twin-tavg} to={tsettle+2*twin}
+.meas tran core_low  avg i(VICO) from={tsettle+2*twin-tavg} to={tsettle+2*twin}
+.meas tran bias_low  avg i(VIBI) from={tsettle+2*twin-tavg} to={tsettle+2*twin}
+.meas tran power_lo_buffer_mw  param='vdd*lo_high*1e3'
+.meas tran power_mixer_core_mw param='vdd*core_high*1e3'
+.meas tran power_bias_mw       param='vdd*bias_high*1e3'
+.meas tran power_high_mw param='vdd*(lo_high + core_high + bias_high)*1e3'
+.meas tran power_low_mw  param='vdd*(lo_low + core_low + bias_low)*1e3'
+
+.tran 2p {tsettle+2*twin}
+
+.control
+set num_threads=1
+save vdd_lo vdd_core vdd_bias i(VILO) i(VICO) i(VIBI)
+run
+.endc
+
+.end
