@@ -52,20 +52,23 @@ RRFN  rf_n_s rf_n_c 25
 CRFP  rf_p_c rf_p 100p
 CRFN  rf_n_c rf_n 100p
 
+* differential IF for the measures
+BIFD  if_diff 0 v = v(if_p) - v(if_n)
+
 * mixer and next-stage load
 Xdut  rf_p rf_n lo_p lo_n if_p if_n vref mode trim3 trim2 trim1 trim0 vdd 0 estuary_mixer
 XCLP  if_p 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCLN  if_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * IF per window
-.meas tran window0 avg v(if_p,if_n) from={tsettle+1*twin-tavg} to={tsettle+1*twin}
-.meas tran window1 avg v(if_p,if_n) from={tsettle+2*twin-tavg} to={tsettle+2*twin}
-.meas tran window2 avg v(if_p,if_n) from={tsettle+3*twin-tavg} to={tsettle+3*twin}
-.meas tran window3 avg v(if_p,if_n) from={tsettle+4*twin-tavg} to={tsettle+4*twin}
-.meas tran window4 avg v(if_p,if_n) from={tsettle+5*twin-tavg} to={tsettle+5*twin}
-.meas tran window5 avg v(if_p,if_n) from={tsettle+6*twin-tavg} to={tsettle+6*twin}
-.meas tran window6 avg v(if_p,if_n) from={tsettle+7*twin-tavg} to={tsettle+7*twin}
-.meas tran window7 avg v(if_p,if_n) from={tsettle+8*twin-tavg} to={tsettle+8*twin}
+.meas tran window0 avg v(if_diff) from={tsettle+1*twin-tavg} to={tsettle+1*twin}
+.meas tran window1 avg v(if_diff) from={tsettle+2*twin-tavg} to={tsettle+2*twin}
+.meas tran window2 avg v(if_diff) from={tsettle+3*twin-tavg} to={tsettle+3*twin}
+.meas tran window3 avg v(if_diff) from={tsettle+4*twin-tavg} to={tsettle+4*twin}
+.meas tran window4 avg v(if_diff) from={tsettle+5*twin-tavg} to={tsettle+5*twin}
+.meas tran window5 avg v(if_diff) from={tsettle+6*twin-tavg} to={tsettle+6*twin}
+.meas tran window6 avg v(if_diff) from={tsettle+7*twin-tavg} to={tsettle+7*twin}
+.meas tran window7 avg v(if_diff) from={tsettle+8*twin-tavg} to={tsettle+8*twin}
 
 * gain from the 0/180 and 90/270 differences
 .meas tran gain_high_db param='20*log10(sqrt((window0-window2)^2 + (window1-window3)^2)/vrf)'
@@ -79,12 +82,12 @@ XCLN  if_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .meas tran drv_min_v min v(xdut.drv_p) from={tsettle+8*twin-tavg} to={tsettle+8*twin}
 .meas tran drv_max_v max v(xdut.drv_p) from={tsettle+8*twin-tavg} to={tsettle+8*twin}
 
-.tran 2p {tsettle+8*twin}
+.tran 10p {tsettle+8*twin}
+
+.save if_p if_n if_diff xdut.drv_p
 
 .control
 set num_threads=1
-save if_p if_n xdut.drv_p
-run
 .endc
 
 .end

@@ -57,12 +57,12 @@ BIFQ  if_q 0 v = (v(if_p) - v(if_n))*sin(2*pi*{fif}*time)
 .meas tran if_amplitude_v param='2*sqrt(if_i_avg^2 + if_q_avg^2)'
 .meas tran gain_if_db param='20*log10(if_amplitude_v/vport)'
 
-.tran 2p {tsettle + 1/fif}
+.tran 10p {tsettle + 1/fif}
+
+.save if_p if_n if_i if_q
 
 .control
 set num_threads=1
-save if_p if_n if_i if_q
-run
 .endc
 
 .end

@@ -70,12 +70,12 @@ XCLN  if_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .meas tran power_high_mw param='vdd*(lo_high + core_high + bias_high)*1e3'
 .meas tran power_low_mw  param='vdd*(lo_low + core_low + bias_low)*1e3'
 
-.tran 2p {tsettle+2*twin}
+.tran 10p {tsettle+2*twin}
+
+.save vdd_lo vdd_core vdd_bias i(VILO) i(VICO) i(VIBI)
 
 .control
 set num_threads=1
-save vdd_lo vdd_core vdd_bias i(VILO) i(VICO) i(VIBI)
-run
 .endc
 
 .end

@@ -140,7 +140,7 @@ def deck(header, netlist, vdd, temp, codes, modes):
         "set num_threads=1",
         f"option temp={temp}",
         "save if_p if_n",
-        f"tran 2p {stop:.6e}",
+        f"tran 10p {stop:.6e}",
     ]
     for index in range(windows):
         end = TSETTLE + (index + 1) * TCODE

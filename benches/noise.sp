@@ -1,0 +1,126 @@
+noise -- small-signal noise at both LO switch states
+* ============================================================================
+* noise.sp -- small-signal noise at both LO switch states
+* ============================================================================
+
+.include ../design/rf_input.spice
+.include ../design/mixer_core.spice
+.include ../design/bias.spice
+
+.param state_a = 1
+
+* supplies
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* RF port, 25 ohm per side behind the balun, 1 V differential EMF
+VAP src_p 0 dc 0 ac  0.5
+VAN src_n 0 dc 0 ac -0.5
+RSRCP src_p bal_p 25
+RSRCN src_n bal_n 25
+CBP bal_p rf_p 100n
+CBN bal_n rf_n 100n
+
+* device under test
+XRF   rf_p rf_n gate_p gate_n vb vss rf_input
+XCORE gate_p gate_n drv_p drv_n if_p if_n vbp vbn mode trim3 trim2 trim1 trim0 vdd vss mixer_core
+XBIAS vref drv_p drv_n vb vbp vbn vdd vss bias
+
+* LO held at one switch state
+* 200 ohm stands for the LO buffer's output resistance.
+VDP lo_p 0 {vdd*state_a}
+VDN lo_n 0 {vdd*(1-state_a)}
+RDP lo_p drv_p 200
+RDN lo_n drv_n 200
+
+* reference, high gain mode, trim code 1000
+VREF  vref_in 0 0.45
+VMODE mode_in 0 {vdd}
+VHIGH high_in 0 {vdd}
+VLOW  low_in  0 0
+RREF  vref_in vref  1k
+RMODE mode_in mode  1k
+RT3   high_in trim3 1k
+RT2   low_in  trim2 1k
+RT1   low_in  trim1 1k
+RT0   low_in  trim0 1k
+
+* next stage, 0.5 pF per side
+XCLP if_p vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XCLN if_n vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set sqrnoise
+
+* KLU corrupts .noise, so the sparse solver is forced for every run below.
+option sparse
+
+echo "noise: estimate from .noise at the switch states, ngspice has no periodic noise analysis"
+
+* ----------------------------------------------------------------------------
+* State A, drv_p high, pair A conducts
+* ----------------------------------------------------------------------------
+
+* source resistors at 290 K
+* ngspice takes a resistor's instance temp as an offset in .noise (temp=16.85
+* gave 317 K at 27 C), so dtemp is set from the corner temperature instead.
+* The estimator checks the result against 4kTR.
+op
+wrdata noise_op_state_a.txt v(vdd) v(if_p) v(if_n) v(xcore.xcore.src_a) v(xcore.xcore.src_b)
+let source_offset = 16.85 - @rsrcp[temp]
+alter rsrcp dtemp = source_offset
+alter rsrcn dtemp = source_offset
+
+* gate-to-IF gain at the IF
+ac lin 1 2.5e6 2.5e6
+let if_diff   = v(if_p) - v(if_n)
+let gate_diff = v(gate_p) - v(gate_n)
+wrdata noise_gain_state_a.txt if_diff gate_diff
+
+* port-to-gate transfer at the RF
+ac lin 1 2.44e9 2.44e9
+let gate_diff = v(gate_p) - v(gate_n)
+let emf       = v(src_p) - v(src_n)
+wrdata noise_port_state_a.txt gate_diff emf
+
+* noise at the gates and at the IF
+noise v(gate_p,gate_n) vap lin 1 2.44e9 2.44e9 1
+wrdata noise_gate_state_a.txt all
+noise v(if_p,if_n) vap lin 1 2.5e6 2.5e6 1
+wrdata noise_if_state_a.txt all
+
+* ----------------------------------------------------------------------------
+* State B, drv_n high, pair B conducts
+* ----------------------------------------------------------------------------
+
+* reset rebuilds the circuit from the deck, so the solver and the source
+* offset are set again
+alterparam state_a = 0
+reset
+option sparse
+op
+wrdata noise_op_state_b.txt v(vdd) v(if_p) v(if_n) v(xcore.xcore.src_a) v(xcore.xcore.src_b)
+let source_offset = 16.85 - @rsrcp[temp]
+alter rsrcp dtemp = source_offset
+alter rsrcn dtemp = source_offset
+
+ac lin 1 2.5e6 2.5e6
+let if_diff   = v(if_p) - v(if_n)
+let gate_diff = v(gate_p) - v(gate_n)
+wrdata noise_gain_state_b.txt if_diff gate_diff
+
+ac lin 1 2.44e9 2.44e9
+let gate_diff = v(gate_p) - v(gate_n)
+let emf       = v(src_p) - v(src_n)
+wrdata noise_port_state_b.txt gate_diff emf
+
+noise v(gate_p,gate_n) vap lin 1 2.44e9 2.44e9 1
+wrdata noise_gate_state_b.txt all
+noise v(if_p,if_n) vap lin 1 2.5e6 2.5e6 1
+wrdata noise_if_state_b.txt all
+.endc
+
+.end

@@ -1,0 +1,364 @@
+#!/usr/bin/env python3
+# ============================================================================
+# noise_post.py -- SSB noise figure estimate from the noise bench
+# ============================================================================
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_K = 290.0
+SOURCE_OHM = 50.0
+SOURCE_TOLERANCE = 0.02
+SUM_TOLERANCE = 1e-3
+
+RF_HZ = 2.44e9
+IF_HZ = 2.5e6
+STATES = ("state_a", "state_b")
+COMMUTATION = 2 / math.pi
+
+# conduction window of one core device, duty 1/2
+WHITE_WEIGHT = 1 / 2
+FLICKER_WEIGHT = 1 / 4
+
+SOURCE = ("rsrcp", "rsrcn")
+INDUCTOR_LOSS = ("xrf.rsp", "xrf.rsn")
+TERMINATION = "xrf.xrt"
+CORE_PAIRS = {
+    "a": ("xcore.xcore.xma1", "xcore.xcore.xma2"),
+    "b": ("xcore.xcore.xmb1", "xcore.xcore.xmb2"),
+}
+LOAD_RESISTORS = ("xcore.xload.xrcp", "xcore.xload.xrcn")
+SOURCE_NODES = {"a": "v(xcore.xcore.src_a)", "b": "v(xcore.xcore.src_b)"}
+OUTPUT_NODES = ("v(vdd)", "v(if_p)", "v(if_n)")
+
+# leaf names of the noise plot, device path first
+DEVICE_PATTERNS = (
+    re.compile(r"^onoise\.m\.(?P<device>.+)\.m[^.]+\.[^.]+$"),
+    re.compile(r"^onoise_r\.(?P<device>.+)\.r(?:body|head)_(?:thermal|1overf)$"),
+    re.compile(r"^onoise_r\.(?P<device>.+)_(?:thermal|1overf)$"),
+    re.compile(r"^onoise_(?P<device>[^.]+)_(?:thermal|1overf)$"),
+)
+
+
+class NoiseDataError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading the bench files
+# ----------------------------------------------------------------------------
+
+def read_row(path):
+    """Column names and the single data row of one wrdata file."""
+    if not path.is_file():
+        raise NoiseDataError(f"{path}: missing")
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except UnicodeDecodeError:
+        raise NoiseDataError(f"{path}: not text") from None
+    if len(lines) != 2:
+        raise NoiseDataError(f"{path}: expected a header and one data row, got {len(lines)} lines")
+    names = lines[0].split()
+    try:
+        values = [float(field) for field in lines[1].split()]
+    except ValueError as error:
+        raise NoiseDataError(f"{path}: unreadable ({error})") from None
+    if len(names) != len(values):
+        raise NoiseDataError(f"{path}: {len(names)} names but {len(values)} values")
+    if not all(math.isfinite(value) for value in values):
+        raise NoiseDataError(f"{path}: NaN or infinite value")
+    return names, values
+
+
+def check_frequency(path, names, values, expected_hz):
+    found = [value for name, value in zip(names, values) if name == "frequency"]
+    if not found:
+        raise NoiseDataError(f"{path}: no frequency column")
+    for value in found:
+        if not math.isclose(value, expected_hz, rel_tol=1e-6):
+            raise NoiseDataError(f"{path}: frequency {value:.6g} Hz, expected {expected_hz:.6g} Hz")
+
+
+def read_phasors(path, expected_hz, wanted):
+    """Complex vectors written as real and imaginary column pairs."""
+    names, values = read_row(path)
+    check_frequency(path, names, values, expected_hz)
+    phasors = {}
+    for name in wanted:
+        columns = [index for index, column in enumerate(names) if column == name]
+        if len(columns) != 2:
+            raise NoiseDataError(f"{path}: {name} needs a real and an imaginary column")
+        phasors[name] = complex(values[columns[0]], values[columns[1]])
+    return phasors
+
+
+def read_levels(path, wanted):
+    names, values = read_row(path)
+    table = dict(zip(names, values))
+    missing = [name for name in wanted if name not in table]
+    if missing:
+        raise NoiseDataError(f"{path}: no {', '.join(missing)}")
+    return {name: table[name] for name in wanted}
+
+
+def read_densities(path, expected_hz):
+    """Per-source output densities in V^2/Hz, one entry per noise leaf."""
+    names, values = read_row(path)
+    check_frequency(path, names, values, expected_hz)
+    table = {name: value for name, value in zip(names, values) if name.startswith("onoise")}
+    if "onoise_spectrum" not in table:
+        raise NoiseDataError(f"{path}: no onoise_spectrum")
+    total = table.pop("onoise_spectrum")
+
+    # The high-voltage device's model gives negative thermal noise when fully on.
+    if any("g5v0d10v5" in name for name in table):
+        raise NoiseDataError(f"{path}: nfet_g5v0d10v5 in the circuit, its noise is not trusted")
+    negative = [name for name, value in table.items() if value < 0]
+    if negative or total <= 0:
+        raise NoiseDataError(f"{path}: negative noise density ({', '.join(negative) or 'total'})")
+
+    # a device's own total is the sum of its leaves, so count leaves only
+    parents = set()
+    for name in table:
+        for cut in range(len(name)):
+            if name[cut] in "._" and name[:cut] in table:
+                parents.add(name[:cut])
+    leaves = {name: value for name, value in table.items() if name not in parents}
+    if not leaves:
+        raise NoiseDataError(f"{path}: no per-source noise")
+    if not math.isclose(sum(leaves.values()), total, rel_tol=SUM_TOLERANCE):
+        raise NoiseDataError(f"{path}: sources add to {sum(leaves.values()):.4g}, total is {total:.4g}")
+    return leaves
+
+
+def device_of(leaf):
+    for pattern in DEVICE_PATTERNS:
+        match = pattern.match(leaf)
+        if match:
+            return match.group("device")
+    return leaf
+
+
+def is_flicker(leaf):
+    return leaf.endswith("1overf")
+
+
+# ----------------------------------------------------------------------------
+# Grouping
+# ----------------------------------------------------------------------------
+
+def rf_group_of(device):
+    if device in SOURCE:
+        return "source"
+    if device in INDUCTOR_LOSS:
+        return "inductor"
+    if device.startswith(TERMINATION):
+        return "termination"
+    return None
+
+
+def core_pair_of(device):
+    for pair, devices in CORE_PAIRS.items():
+        if device in devices:
+            return pair
+    return None
+
+
+def gate_groups(path, leaves):
+    """Gate densities of the RF group, with every other source as 'other'."""
+    groups = {"source": 0.0, "termination": 0.0, "inductor": 0.0, "other": 0.0}
+    found = set()
+    for leaf, value in leaves.items():
+        device = device_of(leaf)
+        group = rf_group_of(device) or "other"
+        groups[group] += value
+        found.add(device)
+    missing = [device for device in SOURCE + INDUCTOR_LOSS if device not in found]
+    if not any(device.startswith(TERMINATION) for device in found):
+        missing.append(TERMINATION + "*")
+    if missing:
+        raise NoiseDataError(f"{path}: RF group incomplete, no {', '.join(missing)}")
+    return groups
+
+
+def if_groups(path, leaves, pair_on):
+    """IF densities: the conducting pair split white and flicker, the IF group."""
+    groups = {"core_white": 0.0, "core_flicker": 0.0, "if": 0.0}
+    contributors = {}
+    found = set()
+    for leaf, value in leaves.items():
+        device = device_of(leaf)
+        pair = core_pair_of(device)
+        if rf_group_of(device):
+            # commutated to the LO harmonics, never to the IF
+            continue
+        if pair is None:
+            groups["if"] += value
+            contributors[device] = contributors.get(device, 0.0) + value
+        elif pair == pair_on:
+            groups["core_flicker" if is_flicker(leaf) else "core_white"] += value
+            found.add(device)
+    missing = [device for device in CORE_PAIRS[pair_on] if device not in found]
+    missing += [device for device in LOAD_RESISTORS if device not in contributors]
+    if missing:
+        raise NoiseDataError(f"{path}: IF noise incomplete, no {', '.join(missing)}")
+    return groups, contributors
+
+
+def conducting_pair(path, levels):
+    """The pair whose source node the switch holds low."""
+    low_a = levels[SOURCE_NODES["a"]]
+    low_b = levels[SOURCE_NODES["b"]]
+    if abs(low_a - low_b) < 0.5:
+        raise NoiseDataError(f"{path}: source nodes at {low_a:.3f} and {low_b:.3f} V, no switch state")
+    return "a" if low_a < low_b else "b"
+
+
+# ----------------------------------------------------------------------------
+# Estimate
+# ----------------------------------------------------------------------------
+
+def mean(values):
+    values = list(values)
+    return sum(values) / len(values)
+
+
+def gate_gain(if_phasor, gate_phasor):
+    if gate_phasor == 0:
+        raise NoiseDataError("zero gate voltage in the gain run")
+    return abs(if_phasor) / abs(gate_phasor)
+
+
+def source_ratio(source_density, transfer):
+    """Source density at the gates over that of 50 ohm at 290 K."""
+    return source_density / (4 * BOLTZMANN * REFERENCE_K * SOURCE_OHM * abs(transfer) ** 2)
+
+
+def rf_output(gate_density, gain):
+    """Gate density converted to the IF from the signal and the image band."""
+    return 2 * COMMUTATION**2 * gain**2 * gate_density
+
+
+# A core device conducts through a 0/1 window w(t) of duty 1/2. White noise
+# keeps mean(w^2) = 1/2 of its power, summed over the LO harmonics it folds
+# from. That equals the state average S/2 referred to the gates by A^2, times
+# pi^2/8, times two bands of (2/pi)^2 A^2. Flicker at the IF only sees the
+# mean of w, so it keeps (1/2)^2 = 1/4, not the 1/2 of a state average.
+
+def core_white_output(density):
+    return WHITE_WEIGHT * density
+
+
+def core_flicker_output(density):
+    return FLICKER_WEIGHT * density
+
+
+def signal_output(source_density, gain):
+    """The source's own share, in the signal band only."""
+    return COMMUTATION**2 * gain**2 * source_density
+
+
+def noise_figure_db(total, signal):
+    return 10 * math.log10(total / signal)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def read_state(run_dir, state):
+    path = run_dir / f"noise_op_{state}.txt"
+    levels = read_levels(path, (*SOURCE_NODES.values(), *OUTPUT_NODES))
+    pair = conducting_pair(path, levels)
+    drop = levels["v(vdd)"] - (levels["v(if_p)"] + levels["v(if_n)"]) / 2
+
+    phasors = read_phasors(run_dir / f"noise_gain_{state}.txt", IF_HZ, ("if_diff", "gate_diff"))
+    gain = gate_gain(phasors["if_diff"], phasors["gate_diff"])
+
+    path = run_dir / f"noise_gate_{state}.txt"
+    gate = gate_groups(path, read_densities(path, RF_HZ))
+
+    port = read_phasors(run_dir / f"noise_port_{state}.txt", RF_HZ, ("gate_diff", "emf"))
+    if port["emf"] == 0:
+        raise NoiseDataError(f"{state}: zero source EMF in the port run")
+    ratio = source_ratio(gate["source"], port["gate_diff"] / port["emf"])
+
+    path = run_dir / f"noise_if_{state}.txt"
+    output, devices = if_groups(path, read_densities(path, IF_HZ), pair)
+    return {
+        "pair": pair,
+        "drop": drop,
+        "gain": gain,
+        "gate": gate,
+        "ratio": ratio,
+        "output": output,
+        "devices": devices,
+    }
+
+
+def estimate(run_dir):
+    states = [read_state(run_dir, state) for state in STATES]
+    if states[0]["pair"] == states[1]["pair"]:
+        raise NoiseDataError(f"pair {states[0]['pair']} conducts in both states")
+    worst_ratio = max((state["ratio"] for state in states), key=lambda ratio: abs(ratio - 1))
+    if abs(worst_ratio - 1) > SOURCE_TOLERANCE:
+        kelvin = worst_ratio * REFERENCE_K
+        raise NoiseDataError(
+            f"source density is {worst_ratio:.4f} x 4kTR at 290 K, a source at about {kelvin:.0f} K"
+        )
+
+    # RF group and IF group as state averages, each core device once
+    gain = mean(state["gain"] for state in states)
+    source = mean(state["gate"]["source"] for state in states)
+    rf_parts = {
+        name: rf_output(mean(state["gate"][name] for state in states), gain)
+        for name in states[0]["gate"]
+    }
+    core_white = core_white_output(sum(state["output"]["core_white"] for state in states))
+    core_flicker = core_flicker_output(sum(state["output"]["core_flicker"] for state in states))
+    if_part = mean(state["output"]["if"] for state in states)
+    total = sum(rf_parts.values()) + core_white + core_flicker + if_part
+
+    contributors = {f"RF {name}": value for name, value in rf_parts.items()}
+    contributors["core white"] = core_white
+    contributors["core flicker"] = core_flicker
+    for device in set().union(*(state["devices"] for state in states)):
+        contributors[device] = mean(state["devices"].get(device, 0.0) for state in states)
+
+    figures = {
+        "nf_high_db": noise_figure_db(total, signal_output(source, gain)),
+        "gate_gain": gain,
+        "source_check_ratio": worst_ratio,
+        "rf_group_pct": 100 * sum(rf_parts.values()) / total,
+        "core_white_pct": 100 * core_white / total,
+        "core_flicker_pct": 100 * core_flicker / total,
+        "if_group_pct": 100 * if_part / total,
+        "cm_drop_v": mean(state["drop"] for state in states),
+    }
+    return figures, {name: 100 * value / total for name, value in contributors.items()}
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        raise NoiseDataError("SIGNOFF_DIR is not set")
+    figures, contributors = estimate(Path(run_dir))
+
+    print("noise: estimate from .noise at the switch states, not a periodic noise analysis")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    ranked = sorted(contributors.items(), key=lambda item: item[1], reverse=True)
+    for device, percent in ranked[:8]:
+        print(f"noise: {percent:6.2f} % of the output noise from {device}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except NoiseDataError as error:
+        print(f"noise_post: {error}", file=sys.stderr)
+        sys.exit(1)
