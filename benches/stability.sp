@@ -1,0 +1,155 @@
+stability -- loop gain of the bias loops
+* ============================================================================
+* stability.sp -- phase margin of OTA 1 and OTA 2
+* ============================================================================
+
+.include ../design/rf_input.spice
+.include ../design/mixer_core.spice
+.include ../design/bias.spice
+
+* ----------------------------------------------------------------------------
+* Supply and pins
+* ----------------------------------------------------------------------------
+
+VDD   vdd   0 {vdd}
+VREFS vrefs 0 0.45
+RVREF vrefs vref 1k
+
+VHI hi 0 {vdd}
+RM  hi mode  1k
+RT3 hi trim3 1k
+RT2 0  trim2 1k
+RT1 0  trim1 1k
+RT0 0  trim0 1k
+
+* switch state held at DC through the driver resistance
+* drvn = 0 holds pair A on; drvn = 1 is the LO-absent state, both pairs on
+.param drvn = 0
+VDP dps 0 {vdd}
+RDP dps drv_p 50
+VDN dns 0 {drvn*vdd}
+RDN dns drv_n 50
+
+* ----------------------------------------------------------------------------
+* Bias, rebuilt from its own blocks with a break at each OTA output
+* ----------------------------------------------------------------------------
+
+* Same wiring as the bias subcircuit. The series source and the shunt
+* current source at each break carry no DC, so the operating point is the
+* closed-loop one.
+X1 rep  vref o1 pb vdd 0 bias_ota1
+X2 rdf  cref o2 pb vdd 0 bias_ota2
+XC vbp  rep  pb vbn cref vdd 0 bias_current
+XR drv_p drv_n vb vbp vbn rdf vdd 0 bias_replica
+
+VI1 vbp o1 dc 0 ac 0
+II1 0   o1 dc 0 ac 0
+VI2 vb  o2 dc 0 ac 0
+II2 0   o2 dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+
+XM gate_p gate_n drv_p drv_n if_p if_n vbp vbn mode trim3 trim2 trim1 trim0 vdd 0 mixer_core
+CLP if_p 0 0.5p
+CLN if_n 0 0.5p
+
+* RF input with the source floating, as behind a balun
+* A grounded DC block at the port would hang on vb through the termination
+* and hide OTA 2's real load.
+XRF rf_p rf_n gate_p gate_n vb 0 rf_input
+RSP rf_p rf_s 25
+RSN rf_n rf_s 25
+
+* ----------------------------------------------------------------------------
+* Loop gain, Middlebrook double injection
+* ----------------------------------------------------------------------------
+
+* T = (Tv Ti - 1) / (Tv + Ti + 2) from one voltage and one current
+* injection at the same break. A loop without a unity-gain crossing, or with
+* positive feedback at DC, leaves its figure unprinted, so the row fails.
+.control
+set num_threads=1
+save v(o1) v(vbp) vi1#branch v(o2) v(vb) vi2#branch
+
+* one voltage and one current run per loop, in each switch state
+foreach state 0 1
+  alterparam drvn = $state
+  reset
+  alter vi1 acmag = 1
+  ac dec 20 1 20g
+  set pv1_$state = $curplot
+  alter vi1 acmag = 0
+  alter ii1 acmag = 1
+  ac dec 20 1 20g
+  set pi1_$state = $curplot
+  alter ii1 acmag = 0
+  alter vi2 acmag = 1
+  ac dec 20 1 20g
+  set pv2_$state = $curplot
+  alter vi2 acmag = 0
+  alter ii2 acmag = 1
+  ac dec 20 1 20g
+  set pi2_$state = $curplot
+end
+
+* loop gains: a = pair A on, b = LO absent
+let tv = -{$pv1_0}.v(o1)/{$pv1_0}.v(vbp)
+let ib = {$pi1_0}.vi1#branch
+let ti = -(1+ib)/ib
+let t1a = (tv*ti-1)/(tv+ti+2)
+let tv = -{$pv1_1}.v(o1)/{$pv1_1}.v(vbp)
+let ib = {$pi1_1}.vi1#branch
+let ti = -(1+ib)/ib
+let t1b = (tv*ti-1)/(tv+ti+2)
+let tv = -{$pv2_0}.v(o2)/{$pv2_0}.v(vb)
+let ib = {$pi2_0}.vi2#branch
+let ti = -(1+ib)/ib
+let t2a = (tv*ti-1)/(tv+ti+2)
+let tv = -{$pv2_1}.v(o2)/{$pv2_1}.v(vb)
+let ib = {$pi2_1}.vi2#branch
+let ti = -(1+ib)/ib
+let t2b = (tv*ti-1)/(tv+ti+2)
+
+* crossings and margins
+* A failed meas keeps the value it had, so each crossing is preset to -1.
+let ok = 1
+let pm = unitvec(4)*0
+let index = 0
+foreach loop t1a t1b t2a t2b
+  let mag_{$loop} = mag({$loop})
+  let ph_{$loop} = 180/pi*cph({$loop})
+  let dc = real({$loop}[0])
+  if dc <= 1
+    echo "stability: loop $loop has no gain or positive feedback at DC"
+    let ok = 0
+  end
+  let ugf_{$loop} = -1
+  meas ac ugf_{$loop} when mag_{$loop}=1 fall=1
+  let crossing = ugf_{$loop}
+  if crossing > 0
+    meas ac phu_{$loop} find ph_{$loop} at=ugf_{$loop}
+    let pm[index] = 180+phu_{$loop}
+    let gdb = 20*log10(dc)
+    let umhz = crossing/1e6
+    let margin = pm[index]
+    echo "loop $loop: dc_gain_db = $&gdb ugf_mhz = $&umhz pm_deg = $&margin"
+  else
+    echo "stability: loop $loop has no unity-gain crossing"
+    let ok = 0
+  end
+  let index = index+1
+end
+
+if ok = 1
+  let pm1 = vecmin(pm[0,1])
+  let pm2 = vecmin(pm[2,3])
+  let pmall = vecmin(pm)
+  echo "pm_ota1_deg = $&pm1"
+  echo "pm_ota2_deg = $&pm2"
+  echo "phase_margin_deg = $&pmall"
+end
+.endc
+
+.end

@@ -1,0 +1,153 @@
+* ============================================================================
+* bias.spice -- reference current, load biases and replica loop
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* OTA 1, standard PMOS pair
+* ----------------------------------------------------------------------------
+
+* The inputs sit at 0.45 V and the output must reach vbp, up to 1.14 V at
+* ff_hot. An lvt pair, or a standard pair at L 0.15 to 0.18, puts the tail
+* too low there and the output device drops out of saturation. At L 0.5
+* the offset stays within 3 mV at every corner and the tail keeps about
+* 0.1 V at ss_cold.
+.subckt bias_ota1 inp inn out pb vdd vss
+
+* tail, 1:1 from the bias diode, 10 uA at tt
+XT  tail pb  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1   nf=8 ad=2.32 as=2.9  pd=18.32 ps=22.9
+
+* pair
+XA  mir  inp tail vdd sky130_fd_pr__pfet_01v8     w=32 l=0.5 nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9
+XB  out  inn tail vdd sky130_fd_pr__pfet_01v8     w=32 l=0.5 nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9
+
+* mirror, L 4 for gain
+XNA mir  mir  vss  vss sky130_fd_pr__nfet_01v8     w=1  l=4        ad=0.29 as=0.29 pd=2.58  ps=2.58
+XNB out  mir  vss  vss sky130_fd_pr__nfet_01v8     w=1  l=4        ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+.ends bias_ota1
+
+* ----------------------------------------------------------------------------
+* OTA 2, lvt PMOS pair
+* ----------------------------------------------------------------------------
+
+* The inputs sit 0.9 V below VDD and the output must reach vb, down to
+* 0.61 V at ff_hot with the LO absent. An NMOS pair there leaves its output
+* device with under 0.1 V and the replica drain settles 10 to 20 mV low.
+.subckt bias_ota2 inp inn out pb vdd vss
+
+* tail, half the bias diode, 5 uA at tt
+* The tail alone slews the 10 pF on vb at start-up, 3.4 uA at ss_cold, while
+* the loop still crosses far below the drain filter.
+XT  tail pb  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* pair, weak inversion
+XA  mir  inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XB  out  inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* mirror
+XNA mir  mir  vss  vss sky130_fd_pr__nfet_01v8     w=1 l=4      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB out  mir  vss  vss sky130_fd_pr__nfet_01v8     w=1 l=4      ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends bias_ota2
+
+* ----------------------------------------------------------------------------
+* Currents and references
+* ----------------------------------------------------------------------------
+
+.subckt bias_current vbp rep pb vbn cref vdd vss
+
+* OTA tail bias
+* 122 k under the diode: 10 uA at tt, 7 to 14 uA over the corners, and no
+* zero-current state to start from
+XPB  pb  pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XRB  pb  vss vss     sky130_fd_pr__res_high_po  w=0.35 l=120
+
+* pass device, 3 load units, 45 uA
+XPS  rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* Rrep, 4 x 2.5 k
+XRR1 rep rr1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRR2 rr1 rr2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRR3 rr2 rr3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRR4 rr3 vss vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+
+* vbp decoupling, 2.1 pF
+* Returned to vdd so the load sources follow the supply. It also sets the
+* OTA 1 crossing near 9 MHz.
+XCP  vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* vbn, 45 uA into 3.6 sink units for 12.5 uA per unit
+XPN  vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6   l=1 nf=3 ad=1.16  as=1.16  pd=9.16 ps=9.16
+XNN  vbn vbn vss vss sky130_fd_pr__nfet_01v8     w=7.2 l=1 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+
+* replica drain reference, VDD - 2 I_ref Rrep from 8 Rrep segments
+XNR  cref vbn vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+XRC1 vdd rc1  vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRC2 rc1 rc2  vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRC3 rc2 rc3  vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRC4 rc3 rc4  vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRC5 rc4 rc5  vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRC6 rc5 rc6  vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRC7 rc6 rc7  vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRC8 rc7 cref vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+
+.ends bias_current
+
+* ----------------------------------------------------------------------------
+* Replica, one eighth of one output half-branch
+* ----------------------------------------------------------------------------
+
+.subckt bias_replica drv_p drv_n vb vbp vbn rdf vdd vss
+
+* R_CM x 8
+XRL1 vdd rl1 vss sky130_fd_pr__res_high_po w=1.41 l=8.4
+XRL2 rl1 rl2 vss sky130_fd_pr__res_high_po w=1.41 l=8.4
+XRL3 rl2 rl3 vss sky130_fd_pr__res_high_po w=1.41 l=8.4
+XRL4 rl3 rl4 vss sky130_fd_pr__res_high_po w=1.41 l=8.4
+XRL5 rl4 rl5 vss sky130_fd_pr__res_high_po w=1.41 l=8.4
+XRL6 rl5 rl6 vss sky130_fd_pr__res_high_po w=1.41 l=8.4
+XRL7 rl6 rl7 vss sky130_fd_pr__res_high_po w=1.41 l=8.4
+XRL8 rl7 rd  vss sky130_fd_pr__res_high_po w=1.41 l=8.4
+
+* PMOS source / 8, 2 units
+XRP  rd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* mid-scale sink / 8, 1 unit behind a bit-0 switch held on
+XRSW rk vdd rd  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRK  rk vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* one eighth of one device of pair A and of pair B
+XRA  rd vb rsa vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRB  rd vb rsb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* replica switches, 1/16 of the core's
+* The core switch carries both devices of its pair and this one a single
+* eighth device, so the switch and the source-node wire load scale by 1/16.
+* NMOS 1.6 rather than 1.5: the single-finger replica has twice the scaled
+* source junction, and the stronger switch restores the core's source edge.
+XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XRPA rsa drv_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XRPB rsb drv_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+CWRA rsa vss 1.25f
+CWRB rsb vss 1.25f
+
+* drain filter, pole near 140 MHz
+XRF  rd  rdf vss sky130_fd_pr__res_high_po w=0.35 l=20
+XCF  rdf vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+.ends bias_replica
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+
+* Loop polarity: a replica drain that sits too high needs more device
+* current, so rdf goes to the non-inverting (mirror-diode) side of OTA 2.
+* Likewise rep on the diode side of OTA 1 lowers vbp when I_ref is short.
+.subckt bias vref drv_p drv_n vb vbp vbn vdd vss
+X1 rep vref vbp pb vdd vss bias_ota1
+X2 rdf cref vb  pb vdd vss bias_ota2
+XC vbp rep pb vbn cref vdd vss bias_current
+XR drv_p drv_n vb vbp vbn rdf vdd vss bias_replica
+.ends bias
