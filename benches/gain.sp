@@ -35,8 +35,9 @@ RLOP  lo_p_s lo_p 50
 RLON  lo_n_s lo_n 50
 
 * RF, coherent with the LO
-* vrf is the differential EMF, so the incident port voltage is vrf/2.
-* The phase index steps once per window.
+* A floating source, as behind a balun, so no DC block hangs on vb. vrf
+* is the differential EMF and the incident port voltage is vrf/2. The
+* phase index steps once per window.
 VPH   phase 0 pwl(0 0
 + {tsettle+1*twin} 0 {tsettle+1*twin+10p} 1
 + {tsettle+2*twin} 1 {tsettle+2*twin+10p} 2
@@ -45,12 +46,9 @@ VPH   phase 0 pwl(0 0
 + {tsettle+5*twin} 0 {tsettle+5*twin+10p} 1
 + {tsettle+6*twin} 1 {tsettle+6*twin+10p} 2
 + {tsettle+7*twin} 2 {tsettle+7*twin+10p} 3)
-BRFP  rf_p_s 0 v =  0.5*{vrf}*sin(2*pi*{flo}*time + pi/2*v(phase))
-BRFN  rf_n_s 0 v = -0.5*{vrf}*sin(2*pi*{flo}*time + pi/2*v(phase))
-RRFP  rf_p_s rf_p_c 25
-RRFN  rf_n_s rf_n_c 25
-CRFP  rf_p_c rf_p 100p
-CRFN  rf_n_c rf_n 100p
+BRF   rf_a rf_b v = {vrf}*sin(2*pi*{flo}*time + pi/2*v(phase))
+RRFP  rf_p rf_a 25
+RRFN  rf_b rf_n 25
 
 * differential IF for the measures
 BIFD  if_diff 0 v = v(if_p) - v(if_n)

@@ -34,13 +34,10 @@ VLON  lo_n_s 0 sin(0 -0.3 {flo})
 RLOP  lo_p_s lo_p 50
 RLON  lo_n_s lo_n 50
 
-* RF tone from 25 ohm per side through the balun's coupling
-VRFP  rf_p_s 0 sin(0  {vport} {frf})
-VRFN  rf_n_s 0 sin(0 {-vport} {frf})
-RRFP  rf_p_s rf_p_c 25
-RRFN  rf_n_s rf_n_c 25
-CRFP  rf_p_c rf_p 100p
-CRFN  rf_n_c rf_n 100p
+* RF tone, floating as behind a balun, 25 ohm per side
+VRF   rf_a rf_b sin(0 {2*vport} {frf})
+RRFP  rf_p rf_a 25
+RRFN  rf_b rf_n 25
 
 * mixer and next-stage load
 Xdut  rf_p rf_n lo_p lo_n if_p if_n vref mode trim3 trim2 trim1 trim0 vdd 0 estuary_mixer

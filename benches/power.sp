@@ -41,11 +41,9 @@ VLON  lo_n_s 0 sin(0 -0.3 {flo})
 RLOP  lo_p_s lo_p 50
 RLON  lo_n_s lo_n 50
 
-* RF port terminated by the source
-RRFP  rf_p_c 0 25
-RRFN  rf_n_c 0 25
-CRFP  rf_p_c rf_p 100p
-CRFN  rf_n_c rf_n 100p
+* RF port terminated by the floating source
+RRFP  rf_p rf_s 25
+RRFN  rf_s rf_n 25
 
 * blocks
 Xrf   rf_p rf_n gate_p gate_n vb 0 rf_input

@@ -37,12 +37,12 @@ RDN dns drv_n 50
 * Same wiring as the bias subcircuit. The series source and the shunt
 * current source at each break carry no DC, so the operating point is the
 * closed-loop one.
-X1 rep  vref o1 pb vdd 0 bias_ota1
+X1 vref rep  o1 pb vdd 0 bias_ota1
 X2 rdf  cref o2 pb vdd 0 bias_ota2
-XC vbp  rep  pb vbn cref vdd 0 bias_current
+XC vg   rep  pb vbp vbn cref vdd 0 bias_current
 XR drv_p drv_n vb vbp vbn rdf vdd 0 bias_replica
 
-VI1 vbp o1 dc 0 ac 0
+VI1 vg  o1 dc 0 ac 0
 II1 0   o1 dc 0 ac 0
 VI2 vb  o2 dc 0 ac 0
 II2 0   o2 dc 0 ac 0
@@ -71,7 +71,7 @@ RSN rf_n rf_s 25
 * positive feedback at DC, leaves its figure unprinted, so the row fails.
 .control
 set num_threads=1
-save v(o1) v(vbp) vi1#branch v(o2) v(vb) vi2#branch
+save v(o1) v(vg) vi1#branch v(o2) v(vb) vi2#branch
 
 * one voltage and one current run per loop, in each switch state
 foreach state 0 1
@@ -95,11 +95,11 @@ foreach state 0 1
 end
 
 * loop gains: a = pair A on, b = LO absent
-let tv = -{$pv1_0}.v(o1)/{$pv1_0}.v(vbp)
+let tv = -{$pv1_0}.v(o1)/{$pv1_0}.v(vg)
 let ib = {$pi1_0}.vi1#branch
 let ti = -(1+ib)/ib
 let t1a = (tv*ti-1)/(tv+ti+2)
-let tv = -{$pv1_1}.v(o1)/{$pv1_1}.v(vbp)
+let tv = -{$pv1_1}.v(o1)/{$pv1_1}.v(vg)
 let ib = {$pi1_1}.vi1#branch
 let ti = -(1+ib)/ib
 let t1b = (tv*ti-1)/(tv+ti+2)

@@ -54,7 +54,7 @@ XNB out  mir  vss  vss sky130_fd_pr__nfet_01v8     w=1 l=4      ad=0.29 as=0.29 
 * Currents and references
 * ----------------------------------------------------------------------------
 
-.subckt bias_current vbp rep pb vbn cref vdd vss
+.subckt bias_current vg rep pb vbp vbn cref vdd vss
 
 * OTA tail bias
 * 122 k under the diode: 10 uA at tt, 7 to 14 uA over the corners, and no
@@ -62,26 +62,11 @@ XNB out  mir  vss  vss sky130_fd_pr__nfet_01v8     w=1 l=4      ad=0.29 as=0.29 
 XPB  pb  pb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XRB  pb  vss vss     sky130_fd_pr__res_high_po  w=0.35 l=120
 
-* pass device, 3 load units, 45 uA
-XPS  rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-
-* Rrep, 4 x 2.5 k
-XRR1 rep rr1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-XRR2 rr1 rr2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-XRR3 rr2 rr3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-XRR4 rr3 vss vss sky130_fd_pr__res_high_po w=1.41 l=9.65
-
-* vbp decoupling, 2.1 pF
-* Returned to vdd so the load sources follow the supply. It also sets the
-* OTA 1 crossing near 9 MHz.
-XCP  vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-
-* vbn, 45 uA into 3.6 sink units for 12.5 uA per unit
-XPN  vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6   l=1 nf=3 ad=1.16  as=1.16  pd=9.16 ps=9.16
-XNN  vbn vbn vss vss sky130_fd_pr__nfet_01v8     w=7.2 l=1 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
-
-* replica drain reference, VDD - 2 I_ref Rrep from 8 Rrep segments
-XNR  cref vbn vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+* reference branch
+* One current through 2 Rrep above an NMOS pass device and Rrep below it.
+* OTA 1 holds rep at vref, so cref sits at VDD - 2 vref exactly, a
+* resistor ratio with no mirror in between. lvt W 8 / L 1 keeps its gate
+* under 1.2 V at ss_cold, where cref leaves it 0.27 V of drain.
 XRC1 vdd rc1  vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRC2 rc1 rc2  vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRC3 rc2 rc3  vss sky130_fd_pr__res_high_po w=1.41 l=9.65
@@ -90,6 +75,33 @@ XRC5 rc4 rc5  vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRC6 rc5 rc6  vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRC7 rc6 rc7  vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRC8 rc7 cref vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XPS  cref vg rep vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XRR1 rep rr1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRR2 rr1 rr2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRR3 rr2 rr3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRR4 rr3 vss vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+
+* OTA 1 compensation
+XCG  vg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* copy branch into the load's PMOS diode
+* Same device over its own Rrep, so it carries I_ref with its drain near
+* cref. The diode is 3 load units, so a load unit carries 15 uA.
+XNC  vbp vg rcp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XRP1 rcp rp1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRP2 rp1 rp2 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRP3 rp2 rp3 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRP4 rp3 vss vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+XPD  vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* vbp decoupling, returned to vdd so the load sources follow the supply
+XCP  vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* vbn, 45 uA into 3.6 sink units for 12.5 uA per unit
+* degenerated like the sink, 15.6 k / 3.6
+XPN  vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6   l=1 nf=3 ad=1.16  as=1.16  pd=9.16 ps=9.16
+XNN  vbn vbn snn vss sky130_fd_pr__nfet_01v8     w=7.2 l=1 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+XSNN snn vss vss     sky130_fd_pr__res_high_po   w=2.85 l=36.6
 
 .ends bias_current
 
@@ -114,7 +126,8 @@ XRP  rd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=
 
 * mid-scale sink / 8, 1 unit behind a bit-0 switch held on
 XRSW rk vdd rd  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRK  rk vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRK  rk vbn rks vss sky130_fd_pr__nfet_01v8 w=2 l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRKS rks vss vss    sky130_fd_pr__res_high_po w=0.69 l=32
 
 * one eighth of one device of pair A and of pair B
 XRA  rd vb rsa vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -144,10 +157,11 @@ XCF  rdf vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Loop polarity: a replica drain that sits too high needs more device
 * current, so rdf goes to the non-inverting (mirror-diode) side of OTA 2.
-* Likewise rep on the diode side of OTA 1 lowers vbp when I_ref is short.
+* rep goes to the inverting side of OTA 1, because the pass device is a
+* follower.
 .subckt bias vref drv_p drv_n vb vbp vbn vdd vss
-X1 rep vref vbp pb vdd vss bias_ota1
+X1 vref rep vg pb vdd vss bias_ota1
 X2 rdf cref vb  pb vdd vss bias_ota2
-XC vbp rep pb vbn cref vdd vss bias_current
+XC vg rep pb vbp vbn cref vdd vss bias_current
 XR drv_p drv_n vb vbp vbn rdf vdd vss bias_replica
 .ends bias
