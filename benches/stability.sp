@@ -1,11 +1,12 @@
-stability -- loop gain of the bias loops
+stability -- loop gain of the bias loops and the LO input stage
 * ============================================================================
-* stability.sp -- phase margin of OTA 1 and OTA 2
+* stability.sp -- phase margins of the IP's feedback loops
 * ============================================================================
 
 .include ../design/rf_input.spice
 .include ../design/mixer_core.spice
 .include ../design/bias.spice
+.include ../design/lo_buffer.spice
 
 * ----------------------------------------------------------------------------
 * Supply and pins
@@ -63,6 +64,29 @@ RSP rf_p rf_s 25
 RSN rf_n rf_s 25
 
 * ----------------------------------------------------------------------------
+* LO input stage, phase p broken at the inverter-1 gate
+* ----------------------------------------------------------------------------
+
+* The LO source is parked with its 50 ohm in place. x_p is the bias node on
+* the feedback side and y_p the gate. flag is driven from the bench: vdd in
+* the LO-present state, 0 in the LO-absent one, as the detector leaves it.
+* Each drv carries a 75 fF MIM for the switch inverters it drives; the
+* inverter-1 loop ends at mid, so drv loads it only through inverter 2.
+VLOP     lo_s_p 0 0
+VLON     lo_s_n 0 0
+RLOP     lo_s_p lo_p 50
+RLON     lo_s_n lo_n 50
+VFLAG    flag 0 {(1-drvn)*vdd}
+Xinput_p lo_p x_p mid_p vdd 0 lo_input
+VI3      y_p x_p dc 0 ac 0
+II3      0   x_p dc 0 ac 0
+Xfirst_p y_p mid_p vdd 0 lo_first
+Xsecond_p mid_p lo_drv_p flag vdd 0 lo_second
+Xphase_n lo_n lo_drv_n mid_n flag vdd 0 lo_phase
+XCDP     lo_drv_p 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCDN     lo_drv_n 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* ----------------------------------------------------------------------------
 * Loop gain, Middlebrook double injection
 * ----------------------------------------------------------------------------
 
@@ -71,7 +95,7 @@ RSN rf_n rf_s 25
 * positive feedback at DC, leaves its figure unprinted, so the row fails.
 .control
 set num_threads=1
-save v(o1) v(vg) vi1#branch v(o2) v(vb) vi2#branch
+save v(o1) v(vg) vi1#branch v(o2) v(vb) vi2#branch v(x_p) v(y_p) vi3#branch
 
 * one voltage and one current run per loop, in each switch state
 foreach state 0 1
@@ -92,6 +116,14 @@ foreach state 0 1
   alter ii2 acmag = 1
   ac dec 20 1 20g
   set pi2_$state = $curplot
+  alter ii2 acmag = 0
+  alter vi3 acmag = 1
+  ac dec 20 1 20g
+  set pv3_$state = $curplot
+  alter vi3 acmag = 0
+  alter ii3 acmag = 1
+  ac dec 20 1 20g
+  set pi3_$state = $curplot
 end
 
 * loop gains: a = pair A on, b = LO absent
@@ -111,13 +143,21 @@ let tv = -{$pv2_1}.v(o2)/{$pv2_1}.v(vb)
 let ib = {$pi2_1}.vi2#branch
 let ti = -(1+ib)/ib
 let t2b = (tv*ti-1)/(tv+ti+2)
+let tv = -{$pv3_0}.v(x_p)/{$pv3_0}.v(y_p)
+let ib = {$pi3_0}.vi3#branch
+let ti = -(1+ib)/ib
+let t3a = (tv*ti-1)/(tv+ti+2)
+let tv = -{$pv3_1}.v(x_p)/{$pv3_1}.v(y_p)
+let ib = {$pi3_1}.vi3#branch
+let ti = -(1+ib)/ib
+let t3b = (tv*ti-1)/(tv+ti+2)
 
 * crossings and margins
 * A failed meas keeps the value it had, so each crossing is preset to -1.
 let ok = 1
-let pm = unitvec(4)*0
+let pm = unitvec(6)*0
 let index = 0
-foreach loop t1a t1b t2a t2b
+foreach loop t1a t1b t2a t2b t3a t3b
   let mag_{$loop} = mag({$loop})
   let ph_{$loop} = 180/pi*cph({$loop})
   let dc = real({$loop}[0])
@@ -145,9 +185,11 @@ end
 if ok = 1
   let pm1 = vecmin(pm[0,1])
   let pm2 = vecmin(pm[2,3])
+  let pm3 = vecmin(pm[4,5])
   let pmall = vecmin(pm)
   echo "pm_ota1_deg = $&pm1"
   echo "pm_ota2_deg = $&pm2"
+  echo "pm_lo_input_deg = $&pm3"
   echo "phase_margin_deg = $&pmall"
 end
 .endc

@@ -23,7 +23,7 @@ TAVERAGE = 12 * PERIOD
 EDGE = 10e-12
 
 ROOT = Path(__file__).resolve().parent.parent
-MISMATCH_PROBE = "@c.xdut.xrf.xcdec.c1[capacitance]"
+MISMATCH_PROBE = "@c.xdut.xrf.xcb1.c1[capacitance]"
 
 
 class TrimError(Exception):
