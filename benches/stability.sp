@@ -95,12 +95,15 @@ XCDN     lo_drv_n 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * positive feedback at DC, leaves its figure unprinted, so the row fails.
 .control
 set num_threads=1
-save v(o1) v(vg) vi1#branch v(o2) v(vb) vi2#branch v(x_p) v(y_p) vi3#branch
+save v(o1) v(vg) vi1#branch v(o2) v(vb) vi2#branch v(x_p) v(y_p) vi3#branch v(rdf) v(cref)
 
 * one voltage and one current run per loop, in each switch state
+let ota2_error = unitvec(2)*0
 foreach state 0 1
   alterparam drvn = $state
   reset
+  op
+  let ota2_error[$state] = abs(v(rdf) - v(cref))*1e3
   alter vi1 acmag = 1
   ac dec 20 1 20g
   set pv1_$state = $curplot
@@ -190,6 +193,8 @@ if ok = 1
   echo "pm_ota1_deg = $&pm1"
   echo "pm_ota2_deg = $&pm2"
   echo "pm_lo_input_deg = $&pm3"
+  let ota2_worst = vecmax(ota2_error)
+  echo "ota2_error_mv = $&ota2_worst"
   echo "phase_margin_deg = $&pmall"
 end
 .endc

@@ -12,7 +12,7 @@ startup -- settling of every self-biased node after a supply ramp
 .param flo   = 2.4e9
 .param tramp = 1u
 .param tlo   = 1.2u
-.param tend  = 6u
+.param tend  = 4u
 
 * supply and static pins
 VDD   vdd     0 pwl(0 0 {tramp} {vdd})
@@ -31,6 +31,7 @@ VLOP  lo_p_s 0 sin(0  0.3 {flo} {tlo})
 VLON  lo_n_s 0 sin(0 -0.3 {flo} {tlo})
 RLOP  lo_p_s lo_p 50
 RLON  lo_n_s lo_n 50
+VLOON lo_on  0 pwl(0 0 {tlo+2n} 0 {tlo+2.01n} 1)
 
 * RF port terminated by the floating source
 RRFP  rf_p rf_s 25
@@ -46,17 +47,23 @@ XCLN  if_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * ----------------------------------------------------------------------------
 
 * LO-period averages
-* 2 ns RC filters remove the LO ripple from the output common mode and the
-* two inverter-1 bias nodes.
+* Two 5 ns RC sections remove the LO ripple from the output common mode and
+* from the two inverter-1 bias nodes, which carry the coupled LO itself.
 BCM   cm_raw  0 v = (v(if_p) + v(if_n))/2
-RCM   cm_raw  cm 2k
-CCM   cm      0 1p
+RCM1  cm_raw  cm_mid 5k
+CCM1  cm_mid  0 1p
+RCM2  cm_mid  cm 5k
+CCM2  cm      0 1p
 BBP   bp_raw  0 v = v(xdut.xlo.xphase_p.bias)
-RBP   bp_raw  bias_p 2k
-CBP   bias_p  0 1p
+RBP1  bp_raw  bp_mid 5k
+CBP1  bp_mid  0 1p
+RBP2  bp_mid  bias_p 5k
+CBP2  bias_p  0 1p
 BBN   bn_raw  0 v = v(xdut.xlo.xphase_n.bias)
-RBN   bn_raw  bias_n 2k
-CBN   bias_n  0 1p
+RBN1  bn_raw  bn_mid 5k
+CBN1  bn_mid  0 1p
+RBN2  bn_mid  bias_n 5k
+CBN2  bias_n  0 1p
 
 * switching timers
 * Each timer charges at 1 V/ns and is cleared while its source node is
@@ -73,7 +80,7 @@ BHB   0 high_b i = 1m*(1 - u(v(xdut.xcore.xcore.src_b) - v(vdd)/2))*u(5 - v(high
 CHB   high_b 0 1p
 
 .tran 10p {tend}
-.save vdd vref cm xdut.vb bias_p bias_n low_a high_a low_b high_b xdut.xbias.rep xdut.xbias.rdf
+.save lo_on vdd vref cm xdut.vb bias_p bias_n low_a high_a low_b high_b xdut.xbias.rep xdut.xbias.rdf
 
 * ----------------------------------------------------------------------------
 * Settling time
@@ -88,22 +95,24 @@ CHB   high_b 0 1p
 .control
 set num_threads=1
 run
-linearize vdd vref cm xdut.vb bias_p bias_n low_a high_a low_b high_b xdut.xbias.rep xdut.xbias.rdf
+linearize lo_on vdd vref cm xdut.vb bias_p bias_n low_a high_a low_b high_b xdut.xbias.rep xdut.xbias.rdf
 let last = length(time) - 1
 let target = vdd - 0.9
 let bad_ref = abs(v(xdut.xbias.rep) - v(vref)) gt 0.02*v(vref)
 let bad_rep = abs(v(xdut.xbias.rdf) - target) gt 0.02
 let bad_cm = abs(cm - target) gt 0.02
 let bad_lo = (abs(bias_p - bias_p[last]) gt 0.01) + (abs(bias_n - bias_n[last]) gt 0.01)
-let lo_on = time gt (1.2u + 2n)
-let bad_sw = lo_on*((low_a gt 0.5) + (high_a gt 0.5) + (low_b gt 0.5) + (high_b gt 0.5))
+let bad_sw = v(lo_on)*((low_a gt 0.5) + (high_a gt 0.5) + (low_b gt 0.5) + (high_b gt 0.5))
 let bad = bad_ref + bad_rep + bad_cm + bad_lo + bad_sw
-let before = (time lt 1.2u)
-let bad = bad + before
+let bad = bad + (v(lo_on) lt 0.5)
 
-* last sample at which anything is off
-let marked = (bad gt 0)*vector(length(time))
-let settled_index = vecmax(marked)
+* last sample at which anything is off, for each check and for all
+let samples = vector(length(time))
+foreach check bad_ref bad_rep bad_cm bad_lo bad_sw
+  let lastoff = time[vecmax(({$check} gt 0)*samples)]*1e6
+  echo "startup: $check last off at $&lastoff us"
+end
+let settled_index = vecmax((bad gt 0)*samples)
 let tsettle = time[settled_index]
 let margin = time[last] - tsettle
 if margin lt 1u
@@ -111,10 +120,10 @@ if margin lt 1u
 else
   let settle_us = tsettle*1e6
   echo "settle_us = $&settle_us"
-  let ends = vdd[last] - cm[last]
-  echo "cm_drop_final_v = $&ends"
-  wrdata startup_trace.txt cm xdut.vb xdut.xbias.rdf bias_p
 end
+let drop_end = vdd[last] - cm[last]
+let vb_end = v(xdut.vb)[last]
+echo "startup: drop at the end $&drop_end V, vb $&vb_end V"
 .endc
 
 .end

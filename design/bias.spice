@@ -35,18 +35,18 @@ XNB out  mir  vss  vss sky130_fd_pr__nfet_01v8     w=1  l=4        ad=0.29 as=0.
 * device with under 0.1 V and the replica drain settles 10 to 20 mV low.
 .subckt bias_ota2 inp inn out pb vdd vss
 
-* tail, half the bias diode, 5 uA at tt
-* The tail alone slews the 10 pF on vb at start-up, 3.4 uA at ss_cold, while
-* the loop still crosses far below the drain filter.
-XT  tail pb  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* tail, twice the bias diode, 20 uA at tt
+* vb steps by 70 to 90 mV when the LO starts, and the tail alone slews the
+* 10 pF on vb. At a quarter of this it took 400 ns at ss_cold.
+XT  tail pb  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.6 ps=41.2
 
 * pair, weak inversion
 XA  mir  inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XB  out  inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * mirror
-XNA mir  mir  vss  vss sky130_fd_pr__nfet_01v8     w=1 l=4      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB out  mir  vss  vss sky130_fd_pr__nfet_01v8     w=1 l=4      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA mir  mir  vss  vss sky130_fd_pr__nfet_01v8     w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XNB out  mir  vss  vss sky130_fd_pr__nfet_01v8     w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 .ends bias_ota2
 

@@ -1,0 +1,125 @@
+===========================
+Design failures and fixes
+===========================
+
+Each entry is a failure met while building the first cut of the mixer, with
+its cause and the fix. Figures are from schematic runs of the bench named in
+the entry.
+
+1. Kit and simulator
+====================
+
+1.1 No model for short lvt PMOS
+   The first inverter netlist stopped with "could not find a valid
+   modelname". pfet_01v8_lvt has no model bin below L = 0.35 um. Every
+   pfet_01v8_lvt in the design is drawn at L = 0.35 um or longer.
+
+1.2 Standard PMOS too slow to conduct at 1.62 V
+   pfet_01v8 at L = 1 um passes 3.6 uA at |Vgs| = 1.2 V in a 2 um device at
+   tt, so it cannot bias a current source at the low supply. The load, mirror
+   and OTA-tail PMOS devices are pfet_01v8_lvt at L = 1 um.
+
+1.3 Transients ran twice
+   A deck with both a .tran line and run in its .control block was simulated
+   twice under ngspice -b, and the param measures reported "failed" on the
+   second pass, so the gain figures were lost. The analysis now stands only
+   as a .tran line and the .control block sets options.
+
+1.4 A 2 ps time step cost 7 CPU minutes per microsecond
+   .tran 2p makes 2 ps the largest step. With 10 ps the gain bench takes
+   23 s instead of 3 min 46 s at tt, and the local error control still
+   resolves the LO edges.
+
+1.5 Measures on a node pair need a saved vector
+   avg v(if_p,if_n) failed when only if_p and if_n were saved. A bench-side
+   behavioural source now forms the differential IF.
+
+1.6 Resistor temperature in .noise
+   An instance temp of 16.85 C on the RF source resistors gave 317 K at
+   27 C, because ngspice-45 takes it as an offset from the circuit
+   temperature in .noise. The noise bench sets dtemp from the .control
+   block after an operating point, and the estimator checks the source
+   density against 4 k 290 K R to 2 %.
+
+1.7 .noise and the KLU solver
+   ngspice refuses .noise with KLU, and reset restores the deck's options.
+   The noise bench sets the sparse solver again after every reset. .noise
+   also needs its points-per-summary argument to give per-source densities.
+
+2. RF input
+===========
+
+2.1 Lossless L-match values mismatched
+   2.8 nH with 1.13 pF per side gave 58.7 - 1.7j ohm at tt and a step-up of
+   1.70, because the inductor loss resistor adds to the source side. A
+   minimax fit over the corners gave 2.61 nH and 1.26 pF per side (s11
+   bench: -28.8 dB at tt, -19.1 dB at ss_cold).
+
+2.2 A grounded DC block hung on vb
+   The first benches returned the 25 ohm RF source to ground through
+   100 pF blocks, which put about 200 pF on vb through the termination and
+   slowed the replica loop to a 0.75 us time constant. The benches now float
+   the RF source, as the balun does.
+
+3. LO buffer
+============
+
+3.1 A static offset cannot park a self-biased inverter
+   A bleed resistor large enough to hold drv within 10 % of vdd without an
+   LO skewed the drv duty to 62 to 69 % with the LO on, and the pairs
+   overlapped for 25 to 44 % of the period. The rest state now comes from an
+   LO-loss detector that removes the pull-down of the second inverters.
+
+3.2 Detector variants that stalled
+   A flag-gated pull-up on the bias node failed to wake at ss_cold, and a
+   charge pump gated by mid stalled at 0.3 to 0.8 V because mid leads drv by
+   a quarter period at ss_cold. The detector is a pair of cross-coupled
+   PMOS rectifiers between the two mid nodes.
+
+3.3 Long poly resistor on a fast node
+   A 500 um res_high_po restore resistor on an AC-coupled node cut the
+   coupled swing from 1.5 V to 1 V, because the kit puts the body
+   capacitance at the resistor's ends.
+
+4. Bias
+=======
+
+4.1 NMOS input pair of OTA 2 out of range
+   With an nfet_01v8_lvt pair the output device kept only 0.06 to 0.16 V at
+   ff_hot and the replica drain settled 10 to 20 mV low. OTA 2 uses a
+   pfet_01v8_lvt pair, whose inputs sit 0.9 V below VDD.
+
+4.2 OTA 1 pair out of range at ff_hot
+   A standard PMOS pair at L = 0.18 um was 53 mV off and an lvt pair 56 to
+   96 mV off at ff_hot, with an NMOS mirror at L = 2 um. A standard pair at
+   L = 0.5 um with the mirror at L = 4 um stays within 3 mV at every corner.
+
+4.3 Replica switch too weak
+   With a replica NMOS switch of exactly 1/16 the core drop sat 34 mV above
+   the replica, because the single-finger replica device has twice the
+   scaled source junction. The switch is 1.6 um instead of 1.5 um.
+
+4.4 Reference drop short by 14 to 40 mV
+   The replica reference was VDD minus 8 Rrep times a PMOS-to-NMOS mirror
+   copy of I_ref. Channel-length modulation in the mirrors left it 14 mV
+   short at tt, and 40 mV short once the sink was degenerated. The
+   reference current now flows through 2 Rrep above an NMOS pass device and
+   Rrep below it, so cref is VDD - 2 vref by resistor ratio alone (op run:
+   replica drop 0.897, 0.894 and 0.900 V at tt, ss_cold and ff_hot).
+
+4.5 vb slewed for 400 ns after the LO started
+   vb steps by 70 to 90 mV between the LO-absent and LO-on states, and a
+   5 uA OTA 2 tail slews the 10 pF on vb. At ss_cold the output common mode
+   took 500 ns to settle and the trim bench read it unsettled (0.81 V held).
+   The tail is now 20 uA, and the common mode settles in 200 ns (phase
+   margin 68 to 71 degrees).
+
+5. Noise
+========
+
+5.1 Trim sink noise at ff_hot
+   The first estimate gave 18.48 dB at ff_hot, over the 18 dB limit. The
+   bit-3 sink (16 / 1 at 100 uA, gm/Id 8.5) made 25 % of the output noise,
+   two thirds of it flicker. Each sink unit now stands on 15.6 k of
+   res_high_po (0.2 V), and the estimate is 17.50 dB at ff_hot and 16.13 dB
+   at tt.
