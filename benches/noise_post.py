@@ -31,6 +31,8 @@ CORE_PAIRS = {
     "a": ("xcore.xcore.xma1", "xcore.xcore.xma2"),
     "b": ("xcore.xcore.xmb1", "xcore.xcore.xmb2"),
 }
+# a core device may be written as its fingers, xma1_0 to xma1_7
+CORE_FINGER = re.compile(r"^(?P<device>xcore\.xcore\.xm[ab][12])(?:_\d+)?$")
 LOAD_RESISTORS = ("xcore.xload.xrcp", "xcore.xload.xrcn")
 SOURCE_NODES = {"a": "v(xcore.xcore.src_a)", "b": "v(xcore.xcore.src_b)"}
 OUTPUT_NODES = ("v(vdd)", "v(if_p)", "v(if_n)")
@@ -161,9 +163,15 @@ def rf_group_of(device):
     return None
 
 
+def core_device_of(device):
+    match = CORE_FINGER.match(device)
+    return match.group("device") if match else None
+
+
 def core_pair_of(device):
+    base = core_device_of(device)
     for pair, devices in CORE_PAIRS.items():
-        if device in devices:
+        if base in devices:
             return pair
     return None
 
@@ -201,7 +209,7 @@ def if_groups(path, leaves, pair_on):
             contributors[device] = contributors.get(device, 0.0) + value
         elif pair == pair_on:
             groups["core_flicker" if is_flicker(leaf) else "core_white"] += value
-            found.add(device)
+            found.add(core_device_of(device))
     missing = [device for device in CORE_PAIRS[pair_on] if device not in found]
     missing += [device for device in LOAD_RESISTORS if device not in contributors]
     if missing:

@@ -136,11 +136,13 @@ XRB  rd vb rsb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.
 * replica switches, 1/16 of the core's
 * The core switch carries both devices of its pair and this one a single
 * eighth device, so the switch and the source-node wire load scale by 1/16.
-* NMOS 1.6 rather than 1.5: the single-finger replica has twice the scaled
+* NMOS 1.65 rather than 1.5: the single-finger replica has twice the scaled
 * source junction, and the stronger switch restores the core's source edge.
-XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* The core drop moves about 30 mV for each 0.1 um here, so this width is
+* set by simulation with the real LO buffer (settle runs at three corners).
+XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=1.65 l=0.15 ad=0.479 as=0.479 pd=3.88 ps=3.88
 XRPA rsa drv_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.65 l=0.15 ad=0.479 as=0.479 pd=3.88 ps=3.88
 XRPB rsb drv_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 CWRA rsa vss 1.25f
 CWRB rsb vss 1.25f

@@ -1,0 +1,84 @@
+# estuary-mixer
+
+Estuary-mixer is a double-balanced switched-transconductor downconversion
+mixer IP for the 2.4 GHz ZigBee receiver of a low-power radio chip, on
+SKY130 with 1.8 V devices only. It converts the RF band to a 2.5 MHz low IF
+with more than 14 dB of conversion gain, has two gain modes, and holds its
+output common mode 0.9 V below VDD with a 4-bit production trim.
+
+Two NMOS differential pairs take the RF from an L-match. Each pair has its
+common source switched to ground by a CMOS inverter driven from the LO, so
+one pair conducts in each LO half period and the crossed drains commutate
+the IF current. A PMOS current source in parallel with a poly resistor
+loads each output, and a switched differential resistor sets the low-gain
+mode. A replica loop around a one-eighth copy of the switched half-circuit
+sets the gate bias, so every current tracks the load resistor and the drop
+VDD - VCM is a resistor ratio times the 0.45 V reference.
+
+```
+rf_p, rf_n --> [rf_input] -- gate_p, gate_n --> [mixer_core] --> if_p, if_n
+                L-match      (centre tap vb)      core: pairs A, B, switches
+                200 R term                        load: R_CM, PMOS, R_D, trim sink
+                    ^                                 ^          ^
+                    vb                          drv_p, drv_n   vbp, vbn, mode, trim
+                    |                                 |          |
+vref --> [bias] ----+--- vbp, vbn -------------------------------+
+          OTA 1, Rrep, switched replica, OTA 2 <-- drv_p, drv_n
+                                              ^
+lo_p, lo_n --> [lo_buffer] -------------------+
+```
+
+## 1. Results
+
+RESULTS
+
+## 2. Set-up
+
+The project needs these tools on the PATH: `signoff`, the sign-off command
+that judges every figure against the specification, ngspice, GNU make and
+Python 3 with numpy, scipy, scikit-rf and pytest. The PDK is read from
+`$PDK_ROOT` (sky130A). Only a `signoff run` whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is
+on the pending list, which is not a sign-off.
+
+The main job simulates the whole mixer at the typical corner (conversion
+gain in both modes and the 2.5 MHz IF tone):
+
+    make sim
+
+The unit tests of the measurement scripts:
+
+    make test
+
+`make signoff` runs every check at every corner, and `.ci/run` does what
+CI does: it installs the Python packages into build/venv, runs the tests,
+runs `signoff run` on each configuration in signoff/ and prints
+signoff/pending.
+
+## 3. Pins
+
+The IP has the following pins. Digital pins are static CMOS levels.
+
+| Pin | Direction | Description |
+|---|---|---|
+| rf_p, rf_n | input | RF port, 50 ohm differential, AC coupled by the balun |
+| lo_p, lo_n | input | LO, 2.4 GHz differential, 0.3 V peak per side, AC coupled inside |
+| if_p, if_n | output | IF output, VCM = VDD - 0.9 V, for a 0.5 pF next stage per side |
+| vref | input | 0.45 V reference |
+| mode | input | gain mode, 1 = high gain |
+| trim3..trim0 | input | common-mode trim code, binary, 1000 at mid scale |
+| vdd, vss | supply | 1.62 to 1.98 V, 0 V |
+
+## 4. Files
+
+The project is laid out as follows.
+
+| Path | Contents |
+|---|---|
+| design/ | one hand-written SPICE subcircuit per block, and the top level |
+| benches/ | ngspice testbenches, the trim search and the S11 and noise post scripts |
+| tests/ | pytest tests of the measurement scripts |
+| signoff/ | the sign-off configuration, the copied lock and the pending list |
+| doc/ | the review table of the plan and the design failure notes |
+
+Open items stand in signoff/pending, which CI prints after every run.
