@@ -46,8 +46,8 @@ RT1   low_in  trim1 1k
 RT0   low_in  trim0 1k
 
 * next stage, 0.5 pF per side
-XCLP if_p vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-XCLN if_n vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XCLP if_p vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCLN if_n vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .control
 set num_threads=1

@@ -53,8 +53,8 @@ II2 0   o2 dc 0 ac 0
 * ----------------------------------------------------------------------------
 
 XM gate_p gate_n drv_p drv_n if_p if_n vbp vbn mode trim3 trim2 trim1 trim0 vdd 0 mixer_core
-CLP if_p 0 0.5p
-CLN if_n 0 0.5p
+XCLP if_p 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCLN if_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * RF input with the source floating, as behind a balun
 * A grounded DC block at the port would hang on vb through the termination

@@ -28,8 +28,9 @@ The first review found the following faults, each with a failing case.
      - Blocks row 3
      - The replica pairs are switched by drv_p and drv_n through their own
        switch inverters. With the real LO buffer the core drop follows the
-       replica drop within +17 mV at tt, -5 mV at ff_hot and +35 mV at
-       ss_cold (settle run, schematic), which the trim absorbs.
+       replica drop within +1 mV at tt, +6 mV at ss_cold and -14 mV at
+       ff_hot (settle runs, schematic), after the fixes of failure notes
+       4.3 and 4.6.
      - trim bench at every corner and in the mismatch rows
    * - R2
      - A replica switch scaled with the device and not with the pair leaves
@@ -45,20 +46,21 @@ The first review found the following faults, each with a failing case.
      - Blocks row 6
      - Core pairs of nfet_01v8_lvt, a low-gm PMOS load at L = 1 um, a
        degenerated trim sink, and flicker weighted by 1/4 in the estimate.
-       Core flicker is 2 % of the output noise (noise bench, tt).
+       Core flicker is 2.4 % of the output noise and the estimate is
+       16.07 dB at tt and 17.44 dB at ff_hot (noise bench).
      - noise bench at every corner, tests/test_noise_post.py
    * - R4
      - The switch-inverter power was under-budgeted, 11.0 mW at L = 0.30 um.
      - Degrades margin on row 7
      - Core L = 0.25 um, switch PMOS sized only for turn-off, and the power
-       bench prints each block's share. Total 6.11 mW at tt.
+       bench prints each block's share. Total 6.11 mW at tt (power bench).
      - power_high and power_low
    * - R5
      - The R_D switch has only 0.9 V of gate drive, so a standard 3 um
        switch gives a 4.2 dB step at ss_cold.
      - Blocks row 2
      - nfet_01v8_lvt switch of 60 / 0.15, its on-resistance counted in
-       R_D. The step is 7.46 dB at tt, 7.21 dB at ss_cold and 7.51 dB at
+       R_D. The step is 7.47 dB at tt, 7.27 dB at ss_cold and 7.51 dB at
        ff_hot (gain bench).
      - gain_step at every corner
    * - R6
@@ -93,8 +95,8 @@ The first review found the following faults, each with a failing case.
      - Degrades the start-up row to no check
      - The end state is judged against the intended operating point, the
        LO is switched on after the ramp, and a run that has not settled 1 us
-       before its end prints no figure. The swapped-OTA 2 fault is not
-       planted yet.
+       before its end prints no figure. Settling takes 1.29 to 2.12 us
+       (startup bench). The swapped-OTA 2 fault is not planted yet.
      - startup at every corner; the fault is listed in signoff/pending
 
 2. Findings of the second review

@@ -114,10 +114,45 @@ the entry.
    The tail is now 20 uA, and the common mode settles in 200 ns (phase
    margin 68 to 71 degrees).
 
-5. Noise
+4.6 Core and replica apart at the corners
+   With the real LO buffer the core drop sat 15 mV above the replica at tt,
+   35 mV above at ss_cold and 5 mV below at ff_hot (settle runs). Gate
+   ripple was ruled out by a run with 20 pF on each gate, which changed
+   nothing. The kit scales its corner threshold shift with an instance's
+   whole width, so a 48 um, eight-finger core device and the replica's
+   single 6 um finger moved apart at the corners. Each core device is now
+   written as its eight 6 um fingers, the replica's own unit, and the
+   replica switch was retuned from 1.6 to 1.65 um (the core drop moves about
+   30 mV per 0.1 um of it). The core now sits +1, +6 and -14 mV from the
+   replica at tt, ss_cold and ff_hot.
+
+4.7 A replica of half the source junction
+   Drawing the replica device as two 3 um fingers with a shared source, for
+   an exact 1/16 of the core's source-node capacitance, moved the core
+   56 to 160 mV above the replica, because the narrower fingers conduct
+   less. The single 6 um finger was kept.
+
+5. Benches
+==========
+
+5.1 The trim command saw one cell
+   With cell = "mixer_core" the command's netlist held only mixer_core and
+   ngspice stopped on the missing rf_input. The bench lists all four cells.
+
+5.2 Start-up observers passed the LO ripple
+   The inverter-1 bias nodes carry the coupled LO itself, so a 2 ns RC left
+   more than 10 mV of ripple and the bias check never settled. Two 5 ns
+   sections are used.
+
+5.3 Start-up against the untrimmed common mode
+   At ss_cold the output common mode at code 1000 ended 29 mV from
+   VDD - 0.9 V, outside the 20 mV of the start-up check, because of the
+   core-to-replica offset of 4.6. The fix of 4.6 brought it inside.
+
+6. Noise
 ========
 
-5.1 Trim sink noise at ff_hot
+6.1 Trim sink noise at ff_hot
    The first estimate gave 18.48 dB at ff_hot, over the 18 dB limit. The
    bit-3 sink (16 / 1 at 100 uA, gm/Id 8.5) made 25 % of the output noise,
    two thirds of it flicker. Each sink unit now stands on 15.6 k of

@@ -30,7 +30,39 @@ lo_p, lo_n --> [lo_buffer] -------------------+
 
 ## 1. Results
 
-RESULTS
+Every figure below comes from one `signoff run signoff/estuary_mixer.toml`
+on the schematic (all four blocks as transistors, the core with wire-load
+estimates, no layout extracted yet), and each names the bench that made it.
+The verdict of that run was SIGNOFF OPEN: every row was met except the two
+model rows, which stand in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| High-mode conversion gain | at least 14 dB | 23.03 dB | 24.48 dB | 21.21 dB | gain |
+| Gain step, low to high mode | 6 to 10 dB | 7.47 dB | 7.27 dB | 7.51 dB | gain |
+| VDD - VCM after trim, high mode | 0.86 to 0.94 V | 0.897 V | 0.921 V | 0.886 V | trim |
+| VDD - VCM after trim, low mode | 0.86 to 0.94 V | 0.897 V | 0.921 V | 0.886 V | trim |
+| VDD - VCM after trim, 8 mismatch samples at -40 and 85 C, 1.62 and 1.98 V | 0.86 to 0.94 V | 0.876 to 0.923 V | | | trim |
+| VDD - VCM at code 1000, untrimmed | printed | 0.897 V | 0.902 V | 0.886 V | trim |
+| VDD - VCM at code 1000, mismatch samples | printed | 0.842 to 0.933 V | | | trim |
+| Worst S11, 2.405 to 2.480 GHz | at most -10 dB | -28.8 dB | -19.1 dB | -19.2 dB | s11 |
+| Low-mode IIP3 | at least -10 dBm | not built | | | model |
+| SSB noise figure, high mode (estimate from .noise at the switch states) | at most 18 dB | 16.07 dB | 14.31 dB | 17.44 dB | noise |
+| Total power, high and low mode | at most 12 mW | 6.11 mW | | | power |
+| 2.4025 GHz tone into the 2.5 MHz IF, high mode | at least 14 dB | 23.03 dB | | | iftone |
+| Model gain minus transistor gain | within 1 dB | not built | | | model |
+| Smallest phase margin (OTA 1, OTA 2, LO input stage) | at least 45 deg | 68.3 deg | 70.6 deg | 67.8 deg | stability |
+| Start-up after a 1 us supply ramp | at most 10 us | 1.32 us | 2.12 us | 1.29 us | startup |
+
+The stretch rows read as follows: the gain exceeds 18 dB at every corner,
+and the noise figure misses 14 dB at every corner. Of the 6.11 mW at tt,
+the LO buffer draws 1.91 mW, mixer_core 3.65 mW and the bias block
+0.54 mW (power bench). The LO drive swings from 0.04 to 1.77 V at tt,
+0.02 to 1.57 V at ss_cold and 0.10 to 1.93 V at ff_hot (gain bench).
+Two rows of this project's own hold cases of the plan's review: the OTA 2
+error stays within 4.7 mV of its reference (limit 8 mV, stability bench)
+and the noise bench's source reads exactly 290 K at every corner (noise
+bench).
 
 ## 2. Set-up
 
