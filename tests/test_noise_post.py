@@ -213,6 +213,16 @@ def test_core_white_keeps_a_half(tmp_path):
     assert values["core_white_pct"] == pytest.approx(100 / 3, abs=0.01)
 
 
+def test_core_device_written_as_fingers(tmp_path):
+    # eight fingers of a quarter-weighted device add up like one device
+    state_a, state_b = State("a"), State("b")
+    del state_a.core["xcore.xcore.xma1"]
+    for finger in range(8):
+        state_a.core[f"xcore.xcore.xma1_{finger}"] = (0.0, signal() / 2)
+    write_bench(tmp_path, state_a, state_b)
+    assert figures(run_post(tmp_path))["nf_high_db"] == pytest.approx(db(3), abs=0.002)
+
+
 @pytest.mark.parametrize("off_scale", [9.0, 1 / 9])
 @pytest.mark.parametrize("pair_a_state", ["state_a", "state_b"])
 def test_core_taken_where_it_conducts(tmp_path, off_scale, pair_a_state):
