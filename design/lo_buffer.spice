@@ -50,7 +50,9 @@ XRF bias mid vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * first inverter, biased at its own trip point
 * lvt both, since Vtn + |Vtp| of the standard devices is above 1.62 V at
-* ss and -40 C. 0.26 mA at trip at tt sets the mid edge into 30 fF.
+* ss and -40 C. Two thirds of the second inverter, whose gate it drives.
+* At half the second inverter mid swung only 0.27 to 1.38 V at ss_cold,
+* the LO-loss flag stayed at 0.85 V and the footers left drv stuck high.
 XN out in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XP out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 
@@ -60,14 +62,14 @@ XP out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd
 
 * second inverter
 * Load is one core switch inverter, the replica switch and wire, about
-* 75 fF. PMOS 8 / 0.35 for a fast drv rise, which brings the incoming
+* 110 fF. PMOS 12 / 0.35 for a fast drv rise, which brings the incoming
 * pair on before the outgoing one is released.
-XN out in foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XP out in vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XN out in foot vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+XP out in vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 
 * footer, off without an LO
-* 6 / 0.15 also slows the drv fall, which gives the make-before-break
+* 9 / 0.15 also slows the drv fall, which gives the make-before-break
 * overlap of about 10 % of the period
-XF foot flag vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+XF foot flag vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.31 as=2.61 pd=9.58 ps=19.2
 
 .ends lo_second

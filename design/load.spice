@@ -5,22 +5,22 @@
 .subckt load if_p if_n vbp vbn mode trim3 trim2 trim1 trim0 vdd vss
 
 * common-mode resistors
-* 2.2 k: sets VDD - VCM with the device, source and sink currents
-XRCP vdd if_p vss sky130_fd_pr__res_high_po w=1.41 l=8.4
-XRCN vdd if_n vss sky130_fd_pr__res_high_po w=1.41 l=8.4
+* 1.47 k: sets VDD - VCM with the device, source and sink currents
+XRCP vdd if_p vss sky130_fd_pr__res_high_po w=1.41 l=5.6
+XRCN vdd if_n vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 
 * PMOS current sources
-* 16 units of 2 / 1 from vbp, 240 uA; L = 1 for low flicker and a
+* 24 units of 2 / 1 from vbp, 360 uA; L = 1 for low flicker and a
 * Vsg - Vt near 0.35 V, which keeps gm low
-XMSP if_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.6 ps=41.2
-XMSN if_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.6 ps=41.2
+XMSP if_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=24 ad=6.96 as=7.54 pd=55.0 ps=59.5
+XMSN if_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=24 ad=6.96 as=7.54 pd=55.0 ps=59.5
 
 * gain-mode resistor
 * Two halves joined by the switch in low mode. lvt because its gate drive
-* is only VDD - VCM = 0.9 V; W 60 gives about 170 ohm at tt.
-XRDP if_p rd_p vss sky130_fd_pr__res_high_po w=1.41 l=4.0
-XRDN rd_n if_n vss sky130_fd_pr__res_high_po w=1.41 l=4.0
-XMD rd_p mode_b rd_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.70 as=11.6 pd=61.7 ps=82.3
+* is only VDD - VCM = 0.9 V; W 90 gives about 115 ohm at tt.
+XRDP if_p rd_p vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+XRDN rd_n if_n vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+XMD rd_p mode_b rd_n vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=103 ps=103
 
 * mode inverter
 XMIN mode_b mode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
