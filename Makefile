@@ -24,3 +24,73 @@ signoff:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Crossings and mismatch, outside CI
+# ----------------------------------------------------------------------------
+# Every signoff sim gets its own folder, and a second make only redoes the
+# runs that left no values.csv. Remove a run's folder to make it again.
+# make -j2 crossings runs two crossing runs at a time. A mismatch run
+# already uses MISMATCH_CORES, so make mismatch takes no -j.
+
+.PHONY: crossings mismatch
+
+CROSSINGS        := sweeps/crossings.toml
+CROSSING_CORNERS ?= ss_cold_typ_rc ff_hot_low_vdd ss_hot_low_vdd ss_cold_low_rc ff_cold_high_rc
+CROSSING_BENCHES ?= gain trim noise s11 stability startup
+CROSSINGS_DOC    ?= doc/crossings.rst
+
+MISMATCH_CORNERS         ?= ss_cold ff_hot tt
+MISMATCH_SAMPLES_ss_cold ?= 30
+MISMATCH_SAMPLES_ff_hot  ?= 30
+MISMATCH_SAMPLES_tt      ?= 100
+MISMATCH_CORES           ?= 2
+MISMATCH_DOC             ?= doc/mismatch.rst
+
+# s11_post.py needs scikit-rf from the project's venv
+crossings mismatch: export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+
+crossings: $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner)/spec/values.csv))
+	python3 sweeps/table.py crossings $(CROSSINGS) build/crossings $(CROSSINGS_DOC) \
+	  --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS)
+
+mismatch: $(foreach corner,$(MISMATCH_CORNERS),build/mismatch/$(corner)/spec/values.csv)
+	python3 sweeps/table.py mismatch $(CONFIG) build/mismatch $(MISMATCH_DOC) \
+	  --corners $(MISMATCH_CORNERS)
+
+# one run per bench and crossing
+# A run that misses a row exits 1 but still writes its table, which records
+# the miss, so the error is ignored here and the table script stops on any
+# run that wrote nothing.
+build/crossings/%/spec/values.csv:
+	@test -x build/venv/bin/python || { echo "crossings: build/venv with scikit-rf is missing" >&2; exit 1; }
+	rm -rf build/crossings/$*
+	mkdir -p $(dir build/crossings/$*)
+	-signoff sim $(CROSSINGS) $(firstword $(subst /, ,$*)) --corner $(lastword $(subst /, ,$*)) \
+	  --out build/crossings/$* > build/crossings/$*.log 2>&1
+
+# one trim run per corner, every sample held over the rows' own supply
+# and temperature points
+build/mismatch/%/spec/values.csv:
+	rm -rf build/mismatch/$*
+	mkdir -p build/mismatch
+	-signoff sim $(CONFIG) trim --corner $* --samples $(MISMATCH_SAMPLES_$*) -j $(MISMATCH_CORES) \
+	  --out build/mismatch/$* > build/mismatch/$*.log 2>&1
+
+# ----------------------------------------------------------------------------
+# Layout of mixer_core
+# ----------------------------------------------------------------------------
+
+.PHONY: layout layout-png
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# A script error leaves no GDS, which the test catches.
+layout:
+	mkdir -p build/gds
+	rm -f build/gds/mixer_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl < /dev/null
+	test -s build/gds/mixer_core.gds
+
+layout-png: layout
+	klayout -zz -r layout/png.py

@@ -69,7 +69,7 @@ echo "noise: estimate from .noise at the switch states, ngspice has no periodic 
 * gave 317 K at 27 C), so dtemp is set from the corner temperature instead.
 * The estimator checks the result against 4kTR.
 op
-wrdata noise_op_state_a.txt v(vdd) v(if_p) v(if_n) v(xcore.xcore.src_a) v(xcore.xcore.src_b)
+wrdata noise_op_state_a.txt v(vdd) v(if_p) v(if_n) v(xcore.src_a) v(xcore.src_b)
 let source_offset = 16.85 - @rsrcp[temp]
 alter rsrcp dtemp = source_offset
 alter rsrcn dtemp = source_offset
@@ -102,7 +102,7 @@ alterparam state_a = 0
 reset
 option sparse
 op
-wrdata noise_op_state_b.txt v(vdd) v(if_p) v(if_n) v(xcore.xcore.src_a) v(xcore.xcore.src_b)
+wrdata noise_op_state_b.txt v(vdd) v(if_p) v(if_n) v(xcore.src_a) v(xcore.src_b)
 let source_offset = 16.85 - @rsrcp[temp]
 alter rsrcp dtemp = source_offset
 alter rsrcn dtemp = source_offset

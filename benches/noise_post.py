@@ -7,6 +7,8 @@ import math
 import os
 import re
 import sys
+from collections import namedtuple
+from itertools import takewhile
 from pathlib import Path
 
 BOLTZMANN = 1.380649e-23
@@ -27,15 +29,20 @@ FLICKER_WEIGHT = 1 / 4
 SOURCE = ("rsrcp", "rsrcn")
 INDUCTOR_LOSS = ("xrf.rsp", "xrf.rsn")
 TERMINATION = "xrf.xrt"
-CORE_PAIRS = {
-    "a": ("xcore.xcore.xma1", "xcore.xcore.xma2"),
-    "b": ("xcore.xcore.xmb1", "xcore.xcore.xmb2"),
-}
-# a core device may be written as its fingers, xma1_0 to xma1_7
-CORE_FINGER = re.compile(r"^(?P<device>xcore\.xcore\.xm[ab][12])(?:_\d+)?$")
-LOAD_RESISTORS = ("xcore.xload.xrcp", "xcore.xload.xrcn")
-SOURCE_NODES = {"a": "v(xcore.xcore.src_a)", "b": "v(xcore.xcore.src_b)"}
+SOURCE_NODES = {"a": "v(xcore.src_a)", "b": "v(xcore.src_b)"}
 OUTPUT_NODES = ("v(vdd)", "v(if_p)", "v(if_n)")
+
+# core devices and R_CM by their nets inside mixer_core
+NETLIST = "run.sp"
+CORE_CELL = "mixer_core"
+CORE_SOURCES = {"a": "src_a", "b": "src_b"}
+CORE_GATES = ("gate_p", "gate_n")
+CORE_OUTPUTS = ("if_p", "if_n")
+SUPPLY = "vdd"
+KIT_PREFIX = "sky130_fd_pr__"
+GLOBAL_NETS = ("0", "gnd")
+INLINE_COMMENT = re.compile(r";.*$|\s\$\s.*$")
+NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "m": 4, "q": 3, "j": 3}
 
 # leaf names of the noise plot, device path first
 DEVICE_PATTERNS = (
@@ -48,6 +55,12 @@ DEVICE_PATTERNS = (
 
 class NoiseDataError(Exception):
     pass
+
+
+Element = namedtuple("Element", "name nodes model")
+Device = namedtuple("Device", "path kind model nets")
+Netlist = namedtuple("Netlist", "subcircuits top global_nets")
+Lookup = namedtuple("Lookup", "owners pairs loads")
 
 
 # ----------------------------------------------------------------------------
@@ -150,6 +163,234 @@ def is_flicker(leaf):
 
 
 # ----------------------------------------------------------------------------
+# Reading the simulated netlist
+# ----------------------------------------------------------------------------
+
+def statements(path, run_dir, including=(), title=False):
+    """Logical lines of a netlist file, with the run folder's includes in place."""
+    if not path.is_file():
+        raise NoiseDataError(f"{path}: missing")
+    if path in including:
+        raise NoiseDataError(f"{path}: includes itself")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise NoiseDataError(f"{path}: not text") from None
+
+    # ngspice takes the first line of a deck as its title
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = INLINE_COMMENT.sub("", raw).strip()
+        if (title and number == 1) or not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NoiseDataError(f"{path}: line {number} continues no line")
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:]}")
+            continue
+        lines.append((number, line))
+
+    in_control = False
+    for number, line in lines:
+        word = line.split()[0].lower()
+        if in_control:
+            in_control = word != ".endc"
+        elif word == ".control":
+            in_control = True
+        elif word in (".include", ".inc"):
+            # Kit model files lie outside the run folder and hold no cell.
+            words = line.split(maxsplit=1)
+            name = words[1].strip().strip("'\"") if len(words) == 2 else ""
+            if not name:
+                raise NoiseDataError(f"{path}: line {number} includes no file")
+            target = (path.parent / name).resolve()
+            if run_dir in target.parents:
+                yield from statements(target, run_dir, including + (path,))
+        elif word == ".end":
+            return
+        else:
+            yield f"{path.name} line {number}", re.sub(r"\s*=\s*", "=", line.lower())
+
+
+def element_of(where, tokens):
+    name = tokens[0]
+    if name[0] == "x":
+        words = list(takewhile(lambda token: "=" not in token and token != "params:", tokens[1:]))
+        if len(words) < 2:
+            raise NoiseDataError(f"{where}: {name} has no nets or no subcircuit")
+        return Element(name, tuple(words[:-1]), words[-1])
+    count = NODE_COUNTS.get(name[0])
+    if count is None:
+        return Element(name, (), None)
+    if len(tokens) < count + 2:
+        raise NoiseDataError(f"{where}: {name} needs {count} nets and a value or model")
+    return Element(name, tuple(tokens[1 : count + 1]), tokens[count + 1])
+
+
+def read_netlist(run_dir):
+    """Subcircuits and top-level elements of the deck that was simulated."""
+    run_dir = run_dir.resolve()
+    subcircuits = {}
+    top = []
+    global_nets = set(GLOBAL_NETS)
+    current = None
+    for where, line in statements(run_dir / NETLIST, run_dir, title=True):
+        tokens = line.split()
+        word = tokens[0]
+        if word == ".subckt":
+            if current is not None:
+                raise NoiseDataError(f"{where}: .subckt inside {current[0]}")
+            if len(tokens) < 2:
+                raise NoiseDataError(f"{where}: .subckt without a name")
+            ports = tuple(takewhile(lambda token: "=" not in token and token != "params:", tokens[2:]))
+            current = (tokens[1], ports, [])
+        elif word == ".ends":
+            if current is None:
+                raise NoiseDataError(f"{where}: .ends outside a subcircuit")
+            name, ports, elements = current
+            body = (ports, tuple(elements))
+            if subcircuits.get(name, body) != body:
+                raise NoiseDataError(f"{where}: subcircuit {name} defined twice, differently")
+            subcircuits[name] = body
+            current = None
+        elif word == ".global":
+            global_nets.update(tokens[1:])
+        elif not word.startswith("."):
+            (top if current is None else current[2]).append(element_of(where, tokens))
+    if current is not None:
+        raise NoiseDataError(f"{NETLIST}: subcircuit {current[0]} has no .ends")
+    return Netlist(subcircuits, tuple(top), frozenset(global_nets))
+
+
+def expand(netlist, elements, path="", net_prefix="", ports=None, parents=()):
+    """Every instance and device below some elements, with path and nets."""
+    # nets are named as seen from the level where the expansion starts
+    ports = ports or {}
+    for element in elements:
+        device_path = path + element.name
+        nets = tuple(
+            node if node in netlist.global_nets else ports.get(node, net_prefix + node)
+            for node in element.nodes
+        )
+        if element.name[0] != "x":
+            yield Device(device_path, element.name[0], element.model, nets)
+            continue
+        if element.model not in netlist.subcircuits:
+            if not element.model.startswith(KIT_PREFIX):
+                raise NoiseDataError(f"{NETLIST}: {device_path} is a {element.model}, which is not defined")
+            yield Device(device_path, "kit", element.model, nets)
+            continue
+        if element.model in parents:
+            raise NoiseDataError(f"{NETLIST}: {element.model} contains itself")
+        cell_ports, body = netlist.subcircuits[element.model]
+        if len(cell_ports) != len(nets):
+            raise NoiseDataError(
+                f"{NETLIST}: {device_path} has {len(nets)} nets for the {len(cell_ports)} ports of {element.model}"
+            )
+        yield Device(device_path, "cell", element.model, nets)
+        yield from expand(
+            netlist,
+            body,
+            device_path + ".",
+            f"{net_prefix}{element.name}.",
+            dict(zip(cell_ports, nets)),
+            parents + (element.model,),
+        )
+
+
+def is_mosfet(device):
+    return device.kind == "m" or (device.kind == "kit" and "fet_" in device.model)
+
+
+def is_resistor(device):
+    return device.kind == "r" or (device.kind == "kit" and "__res_" in device.model)
+
+
+def core_side(device):
+    """Pair and output of a core device, gate on the RF, source node to IF."""
+    if not is_mosfet(device) or len(device.nets) < 3:
+        return None
+    drain, gate, source = device.nets[:3]
+    if gate not in CORE_GATES:
+        return None
+    for pair, node in CORE_SOURCES.items():
+        # extraction may write either end of a device first
+        for end, other in ((source, drain), (drain, source)):
+            if end == node and other in CORE_OUTPUTS:
+                return pair, other
+    return None
+
+
+def load_side(device):
+    """Output of an R_CM, a resistor from the supply to one output."""
+    if not is_resistor(device) or len(device.nets) < 2:
+        return None
+    for output in CORE_OUTPUTS:
+        if sorted(device.nets[:2]) == sorted((SUPPLY, output)):
+            return output
+    return None
+
+
+def core_lookup(netlist):
+    """The core pairs and R_CM of the one mixer_core, by their nets."""
+    devices = list(expand(netlist, netlist.top))
+    cores = [device for device in devices if device.kind == "cell" and device.model == CORE_CELL]
+    if len(cores) != 1:
+        raise NoiseDataError(f"{NETLIST}: {len(cores)} instances of {CORE_CELL}, expected one")
+
+    # nets as named inside mixer_core, alike on the schematic and extracted
+    sides, loads = {}, {}
+    for device in expand(netlist, netlist.subcircuits[CORE_CELL][1], cores[0].path + "."):
+        side = core_side(device)
+        output = load_side(device)
+        if side:
+            sides[device.path] = side
+        elif output:
+            loads[device.path] = output
+
+    missing = [
+        f"core device from {node} to {output}"
+        for pair, node in CORE_SOURCES.items()
+        for output in CORE_OUTPUTS
+        if (pair, output) not in sides.values()
+    ]
+    missing += [f"R_CM from {SUPPLY} to {output}" for output in CORE_OUTPUTS if output not in loads.values()]
+    if missing:
+        raise NoiseDataError(f"{NETLIST}: {CORE_CELL} has no {', no '.join(missing)}")
+    owners = frozenset(device.path for device in devices if device.kind != "cell")
+    return Lookup(owners, {path: side[0] for path, side in sides.items()}, frozenset(loads))
+
+
+def owner_of(device, owners):
+    """The netlist device that a noise leaf belongs to, also inside kit cells."""
+    name = device
+    while name not in owners:
+        if "." not in name:
+            return None
+        name = name.rsplit(".", 1)[0]
+    return name
+
+
+def owned(path, leaves, lookup):
+    """Leaves with the netlist device of each, failing on any unknown one."""
+    rows, unknown = [], []
+    for leaf, value in leaves.items():
+        device = owner_of(device_of(leaf).lower(), lookup.owners)
+        if device is None:
+            unknown.append(leaf)
+        rows.append((leaf, device, value))
+    if unknown:
+        raise NoiseDataError(f"{path}: {listed(unknown)} not from a device of {NETLIST}")
+    return rows
+
+
+def listed(names, shown=4):
+    names = sorted(names)
+    more = f" and {len(names) - shown} more" if len(names) > shown else ""
+    return ", ".join(names[:shown]) + more
+
+
+# ----------------------------------------------------------------------------
 # Grouping
 # ----------------------------------------------------------------------------
 
@@ -163,25 +404,11 @@ def rf_group_of(device):
     return None
 
 
-def core_device_of(device):
-    match = CORE_FINGER.match(device)
-    return match.group("device") if match else None
-
-
-def core_pair_of(device):
-    base = core_device_of(device)
-    for pair, devices in CORE_PAIRS.items():
-        if base in devices:
-            return pair
-    return None
-
-
-def gate_groups(path, leaves):
+def gate_groups(path, leaves, lookup):
     """Gate densities of the RF group, with every other source as 'other'."""
     groups = {"source": 0.0, "termination": 0.0, "inductor": 0.0, "other": 0.0}
     found = set()
-    for leaf, value in leaves.items():
-        device = device_of(leaf)
+    for leaf, device, value in owned(path, leaves, lookup):
         group = rf_group_of(device) or "other"
         groups[group] += value
         found.add(device)
@@ -193,14 +420,13 @@ def gate_groups(path, leaves):
     return groups
 
 
-def if_groups(path, leaves, pair_on):
+def if_groups(path, leaves, pair_on, lookup):
     """IF densities: the conducting pair split white and flicker, the IF group."""
     groups = {"core_white": 0.0, "core_flicker": 0.0, "if": 0.0}
     contributors = {}
     found = set()
-    for leaf, value in leaves.items():
-        device = device_of(leaf)
-        pair = core_pair_of(device)
+    for leaf, device, value in owned(path, leaves, lookup):
+        pair = lookup.pairs.get(device)
         if rf_group_of(device):
             # commutated to the LO harmonics, never to the IF
             continue
@@ -209,11 +435,11 @@ def if_groups(path, leaves, pair_on):
             contributors[device] = contributors.get(device, 0.0) + value
         elif pair == pair_on:
             groups["core_flicker" if is_flicker(leaf) else "core_white"] += value
-            found.add(core_device_of(device))
-    missing = [device for device in CORE_PAIRS[pair_on] if device not in found]
-    missing += [device for device in LOAD_RESISTORS if device not in contributors]
+            found.add(device)
+    missing = [device for device, pair in lookup.pairs.items() if pair == pair_on and device not in found]
+    missing += [device for device in lookup.loads if device not in contributors]
     if missing:
-        raise NoiseDataError(f"{path}: IF noise incomplete, no {', '.join(missing)}")
+        raise NoiseDataError(f"{path}: IF noise incomplete, no {listed(missing)}")
     return groups, contributors
 
 
@@ -278,7 +504,7 @@ def noise_figure_db(total, signal):
 # Main
 # ----------------------------------------------------------------------------
 
-def read_state(run_dir, state):
+def read_state(run_dir, state, lookup):
     path = run_dir / f"noise_op_{state}.txt"
     levels = read_levels(path, (*SOURCE_NODES.values(), *OUTPUT_NODES))
     pair = conducting_pair(path, levels)
@@ -288,7 +514,7 @@ def read_state(run_dir, state):
     gain = gate_gain(phasors["if_diff"], phasors["gate_diff"])
 
     path = run_dir / f"noise_gate_{state}.txt"
-    gate = gate_groups(path, read_densities(path, RF_HZ))
+    gate = gate_groups(path, read_densities(path, RF_HZ), lookup)
 
     port = read_phasors(run_dir / f"noise_port_{state}.txt", RF_HZ, ("gate_diff", "emf"))
     if port["emf"] == 0:
@@ -296,7 +522,7 @@ def read_state(run_dir, state):
     ratio = source_ratio(gate["source"], port["gate_diff"] / port["emf"])
 
     path = run_dir / f"noise_if_{state}.txt"
-    output, devices = if_groups(path, read_densities(path, IF_HZ), pair)
+    output, devices = if_groups(path, read_densities(path, IF_HZ), pair, lookup)
     return {
         "pair": pair,
         "drop": drop,
@@ -309,7 +535,8 @@ def read_state(run_dir, state):
 
 
 def estimate(run_dir):
-    states = [read_state(run_dir, state) for state in STATES]
+    lookup = core_lookup(read_netlist(run_dir))
+    states = [read_state(run_dir, state, lookup) for state in STATES]
     if states[0]["pair"] == states[1]["pair"]:
         raise NoiseDataError(f"pair {states[0]['pair']} conducts in both states")
     worst_ratio = max((state["ratio"] for state in states), key=lambda ratio: abs(ratio - 1))

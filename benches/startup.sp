@@ -70,13 +70,13 @@ CBN2  bias_n  0 1p
 * fully low (under 0.1 V) or fully high (over vdd/2), so it reads the time
 * in ns since that level was last reached, up to 5 ns. A node that misses a
 * level in any LO period lets its timer pass 0.5 ns.
-BLA   0 low_a  i = 1m*(1 - u(0.1 - v(xdut.xcore.xcore.src_a)))*u(5 - v(low_a)) - u(0.1 - v(xdut.xcore.xcore.src_a))*v(low_a)/10
+BLA   0 low_a  i = 1m*(1 - u(0.1 - v(xdut.xcore.src_a)))*u(5 - v(low_a)) - u(0.1 - v(xdut.xcore.src_a))*v(low_a)/10
 CLA   low_a  0 1p
-BHA   0 high_a i = 1m*(1 - u(v(xdut.xcore.xcore.src_a) - v(vdd)/2))*u(5 - v(high_a)) - u(v(xdut.xcore.xcore.src_a) - v(vdd)/2)*v(high_a)/10
+BHA   0 high_a i = 1m*(1 - u(v(xdut.xcore.src_a) - v(vdd)/2))*u(5 - v(high_a)) - u(v(xdut.xcore.src_a) - v(vdd)/2)*v(high_a)/10
 CHA   high_a 0 1p
-BLB   0 low_b  i = 1m*(1 - u(0.1 - v(xdut.xcore.xcore.src_b)))*u(5 - v(low_b)) - u(0.1 - v(xdut.xcore.xcore.src_b))*v(low_b)/10
+BLB   0 low_b  i = 1m*(1 - u(0.1 - v(xdut.xcore.src_b)))*u(5 - v(low_b)) - u(0.1 - v(xdut.xcore.src_b))*v(low_b)/10
 CLB   low_b  0 1p
-BHB   0 high_b i = 1m*(1 - u(v(xdut.xcore.xcore.src_b) - v(vdd)/2))*u(5 - v(high_b)) - u(v(xdut.xcore.xcore.src_b) - v(vdd)/2)*v(high_b)/10
+BHB   0 high_b i = 1m*(1 - u(v(xdut.xcore.src_b) - v(vdd)/2))*u(5 - v(high_b)) - u(v(xdut.xcore.src_b) - v(vdd)/2)*v(high_b)/10
 CHB   high_b 0 1p
 
 .tran 10p {tend}

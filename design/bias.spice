@@ -143,8 +143,13 @@ XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.37 l=0.15 ad=0.687 as=0.6
 XRPA rsa drv_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.218 as=0.218 pd=2.08 ps=2.08
 XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.37 l=0.15 ad=0.687 as=0.687 pd=5.32 ps=5.32
 XRPB rsb drv_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.218 as=0.218 pd=2.08 ps=2.08
-CWRA rsa vss 1.9f
-CWRB rsb vss 1.9f
+
+* replica source-node wire load
+* 1/16 of the 62 fF that extraction gives src_a and src_b. At 1.9 fF, 1/16
+* of the schematic estimate, the extracted core sat 12 mV below the replica
+* at tt; at 3.9 fF the untrimmed offset is -1 mV at tt and +1 mV at ff_hot.
+CWRA rsa vss 3.9f
+CWRB rsb vss 3.9f
 
 * drain filter, pole near 140 MHz
 XRF  rd  rdf vss sky130_fd_pr__res_high_po w=0.35 l=20

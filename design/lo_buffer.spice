@@ -50,11 +50,12 @@ XRF bias mid vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * first inverter, biased at its own trip point
 * lvt both, since Vtn + |Vtp| of the standard devices is above 1.62 V at
-* ss and -40 C. Two thirds of the second inverter, whose gate it drives.
-* At half the second inverter mid swung only 0.27 to 1.38 V at ss_cold,
-* the LO-loss flag stayed at 0.85 V and the footers left drv stuck high.
-XN out in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XP out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* ss and -40 C. Sized for the gate of the second inverter at a fanout of
+* 1.5. The LO-loss flag charges to the mid peak less a PMOS threshold, so
+* mid must swing near both rails; at a fanout of 2 or more it stayed at
+* 0.85 V at ss_cold and the footers left drv stuck high.
+XN out in vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2
+XP out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
 .ends lo_first
 
@@ -62,14 +63,16 @@ XP out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd
 
 * second inverter
 * Load is one core switch inverter, the replica switch and wire, about
-* 110 fF. PMOS 12 / 0.35 for a fast drv rise, which brings the incoming
-* pair on before the outgoing one is released.
-XN out in foot vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
-XP out in vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+* 110 fF. The stacked pull-down is wide, because at ss, 85 C and 1.62 V
+* drv must still reach both rails within a half period. At 6 / 12 it
+* stopped at 0.27 V and the source nodes rose only to 0.61 V; with the
+* PMOS at 16 the crowbar current held drv at 0.16 V.
+XN out in foot vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XP out in vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2
 
 * footer, off without an LO
-* 9 / 0.15 also slows the drv fall, which gives the make-before-break
-* overlap of about 10 % of the period
-XF foot flag vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.31 as=2.61 pd=9.58 ps=19.2
+* In series with the driver it also slows the drv fall, which gives the
+* make-before-break overlap of about 10 % of the period
+XF foot flag vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=2 ad=2.18 as=4.35 pd=15.6 ps=31.2
 
 .ends lo_second

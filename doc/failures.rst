@@ -2,9 +2,9 @@
 Design failures and fixes
 ===========================
 
-Each entry is a failure met while building the first cut of the mixer, with
-its cause and the fix. Figures are from schematic runs of the bench named in
-the entry.
+Each entry is a failure met while building the mixer, with its cause and
+the fix. Figures are from schematic runs of the bench named in the entry,
+unless the entry says they come from the extracted core.
 
 1. Kit and simulator
 ====================
@@ -158,3 +158,44 @@ the entry.
    two thirds of it flicker. Each sink unit now stands on 15.6 k of
    res_high_po (0.2 V), and the estimate is 17.50 dB at ff_hot and 16.13 dB
    at tt.
+
+7. Noise margin and resizing
+============================
+
+The noise figure had the thinnest binding margin of the first cut (17.44 dB
+at ff_hot against 18 dB), and the aim before drawing the core was at most
+17.0 dB at every corner and crossing. The core's white channel noise was
+72 % of the output noise, so the core and load were scaled as one
+impedance level: 1.5 times the device width, switch width and PMOS source
+current, with R_CM and R_D at two thirds. Gain and common mode stay put,
+and every IF noise source falls by 1.5 referred to the input. The estimate
+became 14.45 dB at tt, 12.77 dB at ss_cold and 15.77 dB at ff_hot, and the
+total power 8.47 mW at tt (noise and power benches). The crossings are in
+the crossing record.
+
+7.1 A small first LO inverter stalled the chain at ss_cold
+   With inverter 1 at half of inverter 2 (3 / 0.15 and 6 / 0.35 against
+   6 / 0.15 and 12 / 0.35), mid swung only 0.27 to 1.38 V at ss_cold. The
+   LO-loss flag, which charges to about the mid peak less a PMOS
+   threshold, stayed at 0.85 V, the footers barely conducted and drv sat
+   between 1.15 and 1.64 V. The gain bench read -2.1 dB. At 4 / 0.15 and
+   8 / 0.35 the flag reaches 1.22 V and drv swings 0.05 to 1.55 V, so
+   inverter 1 is two thirds of inverter 2 (gain bench, ss_cold).
+
+7.2 Core below the replica after resizing
+   With the replica switch widened by the same 10 % as before (2.45 um),
+   the core drop at code 1000 sat 9 mV below the replica at tt and 20 mV
+   below at ff_hot, which leaves no margin on the 20 mV start-up check. An
+   operating point with both pairs on showed the static part alone at
+   -16 mV at ff_hot: each core finger carried 58.0 uA against 58.9 uA in
+   the replica, because the wider replica switch held its source 1.2 mV
+   lower. Writing the load PMOS and the replica PMOS as single 2 um
+   fingers changed nothing (0.878 against 0.880 V at ff_hot), so instance
+   width was not the cause there. With an exact 1/16 switch (2.25 um) the
+   core sat 31, 40 and 17 mV above the replica at tt, ss_cold and ff_hot,
+   since the single-finger switch has twice the scaled drain junction. At
+   2.37 um the core drop is 0.900, 0.906 and 0.889 V (gain bench, low mode,
+   tt, ss_cold and ff_hot). The schematic core fingers now carry the
+   junctions of the drawn units of two (half a drain strip, a whole source
+   strip).
+

@@ -4,6 +4,7 @@
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ from pathlib import Path
 import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "noise_post.py"
+CASES = Path(__file__).resolve().parent / "cases"
 BOLTZMANN = 1.380649e-23
 RF_HZ = 2.44e9
 IF_HZ = 2.5e6
@@ -19,7 +21,36 @@ GAIN = 7.0
 TRANSFER = complex(0.45, -0.8)
 GATE_PHASOR = complex(0.78, 0.05)
 NMOS = "msky130_fd_pr__nfet_01v8_lvt"
-PAIRS = {"a": ("xcore.xcore.xma1", "xcore.xcore.xma2"), "b": ("xcore.xcore.xmb1", "xcore.xcore.xmb2")}
+
+# Devices of the two netlist views in tests/cases, named as in the noise
+# leaves. A flat resistor is the kit's fixed-width cell, whose noise comes
+# from the x0 inside it.
+CORE_FINGERS = ("ma1_0", "ma1_1", "ma2_0", "ma2_1", "mb1_0", "mb1_1", "mb2_0", "mb2_1")
+VIEWS = {
+    "hierarchical": {
+        **{finger: f"xcore.xcore.x{finger}" for finger in CORE_FINGERS},
+        "rcp": "xcore.xload.xrcp",
+        "rcn": "xcore.xload.xrcn",
+        "msn": "xcore.xload.xmsn",
+        "replica": "xbias.xra",
+        "replica_load": "xbias.xrl",
+    },
+    "flat": {
+        "ma1_0": "xcore.x6",
+        "ma1_1": "xcore.x12",
+        "ma2_0": "xcore.x19",
+        "ma2_1": "xcore.x1",
+        "mb1_0": "xcore.x3",
+        "mb1_1": "xcore.x21",
+        "mb2_0": "xcore.x15",
+        "mb2_1": "xcore.x9",
+        "rcp": "xcore.x16.x0",
+        "rcn": "xcore.x7.x0",
+        "msn": "xcore.x0",
+        "replica": "xbias.xra",
+        "replica_load": "xbias.xrl",
+    },
+}
 
 
 def source_density(kelvin=290.0, transfer=TRANSFER):
@@ -43,15 +74,16 @@ def resistor_leaves(device, value=0.0):
 class State:
     """One switch state of a made-up mixer, quiet except for its source."""
 
-    def __init__(self, conducting="a"):
+    def __init__(self, conducting="a", view="hierarchical"):
+        devices = VIEWS[view]
         self.conducting = conducting
         self.gain = GAIN
         self.transfer = TRANSFER
         self.source_kelvin = 290.0
         self.termination = 0.0
         self.inductor = 0.0
-        self.core = {device: (0.0, 0.0) for pair in PAIRS.values() for device in pair}
-        self.load = {"xcore.xload.xrcp": 0.0, "xcore.xload.xrcn": 0.0}
+        self.core = {devices[finger]: (0.0, 0.0) for finger in CORE_FINGERS}
+        self.load = {devices["rcp"]: 0.0, devices["rcn"]: 0.0}
 
     def gate_leaves(self):
         side = source_density(self.source_kelvin, self.transfer) / 2
@@ -65,9 +97,8 @@ class State:
         }
         for device in ("xrf.xrtp1", "xrf.xrtn1"):
             leaves.update(resistor_leaves(device, self.termination / 2))
-        for pair in PAIRS.values():
-            for device in pair:
-                leaves.update(core_leaves(device, white=1e-24))
+        for device in self.core:
+            leaves.update(core_leaves(device, white=1e-24))
         return leaves
 
     def if_leaves(self):
@@ -123,7 +154,7 @@ def write_state(folder, name, state):
     low_a, low_b = state.source_nodes()
     write_row(
         folder / f"noise_op_{name}.txt",
-        ["vdd", "v(vdd)", "v(if_p)", "v(if_n)", "v(xcore.xcore.src_a)", "v(xcore.xcore.src_b)"],
+        ["vdd", "v(vdd)", "v(if_p)", "v(if_n)", "v(xcore.src_a)", "v(xcore.src_b)"],
         [1.8, 1.8, 0.9, 0.9, low_a, low_b],
     )
     write_phasors(
@@ -136,9 +167,11 @@ def write_state(folder, name, state):
     write_noise(folder / f"noise_if_{name}.txt", IF_HZ, state.if_leaves())
 
 
-def write_bench(folder, state_a, state_b):
+def write_bench(folder, state_a, state_b, view="hierarchical"):
     write_state(folder, "state_a", state_a)
     write_state(folder, "state_b", state_b)
+    shutil.copy(CASES / "noise_bench.sp", folder / "run.sp")
+    shutil.copy(CASES / f"noise_cells_{view}.spice", folder / "cells.spice")
 
 
 def run_post(folder):
@@ -197,7 +230,7 @@ def test_termination_counts_in_both_bands(tmp_path):
 
 def test_core_flicker_keeps_a_quarter(tmp_path):
     state_a, state_b = State("a"), State("b")
-    state_a.core["xcore.xcore.xma1"] = (0.0, 4 * signal())
+    state_a.core["xcore.xcore.xma1_0"] = (0.0, 4 * signal())
     write_bench(tmp_path, state_a, state_b)
     values = figures(run_post(tmp_path))
     assert values["nf_high_db"] == pytest.approx(db(3), abs=0.002)
@@ -206,7 +239,7 @@ def test_core_flicker_keeps_a_quarter(tmp_path):
 
 def test_core_white_keeps_a_half(tmp_path):
     state_a, state_b = State("a"), State("b")
-    state_b.core["xcore.xcore.xmb2"] = (2 * signal(), 0.0)
+    state_b.core["xcore.xcore.xmb2_0"] = (2 * signal(), 0.0)
     write_bench(tmp_path, state_a, state_b)
     values = figures(run_post(tmp_path))
     assert values["nf_high_db"] == pytest.approx(db(3), abs=0.002)
@@ -214,11 +247,10 @@ def test_core_white_keeps_a_half(tmp_path):
 
 
 def test_core_device_written_as_fingers(tmp_path):
-    # eight fingers of a quarter-weighted device add up like one device
+    # two fingers of a quarter-weighted device add up like one device
     state_a, state_b = State("a"), State("b")
-    del state_a.core["xcore.xcore.xma1"]
-    for finger in range(8):
-        state_a.core[f"xcore.xcore.xma1_{finger}"] = (0.0, signal() / 2)
+    for finger in range(2):
+        state_a.core[f"xcore.xcore.xma1_{finger}"] = (0.0, 2 * signal())
     write_bench(tmp_path, state_a, state_b)
     assert figures(run_post(tmp_path))["nf_high_db"] == pytest.approx(db(3), abs=0.002)
 
@@ -231,8 +263,8 @@ def test_core_taken_where_it_conducts(tmp_path, off_scale, pair_a_state):
         states = {"state_a": State("b"), "state_b": State("a")}
     other = "state_b" if pair_a_state == "state_a" else "state_a"
     flicker = 4 * signal()
-    states[pair_a_state].core["xcore.xcore.xma2"] = (0.0, flicker)
-    states[other].core["xcore.xcore.xma2"] = (0.0, off_scale * flicker)
+    states[pair_a_state].core["xcore.xcore.xma2_1"] = (0.0, flicker)
+    states[other].core["xcore.xcore.xma2_1"] = (0.0, off_scale * flicker)
     write_bench(tmp_path, states["state_a"], states["state_b"])
     assert figures(run_post(tmp_path))["nf_high_db"] == pytest.approx(db(3), abs=0.002)
 
@@ -265,6 +297,88 @@ def test_source_within_tolerance_passes(tmp_path):
     state_b.source_kelvin = 290 * 1.015
     write_bench(tmp_path, state_a, state_b)
     assert figures(run_post(tmp_path))["source_check_ratio"] == pytest.approx(1.015, abs=1e-4)
+
+
+# one circuit, hierarchical and flat
+
+def view_bench(folder, view, data_view=None):
+    """Known noise on both views: 13 times the source's signal-band share."""
+    devices = VIEWS[data_view or view]
+    states = State("a", data_view or view), State("b", data_view or view)
+    for state in states:
+        state.core[devices["msn"]] = (2 * signal(), 0.0)
+        state.core[devices["replica"]] = (0.0, 4 * signal())
+        state.load[devices["replica_load"]] = signal()
+
+    # conducting devices, one with drain and source exchanged when flat
+    states[0].core[devices["ma1_1"]] = (0.0, 4 * signal())
+    states[1].core[devices["mb2_0"]] = (2 * signal(), 0.0)
+
+    # the pair that is off must not count
+    states[0].core[devices["mb1_0"]] = (0.0, 40 * signal())
+    states[1].core[devices["ma2_1"]] = (40 * signal(), 0.0)
+
+    states[0].load[devices["rcn"]] = signal()
+    states[1].load[devices["rcn"]] = 3 * signal()
+    write_bench(folder, *states, view=view)
+
+
+@pytest.mark.parametrize("view", ["hierarchical", "flat"])
+def test_both_views_give_one_answer(tmp_path, view):
+    # 2 source and image, 1 + 1 core, 2 R_CM, 2 PMOS source, 4 + 1 replica
+    view_bench(tmp_path, view)
+    values = figures(run_post(tmp_path))
+    assert values["nf_high_db"] == pytest.approx(db(13), abs=0.002)
+    assert values["core_flicker_pct"] == pytest.approx(100 / 13, abs=0.01)
+    assert values["core_white_pct"] == pytest.approx(100 / 13, abs=0.01)
+    assert values["if_group_pct"] == pytest.approx(900 / 13, abs=0.01)
+
+
+@pytest.mark.parametrize("view, data_view", [("hierarchical", "flat"), ("flat", "hierarchical")])
+def test_noise_of_the_other_view_fails(tmp_path, view, data_view):
+    view_bench(tmp_path, view, data_view)
+    assert_failed(run_post(tmp_path), "not from a device of run.sp")
+
+
+def edit_netlist(folder, name, old, new):
+    path = folder / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize(
+    "view, old, new, words",
+    [
+        ("hierarchical", "src_a", "net7", "no core device from src_a to if_p"),
+        ("flat", "src_a", "net7", "no core device from src_a to if_n"),
+        ("flat", "src_b", "net7", "no core device from src_b to if_p"),
+        ("hierarchical", "XRCP vdd if_p", "XRCP vdd net7", "no R_CM from vdd to if_p"),
+        ("flat", "X7 if_n vdd", "X7 net7 vdd", "no R_CM from vdd to if_n"),
+    ],
+)
+def test_netlist_without_core_or_load_fails(tmp_path, view, old, new, words):
+    view_bench(tmp_path, view)
+    edit_netlist(tmp_path, "cells.spice", old, new)
+    assert_failed(run_post(tmp_path), words)
+
+
+@pytest.mark.parametrize(
+    "edits, words",
+    [
+        ([("X16 vdd if_p", "X16 vdd net7")], "no R_CM from vdd to if_p"),
+        (
+            [("X6 if_p gate_p src_a", "X6 if_p gate_p net7"), ("X12 src_a gate_p", "X12 net7 gate_p")],
+            "no core device from src_a to if_p",
+        ),
+    ],
+)
+def test_lookup_stays_inside_mixer_core(tmp_path, edits, words):
+    # the replica's nets inside bias carry the core's names
+    view_bench(tmp_path, "flat")
+    for old, new in edits:
+        edit_netlist(tmp_path, "cells.spice", old, new)
+    assert_failed(run_post(tmp_path), words)
 
 
 # source not at 290 K
@@ -383,6 +497,40 @@ def test_missing_group_fails(tmp_path, kind, prefix, words):
     kept = {name: value for name, value in leaves.items() if not name.startswith(prefix)}
     write_noise(tmp_path / f"noise_{kind}_state_a.txt", RF_HZ if kind == "gate" else IF_HZ, kept)
     assert_failed(run_post(tmp_path), words)
+
+
+@pytest.mark.parametrize("name", ["run.sp", "cells.spice"])
+def test_missing_netlist_fails(tmp_path, name):
+    quiet_bench(tmp_path)
+    (tmp_path / name).unlink()
+    assert_failed(run_post(tmp_path), "missing")
+
+
+@pytest.mark.parametrize(
+    "name, old, new, words",
+    [
+        ("cells.spice", ".ends bias", "", "bias has no .ends"),
+        ("cells.spice", ".ends rf_input", "", ".subckt inside rf_input"),
+        ("cells.spice", "X13 ", "X13\nX99 ", "has no nets or no subcircuit"),
+        ("run.sp", "vdd vss bias", "vdd vss nokit_bias", "nokit_bias, which is not defined"),
+        ("run.sp", "vbp vbn mode\n", "vbp mode\n", "nets for the 15 ports of mixer_core"),
+        ("run.sp", "RSRCN src_n bal_n 25", "RSRCN src_n bal_n", "needs 2 nets and a value"),
+        ("run.sp", "* switch state", "XTWO gate_p gate_n drv_p drv_n if_p if_n vbp vbn mode\n"
+         "+ trim3 trim2 trim1 trim0 vdd vss mixer_core\n* switch state", "2 instances of mixer_core"),
+        ("run.sp", ".include cells.spice", ".include cells.spice\n.subckt bias a b\n.ends bias",
+         "bias defined twice, differently"),
+    ],
+)
+def test_garbled_netlist_fails(tmp_path, name, old, new, words):
+    view_bench(tmp_path, "flat")
+    edit_netlist(tmp_path, name, old, new)
+    assert_failed(run_post(tmp_path), words)
+
+
+def test_netlist_not_text_fails(tmp_path):
+    quiet_bench(tmp_path)
+    (tmp_path / "cells.spice").write_bytes(b"\xff\xfe\x00garbage")
+    assert_failed(run_post(tmp_path), "not text")
 
 
 def test_same_pair_in_both_states_fails(tmp_path):
