@@ -2,11 +2,13 @@
 Design review of the plan
 ==============================
 
-The plan was reviewed twice before it was built. Each finding below gives
-the failing case as the review stated it, its severity, the fix taken in the
-circuit or benches, and the test or run that covers it. Findings R1 to R10
-come from the first review and S1 to S3 from the second. Where a simulation
-has checked a finding, the result is given with its bench and corner.
+The plan was reviewed twice before it was built, and once more before the
+core was drawn. Each finding below gives the failing case as the review
+stated it, its severity, the fix taken in the circuit or benches, and the
+test or run that covers it. Findings R1 to R10 come from the first review,
+S1 to S3 from the second and N1 to N5 from the review of the drawn-core
+phase. Where a simulation has checked a finding, the result is given with
+its bench and corner.
 
 1. Findings of the first review
 ===============================
@@ -142,3 +144,78 @@ simulated as stated below.
        settle within 10 mV and both source nodes to reach below 0.1 V and
        above VDD/2 in every LO period after the LO is on.
      - startup at every corner
+
+3. Findings of the review before drawing
+========================================
+
+The third review worked five cases through the plan for the wider noise
+margin, the drawn and extracted core and the model. Each is listed below
+with what was done. Figures marked extracted come from the sign-off run of
+signoff/estuary_mixer.toml with mixer_core drawn and extracted, the other
+blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - The noise estimator and the start-up observers find core devices,
+       load resistors and source nodes by hierarchical names, which the
+       flat extracted netlist does not have.
+     - Blocks rows 6 and start-up
+     - Held. The estimator reads the netlist that was simulated and finds
+       the core devices by their gate, source and drain nets and R_CM by
+       its ends at vdd and an output. src_a and src_b are nets of
+       mixer_core itself and are labelled in the layout, so both benches
+       probe xcore.src_a on either view. Before the layout key was set,
+       the noise bench gave 14.47 dB at tt on the extracted netlist and
+       14.45 dB on the schematic, and the start-up deck settled on a flat
+       netlist.
+     - nf_high and startup at every corner on the extracted core; the
+       two-view test in tests/test_noise_post.py
+   * - N2
+     - A model of gm times the load block's resistance reads 1.3 to 1.9 dB
+       high, and a commutation factor taken twice reads 3.9 dB low.
+     - Blocks model_gain
+     - Not built in this phase. The model, with the held-switch .ac at the
+       vb of the running LO and a commutation factor normalised to 1 for a
+       square window, comes with the model bench.
+     - model_gain, listed in signoff/pending
+   * - N3
+     - Spending power at a fixed 0.9 V drop lowers R_CM and the high-mode
+       load, so the step falls to about 6 dB unless R_D follows.
+     - Blocks row 2 at the extremes
+     - Held and fixed. The core and load were scaled as one impedance
+       level: 1.5 times the core current, R_CM from 2.2 to 1.47 kOhm, each
+       R_D half from 4.0 to 2.05 um long and its switch from 60 to 90 um.
+       The step is 8.03 dB at tt, 7.83 dB at ss_cold and 8.04 dB at ff_hot
+       (gain bench, extracted), and 7.78 to 7.93 dB at the crossings.
+     - gain_step at every corner and in the crossing record
+   * - N4
+     - The core follows the replica within -14 mV at ff_hot, which leaves
+       about 6 mV of the start-up check's 20 mV, and extraction moves the
+       source-node load.
+     - Likely blocks start-up at ff_hot
+     - Held and fixed. The replica's own source-node capacitor is 3.9 fF,
+       1/16 of the 62 fF that extraction gives src_a and src_b. At 1.9 fF
+       the extracted core sat 12 mV below the replica at tt; at 3.9 fF the
+       output common mode at code 1000 is within 1.3 mV of VDD - 0.9 V at
+       tt and ff_hot (gain bench, extracted). The check itself stays.
+     - startup at every corner on the extracted core; the untrimmed
+       figure of the trim bench
+   * - N5
+     - A trim run is about 5 CPU minutes and a start-up run 24, so CI
+       would take about 36 minutes on 8 cores, and a start-up run near
+       the 30-minute limit of a run would fail on a time-out.
+     - Degrades margin on the 30-minute aim
+     - Measured on the extracted core and given in the README. The
+       start-up bench sets its own limit of minutes. The trim search still
+       steps through all 16 codes, because the 300 ns of settling before
+       the first code, not the code windows, takes most of a run.
+     - the wall time that .ci/run prints
+

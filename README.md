@@ -67,9 +67,9 @@ bench).
 ## 2. Set-up
 
 The project needs these tools on the PATH: `signoff`, the sign-off command
-that judges every figure against the specification, ngspice, GNU make and
-Python 3 with numpy, scipy, scikit-rf and pytest. The PDK is read from
-`$PDK_ROOT` (sky130A). Only a `signoff run` whose last line is
+that judges every figure against the specification, ngspice, Magic,
+KLayout and netgen, GNU make and Python 3 with numpy, scipy, scikit-rf and
+pytest. The PDK is read from `$PDK_ROOT` (sky130A). Only a `signoff run` whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is
 on the pending list, which is not a sign-off.
 
@@ -82,10 +82,24 @@ The unit tests of the measurement scripts:
 
     make test
 
+The layout of mixer_core, drawn by a Magic script into build/gds, and its
+picture in doc/:
+
+    make layout
+    make layout-png
+
+The records too long for CI, the crossing corners and the mismatch run at
+the three sign-off corners, write their results into doc/crossings.rst and
+doc/mismatch.rst:
+
+    make -j4 crossings
+    make mismatch
+
 `make signoff` runs every check at every corner, and `.ci/run` does what
 CI does: it installs the Python packages into build/venv, runs the tests,
-runs `signoff run` on each configuration in signoff/ and prints
-signoff/pending.
+draws the layout, runs `signoff run` on each configuration in signoff/
+(estuary_mixer.toml for the whole IP, mixer_core.toml for the drawn core
+with its DRC and LVS) and prints signoff/pending.
 
 ## 3. Pins
 
@@ -108,9 +122,11 @@ The project is laid out as follows.
 | Path | Contents |
 |---|---|
 | design/ | one hand-written SPICE subcircuit per block, and the top level |
+| layout/ | the Magic script that draws mixer_core, and the script of its picture |
 | benches/ | ngspice testbenches, the trim search and the S11 and noise post scripts |
-| tests/ | pytest tests of the measurement scripts |
-| signoff/ | the sign-off configuration, the copied lock and the pending list |
-| doc/ | the review table of the plan and the design failure notes |
+| sweeps/ | the crossing configuration and the table script of the long runs |
+| tests/ | pytest tests of the measurement scripts, their input cases and the planted faults |
+| signoff/ | the two sign-off configurations, the copied lock and the pending list |
+| doc/ | the review table, the failure notes, the crossing and mismatch records and the layout picture |
 
 Open items stand in signoff/pending, which CI prints after every run.
