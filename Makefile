@@ -45,6 +45,7 @@ MISMATCH_SAMPLES_ss_cold ?= 30
 MISMATCH_SAMPLES_ff_hot  ?= 30
 MISMATCH_SAMPLES_tt      ?= 100
 MISMATCH_CORES           ?= 2
+MISMATCH_AT_tt           ?= --at temp=27 --at vdd=1.8
 MISMATCH_DOC             ?= doc/mismatch.rst
 
 # s11_post.py needs scikit-rf from the project's venv
@@ -71,11 +72,14 @@ build/crossings/%/spec/values.csv:
 
 # one trim run per corner, every sample held over the rows' own supply
 # and temperature points
+# The tt samples are read at 27 C and 1.8 V only. At the rows' four points
+# the 100 samples would be 400 trim runs, about 18 CPU hours on the
+# extracted core.
 build/mismatch/%/spec/values.csv:
 	rm -rf build/mismatch/$*
 	mkdir -p build/mismatch
-	-signoff sim $(CONFIG) trim --corner $* --samples $(MISMATCH_SAMPLES_$*) -j $(MISMATCH_CORES) \
-	  --out build/mismatch/$* > build/mismatch/$*.log 2>&1
+	-signoff sim $(CONFIG) trim --corner $* --samples $(MISMATCH_SAMPLES_$*) $(MISMATCH_AT_$*) \
+	  -j $(MISMATCH_CORES) --out build/mismatch/$* > build/mismatch/$*.log 2>&1
 
 # ----------------------------------------------------------------------------
 # Layout of mixer_core

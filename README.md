@@ -31,38 +31,65 @@ lo_p, lo_n --> [lo_buffer] -------------------+
 ## 1. Results
 
 Every figure below comes from one `signoff run signoff/estuary_mixer.toml`
-on the schematic (all four blocks as transistors, the core with wire-load
-estimates, no layout extracted yet), and each names the bench that made it.
-The verdict of that run was SIGNOFF OPEN: every row was met except the two
-model rows, which stand in signoff/pending.
+with mixer_core drawn and extracted (capacitance only) and rf_input,
+lo_buffer and bias on the schematic, and each names the bench that made it.
+signoff words such a figure as met on the schematic, because three of the
+four blocks are schematics. The verdict of that run was SIGNOFF OPEN: every
+row was met except the two model rows, which stand in signoff/pending. The
+drawn core's own configuration, `signoff run signoff/mixer_core.toml`, gave
+SIGNOFF PASS: zero DRC errors in the KLayout deck and Magic's rules, an LVS
+match, high-mode gain of 21.5 to 24.5 dB at the three corners and the
+planted layout fault caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| High-mode conversion gain | at least 14 dB | 23.03 dB | 24.48 dB | 21.21 dB | gain |
-| Gain step, low to high mode | 6 to 10 dB | 7.47 dB | 7.27 dB | 7.51 dB | gain |
-| VDD - VCM after trim, high mode | 0.86 to 0.94 V | 0.897 V | 0.921 V | 0.886 V | trim |
-| VDD - VCM after trim, low mode | 0.86 to 0.94 V | 0.897 V | 0.921 V | 0.886 V | trim |
-| VDD - VCM after trim, 8 mismatch samples at -40 and 85 C, 1.62 and 1.98 V | 0.86 to 0.94 V | 0.876 to 0.923 V | | | trim |
-| VDD - VCM at code 1000, untrimmed | printed | 0.897 V | 0.902 V | 0.886 V | trim |
-| VDD - VCM at code 1000, mismatch samples | printed | 0.842 to 0.933 V | | | trim |
-| Worst S11, 2.405 to 2.480 GHz | at most -10 dB | -28.8 dB | -19.1 dB | -19.2 dB | s11 |
+| High-mode conversion gain | at least 14 dB | 23.68 dB | 24.99 dB | 22.02 dB | gain |
+| Gain step, low to high mode | 6 to 10 dB | 8.03 dB | 7.83 dB | 8.04 dB | gain |
+| VDD - VCM after trim, high mode | 0.86 to 0.94 V | 0.899 V | 0.914 V | 0.900 V | trim |
+| VDD - VCM after trim, low mode | 0.86 to 0.94 V | 0.898 V | 0.914 V | 0.900 V | trim |
+| VDD - VCM after trim, 8 mismatch samples at -40 and 85 C, 1.62 and 1.98 V | 0.86 to 0.94 V | 0.881 to 0.917 V | | | trim |
+| VDD - VCM at code 1000, untrimmed | printed | 0.899 V | 0.901 V | 0.901 V | trim |
+| VDD - VCM at code 1000, mismatch samples | printed | 0.854 to 0.951 V | | | trim |
+| Worst S11, 2.405 to 2.480 GHz | at most -10 dB | -23.5 dB | -15.6 dB | -24.4 dB | s11 |
 | Low-mode IIP3 | at least -10 dBm | not built | | | model |
-| SSB noise figure, high mode (estimate from .noise at the switch states) | at most 18 dB | 16.07 dB | 14.31 dB | 17.44 dB | noise |
-| Total power, high and low mode | at most 12 mW | 6.11 mW | | | power |
-| 2.4025 GHz tone into the 2.5 MHz IF, high mode | at least 14 dB | 23.03 dB | | | iftone |
+| SSB noise figure, high mode (estimate from .noise at the switch states) | at most 18 dB | 14.47 dB | 12.81 dB | 15.78 dB | noise |
+| Total power, high and low mode | at most 12 mW | 9.44 mW | | | power |
+| 2.4025 GHz tone into the 2.5 MHz IF, high mode | at least 14 dB | 23.67 dB | | | iftone |
 | Model gain minus transistor gain | within 1 dB | not built | | | model |
-| Smallest phase margin (OTA 1, OTA 2, LO input stage) | at least 45 deg | 68.3 deg | 70.6 deg | 67.8 deg | stability |
-| Start-up after a 1 us supply ramp | at most 10 us | 1.32 us | 2.12 us | 1.29 us | startup |
+| Smallest phase margin (OTA 1, OTA 2, LO input stage) | at least 45 deg | 70.2 deg | 72.2 deg | 69.8 deg | stability |
+| Start-up after a 1 us supply ramp | at most 10 us | 1.28 us | 2.14 us | 1.33 us | startup |
 
 The stretch rows read as follows: the gain exceeds 18 dB at every corner,
-and the noise figure misses 14 dB at every corner. Of the 6.11 mW at tt,
-the LO buffer draws 1.91 mW, mixer_core 3.65 mW and the bias block
-0.54 mW (power bench). The LO drive swings from 0.04 to 1.77 V at tt,
-0.02 to 1.57 V at ss_cold and 0.10 to 1.93 V at ff_hot (gain bench).
+and the noise figure misses 14 dB at tt and ff_hot. Of the 9.44 mW at tt,
+the LO buffer draws 2.87 mW, mixer_core 5.89 mW and the bias block
+0.67 mW (power bench). The LO drive swings from 0.01 to 1.80 V at tt,
+0.00 to 1.59 V at ss_cold and 0.05 to 1.95 V at ff_hot (gain bench).
 Two rows of this project's own hold cases of the plan's review: the OTA 2
 error stays within 4.7 mV of its reference (limit 8 mV, stability bench)
 and the noise bench's source reads exactly 290 K at every corner (noise
 bench).
+
+The extracted wiring capacitance of the drawn core is given below against
+the plan's parasitic budget, summed from the capacitors of the
+`signoff extract` netlist. The source nodes and outputs exceed their
+targets, and the figures above include them.
+
+| Net | Extracted | Budget |
+|---|---|---|
+| src_a, src_b | 62.0, 61.4 fF | at most 25 fF, equal within 2 % |
+| gate_p, gate_n | 32.9, 32.3 fF | at most 25 fF, equal within 2 % |
+| drv_p, drv_n | 8.0, 8.0 fF | at most 15 fF |
+| if_p, if_n | 121.8, 123.7 fF | at most 30 fF |
+
+Each output includes 43 fF that Magic extracts between the plates of the
+22 x 22 um filter MIM, beside about 78 fF of wiring from the pairs to the
+load and filter. The source nodes carry the pairs' own metal 1 and local
+interconnect strips at 0.54 um pitch, and their coupling to the outputs and
+to each other. The replica's source-node capacitor is 1/16 of the extracted
+62 fF (review finding N4).
+
+The crossing corners (doc/crossings.rst) and the mismatch run at the three
+sign-off corners (doc/mismatch.rst) are recorded outside CI.
 
 ## 2. Set-up
 
