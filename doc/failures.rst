@@ -169,9 +169,11 @@ at ff_hot against 18 dB), and the aim before drawing the core was at most
 impedance level: 1.5 times the device width, switch width and PMOS source
 current, with R_CM and R_D at two thirds. Gain and common mode stay put,
 and every IF noise source falls by 1.5 referred to the input. The estimate
-became 14.45 dB at tt, 12.77 dB at ss_cold and 15.77 dB at ff_hot, and the
-total power 8.47 mW at tt (noise and power benches). The crossings are in
-the crossing record.
+became 14.45 dB at tt, 12.77 dB at ss_cold and 15.77 dB at ff_hot on the
+schematic, and 14.47, 12.81 and 15.78 dB with the core extracted (noise
+bench). This first attempt met the 17.0 dB aim, and the worst crossing on
+the schematic read 15.91 dB (ss, 85 C, 1.62 V). The power is 9.44 mW at tt
+after the LO chain changes below (power bench, extracted core).
 
 7.1 A small first LO inverter stalled the chain at ss_cold
    With inverter 1 at half of inverter 2 (3 / 0.15 and 6 / 0.35 against
@@ -198,4 +200,28 @@ the crossing record.
    tt, ss_cold and ff_hot). The schematic core fingers now carry the
    junctions of the drawn units of two (half a drain strip, a whole source
    strip).
+
+7.3 Source nodes short of their high level at ss, 85 C and 1.62 V
+   The start-up bench printed no figure at this crossing, because a source
+   node missed one of its levels in some LO period. A short transient
+   showed drv falling only to 0.27 V and the source nodes rising only to
+   0.61 V, short of the VDD/2 that the bench requires. With the second
+   inverter at 6 / 0.15 over a 9 / 0.15 footer, the stacked pull-down
+   could not discharge drv within a half period. A PMOS of 16 um in the
+   second inverter made it worse (drv stopped at 0.16 V and the nodes at
+   0.73 V), because the crowbar current grew with it. The second inverter
+   is now 10 / 0.15 and 14 / 0.35 over a 15 / 0.15 footer, and inverter 1
+   is 5 / 0.15 and 10 / 0.35 so that mid still reaches near both rails
+   for the LO-loss flag. The source node then sits under 0.1 V for 34 %
+   of the period and over VDD/2 for 21 % at that crossing (transient of
+   the gain deck), and drv swings 0.00 to 1.59 V at ss_cold (gain bench,
+   extracted core).
+
+7.4 Extracted source nodes twice the estimate
+   The extracted src_a and src_b carry 62 fF against the 30 fF estimate,
+   mostly the pairs' own metal 1 and local interconnect strips and their
+   coupling to the outputs. With the replica's source-node capacitor at
+   1.9 fF, 1/16 of the estimate, the extracted core sat 12 mV below the
+   replica at tt and 13 mV below at ff_hot (gain bench, low mode). At
+   3.9 fF, 1/16 of the extracted load, the offsets are -1.3 and +1.2 mV.
 

@@ -38,7 +38,7 @@ four blocks are schematics. The verdict of that run was SIGNOFF OPEN: every
 row was met except the two model rows, which stand in signoff/pending. The
 drawn core's own configuration, `signoff run signoff/mixer_core.toml`, gave
 SIGNOFF PASS: zero DRC errors in the KLayout deck and Magic's rules, an LVS
-match, high-mode gain of 21.5 to 24.5 dB at the three corners and the
+match, high-mode gain of 22.0 to 25.0 dB at the three corners and the
 planted layout fault caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -71,7 +71,7 @@ bench).
 
 The extracted wiring capacitance of the drawn core is given below against
 the plan's parasitic budget, summed from the capacitors of the
-`signoff extract` netlist. The source nodes and outputs exceed their
+`signoff extract` netlist (doc/layout.rst describes the drawing). The source nodes and outputs exceed their
 targets, and the figures above include them.
 
 | Net | Extracted | Budget |
