@@ -48,38 +48,43 @@ MISMATCH_CORES           ?= 2
 MISMATCH_AT_tt           ?= --at temp=27 --at vdd=1.8
 MISMATCH_DOC             ?= doc/mismatch.rst
 
-# s11_post.py needs scikit-rf from the project's venv
-crossings mismatch: export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+VENV          := build/venv
+CROSSING_RUNS := build/crossings
+MISMATCH_RUNS := build/mismatch
+VALUES        := spec/values.csv
 
-crossings: $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner)/spec/values.csv))
-	python3 sweeps/table.py crossings $(CROSSINGS) build/crossings $(CROSSINGS_DOC) \
+# s11_post.py needs scikit-rf from the project's venv
+crossings mismatch: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+crossings: $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSING_RUNS)/$(bench)/$(corner)/$(VALUES)))
+	python3 sweeps/table.py crossings $(CROSSINGS) $(CROSSING_RUNS) $(CROSSINGS_DOC) \
 	  --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS)
 
-mismatch: $(foreach corner,$(MISMATCH_CORNERS),build/mismatch/$(corner)/spec/values.csv)
-	python3 sweeps/table.py mismatch $(CONFIG) build/mismatch $(MISMATCH_DOC) \
+mismatch: $(foreach corner,$(MISMATCH_CORNERS),$(MISMATCH_RUNS)/$(corner)/$(VALUES))
+	python3 sweeps/table.py mismatch $(CONFIG) $(MISMATCH_RUNS) $(MISMATCH_DOC) \
 	  --corners $(MISMATCH_CORNERS)
 
 # one run per bench and crossing
 # A run that misses a row exits 1 but still writes its table, which records
 # the miss, so the error is ignored here and the table script stops on any
 # run that wrote nothing.
-build/crossings/%/spec/values.csv:
-	@test -x build/venv/bin/python || { echo "crossings: build/venv with scikit-rf is missing" >&2; exit 1; }
-	rm -rf build/crossings/$*
-	mkdir -p $(dir build/crossings/$*)
+$(CROSSING_RUNS)/%/$(VALUES):
+	@test -x $(VENV)/bin/python || { echo "crossings: $(VENV) with scikit-rf is missing" >&2; exit 1; }
+	rm -rf $(CROSSING_RUNS)/$*
+	mkdir -p $(dir $(CROSSING_RUNS)/$*)
 	-signoff sim $(CROSSINGS) $(firstword $(subst /, ,$*)) --corner $(lastword $(subst /, ,$*)) \
-	  --out build/crossings/$* > build/crossings/$*.log 2>&1
+	  --out $(CROSSING_RUNS)/$* > $(CROSSING_RUNS)/$*.log 2>&1
 
 # one trim run per corner, every sample held over the rows' own supply
 # and temperature points
 # The tt samples are read at 27 C and 1.8 V only. At the rows' four points
 # the 100 samples would be 400 trim runs, about 18 CPU hours on the
 # extracted core.
-build/mismatch/%/spec/values.csv:
-	rm -rf build/mismatch/$*
-	mkdir -p build/mismatch
+$(MISMATCH_RUNS)/%/$(VALUES):
+	rm -rf $(MISMATCH_RUNS)/$*
+	mkdir -p $(MISMATCH_RUNS)
 	-signoff sim $(CONFIG) trim --corner $* --samples $(MISMATCH_SAMPLES_$*) $(MISMATCH_AT_$*) \
-	  -j $(MISMATCH_CORES) --out build/mismatch/$* > build/mismatch/$*.log 2>&1
+	  -j $(MISMATCH_CORES) --out $(MISMATCH_RUNS)/$* > $(MISMATCH_RUNS)/$*.log 2>&1
 
 # ----------------------------------------------------------------------------
 # Layout of mixer_core
