@@ -29,18 +29,18 @@ The first review found the following faults, each with a failing case.
        core runs 86 to 137 uA per side below it (185 mV of drop at tt).
      - Blocks row 3
      - The replica pairs are switched by drv_p and drv_n through their own
-       switch inverters. With the real LO buffer the core drop follows the
-       replica drop within +1 mV at tt, +6 mV at ss_cold and -14 mV at
-       ff_hot (settle runs, schematic), after the fixes of failure notes
-       4.3 and 4.6.
+       switch inverters. With the real LO buffer and the core extracted,
+       the untrimmed drop at code 1000 is 0.899 V at tt, 0.901 V at
+       ss_cold and 0.901 V at ff_hot (trim bench), after the fixes of
+       failure notes 4.3, 4.6, 7.2 and 7.4.
      - trim bench at every corner and in the mismatch rows
    * - R2
      - A replica switch scaled with the device and not with the pair leaves
        the core 15 % below the replica.
      - Blocks row 3
      - Every replica device is scaled to the current it carries. The
-       replica switch is 1/16 of the core switch, widened from 1.5 to 1.6 um
-       for the junction of its single finger.
+       replica switch is 1/16 of the core switch, widened from 2.25 to
+       2.37 um for the drain junction of its single finger.
      - cm_untrimmed figure of the trim bench
    * - R3
      - Core flicker noise lands directly at the IF, giving an SSB noise
@@ -48,41 +48,44 @@ The first review found the following faults, each with a failing case.
      - Blocks row 6
      - Core pairs of nfet_01v8_lvt, a low-gm PMOS load at L = 1 um, a
        degenerated trim sink, and flicker weighted by 1/4 in the estimate.
-       Core flicker is 2.4 % of the output noise and the estimate is
-       16.07 dB at tt and 17.44 dB at ff_hot (noise bench).
+       Core flicker is 2.6 % of the output noise and the estimate is
+       14.47 dB at tt and 15.78 dB at ff_hot (noise bench, extracted
+       core).
      - noise bench at every corner, tests/test_noise_post.py
    * - R4
      - The switch-inverter power was under-budgeted, 11.0 mW at L = 0.30 um.
      - Degrades margin on row 7
      - Core L = 0.25 um, switch PMOS sized only for turn-off, and the power
-       bench prints each block's share. Total 6.11 mW at tt (power bench).
+       bench prints each block's share. Total 9.44 mW at tt, of which
+       mixer_core draws 5.89 mW (power bench, extracted core).
      - power_high and power_low
    * - R5
      - The R_D switch has only 0.9 V of gate drive, so a standard 3 um
        switch gives a 4.2 dB step at ss_cold.
      - Blocks row 2
-     - nfet_01v8_lvt switch of 60 / 0.15, its on-resistance counted in
-       R_D. The step is 7.47 dB at tt, 7.27 dB at ss_cold and 7.51 dB at
-       ff_hot (gain bench).
+     - nfet_01v8_lvt switch of 90 / 0.15, its on-resistance counted in
+       R_D. The step is 8.03 dB at tt, 7.83 dB at ss_cold and 8.04 dB at
+       ff_hot (gain bench, extracted core).
      - gain_step at every corner
    * - R6
      - The self-biased LO inverter has no overdrive at ss_cold with
        standard devices.
      - Likely blocks rows 1 and 3
-     - Both LO inverters are lvt. drv swings 0.02 to 1.57 V at ss_cold
-       (gain bench), within 10 % of both rails.
+     - Both LO inverters are lvt. drv swings 0.00 to 1.59 V at ss_cold
+       (gain bench, extracted core), within 10 % of both rails.
      - gain bench prints drv_min_v and drv_max_v at every corner
    * - R7
      - The OTA input pairs are out of range at the corners.
      - Blocks every row if a loop leaves its range
      - Chosen by DC sweeps at ss_cold and ff_hot. OTA 1 has a standard PMOS
        pair at L = 0.5 um and OTA 2 an lvt PMOS pair; see the failure notes
-       4.1 and 4.2. Phase margins are 68 to 94 degrees.
+       4.1 and 4.2. The smallest phase margin is 69.8 degrees at the
+       corners and 65.5 degrees at the crossings.
      - stability and startup at every corner
    * - R8
      - A model that takes the commutation from drv reads up to 1 dB high.
      - Degrades margin on model_gain
-     - Not built yet. The model will take the commutation factor from a
+     - Not built yet. The model is to take the commutation factor from a
        core drain current in a transient with the switch inverters.
      - model_gain, listed in signoff/pending
    * - R9
@@ -97,9 +100,13 @@ The first review found the following faults, each with a failing case.
      - Degrades the start-up row to no check
      - The end state is judged against the intended operating point, the
        LO is switched on after the ramp, and a run that has not settled 1 us
-       before its end prints no figure. Settling takes 1.29 to 2.12 us
-       (startup bench). The swapped-OTA 2 fault is not planted yet.
-     - startup at every corner; the fault is listed in signoff/pending
+       before its end prints no figure. Settling takes 1.28 to 2.14 us
+       (startup bench, extracted core). Swapped OTA 2 inputs are planted
+       as a fault and leave vb dead; the start-up run then prints no
+       figure, and the fault is aimed at the noise bench, whose estimate
+       reads 107 to 130 dB, because a start-up run takes 12 minutes.
+     - startup at every corner; the fault entry of
+       signoff/estuary_mixer.toml
 
 2. Findings of the second review
 ================================
