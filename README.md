@@ -64,10 +64,12 @@ and the noise figure misses 14 dB at tt and ff_hot. Of the 9.44 mW at tt,
 the LO buffer draws 2.87 mW, mixer_core 5.89 mW and the bias block
 0.67 mW (power bench). The LO drive swings from 0.01 to 1.80 V at tt,
 0.00 to 1.59 V at ss_cold and 0.05 to 1.95 V at ff_hot (gain bench).
-Two rows of this project's own hold cases of the plan's review: the OTA 2
-error stays within 4.7 mV of its reference (limit 8 mV, stability bench)
-and the noise bench's source reads exactly 290 K at every corner (noise
-bench).
+Three rows of this project's own hold cases of the plan's review and of
+the crossings: the OTA 2 error stays within 4.7 mV of its reference (limit
+8 mV, stability bench), the noise bench's source reads exactly 290 K at
+every corner (noise bench), and start-up at ss, 1.62 V and 85 C, where the
+LO chain once failed, settles in 1.61 us (limit 10 us, startup bench, run
+of that row alone).
 
 The extracted wiring capacitance of the drawn core is given below against
 the plan's parasitic budget, summed from the capacitors of the
