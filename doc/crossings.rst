@@ -13,6 +13,16 @@ schematic, as in the sign-off configuration, and hold the specification's
 limits unchanged. signoff words the status of such a figure as met on the
 schematic, because three of the four blocks are schematics.
 
+Every row was met at every crossing in the run of section 4. The worst
+figures were a high-mode gain of 22.68 dB and a noise estimate of
+15.94 dB at ss_hot_low_vdd, S11 of -15.48 dB and a phase margin of
+65.9 degrees at ff_cold_high_rc, and a trimmed drop of 0.888 to 0.916 V.
+An earlier run of this set, before the second LO inverter was widened,
+found start-up at ss_hot_low_vdd unsettled, because the source nodes
+missed their high level (failure note 7.3). That case is kept in the
+sign-off configuration as the row startup_ss_hot, at the ss_cold corner
+held at 85 C.
+
 1. Crossings
 ============
 
@@ -126,7 +136,7 @@ folder. The whole set is made with
 
 ::
 
-    make -j2 crossings
+    make -j3 crossings
 
 which runs
 
@@ -141,10 +151,10 @@ values.csv stops the table, and the next ``make crossings`` repeats only
 the runs without one. The s11 post script needs scikit-rf from build/venv,
 which .ci/run creates.
 
-One crossing took about 10 CPU minutes on the schematic at ff_hot_low_vdd,
-of which the start-up run took 7.7, the trim run 1.7 and the gain run 0.9.
-The stability, s11 and noise runs took 3 s each. The whole set is therefore
-about 52 CPU minutes, or 30 minutes on 2 cores.
+One crossing takes about 17 CPU minutes with the core extracted, of which
+the start-up run takes 12, the trim run 2.8 and the gain run 1.8. The
+stability, s11 and noise runs take a few seconds each. The whole set is
+therefore about 85 CPU minutes, or 30 minutes with ``make -j3 crossings``.
 
 A ``signoff run`` of sweeps/crossings.toml works as well, with the note
 that its limits are its own, but it gives one status for each row over all
@@ -176,211 +186,211 @@ the log of its run.
      - Run
    * - gain_high
      - ss_cold_typ_rc
-     - 24.08 dB
+     - 24.27 dB
      - at least 14 dB
      - met on the schematic
      - build/crossings/gain/ss_cold_typ_rc
    * - gain_high
      - ff_hot_low_vdd
-     - 22.33 dB
+     - 22.68 dB
      - at least 14 dB
      - met on the schematic
      - build/crossings/gain/ff_hot_low_vdd
    * - gain_high
      - ss_hot_low_vdd
-     - 21.75 dB
+     - 22.70 dB
      - at least 14 dB
      - met on the schematic
      - build/crossings/gain/ss_hot_low_vdd
    * - gain_high
      - ss_cold_low_rc
-     - 23.28 dB
+     - 23.44 dB
      - at least 14 dB
      - met on the schematic
      - build/crossings/gain/ss_cold_low_rc
    * - gain_high
      - ff_cold_high_rc
-     - 25.02 dB
+     - 25.15 dB
      - at least 14 dB
      - met on the schematic
      - build/crossings/gain/ff_cold_high_rc
    * - gain_step
      - ss_cold_typ_rc
-     - 7.815 dB
+     - 7.848 dB
      - at least 6, at most 10 dB
      - met on the schematic
      - build/crossings/gain/ss_cold_typ_rc
    * - gain_step
      - ff_hot_low_vdd
-     - 7.823 dB
+     - 7.846 dB
      - at least 6, at most 10 dB
      - met on the schematic
      - build/crossings/gain/ff_hot_low_vdd
    * - gain_step
      - ss_hot_low_vdd
-     - 7.933 dB
+     - 8.026 dB
      - at least 6, at most 10 dB
      - met on the schematic
      - build/crossings/gain/ss_hot_low_vdd
    * - gain_step
      - ss_cold_low_rc
-     - 7.925 dB
+     - 7.946 dB
      - at least 6, at most 10 dB
      - met on the schematic
      - build/crossings/gain/ss_cold_low_rc
    * - gain_step
      - ff_cold_high_rc
-     - 7.780 dB
+     - 7.787 dB
      - at least 6, at most 10 dB
      - met on the schematic
      - build/crossings/gain/ff_cold_high_rc
    * - cm_high
      - ss_cold_typ_rc
-     - 0.9069 V
+     - 0.9156 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ss_cold_typ_rc
    * - cm_high
      - ff_hot_low_vdd
-     - 0.8876 V
+     - 0.8888 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ff_hot_low_vdd
    * - cm_high
      - ss_hot_low_vdd
-     - 0.8920 V
+     - 0.9000 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ss_hot_low_vdd
    * - cm_high
      - ss_cold_low_rc
-     - 0.9026 V
+     - 0.8991 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ss_cold_low_rc
    * - cm_high
      - ff_cold_high_rc
-     - 0.9079 V
+     - 0.9117 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ff_cold_high_rc
    * - cm_low
      - ss_cold_typ_rc
-     - 0.9067 V
+     - 0.9152 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ss_cold_typ_rc
    * - cm_low
      - ff_hot_low_vdd
-     - 0.8873 V
+     - 0.8884 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ff_hot_low_vdd
    * - cm_low
      - ss_hot_low_vdd
-     - 0.8915 V
+     - 0.8995 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ss_hot_low_vdd
    * - cm_low
      - ss_cold_low_rc
-     - 0.9025 V
+     - 0.8991 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ss_cold_low_rc
    * - cm_low
      - ff_cold_high_rc
-     - 0.9075 V
+     - 0.9110 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ff_cold_high_rc
    * - s11
      - ss_cold_typ_rc
-     - -26.04 dB
+     - -23.48 dB
      - at most -10 dB
      - met on the schematic
      - build/crossings/s11/ss_cold_typ_rc
    * - s11
      - ff_hot_low_vdd
-     - -25.23 dB
+     - -22.86 dB
      - at most -10 dB
      - met on the schematic
      - build/crossings/s11/ff_hot_low_vdd
    * - s11
      - ss_hot_low_vdd
-     - -25.90 dB
+     - -23.34 dB
      - at most -10 dB
      - met on the schematic
      - build/crossings/s11/ss_hot_low_vdd
    * - s11
      - ss_cold_low_rc
-     - -21.43 dB
+     - -22.57 dB
      - at most -10 dB
      - met on the schematic
      - build/crossings/s11/ss_cold_low_rc
    * - s11
      - ff_cold_high_rc
-     - -16.37 dB
+     - -15.48 dB
      - at most -10 dB
      - met on the schematic
      - build/crossings/s11/ff_cold_high_rc
    * - nf_high
      - ss_cold_typ_rc
-     - 12.82 dB
+     - 12.85 dB
      - at most 18 dB
      - met on the schematic
      - build/crossings/noise/ss_cold_typ_rc
    * - nf_high
      - ff_hot_low_vdd
-     - 15.70 dB
+     - 15.73 dB
      - at most 18 dB
      - met on the schematic
      - build/crossings/noise/ff_hot_low_vdd
    * - nf_high
      - ss_hot_low_vdd
-     - 15.91 dB
+     - 15.94 dB
      - at most 18 dB
      - met on the schematic
      - build/crossings/noise/ss_hot_low_vdd
    * - nf_high
      - ss_cold_low_rc
-     - 12.99 dB
+     - 13.01 dB
      - at most 18 dB
      - met on the schematic
      - build/crossings/noise/ss_cold_low_rc
    * - nf_high
      - ff_cold_high_rc
-     - 12.42 dB
+     - 12.45 dB
      - at most 18 dB
      - met on the schematic
      - build/crossings/noise/ff_cold_high_rc
    * - phase_margin
      - ss_cold_typ_rc
-     - 72.05 deg
+     - 72.34 deg
      - at least 45 deg
      - met on the schematic
      - build/crossings/stability/ss_cold_typ_rc
    * - phase_margin
      - ff_hot_low_vdd
-     - 72.86 deg
+     - 73.07 deg
      - at least 45 deg
      - met on the schematic
      - build/crossings/stability/ff_hot_low_vdd
    * - phase_margin
      - ss_hot_low_vdd
-     - 73.85 deg
+     - 74.02 deg
      - at least 45 deg
      - met on the schematic
      - build/crossings/stability/ss_hot_low_vdd
    * - phase_margin
      - ss_cold_low_rc
-     - 70.20 deg
+     - 70.54 deg
      - at least 45 deg
      - met on the schematic
      - build/crossings/stability/ss_cold_low_rc
    * - phase_margin
      - ff_cold_high_rc
-     - 65.50 deg
+     - 65.93 deg
      - at least 45 deg
      - met on the schematic
      - build/crossings/stability/ff_cold_high_rc
@@ -416,31 +426,31 @@ the log of its run.
      - build/crossings/stability/ff_cold_high_rc
    * - startup
      - ss_cold_typ_rc
-     - 1.931 us
+     - 1.949 us
      - at most 10 us
      - met on the schematic
      - build/crossings/startup/ss_cold_typ_rc
    * - startup
      - ff_hot_low_vdd
-     - 1.317 us
+     - 1.324 us
      - at most 10 us
      - met on the schematic
      - build/crossings/startup/ff_hot_low_vdd
    * - startup
      - ss_hot_low_vdd
-     - no figure
+     - 1.484 us
      - at most 10 us
-     - not measured
+     - met on the schematic
      - build/crossings/startup/ss_hot_low_vdd
    * - startup
      - ss_cold_low_rc
-     - 1.642 us
+     - 1.653 us
      - at most 10 us
      - met on the schematic
      - build/crossings/startup/ss_cold_low_rc
    * - startup
      - ff_cold_high_rc
-     - 1.351 us
+     - 1.353 us
      - at most 10 us
      - met on the schematic
      - build/crossings/startup/ff_cold_high_rc
