@@ -130,6 +130,20 @@ draws the layout, runs `signoff run` on each configuration in signoff/
 (estuary_mixer.toml for the whole IP, mixer_core.toml for the drawn core
 with its DRC and LVS) and prints signoff/pending.
 
+The CPU time of one run of each bench with the core extracted is given
+below (sign-off run on 8 cores). The start-up bench is listed first in the
+configuration, so that its four runs overlap the 35 trim runs.
+
+| Bench | Runs in CI | CPU per run |
+|---|---|---|
+| startup | 4 | 12 min |
+| trim | 35 | 2.8 min |
+| gain | 3, and 3 in mixer_core.toml | 1.8 min |
+| iftone | 1 | 2.2 min |
+| power | 1 | 1.4 min |
+| s11, noise, stability | 3 each, and 3 noise runs of the planted fault | under 5 s |
+
+
 ## 3. Pins
 
 The IP has the following pins. Digital pins are static CMOS levels.
