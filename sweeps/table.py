@@ -193,7 +193,7 @@ def mismatch_lines(config, runs, corners):
         values = read_values(folder / "spec" / "values.csv")
         table = read_table(folder / "spec" / "table.md")
         samples, points = sample_count(values, corner)
-        cells = [corner, f"{samples} at {points} points"]
+        cells = [corner, f"{samples} at {points} point{'' if points == 1 else 's'}"]
         for name in MISMATCH_ROWS:
             line = table.get(by_name[name]["about"])
             if line is None:

@@ -90,8 +90,14 @@ interconnect strips at 0.54 um pitch, and their coupling to the outputs and
 to each other. The replica's source-node capacitor is 1/16 of the extracted
 62 fF (review finding N4).
 
-The crossing corners (doc/crossings.rst) and the mismatch run at the three
-sign-off corners (doc/mismatch.rst) are recorded outside CI.
+Two records are kept outside CI, both with the core extracted. At the five
+crossing corners of doc/crossings.rst every row is met; the worst figures
+are 22.68 dB of gain and a 15.94 dB noise estimate at ss, 85 C and 1.62 V,
+and -15.48 dB of S11 at ff, -40 C and 1.98 V with high passives. In the
+mismatch run of doc/mismatch.rst, 30 samples at ss_cold and at ff_hot, each
+held over -40 and 85 C and 1.62 and 1.98 V, stay within 0.873 to 0.922 V
+after trim, and their untrimmed drop spreads from 0.851 to 0.974 V. At tt,
+60 samples were run at 27 C and 1.8 V, not the 100 asked, for lack of CPU.
 
 ## 2. Set-up
 
