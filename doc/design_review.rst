@@ -221,7 +221,9 @@ blocks on the schematic.
        the 30-minute limit of a run would fail on a time-out.
      - Degrades margin on the 30-minute aim
      - Measured on the extracted core and given in the README. The
-       start-up bench sets its own limit of minutes. The trim search still
+       start-up bench is listed first, so that its runs overlap the trim
+       runs, and sets its own limit of 45 minutes. .ci/run took 1507 s on
+       8 cores on a clean clone. The trim search still
        steps through all 16 codes, because the 300 ns of settling before
        the first code, not the code windows, takes most of a run.
      - the wall time that .ci/run prints
