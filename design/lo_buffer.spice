@@ -52,8 +52,8 @@ XRF bias mid vss sky130_fd_pr__res_high_po w=0.35 l=50
 * lvt both, since Vtn + |Vtp| of the standard devices is above 1.62 V at
 * ss and -40 C. Sized for the gate of the second inverter at a fanout of
 * 1.5. The LO-loss flag charges to the mid peak less a PMOS threshold, so
-* mid must swing near both rails; at a fanout of 2 or more it stayed at
-* 0.85 V at ss_cold and the footers left drv stuck high.
+* mid must swing near both rails; at a fanout of 2 (3 / 6 driving 6 / 12)
+* it stayed at 0.85 V at ss_cold and the footers left drv stuck high.
 XN out in vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2
 XP out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
@@ -72,7 +72,8 @@ XP out in vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 
 
 * footer, off without an LO
 * In series with the driver it also slows the drv fall, which gives the
-* make-before-break overlap of about 10 % of the period
+* make-before-break overlap; its width was not measured again after the
+* second inverter was widened
 XF foot flag vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=2 ad=2.18 as=4.35 pd=15.6 ps=31.2
 
 .ends lo_second

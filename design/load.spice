@@ -17,7 +17,8 @@ XMSN if_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=24 ad=6.96 as=7.54
 
 * gain-mode resistor
 * Two halves joined by the switch in low mode. lvt because its gate drive
-* is only VDD - VCM = 0.9 V; W 90 gives about 115 ohm at tt.
+* is only VDD - VCM = 0.9 V; W 90 gives about 115 ohm at tt, scaled from
+* the 170 ohm of a 60 um switch.
 XRDP if_p rd_p vss sky130_fd_pr__res_high_po w=1.41 l=2.05
 XRDN rd_n if_n vss sky130_fd_pr__res_high_po w=1.41 l=2.05
 XMD rd_p mode_b rd_n vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=103 ps=103
