@@ -87,6 +87,38 @@ $(MISMATCH_RUNS)/%/$(VALUES):
 	  -j $(MISMATCH_CORES) --out $(MISMATCH_RUNS)/$* > $(MISMATCH_RUNS)/$*.log 2>&1
 
 # ----------------------------------------------------------------------------
+# Two-tone test
+# ----------------------------------------------------------------------------
+# One low-mode run per tone level at tt, on the drawn core. A level is given
+# in dBm per tone with m for the minus sign (m30 is -30 dBm). make -j2
+# twotone runs both levels at once. Give MODEL_IIP3=DBM to compare with the
+# model.
+
+.PHONY: twotone
+
+TWOTONE         := sweeps/twotone.toml
+TWOTONE_LEVELS  ?= m30 m20
+TWOTONE_RUNS    := build/twotone
+TWOTONE_DOC     ?= doc/twotone.rst
+MODEL_IIP3      ?=
+
+twotone: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+twotone: $(foreach level,$(TWOTONE_LEVELS),$(TWOTONE_RUNS)/$(level)/$(VALUES))
+	python3 sweeps/twotone.py $(foreach level,$(TWOTONE_LEVELS),$(TWOTONE_RUNS)/$(level)) \
+	  --doc $(TWOTONE_DOC) $(if $(MODEL_IIP3),--model-iip3 $(MODEL_IIP3))
+
+# one run per level
+# A failed run loses its values.csv, so that the next make repeats it.
+$(TWOTONE_RUNS)/%/$(VALUES):
+	@test -s build/gds/mixer_core.gds || { echo "twotone: build/gds/mixer_core.gds is missing, run make layout" >&2; exit 1; }
+	rm -rf $(TWOTONE_RUNS)/$*
+	mkdir -p $(TWOTONE_RUNS)
+	signoff sim $(TWOTONE) twotone --corner tt --at pin_dbm=$(subst m,-,$*) \
+	  --out $(TWOTONE_RUNS)/$* > $(TWOTONE_RUNS)/$*.log 2>&1 \
+	  || { rm -f $@; tail -5 $(TWOTONE_RUNS)/$*.log >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
 # Layout of mixer_core
 # ----------------------------------------------------------------------------
 
@@ -103,3 +135,63 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/png.py
+
+# ----------------------------------------------------------------------------
+# Sweeps
+# ----------------------------------------------------------------------------
+# Whole mixer with mixer_core extracted, outside CI. make layout must have
+# written build/gds/mixer_core.gds first. As with the crossings, a second make
+# redoes only the runs that left no values.csv, and make -j2 sweeps runs two
+# at a time.
+
+.PHONY: sweeps plots
+
+SWEEPS        := sweeps/sweeps.toml
+SWEEP_RUNS    := build/sweeps
+SWEEP_RF_MHZ  ?= 2405 2430 2455 2480
+SWEEP_LO_MV   ?= 150 200 300 400 500
+SWEEP_CORNERS ?= tt ss_cold ff_hot
+SWEEP_MODEL   ?=
+SWEEPS_DOC    ?= doc/sweeps.rst
+
+SWEEP_NAMES := $(foreach mhz,$(SWEEP_RF_MHZ),tone_high_$(mhz) tone_low_$(mhz)) \
+               $(foreach mv,$(SWEEP_LO_MV),lo_$(mv)) \
+               $(foreach corner,$(SWEEP_CORNERS),s11_$(corner) trim_$(corner))
+
+# records.py and s11_post.py read Touchstone with scikit-rf from the venv
+sweeps plots: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+sweeps: $(foreach name,$(SWEEP_NAMES),$(SWEEP_RUNS)/$(name)/$(VALUES))
+	python3 sweeps/records.py $(SWEEP_RUNS) $(SWEEP_RUNS)/results.json $(SWEEPS_DOC) \
+	  --rf-mhz $(SWEEP_RF_MHZ) --lo-mv $(SWEEP_LO_MV) --corners $(SWEEP_CORNERS) \
+	  $(if $(SWEEP_MODEL),--model $(SWEEP_MODEL))
+
+plots:
+	python3 sweeps/plots.py $(SWEEP_RUNS)/results.json doc
+
+# one signoff sim per point
+# A run's error is ignored here so that the other runs go on. records.py
+# then lists the run that gave no figure and exits 1. Remove a run's folder
+# to make it again.
+define sweep_run
+@test -x $(VENV)/bin/python || { echo "sweeps: $(VENV) with scikit-rf is missing" >&2; exit 1; }
+@test -s build/gds/mixer_core.gds || { echo "sweeps: run make layout first" >&2; exit 1; }
+rm -rf $(SWEEP_RUNS)/$(1)
+mkdir -p $(SWEEP_RUNS)
+-signoff sim $(2) --out $(SWEEP_RUNS)/$(1) > $(SWEEP_RUNS)/$(1).log 2>&1
+endef
+
+$(SWEEP_RUNS)/tone_high_%/$(VALUES):
+	$(call sweep_run,tone_high_$*,$(SWEEPS) tone --corner tt --at frf=$*e6 --at mode_high=1)
+
+$(SWEEP_RUNS)/tone_low_%/$(VALUES):
+	$(call sweep_run,tone_low_$*,$(SWEEPS) tone --corner tt --at frf=$*e6 --at mode_high=0)
+
+$(SWEEP_RUNS)/lo_%/$(VALUES):
+	$(call sweep_run,lo_$*,$(SWEEPS) tone --corner tt --at lo_peak=$*e-3)
+
+$(SWEEP_RUNS)/s11_%/$(VALUES):
+	$(call sweep_run,s11_$*,$(CONFIG) s11 --corner $*)
+
+$(SWEEP_RUNS)/trim_%/$(VALUES):
+	$(call sweep_run,trim_$*,$(CONFIG) trim --corner $* --samples 0)
