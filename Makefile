@@ -151,7 +151,7 @@ SWEEP_RUNS    := build/sweeps
 SWEEP_RF_MHZ  ?= 2405 2430 2455 2480
 SWEEP_LO_MV   ?= 150 200 300 400 500
 SWEEP_CORNERS ?= tt ss_cold ff_hot
-SWEEP_MODEL   ?=
+SWEEP_MODEL   ?= $(SWEEP_RUNS)/model.json
 SWEEPS_DOC    ?= doc/sweeps.rst
 
 SWEEP_NAMES := $(foreach mhz,$(SWEEP_RF_MHZ),tone_high_$(mhz) tone_low_$(mhz)) \
@@ -161,13 +161,13 @@ SWEEP_NAMES := $(foreach mhz,$(SWEEP_RF_MHZ),tone_high_$(mhz) tone_low_$(mhz)) \
 # records.py and s11_post.py read Touchstone with scikit-rf from the venv
 sweeps plots: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-sweeps: $(foreach name,$(SWEEP_NAMES),$(SWEEP_RUNS)/$(name)/$(VALUES))
+sweeps: $(foreach name,$(SWEEP_NAMES),$(SWEEP_RUNS)/$(name)/$(VALUES)) $(SWEEP_MODEL)
 	python3 sweeps/records.py $(SWEEP_RUNS) $(SWEEP_RUNS)/results.json $(SWEEPS_DOC) \
 	  --rf-mhz $(SWEEP_RF_MHZ) --lo-mv $(SWEEP_LO_MV) --corners $(SWEEP_CORNERS) \
 	  $(if $(SWEEP_MODEL),--model $(SWEEP_MODEL))
 
 plots:
-	python3 sweeps/plots.py $(SWEEP_RUNS)/results.json doc
+	python3 sweeps/plots.py $(SWEEP_RUNS)/results.json doc $(if $(SWEEP_MODEL),--model $(SWEEP_MODEL))
 
 # one signoff sim per point
 # A run's error is ignored here so that the other runs go on. records.py
@@ -192,6 +192,17 @@ $(SWEEP_RUNS)/lo_%/$(VALUES):
 
 $(SWEEP_RUNS)/s11_%/$(VALUES):
 	$(call sweep_run,s11_$*,$(CONFIG) s11 --corner $*)
+
+# The model's drop against code is read at 27 C and 1.8 V, as the trim
+# search reads the transistors, and its IIP3 at the corner itself.
+$(SWEEP_RUNS)/model.json: $(foreach corner,$(SWEEP_CORNERS),$(SWEEP_RUNS)/model_$(corner)/$(VALUES) $(SWEEP_RUNS)/model_search_$(corner)/$(VALUES))
+	python3 sweeps/model_records.py $(SWEEP_RUNS) $@ --corners $(SWEEP_CORNERS)
+
+$(SWEEP_RUNS)/model_search_%/$(VALUES):
+	$(call sweep_run,model_search_$*,$(CONFIG) model --corner $* --at temp=27 --at vdd=1.8)
+
+$(SWEEP_RUNS)/model_%/$(VALUES):
+	$(call sweep_run,model_$*,$(CONFIG) model --corner $*)
 
 $(SWEEP_RUNS)/trim_%/$(VALUES):
 	$(call sweep_run,trim_$*,$(CONFIG) trim --corner $* --samples 0)

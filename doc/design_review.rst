@@ -85,9 +85,12 @@ The first review found the following faults, each with a failing case.
    * - R8
      - A model that takes the commutation from drv reads up to 1 dB high.
      - Degrades margin on model_gain
-     - Not built yet. The model is to take the commutation factor from a
-       core drain current in a transient with the switch inverters.
-     - model_gain, listed in signoff/pending
+     - The commutation factor is the first Fourier coefficient of the
+       core's differential drain current in a transient with the LO buffer
+       and the switch inverters running, normalised to the held-switch
+       currents. It reads 0.997, 0.950 and 1.013 at tt, ss_cold and ff_hot.
+     - model_gain at every corner, and the square-window and overlap tests
+       in tests/test_model.py
    * - R9
      - A binary trim search stops one step below target.
      - Blocks the mismatch rows of row 3
@@ -189,10 +192,12 @@ blocks on the schematic.
      - A model of gm times the load block's resistance reads 1.3 to 1.9 dB
        high, and a commutation factor taken twice reads 3.9 dB low.
      - Blocks model_gain
-     - Not built in this phase. The model, with the held-switch .ac at the
-       vb of the running LO and a commutation factor normalised to 1 for a
-       square window, comes with the model bench.
-     - model_gain, listed in signoff/pending
+     - gm Zout comes from a held-switch .ac at the gate bias and IF common
+       mode of the running LO, and the commutation factor is normalised to
+       1 for a square window. Without the common mode held the model read
+       2.15 dB low at ss_cold (failure notes, 8.1). The error is -0.01,
+       -0.33 and +0.09 dB at tt, ss_cold and ff_hot.
+     - model_gain at every corner, and tests/test_model.py
    * - N3
      - Spending power at a fixed 0.9 V drop lowers R_CM and the high-mode
        load, so the step falls to about 6 dB unless R_D follows.

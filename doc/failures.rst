@@ -225,3 +225,32 @@ after the LO chain changes below (power bench, extracted core).
    replica at tt and 13 mV below at ff_hot (gain bench, low mode). At
    3.9 fF, 1/16 of the extracted load, the offsets are -1.3 and +1.2 mV.
 
+
+8. Model
+========
+
+8.1 Model gain 2.15 dB low at ss_cold
+   The first model bench took gm Zout from an .ac with the switches held
+   and the output left to find its own operating point. It read -0.54 dB
+   at tt, -0.06 dB at ff_hot and -2.15 dB at ss_cold against the
+   transistors (model bench, core extracted). A held pair conducts all the
+   time at the gate bias that the replica loop sets for a switched pair,
+   so it drew more current and pulled the IF to 0.39 V at ss_cold, against
+   0.72 V with the LO running. Near triode the pair's output resistance
+   fell, and a 30 ns transient with the LO running and a 20 uA
+   differential step at the IF gave 1235 ohm per side, against 939 ohm
+   held. The held decks now feed the IF at its running common mode through
+   1 kH, which is open at every analysis frequency. The error is then
+   -0.01, -0.33 and +0.09 dB at tt, ss_cold and ff_hot.
+
+8.2 A replica slip that moved the model but failed no model row
+   The first candidate for the model's planted fault drew the replica
+   devices at the core device's whole width (w=72 in place of 9). The
+   model bench at tt (run on a patched copy, not committed) read a gain of
+   14.66 dB against 13.74 dB on transistors, a gain step near 0 dB, an
+   IIP3 of +5.3 dBm and an untrimmed drop of 0.24 V. No model row failed,
+   because the model followed the transistors within 0.92 dB and the pair
+   at its new bias was no less linear. The planted fault is instead the
+   termination drawn at ten times its length, which fails S11 (-4.7 dB at
+   tt) and moves the model's step-up from 1.82 to 2.88, its gain by 4.0 dB
+   and its IIP3 from +1.74 to -2.24 dBm at tt.

@@ -41,6 +41,18 @@ def load(path):
     return data
 
 
+def load_model(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise PlotError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("corner"), dict) or not data["corner"]:
+        raise PlotError(f"{path}: no model figures per corner")
+    return data
+
+
 def present(xs, ys):
     """The points of a curve that a failed run did not leave empty."""
     pairs = [(x, y) for x, y in zip(xs, ys) if y is not None]
@@ -117,6 +129,33 @@ def s11_plot(data, path):
     save(figure, path)
 
 
+NOISE_GROUPS = (
+    ("noise_core_white_pct", "core white, folded"),
+    ("noise_rf_group_pct", "RF source, termination, inductor"),
+    ("noise_if_group_pct", "IF load, sink, bias"),
+    ("noise_core_flicker_pct", "core flicker"),
+)
+
+
+def noise_plot(model, path):
+    corners = list(model["corner"])
+    figure, axes = plt.subplots(figsize=SIZE_IN, dpi=DPI)
+    bottom = np.zeros(len(corners))
+    for key, label in NOISE_GROUPS:
+        shares = np.array([model["corner"][corner][key] for corner in corners], dtype=float)
+        axes.bar(corners, shares, bottom=bottom, label=label)
+        bottom += shares
+    for index, corner in enumerate(corners):
+        axes.text(index, bottom[index] + 1, f"NF {model['corner'][corner]['nf_high_db']:.2f} dB",
+                  ha="center", fontsize=8)
+    axes.set_ylim(0, 115)
+    axes.set_ylabel("Share of output noise (%)")
+    axes.set_title("High-mode noise contributors, estimate from .noise at the switch states\n"
+                   "model bench, mixer_core extracted", fontsize=10)
+    axes.legend(fontsize=8, loc="lower right")
+    save(figure, path)
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -125,6 +164,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="plots.py")
     parser.add_argument("results")
     parser.add_argument("folder")
+    parser.add_argument("--model", help="model figures written by model_records.py")
     arguments = parser.parse_args(argv)
 
     try:
@@ -133,6 +173,8 @@ def main(argv=None):
         gain_plot(data, folder / "gain_vs_frequency.png")
         drop_plot(data, folder / "drop_vs_code.png")
         s11_plot(data, folder / "s11.png")
+        if arguments.model:
+            noise_plot(load_model(arguments.model), folder / "noise_contributors.png")
     except (PlotError, KeyError, TypeError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

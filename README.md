@@ -30,16 +30,20 @@ lo_p, lo_n --> [lo_buffer] -------------------+
 
 ## 1. Results
 
-Every figure below comes from one `signoff run signoff/estuary_mixer.toml`
+The datasheet, doc/datasheet.rst, gives every figure with its conditions,
+the model against the transistors, the long sweeps and the layout.
+
+Every figure below comes from `signoff run signoff/estuary_mixer.toml`
 with mixer_core drawn and extracted (capacitance only) and rf_input,
 lo_buffer and bias on the schematic, and each names the bench that made it.
 signoff words such a figure as met on the schematic, because three of the
-four blocks are schematics. The verdict of that run was SIGNOFF OPEN: every
-row was met except the two model rows, which stand in signoff/pending. The
-drawn core's own configuration, `signoff run signoff/mixer_core.toml`, gave
-SIGNOFF PASS: zero DRC errors in the KLayout deck and Magic's rules, an LVS
-match, high-mode gain of 22.0 to 25.0 dB at the three corners and the
-planted layout fault caught.
+four blocks are schematics. The transistor rows are those of the sign-off
+run before the model bench was added, with the same circuit, and the model
+rows come from one `signoff sim signoff/estuary_mixer.toml model` run at
+each corner. The drawn core's own configuration, `signoff run
+signoff/mixer_core.toml`, gave SIGNOFF PASS: zero DRC errors in the
+KLayout deck and Magic's rules, an LVS match, high-mode gain of 22.0 to
+25.0 dB at the three corners and the planted layout fault caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -51,11 +55,11 @@ planted layout fault caught.
 | VDD - VCM at code 1000, untrimmed | printed | 0.899 V | 0.901 V | 0.901 V | trim |
 | VDD - VCM at code 1000, mismatch samples | printed | 0.854 to 0.951 V | | | trim |
 | Worst S11, 2.405 to 2.480 GHz | at most -10 dB | -23.5 dB | -15.6 dB | -24.4 dB | s11 |
-| Low-mode IIP3 | at least -10 dBm | not built | | | model |
+| Low-mode IIP3 | at least -10 dBm | 1.74 dBm | 0.49 dBm | 2.99 dBm | model |
 | SSB noise figure, high mode (estimate from .noise at the switch states) | at most 18 dB | 14.47 dB | 12.81 dB | 15.78 dB | noise |
 | Total power, high and low mode | at most 12 mW | 9.44 mW | | | power |
 | 2.4025 GHz tone into the 2.5 MHz IF, high mode | at least 14 dB | 23.67 dB | | | iftone |
-| Model gain minus transistor gain | within 1 dB | not built | | | model |
+| Model gain minus transistor gain | within 1 dB | -0.01 dB | -0.33 dB | +0.09 dB | model |
 | Smallest phase margin (OTA 1, OTA 2, LO input stage) | at least 45 deg | 70.2 deg | 72.2 deg | 69.8 deg | stability |
 | Start-up after a 1 us supply ramp | at most 10 us | 1.28 us | 2.14 us | 1.33 us | startup |
 
@@ -123,12 +127,18 @@ picture in doc/:
     make layout
     make layout-png
 
-The records too long for CI, the crossing corners and the mismatch run at
-the three sign-off corners, write their results into doc/crossings.rst and
-doc/mismatch.rst:
+The records too long for CI write their results into doc/: the crossing
+corners (doc/crossings.rst), the mismatch run at the three sign-off
+corners (doc/mismatch.rst), the sweeps of gain against frequency and LO
+level, drop against code, S11 and the model at every corner
+(doc/sweeps.rst), and the two-tone test on transistors (doc/twotone.rst).
+`make plots` draws the datasheet's PNGs from the sweep results.
 
     make -j4 crossings
     make mismatch
+    make -j2 sweeps
+    make plots
+    make -j2 twotone
 
 `make signoff` runs every check at every corner, and `.ci/run` does what
 CI does: it installs the Python packages into build/venv, runs the tests,
@@ -148,7 +158,8 @@ configuration, so that its four runs overlap the 35 trim runs.
 | gain | 3, and 3 in mixer_core.toml | 1.8 min |
 | iftone | 1 | 2.2 min |
 | power | 1 | 1.4 min |
-| s11, noise, stability | 3 each, and 3 noise runs of the planted fault | under 5 s |
+| model | 3 | 4 min |
+| s11, noise, stability | 3 each, and 3 noise and 3 s11 runs of the planted faults | under 5 s |
 
 
 ## 3. Pins
@@ -173,10 +184,11 @@ The project is laid out as follows.
 |---|---|
 | design/ | one hand-written SPICE subcircuit per block, and the top level |
 | layout/ | the Magic script that draws mixer_core, and the script of its picture |
-| benches/ | ngspice testbenches, the trim search and the S11 and noise post scripts |
-| sweeps/ | the crossing configuration and the table script of the long runs |
+| model/ | the Python model: conversion gain, common mode against code, IIP3 and the noise estimate |
+| benches/ | ngspice testbenches, the trim search, the model bench and the S11 and noise post scripts |
+| sweeps/ | the configurations, decks and scripts of the long records, and the plot script |
 | tests/ | pytest tests of the measurement scripts, their input cases and the planted faults |
 | signoff/ | the two sign-off configurations, the copied lock and the pending list |
-| doc/ | the review table, the failure notes, the crossing and mismatch records and the layout picture |
+| doc/ | the datasheet and its PNGs, the review table, the failure notes and the long records |
 
 Open items stand in signoff/pending, which CI prints after every run.
