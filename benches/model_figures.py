@@ -393,11 +393,7 @@ def run(folder, header, netlist):
     figures["gain_error_db"] = figures["gain_high_db"] - found["gain_high_db"]
 
     # low-mode IIP3, the weaker pair
-    intercepts = []
-    for voltage, current in (sweep_a, sweep_b):
-        gm, gm3 = linearity.odd_coefficients(voltage, current, FIT_SPAN)
-        intercepts.append(linearity.iip3_amplitude(gm, gm3))
-    gate_iip3 = min(intercepts)
+    gate_iip3 = linearity.weaker_intercept([sweep_a, sweep_b], FIT_SPAN)
     figures["gate_iip3_v"] = gate_iip3
     figures["iip3_low_dbm"] = linearity.iip3_dbm(gate_iip3, both("stepup_tone"))
 

@@ -52,6 +52,14 @@ def iip3_amplitude(gm, gm3):
     return math.sqrt(4 / 3 * abs(gm / gm3))
 
 
+def weaker_intercept(sweeps, span):
+    """Gate intercept of the less linear of several pairs' DC sweeps."""
+    if not sweeps:
+        raise ModelError("no sweeps")
+    return min(iip3_amplitude(*odd_coefficients(voltage, current, span))
+               for voltage, current in sweeps)
+
+
 # ----------------------------------------------------------------------------
 # Port referral
 # ----------------------------------------------------------------------------

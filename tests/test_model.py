@@ -155,6 +155,14 @@ def test_even_terms_are_ignored():
     assert gm3 == pytest.approx(-0.1, rel=1e-6)
 
 
+def test_weaker_pair_in_both_orders():
+    voltage = np.arange(-0.1, 0.1 + 1e-12, 0.5e-3)
+    narrow = (voltage, 1e-3 * np.tanh(voltage / (2 * THERMAL_VOLTAGE)))
+    wide = (voltage, -1e-3 * np.tanh(voltage / (4 * THERMAL_VOLTAGE)))
+    for sweeps in ([narrow, wide], [wide, narrow]):
+        assert linearity.weaker_intercept(sweeps, 0.04) == pytest.approx(4 * THERMAL_VOLTAGE, rel=5e-3)
+
+
 def test_port_referral():
     assert linearity.available_dbm(3.1623e-3) == pytest.approx(-40.0, abs=1e-3)
     assert linearity.iip3_dbm(0.2, 2.0) == pytest.approx(-10.0, abs=1e-9)
