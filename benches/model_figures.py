@@ -5,8 +5,6 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -293,17 +291,10 @@ def noise_deck(header, netlist):
 
 def simulate(folder, name, text):
     """Run one deck in the run folder and return its log."""
-    (folder / f"{name}.sp").write_text(text)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.M | re.I):
-        raise ModelError(f"ngspice failed in {log}")
-    return text
+    try:
+        return trim.run_deck(folder, name, text)
+    except trim.TrimError as error:
+        raise ModelError(str(error)) from None
 
 
 def measures(text, names):

@@ -156,8 +156,8 @@ def deck(header, netlist, vdd, temp, codes, modes):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text, windows):
-    """Run one deck in the run folder and return its drops and probe."""
+def run_deck(folder, name, text):
+    """Run one deck in batch in the run folder and return its log."""
     (folder / f"{name}.sp").write_text(text)
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
@@ -168,6 +168,12 @@ def simulate(folder, name, text, windows):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*Error", text, re.M | re.I):
         raise TrimError(f"ngspice failed in {log}")
+    return text
+
+
+def simulate(folder, name, text, windows):
+    """Run one deck in the run folder and return its drops and probe."""
+    text = run_deck(folder, name, text)
     names = [f"drop{index}" for index in range(windows)] + ["mismatch"]
     values = read_measures(text, names)
     return [values[f"drop{index}"] for index in range(windows)], values["mismatch"]

@@ -28,13 +28,17 @@ class PlotError(Exception):
 # Input
 # ----------------------------------------------------------------------------
 
-def load(path):
+def read_json(path):
     try:
-        data = json.loads(Path(path).read_text())
+        return json.loads(Path(path).read_text())
     except OSError as error:
         raise PlotError(f"cannot read {path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise PlotError(f"{path}: not JSON ({error})") from None
+
+
+def load(path):
+    data = read_json(path)
     for key in ("gain_vs_frequency", "drop_vs_code", "s11"):
         if not isinstance(data, dict) or key not in data:
             raise PlotError(f"{path}: no {key}")
@@ -42,12 +46,7 @@ def load(path):
 
 
 def load_model(path):
-    try:
-        data = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise PlotError(f"{path}: not JSON ({error})") from None
+    data = read_json(path)
     if not isinstance(data, dict) or not isinstance(data.get("corner"), dict) or not data["corner"]:
         raise PlotError(f"{path}: no model figures per corner")
     return data
