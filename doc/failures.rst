@@ -254,3 +254,13 @@ after the LO chain changes below (power bench, extracted core).
    termination drawn at ten times its length, which fails S11 (-4.7 dB at
    tt) and moves the model's step-up from 1.82 to 2.88, its gain by 4.0 dB
    and its IIP3 from +1.74 to -2.24 dBm at tt.
+
+8.3 Two-tone products in proportion to the input
+   The two-tone record on transistors (low mode, tt, core extracted) read
+   products at 1.5 and 4.5 MHz that rise by 10.0 dB for a 10 dB step of
+   both tones, from -40 to -20 dBm per tone, 28 to 32 dB below the
+   fundamentals. They vanish with either tone alone, and a longer settling
+   time, a 2 ps time step and a filter before the Fourier products left
+   them unchanged. A third-order product would rise by 30 dB, so the run
+   gives no valid IIP3, and the cause was not found. The model's IIP3 at
+   tt (1.74 dBm) therefore has no transistor figure to be checked against.

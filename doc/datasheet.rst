@@ -1,0 +1,565 @@
+=======================================
+estuary-mixer datasheet
+=======================================
+
+1. Description
+==============
+
+Estuary-mixer is a double-balanced switched-transconductor downconversion
+mixer for the 2.4 GHz ZigBee receiver of a low-power radio chip, on SKY130
+with 1.8 V devices only. It converts 2.405 to 2.480 GHz to a 2.5 MHz low IF
+with 23.7 dB of conversion gain at typical, has two gain modes 8 dB apart,
+and holds its output common mode 0.9 V below VDD with a 4-bit production
+trim.
+
+The RF is stepped up by an L-match onto the gates of two NMOS differential
+pairs. Each pair has its common source switched to ground by a CMOS
+inverter driven from the LO, so one pair conducts in each LO half period
+and the crossed drains commutate the IF current. Source switching needs no
+stacked switching quad, so the output keeps its swing at 1.62 V. A PMOS
+current source in parallel with a poly resistor loads each output, and a
+switched differential resistor sets the low-gain mode. A replica loop
+around a one-eighth copy of the switched half-circuit sets the gate bias,
+so every current tracks the load resistor and the drop VDD - VCM is a
+resistor ratio times the 0.45 V reference.
+
+::
+
+  rf_p, rf_n --> [rf_input] -- gate_p, gate_n --> [mixer_core] --> if_p, if_n
+                  L-match      (centre tap vb)      core: pairs A, B, switches
+                  200 R term                        load: R_CM, PMOS, R_D, trim sink
+                      ^                                 ^          ^
+                      vb                          drv_p, drv_n   vbp, vbn, mode, trim
+                      |                                 |          |
+  vref --> [bias] ----+--- vbp, vbn -------------------------------+
+            OTA 1, Rrep, switched replica, OTA 2 <-- drv_p, drv_n
+                                                ^
+  lo_p, lo_n --> [lo_buffer] -------------------+
+
+2. Pins
+=======
+
+The IP has the following pins. Digital pins are static CMOS levels referred
+to vdd and vss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - rf_p, rf_n
+     - input
+     - RF port, 50 ohm differential, AC coupled by the balun
+   * - lo_p, lo_n
+     - input
+     - LO, 2.4 GHz differential, 0.3 V peak per side from 50 ohm, AC coupled inside
+   * - if_p, if_n
+     - output
+     - IF output, VCM = VDD - 0.9 V, for a 0.5 pF next stage per side
+   * - vref
+     - input
+     - 0.45 V reference
+   * - mode
+     - input
+     - gain mode, 1 = high gain
+   * - trim3..trim0
+     - input
+     - common-mode trim code, binary, 1000 at mid scale
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, 0 V
+
+3. Operating conditions
+=======================
+
+The figures of this datasheet hold over the conditions below. The three
+sign-off corners combine them as tt (tt, 1.8 V, 27 C, typical passives),
+ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
+(ff, 1.98 V, 85 C, resistors and capacitors low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply vdd
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - RF frequency
+     - 2.405 GHz
+     -
+     - 2.480 GHz
+   * - LO amplitude, peak per side
+     - 0.15 V
+     - 0.3 V
+     - 0.5 V
+   * - IF load per side
+     -
+     - 0.5 pF
+     -
+
+4. Specification
+================
+
+Every figure in the table below comes from ``signoff run
+signoff/estuary_mixer.toml`` with mixer_core drawn and extracted
+(capacitance only) and rf_input, lo_buffer and bias on the schematic. The
+minimum and maximum are taken over the three sign-off corners, and typical
+is tt. The model rows come from the model bench of the same configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 12 12 12 14
+
+   * - Parameter
+     - Limit
+     - Minimum
+     - Typical
+     - Maximum
+     - Source
+   * - High-mode conversion gain
+     - at least 14 dB
+     - 22.02 dB
+     - 23.68 dB
+     - 24.99 dB
+     - transistors
+   * - Gain step, low to high mode
+     - 6 to 10 dB
+     - 7.83 dB
+     - 8.03 dB
+     - 8.04 dB
+     - transistors
+   * - VDD - VCM after trim, both modes
+     - 0.86 to 0.94 V
+     - 0.898 V
+     - 0.899 V
+     - 0.914 V
+     - transistors
+   * - Worst S11, 2.405 to 2.480 GHz
+     - at most -10 dB
+     - -24.4 dB
+     - -23.5 dB
+     - -15.6 dB
+     - transistors
+   * - Low-mode IIP3 per tone
+     - at least -10 dBm
+     - 0.49 dBm
+     - 1.74 dBm
+     - 2.99 dBm
+     - model
+   * - SSB noise figure, high mode
+     - at most 18 dB
+     - 12.81 dB
+     - 14.47 dB
+     - 15.78 dB
+     - estimate from .noise at the switch states
+   * - Total power, high and low mode
+     - at most 12 mW
+     -
+     - 9.44 mW
+     -
+     - transistors, tt only
+   * - 2.4025 GHz tone into the 2.5 MHz IF
+     - at least 14 dB
+     -
+     - 23.67 dB
+     -
+     - transistors, tt only
+   * - Model gain minus transistor gain
+     - within 1 dB
+     - -0.33 dB
+     - -0.01 dB
+     - 0.09 dB
+     - model against transistors
+   * - Smallest phase margin
+     - at least 45 deg
+     - 69.8 deg
+     - 70.2 deg
+     - 72.2 deg
+     - transistors
+   * - Start-up after a 1 us supply ramp
+     - at most 10 us
+     - 1.28 us
+     - 1.28 us
+     - 2.14 us
+     - transistors
+
+The high-mode gain exceeds the 18 dB stretch goal at every corner. The
+noise figure misses the 14 dB stretch goal at tt and ff_hot. Of the
+9.44 mW at tt the LO buffer draws 2.87 mW, mixer_core 5.89 mW and the bias
+block 0.67 mW.
+
+5. Output common mode
+=====================
+
+The drop VDD - VCM at the mid-scale code 1000 and after the trim search is
+given below (trim bench of the sign-off run). The search keeps the code
+whose drop is nearest 0.9 V at 27 C and 1.8 V, and that code is held at the
+corner's own supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Drop
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Untrimmed, code 1000
+     - 0.899 V
+     - 0.901 V
+     - 0.901 V
+   * - Trimmed, high mode
+     - 0.899 V
+     - 0.914 V
+     - 0.900 V
+   * - Trimmed, low mode
+     - 0.898 V
+     - 0.914 V
+     - 0.900 V
+
+Mismatch moves the untrimmed drop and the trim takes it back. In the
+sign-off run 8 samples at tt, each held over -40 and 85 C and 1.62 and
+1.98 V, spread from 0.854 to 0.951 V untrimmed and stay within 0.881 to
+0.917 V trimmed. The longer record ``make mismatch`` (mismatch run record,
+section 2) gives the following, all from transistors with the core
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Set
+     - Untrimmed
+     - Trimmed
+     - Samples
+   * - ss_cold, four supply and temperature points
+     - 0.851 to 0.970 V
+     - 0.877 to 0.922 V
+     - 30
+   * - ff_hot, four supply and temperature points
+     - 0.858 to 0.974 V
+     - 0.873 to 0.919 V
+     - 30
+   * - tt, 27 C and 1.8 V
+     - 0.851 to 0.957 V
+     - 0.894 to 0.910 V
+     - 60
+
+The tt set holds 60 samples, not 100, for lack of CPU time.
+
+The drop against every code is shown below at 27 C and 1.8 V, from the trim
+search on transistors and from the model (``make sweeps``). The model moves
+the mid-scale drop of its own transistor run by the common-mode impedance
+times each code's sink current. Its step is 15.0 mV at tt against 15.4 mV
+on transistors.
+
+.. image:: drop_vs_code.png
+
+6. Model against transistors
+============================
+
+The model of the model/ package gives the conversion gain as (2/pi) times
+the RF step-up times gm Zout times the commutation factor. Each term is
+simulated by the model bench at the corner itself:
+
+* the step-up, differential gate voltage over the incident port voltage, and
+  gm Zout, from an .ac of rf_input and mixer_core with the switches held,
+  at the gate bias and output common mode read with the LO running;
+* the commutation factor, the first Fourier coefficient of the core's
+  differential drain current with a 20 mV gate step, in a 30 ns transient
+  with the LO buffer and the switch inverters running and the IF held,
+  normalised to the held-switch currents so that an ideal square window
+  gives exactly 1;
+* the transistor gain, from the same deck as the gain bench.
+
+The factors and the agreement are given below (model bench, one run per
+corner, core extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Step-up
+     - 1.821
+     - 1.862
+     - 1.737
+   * - gm Zout, high mode
+     - 13.20
+     - 15.21
+     - 11.39
+   * - gm Zout, low mode
+     - 5.36
+     - 6.42
+     - 4.57
+   * - Commutation factor
+     - 0.997
+     - 0.950
+     - 1.013
+   * - Model gain, high mode
+     - 23.66 dB
+     - 24.67 dB
+     - 22.11 dB
+   * - Transistor gain, high mode
+     - 23.68 dB
+     - 24.99 dB
+     - 22.02 dB
+   * - Model minus transistors
+     - -0.01 dB
+     - -0.33 dB
+     - +0.09 dB
+   * - Model gain step
+     - 7.83 dB
+     - 7.49 dB
+     - 7.94 dB
+   * - Transistor gain step
+     - 8.03 dB
+     - 7.83 dB
+     - 8.04 dB
+
+The commutation factor exceeds 1 at ff_hot, because with the LO running
+the conducting pair carries about 10 % more current than with its switch
+held, and the factor is normalised to the held currents. With the output
+left to settle at the held operating point, the pair pulled the IF about
+0.3 V lower at ss_cold, and the model read 2.15 dB low there (failure notes,
+section 8).
+
+The low-mode IIP3 of the model comes from gm and gm3 of a DC sweep of each
+conducting pair, with the switch held on, the gates at the running gate
+bias and the IF held at its running common mode. The odd part of the swept
+current is fitted over plus and minus 50 mV. The gate intercept is
+sqrt(4/3 gm/gm3), of the weaker pair, and it is referred to the port by
+the step-up at 2.403 GHz. The load's own non-linearity is not included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gate intercept, differential peak
+     - 0.704 V
+     - 0.622 V
+     - 0.775 V
+   * - Low-mode IIP3 per tone
+     - 1.74 dBm
+     - 0.49 dBm
+     - 2.99 dBm
+
+7. Linearity on transistors
+===========================
+
+``make twotone`` drives the whole mixer in low mode at tt with two tones at
+2.4025 and 2.4035 GHz, the LO at 2.4 GHz, and reads the IF over one whole
+2 us common period (two-tone record, transistors, core extracted). The
+readings are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Level per tone
+     - IF at 2.5 / 3.5 MHz
+     - IM3 at 1.5 / 4.5 MHz
+     - Gain
+   * - -30 dBm
+     - 60.34 / 60.30 mV
+     - 1.517 / 2.468 mV
+     - 15.61 dB
+   * - -20 dBm
+     - 186.1 / 185.9 mV
+     - 4.799 / 7.807 mV
+     - 15.39 dB
+
+The transistor run did not give a valid IIP3. The fundamentals rise by
+9.78 dB for the 10 dB step, but the products at the IM3 frequencies rise
+by exactly 10.0 dB, not about 30 dB, and stay 28 to 32 dB below the
+fundamentals from -40 to -20 dBm per tone. They vanish with either tone
+alone, and they do not change with a longer settling time, a 2 ps time
+step or a filter before the Fourier products (two-tone record, section 5).
+A product that grows in proportion to the input is not a third-order
+intermodulation product, and its cause was not found. Read at face value
+the two levels would give -16.1 and -6.2 dBm, and -11.2 dBm combined, so
+the model's 1.74 dBm at tt and the transistor run differ by more than
+3 dB, and that difference is unexplained. The model's IIP3 rests on the DC
+sweeps of the pairs alone, and the low-mode output swing of about 0.19 V
+at -20 dBm per tone is small against the 0.9 V drop, but the load's
+non-linearity and any effect of the switching on the products are not in
+the model.
+
+8. Frequency response
+=====================
+
+The conversion gain across the band is flat within 0.04 dB at tt
+(``make sweeps``, tone runs with the LO 2.5 MHz below the RF, transistors,
+core extracted).
+
+.. image:: gain_vs_frequency.png
+
+High-mode gain against the LO amplitude at tt is given below (same record,
+RF 2.4025 GHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 10 10 10 10 10
+
+   * - LO peak per side
+     - 0.15 V
+     - 0.20 V
+     - 0.30 V
+     - 0.40 V
+     - 0.50 V
+   * - High-mode gain
+     - 23.29 dB
+     - 23.71 dB
+     - 23.67 dB
+     - 23.62 dB
+     - 23.58 dB
+
+S11 across the band at the three corners is shown below, the worse of the
+two switch states at each frequency (``make sweeps``, s11 runs, transistors,
+core extracted). The worst points are -23.5 dB at tt, -15.6 dB at ss_cold
+and -24.4 dB at ff_hot.
+
+.. image:: s11.png
+
+9. Noise
+========
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate
+from .noise at the two switch states. The RF group (source, termination,
+inductor loss, core channel noise) is referred to the gates at 2.44 GHz and
+counted in the signal and image bands, with the core's white channel noise
+multiplied by pi^2/8 for folding. The IF group is read at 2.5 MHz, and each
+core device's flicker noise is weighted by 1/4. The shares of the output
+noise are given below (model bench, the same estimate as the noise bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Share of output noise
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Core white channel noise, folded
+     - 69.9 %
+     - 66.3 %
+     - 71.5 %
+   * - RF group (source, termination, inductor loss)
+     - 15.5 %
+     - 19.2 %
+     - 13.6 %
+   * - IF group (load, sink, bias)
+     - 12.1 %
+     - 12.1 %
+     - 12.4 %
+   * - Core flicker noise
+     - 2.4 %
+     - 2.4 %
+     - 2.5 %
+   * - SSB noise figure
+     - 14.47 dB
+     - 12.81 dB
+     - 15.78 dB
+
+.. image:: noise_contributors.png
+
+10. Layout
+==========
+
+mixer_core is drawn by one Magic Tcl script from the kit's device
+generators (layout description, section 1). Its area is 9359 um2. The
+extracted wiring capacitance against the plan's parasitic budget is given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Net
+     - Extracted
+     - Budget
+   * - src_a, src_b
+     - 62.0, 61.4 fF
+     - at most 25 fF, equal within 2 %
+   * - gate_p, gate_n
+     - 32.9, 32.3 fF
+     - at most 25 fF, equal within 2 %
+   * - drv_p, drv_n
+     - 8.0, 8.0 fF
+     - at most 15 fF
+   * - if_p, if_n
+     - 121.8, 123.7 fF
+     - at most 30 fF
+
+The source nodes, gates and outputs exceed their budgets, and every figure
+of this datasheet includes them. Each output carries 43 fF that Magic
+extracts between the plates of its filter MIM.
+
+.. image:: mixer_core_layout.png
+
+11. Sign-off status
+===================
+
+Both configurations were run with ``signoff run --release``, which allows
+no open item, on a clean clone of the project at the commit that added the
+model figures to the sweeps. Both ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Configuration
+     - Result
+   * - signoff/mixer_core.toml
+     - SIGNOFF PASS. Zero DRC errors in the KLayout deck and Magic's rules,
+       an LVS match, high-mode gain of 22.0 to 25.0 dB on the extracted
+       core, and the planted layout fault (the drains of one pair device on
+       the wrong output) caught by LVS. Area 9358.8 um2.
+   * - signoff/estuary_mixer.toml
+     - SIGNOFF PASS. Every one of the 18 specification and project rows
+       met at every corner, and both planted circuit faults caught.
+
+The planted faults are patches in tests/faults/ that the check applies to
+a copy of the project, one row each, as given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Fault
+     - Row
+     - What it moves
+   * - OTA 2 inputs swapped, so the replica loop has positive feedback
+     - nf_high
+     - vb is lost and the noise estimate reads over 100 dB
+   * - Termination resistors drawn at ten times their length
+     - s11
+     - S11 rises to -4.7 dB at tt, and the model's step-up rises from 1.82
+       to 2.88, which lowers its IIP3 by 4.0 dB
+   * - Drains of one pair device on the wrong output, in the layout
+     - lvs
+     - the extracted core no longer matches its schematic
+
+The stretch rows gate nothing. The high-mode gain exceeds 18 dB at every
+corner, and the noise estimate misses 14 dB at tt (14.47 dB) and ff_hot
+(15.78 dB). The extraction is capacitance only, so gate and strap
+resistance are not simulated. The mismatch set at tt holds 60 samples at
+one point, not 100 at four.
