@@ -132,7 +132,8 @@ corners (doc/crossings.rst), the mismatch run at the three sign-off
 corners (doc/mismatch.rst), the sweeps of gain against frequency and LO
 level, drop against code, S11 and the model at every corner
 (doc/sweeps.rst), and the two-tone test on transistors (doc/twotone.rst).
-`make plots` draws the datasheet's PNGs from the sweep results.
+`make plots` draws the datasheet's PNGs from the sweep results, and needs
+matplotlib and Pillow in build/venv beside the packages that CI installs.
 
     make -j4 crossings
     make mismatch
