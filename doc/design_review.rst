@@ -227,7 +227,7 @@ blocks on the schematic.
      - Degrades margin on the 30-minute aim
      - Measured on the extracted core and given in the README. The
        start-up bench is listed first, so that its runs overlap the trim
-       runs, and sets its own limit of 45 minutes. .ci/run took 1507 s on
+       runs, and sets its own limit of 45 minutes. .ci/run took 1314 s on
        8 cores on a clean clone. The trim search still
        steps through all 16 codes, because the 300 ns of settling before
        the first code, not the code windows, takes most of a run.
