@@ -254,7 +254,7 @@ VGN   gate_c   gate_n {GATE_STEP / 2}
 VHP   if_p     0 {vcm:.6f}
 VHN   if_n     0 {vcm:.6f}
 
-* the replica's vb on its own decoupling
+* the replica's vb on a copy of the rf_input centre-tap decoupling
 XCB1  vb_bias 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB2  vb_bias 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB3  vb_bias 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
