@@ -16,6 +16,12 @@ twotone -- two tones at 2.4025 and 2.4035 GHz into the IF, low gain mode
 .param f2      = 2.4035e9
 .param fif1    = {f1 - flo}
 .param fif2    = {f2 - flo}
+* ngspice puts a brace expression into a B-source expression as bare text,
+* so 2*pi*{2*fif1 - fif2}*time would read as 2*pi*2*fif1 - fif2*time. Each
+* frequency of the Fourier products is therefore a parameter of its own.
+.param fim3l   = {2*fif1 - fif2}
+.param fim3u   = {2*fif2 - fif1}
+.param ffloor  = {(fif1 + fif2)/2}
 .param tsettle = 300n
 .param twindow = 2u
 .param tmax    = 10p
@@ -68,12 +74,12 @@ BF1I  f1_i  0 v = v(if_lp)*cos(2*pi*{fif1}*time)
 BF1Q  f1_q  0 v = v(if_lp)*sin(2*pi*{fif1}*time)
 BF2I  f2_i  0 v = v(if_lp)*cos(2*pi*{fif2}*time)
 BF2Q  f2_q  0 v = v(if_lp)*sin(2*pi*{fif2}*time)
-BIMLI iml_i 0 v = v(if_lp)*cos(2*pi*{2*fif1 - fif2}*time)
-BIMLQ iml_q 0 v = v(if_lp)*sin(2*pi*{2*fif1 - fif2}*time)
-BIMUI imu_i 0 v = v(if_lp)*cos(2*pi*{2*fif2 - fif1}*time)
-BIMUQ imu_q 0 v = v(if_lp)*sin(2*pi*{2*fif2 - fif1}*time)
-BFLI  fl_i  0 v = v(if_lp)*cos(2*pi*{(fif1 + fif2)/2}*time)
-BFLQ  fl_q  0 v = v(if_lp)*sin(2*pi*{(fif1 + fif2)/2}*time)
+BIMLI iml_i 0 v = v(if_lp)*cos(2*pi*{fim3l}*time)
+BIMLQ iml_q 0 v = v(if_lp)*sin(2*pi*{fim3l}*time)
+BIMUI imu_i 0 v = v(if_lp)*cos(2*pi*{fim3u}*time)
+BIMUQ imu_q 0 v = v(if_lp)*sin(2*pi*{fim3u}*time)
+BFLI  fl_i  0 v = v(if_lp)*cos(2*pi*{ffloor}*time)
+BFLQ  fl_q  0 v = v(if_lp)*sin(2*pi*{ffloor}*time)
 
 .meas tran f1_i_avg  avg v(f1_i)  from={tsettle} to={tsettle + twindow}
 .meas tran f1_q_avg  avg v(f1_q)  from={tsettle} to={tsettle + twindow}
@@ -99,8 +105,6 @@ BFLQ  fl_q  0 v = v(if_lp)*sin(2*pi*{(fif1 + fif2)/2}*time)
 .meas tran floor_mv     param='2000*sqrt(fl_i_avg^2 + fl_q_avg^2)'
 .meas tran gain_low_db  param='20*log10(fund_low_mv/tone_port_mv)'
 
-* A run at tmax = 2p reads the same IM3 amplitudes within 0.1 %, so they
-* are not an artefact of the time step.
 .tran 10p {tsettle + twindow} 0 {tmax}
 
 .save if_p if_n if_lp f1_i f1_q f2_i f2_q iml_i iml_q imu_i imu_q fl_i fl_q
