@@ -90,9 +90,10 @@ $(MISMATCH_RUNS)/%/$(VALUES):
 # Two-tone test
 # ----------------------------------------------------------------------------
 # One low-mode run per tone level at tt, on the drawn core. A level is given
-# in dBm per tone with m for the minus sign (m30 is -30 dBm). make -j2
-# twotone runs both levels at once. Give MODEL_IIP3=DBM to compare with the
-# model.
+# in dBm per tone with m for the minus sign (m30 is -30 dBm).
+# make -j2 twotone runs both levels at once. The model's IIP3 at tt is read
+# from the model figures of make sweeps when they exist; MODEL_IIP3=DBM gives
+# it instead. The plot of the two-tone record goes to doc/twotone_im3.png.
 
 .PHONY: twotone
 
@@ -101,12 +102,15 @@ TWOTONE_LEVELS  ?= m30 m20
 TWOTONE_RUNS    := build/twotone
 TWOTONE_DOC     ?= doc/twotone.rst
 MODEL_IIP3      ?=
+TWOTONE_MODEL    = $(if $(MODEL_IIP3),--model-iip3 $(MODEL_IIP3),$(if $(wildcard $(SWEEP_MODEL)),--model $(SWEEP_MODEL)))
 
 twotone: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 twotone: $(foreach level,$(TWOTONE_LEVELS),$(TWOTONE_RUNS)/$(level)/$(VALUES))
 	python3 sweeps/twotone.py $(foreach level,$(TWOTONE_LEVELS),$(TWOTONE_RUNS)/$(level)) \
-	  --doc $(TWOTONE_DOC) $(if $(MODEL_IIP3),--model-iip3 $(MODEL_IIP3))
+	  --doc $(TWOTONE_DOC) $(TWOTONE_MODEL)
+	python3 sweeps/plots.py doc --twotone $(foreach level,$(TWOTONE_LEVELS),$(TWOTONE_RUNS)/$(level)) \
+	  $(TWOTONE_MODEL)
 
 # one run per level
 # A failed run loses its values.csv, so that the next make repeats it.

@@ -195,7 +195,9 @@ is tt. The model rows come from the model bench of the same configuration.
      - transistors
 
 The high-mode gain exceeds the 18 dB stretch goal at every corner. The
-noise figure misses the 14 dB stretch goal at tt and ff_hot. Of the
+noise figure misses the 14 dB stretch goal at tt and ff_hot. The low-mode
+IIP3 on transistors, from the two-tone record at tt only, is 0.18 dBm per
+tone, 1.56 dB under the model's (section 7). Of the
 9.44 mW at tt the LO buffer draws 2.87 mW, mixer_core 5.89 mW and the bias
 block 0.67 mW.
 
@@ -380,28 +382,45 @@ readings are given below.
      - Gain
    * - -30 dBm
      - 60.34 / 60.30 mV
-     - 1.517 / 2.468 mV
+     - 0.0591 / 0.0583 mV
      - 15.61 dB
    * - -20 dBm
      - 186.1 / 185.9 mV
-     - 4.799 / 7.807 mV
+     - 1.747 / 1.743 mV
      - 15.39 dB
 
-The transistor run did not give a valid IIP3. The fundamentals rise by
-9.78 dB for the 10 dB step, but the products at the IM3 frequencies rise
-by exactly 10.0 dB, not about 30 dB, and stay 28 to 32 dB below the
-fundamentals from -40 to -20 dBm per tone. They vanish with either tone
-alone, and they do not change with a longer settling time, a 2 ps time
-step or a filter before the Fourier products (two-tone record, section 5).
-A product that grows in proportion to the input is not a third-order
-intermodulation product, and its cause was not found. Read at face value
-the two levels would give -16.1 and -6.2 dBm, and -11.2 dBm combined, so
-the model's 1.74 dBm at tt and the transistor run differ by more than
-3 dB, and that difference is unexplained. The model's IIP3 rests on the DC
-sweeps of the pairs alone, and the low-mode output swing of about 0.19 V
-at -20 dBm per tone is small against the 0.9 V drop, but the load's
-non-linearity and any effect of the switching on the products are not in
-the model.
+Over the 10 dB step the fundamentals rise by 9.78 dB and the IM3 products
+by 29.4 and 29.5 dB, as a third-order product should. The intercept of a
+slope-1 line through the fundamentals and a slope-3 line through the
+products is compared below with the model's (section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Source
+     - Low-mode IIP3 per tone, tt
+     - Run
+   * - Transistors, two-tone, -30 dBm level alone
+     - 0.09 dBm
+     - make twotone, build/twotone/m30
+   * - Transistors, two-tone, -20 dBm level alone
+     - 0.27 dBm
+     - make twotone, build/twotone/m20
+   * - Transistors, two-tone, both levels
+     - 0.18 dBm
+     - make twotone
+   * - Model, gm and gm3 of the DC sweeps
+     - 1.74 dBm
+     - make sweeps, model bench, build/sweeps/model_tt
+
+The model reads 1.56 dB above the transistors, inside 3 dB. The model
+takes only the pair's own curvature over plus and minus 50 mV of gate
+drive; the load's non-linearity and the effect of finite switching
+edges are not in it, and no run was made here to part the 1.56 dB between
+them. Both figures are over 10 dB above the specification's -10 dBm.
+
+.. image:: twotone_im3.png
 
 8. Frequency response
 =====================

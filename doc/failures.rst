@@ -256,11 +256,18 @@ after the LO chain changes below (power bench, extracted core).
    and its IIP3 from +1.74 to -2.24 dBm at tt.
 
 8.3 Two-tone products in proportion to the input
-   The two-tone record on transistors (low mode, tt, core extracted) read
-   products at 1.5 and 4.5 MHz that rise by 10.0 dB for a 10 dB step of
-   both tones, from -40 to -20 dBm per tone, 28 to 32 dB below the
-   fundamentals. They vanish with either tone alone, and a longer settling
-   time, a 2 ps time step and a filter before the Fourier products left
-   them unchanged. A third-order product would rise by 30 dB, so the run
-   gives no valid IIP3, and the cause was not found. The model's IIP3 at
-   tt (1.74 dBm) therefore has no transistor figure to be checked against.
+   The first two-tone record on transistors (low mode, tt, core extracted)
+   read products at 1.5 and 4.5 MHz that rose by 10.0 dB for a 10 dB step
+   of both tones, 28 to 32 dB below the fundamentals, so it gave no valid
+   IIP3. Cause: a bench error. The IM3 frequencies were brace expressions
+   inside B-source expressions, 2*pi*{2*fif1 - fif2}*time, and ngspice puts
+   a brace expression's value into a B-source expression as bare text, so
+   the deck read 2*pi*2*fif1 - fif2*time, a cosine at 557 kHz, and 398 kHz
+   for the upper product. The readings were the fundamentals leaking into
+   those frequencies; summing the saved -30 dBm waveform against the two
+   cosines gives the same 1.517 and 2.468 mV. A longer settling time, a
+   2 ps time step and a filter before the products were tried first and
+   changed nothing, since none of them touched the frequencies. Fix: each
+   frequency is a parameter of its own, and a test runs the deck's Fourier
+   section on a known IF. The record now gives IM3 slopes of 2.94 and 2.95
+   and an IIP3 of 0.18 dBm per tone, 1.56 dB under the model's 1.74 dBm.

@@ -33,10 +33,10 @@ and are listed in the following table.
      - ngspice analysis time
    * - -30.0 dBm
      - build/twotone/m30
-     - 6.2 min
+     - 6.4 min
    * - -20.0 dBm
      - build/twotone/m20
-     - 6.2 min
+     - 6.5 min
 
 2. Tones in and IF out
 =======================
@@ -60,16 +60,16 @@ the differential IF amplitudes.
      - 10.000 mV
      - 60.34 mV (-24.39 dBV)
      - 60.3 mV (-24.39 dBV)
-     - 1.517 mV (-56.38 dBV)
-     - 2.468 mV (-52.15 dBV)
+     - 0.0591 mV (-84.57 dBV)
+     - 0.05832 mV (-84.68 dBV)
      - 0.0001535 mV (-136.28 dBV)
      - 15.61 dB
    * - -20.0 dBm
      - 31.623 mV
      - 186.1 mV (-14.61 dBV)
      - 185.9 mV (-14.61 dBV)
-     - 4.799 mV (-46.38 dBV)
-     - 7.807 mV (-42.15 dBV)
+     - 1.747 mV (-55.15 dBV)
+     - 1.743 mV (-55.18 dBV)
      - 0.0008079 mV (-121.85 dBV)
      - 15.39 dB
 
@@ -94,19 +94,16 @@ slope of 1 and a true third-order product with a slope of 3.
      - 9.78 dB
      - 0.98
    * - 1.5 MHz (IM3)
-     - 10.00 dB
-     - 1.00
+     - 29.41 dB
+     - 2.94
    * - 4.5 MHz (IM3)
-     - 10.00 dB
-     - 1.00
+     - 29.51 dB
+     - 2.95
    * - 3 MHz (floor)
      - 14.43 dB
      - 1.44
 
-The small-signal check failed. The readings im3_low, im3_high rose outside
-a slope of 0.9 to 1.1 for the fundamentals and 2.7 to 3.3 for the IM3 products,
-so the readings at 1.5 and 4.5 MHz are not third-order products of
-the tones alone, and the IIP3 figures below are not valid intercepts.
+Every reading rose with the slope expected of a small-signal test.
 
 4. IIP3
 ========
@@ -126,81 +123,56 @@ the lower of the two sides. The following table gives the results.
      - From 4.5 MHz
      - IIP3
    * - Transistors, extracted core, tt, -30.0 dBm
-     - -14.01 dBm
-     - -16.12 dBm
-     - -16.12 dBm
+     - 0.09 dBm
+     - 0.15 dBm
+     - 0.09 dBm
    * - Transistors, extracted core, tt, -20.0 dBm
-     - -4.12 dBm
-     - -6.23 dBm
-     - -6.23 dBm
+     - 0.27 dBm
+     - 0.28 dBm
+     - 0.27 dBm
    * - Transistors, extracted core, tt, combined
-     - -9.06 dBm
-     - -11.17 dBm
-     - -11.17 dBm
+     - 0.18 dBm
+     - 0.21 dBm
+     - 0.18 dBm
    * - Model, tt
      -
      -
-     - 1.74 dBm (+12.91 dB against the combined figure)
+     - 1.74 dBm (+1.56 dB against the combined figure)
 
 5. Checks of the method
 =======================
 
-The readings at 1.5 and 4.5 MHz rose by 10.0 dB for the 10 dB step,
-exactly as the fundamentals did, so they are not the products of a weak
-third-order non-linearity, which would rise by 30 dB. The runs in the
-following table were made at -30 dBm, except where a level is given, to
-find whether the method makes them. All are transistors with the
-extracted core at tt.
+The readings of the deck were checked in the three ways below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
+- A known IF. tests/test_twotone_deck.py (run by ``make test``) runs the
+  Fourier section of sweeps/twotone.sp in ngspice with the mixer replaced
+  by a known differential IF: 60, 45, 0.20 and 0.50 mV at 2.5, 3.5, 1.5
+  and 4.5 MHz, plus 50 mV of ripple at 4.8 GHz. Each reading comes back
+  within 1 % of its own amplitude, and the 3 MHz reading is under 2 uV.
+- An independent Fourier sum. A copy of the -30 dBm netlist that also
+  saved internal nodes was run with ngspice writing a raw file. Its
+  differential IF after the bench filter was resampled onto 65536
+  uniform points over the same 2 us window and summed against each
+  frequency by a script outside the project. It gave 0.0592 mV at
+  1.5 MHz and 0.0585 mV at 4.5 MHz, against 0.0591 and 0.0583 mV from
+  the deck in section 2.
+- The slopes. Both IM3 readings rose by 29.4 to 29.5 dB for the 10 dB
+  step, and the fundamentals by 9.78 dB (section 3).
 
-   * - Run
-     - 1.5 MHz
-     - 4.5 MHz
-     - Other bins
-   * - Without the bench filter, 300 ns settling, default step
-     - 1.628 mV
-     - 2.663 mV
-     - 0.09 uV at 3 MHz
-   * - Without the bench filter, 1.3 us settling
-     - 1.626 mV
-     - 2.660 mV
-     - 0.27 uV at 3 MHz
-   * - Without the bench filter, time step at most 2 ps
-     - 1.629 mV
-     - 2.664 mV
-     - 0.07 uV at 3 MHz
-   * - With the bench filter (as in section 2)
-     - 1.517 mV
-     - 2.468 mV
-     - 0.15 uV at 3 MHz
-   * - One tone at 2.4025 GHz only, with the bench filter
-     - 0.17 uV
-     - 0.17 uV
-     - 0.17 uV in every 0.5 MHz bin from 0.5 to 5.5 MHz except 2.5 MHz
-   * - One tone at 2.4035 GHz only, with the bench filter
-     - 0.03 uV
-     - 0.01 uV
-     - 0.03 uV or less in every 0.5 MHz bin from 0.5 to 5.5 MHz except 3.5 MHz
-   * - Both tones at -40 dBm, with the bench filter
-     - 0.481 mV
-     - 0.781 mV
-     - 0.09 uV at 3 MHz
-
-Neither a longer settling time nor a smaller time step moves the readings
-by more than 0.2 %, and the floor of the method is about 0.2 uV, more than
-80 dB below them. With either tone alone, nothing appears at 1.5 or
-4.5 MHz, so the readings need both tones, and from -40 to -20 dBm they
-stay about 32 and 28 dB below the fundamentals. The bench filter removed
-7 % of them, which had come from LO-rate ripple at the IF. The cause of a two-tone product that
-grows in proportion to the level was not found in this work. Until it is
-explained, the IIP3 figures of section 4 are not valid, and ``make twotone``
-exits with status 2 after writing this document. Taken at face value, the
--20 dBm level gives -6.2 dBm and the combined figure -11.2 dBm per tone.
-Note that the specification holds the low-mode IIP3 of the model, not of
-the transistors, to at least -10 dBm.
-
-Each run at -30 or -20 dBm took 6.2 minutes of ngspice analysis time on
-one thread, and the run with a 2 ps step took 29.4 minutes.
+An earlier version of the deck gave products that rose by 10.0 dB for the
+10 dB step, 28 to 32 dB below the fundamentals. Its IM3 and floor
+frequencies were brace expressions inside B-source expressions, as in
+``2*pi*{2*fif1 - fif2}*time``. ngspice puts the value of a brace
+expression into a B-source expression as bare text, so this read as
+``2*pi*2*fif1 - fif2*time``: a cosine of 3.5e6 rad/s (557 kHz) for the
+lower product and of 2.5e6 rad/s (398 kHz) for the upper one. Those
+readings were the fundamentals leaking into two wrong frequencies over
+the 2 us window, so they grew in proportion to the input. Summing the
+same -30 dBm waveform against those two cosines gives 1.517 and
+2.468 mV, the readings of that version. The 3 MHz floor was written as
+``{(fif1 + fif2)/2}``, whose own brackets kept it right. The deck now
+gives each frequency a parameter of its own. The one-tone runs of that
+time were made with decks that were not kept; they read nothing at the
+products, and the same sum shows that a deck with the same expressions
+would have read 0.8 to 3.3 mV from one tone alone, so those decks cannot
+have held them.

@@ -15,6 +15,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from PIL import Image  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import twotone  # noqa: E402
+
 SIZE_IN = (6, 4)
 DPI = 100
 SOURCE = "transistors, mixer_core extracted"
@@ -155,26 +158,75 @@ def noise_plot(model, path):
     save(figure, path)
 
 
+def twotone_plot(runs, model_iip3, path):
+    """IF fundamental and IM3 against the level per tone, with their lines."""
+    runs = sorted(runs, key=lambda run: run["level"])
+    together = twotone.combined(runs)
+    levels = np.array([run["level"] for run in runs])
+    fund = np.array([twotone.level_result(run)["fund_dbv"] for run in runs])
+    im3 = {side: np.array([twotone.db(run["figures"][f"im3_{side}"]) for run in runs])
+           for side in ("low", "high")}
+    worst = together["worst_side"]
+    fund_offset = np.mean(fund - levels)
+    im3_offset = np.mean(im3[worst] - 3 * levels)
+    line = np.linspace(levels[0] - 10, max(together["iip3"], model_iip3 or -100) + 5, 50)
+
+    figure, axes = plt.subplots(figsize=SIZE_IN, dpi=DPI)
+    axes.plot(levels, fund, "o", color="C0", label="IF at 2.5 and 3.5 MHz (mean)")
+    axes.plot(levels, im3["low"], "s", color="C1", label="IM3 at 1.5 MHz")
+    axes.plot(levels, im3["high"], "^", color="C3", label="IM3 at 4.5 MHz")
+    axes.plot(line, fund_offset + line, "-", color="C0", lw=1)
+    axes.plot(line, im3_offset + 3 * line, "-", color="C1" if worst == "low" else "C3", lw=1)
+    axes.axvline(together["iip3"], color="k", ls=":", lw=1)
+    axes.annotate(f"IIP3 {together['iip3']:.1f} dBm\n(transistors)", (together["iip3"], -100),
+                  xytext=(-4, 0), textcoords="offset points", ha="right", fontsize=8)
+    if model_iip3 is not None:
+        axes.axvline(model_iip3, color="C2", ls="--", lw=1)
+        axes.annotate(f"model\n{model_iip3:.1f} dBm", (model_iip3, -60), xytext=(4, 0),
+                      textcoords="offset points", fontsize=8, color="C2")
+    axes.set_ylim(-120, 20)
+    axes.set_xlabel("Available power per tone (dBm)")
+    axes.set_ylabel("Differential IF amplitude (dBV)")
+    axes.set_title("Two-tone test, low mode, tt, LO 2.4 GHz\n" + SOURCE, fontsize=10)
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=8, loc="upper left")
+    save(figure, path)
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plots.py")
-    parser.add_argument("results")
+    parser.add_argument("results", nargs="?", help="sweep results written by records.py")
     parser.add_argument("folder")
     parser.add_argument("--model", help="model figures written by model_records.py")
+    parser.add_argument("--twotone", nargs="+", metavar="RUN",
+                        help="two-tone runs, one signoff sim folder per level")
+    parser.add_argument("--model-iip3", type=float, metavar="DBM",
+                        help="the model's IIP3 at tt for the two-tone plot, instead of --model")
     arguments = parser.parse_args(argv)
+    if not arguments.results and not arguments.twotone:
+        parser.error("give the sweep results, two-tone runs or both")
 
     try:
-        data = load(arguments.results)
         folder = Path(arguments.folder)
-        gain_plot(data, folder / "gain_vs_frequency.png")
-        drop_plot(data, folder / "drop_vs_code.png")
-        s11_plot(data, folder / "s11.png")
-        if arguments.model:
-            noise_plot(load_model(arguments.model), folder / "noise_contributors.png")
-    except (PlotError, KeyError, TypeError) as error:
+        model = load_model(arguments.model) if arguments.model else None
+        if arguments.results:
+            data = load(arguments.results)
+            gain_plot(data, folder / "gain_vs_frequency.png")
+            drop_plot(data, folder / "drop_vs_code.png")
+            s11_plot(data, folder / "s11.png")
+            if model:
+                noise_plot(model, folder / "noise_contributors.png")
+        if arguments.twotone:
+            runs = [twotone.read_run(run) for run in arguments.twotone]
+            model_iip3 = arguments.model_iip3
+            if model_iip3 is None and model:
+                model_iip3 = twotone.model_iip3(model)
+            twotone_plot(runs, model_iip3, folder / "twotone_im3.png")
+    except (PlotError, twotone.TwotoneError, KeyError, TypeError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

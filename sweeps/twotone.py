@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -86,6 +87,24 @@ def read_run(folder):
         raise TwotoneError(f"{logs[0]} has no analysis time, so the run did not finish")
     return {"folder": str(folder), "level": level, "figures": figures,
             "seconds": float(times[-1])}
+
+
+def model_iip3(model):
+    """The model's low-mode IIP3 at tt from the figures of model_records.py."""
+    table = model.get("iip3_low_dbm") if isinstance(model, dict) else None
+    value = table.get("tt") if isinstance(table, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TwotoneError("the model figures hold no finite iip3_low_dbm at tt")
+    return float(value)
+
+
+def read_model(path):
+    try:
+        return model_iip3(json.loads(Path(path).read_text()))
+    except OSError as error:
+        raise TwotoneError(f"cannot read {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise TwotoneError(f"{path}: not JSON ({error})") from None
 
 
 # ----------------------------------------------------------------------------
@@ -273,12 +292,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="twotone.py")
     parser.add_argument("runs", nargs="+", help="signoff sim output folders, one per level")
     parser.add_argument("--doc", required=True)
-    parser.add_argument("--model-iip3", type=float, metavar="DBM")
+    model = parser.add_mutually_exclusive_group()
+    model.add_argument("--model-iip3", type=float, metavar="DBM")
+    model.add_argument("--model", metavar="JSON", help="model figures written by model_records.py")
     parser.add_argument("--command", default="make twotone")
     args = parser.parse_args(argv)
     try:
         if args.model_iip3 is not None and not math.isfinite(args.model_iip3):
             raise TwotoneError("--model-iip3 is not a finite number")
+        if args.model:
+            args.model_iip3 = read_model(args.model)
         runs = [read_run(folder) for folder in args.runs]
         text, together, faults = document(runs, args.command, args.model_iip3)
     except TwotoneError as error:

@@ -198,3 +198,35 @@ def test_checks_section_is_kept(tmp_path):
     assert "old results" not in text
     assert text.count("5. Checks of the method") == 1
     assert text.endswith("A check.\n")
+
+
+# ----------------------------------------------------------------------------
+# The model's IIP3 from the model figures
+# ----------------------------------------------------------------------------
+
+def test_model_figures_give_the_tt_intercept(tmp_path):
+    folders = [str(write_run(tmp_path / name, level, cubic(level)))
+               for name, level in (("m30", -30), ("m20", -20))]
+    model = tmp_path / "model.json"
+    model.write_text('{"iip3_low_dbm": {"ss_cold": -9.0, "tt": -4.5, "ff_hot": -3.0}}')
+    doc = tmp_path / "twotone.rst"
+    assert twotone.main(folders + ["--doc", str(doc), "--model", str(model)]) == 0
+    assert "-4.50 dBm (+2.50 dB against the combined figure)" in doc.read_text()
+
+
+@pytest.mark.parametrize("text", ['{"iip3_low_dbm": {"ss_cold": 1.0}}', '{"corner": {}}',
+                                  '{"iip3_low_dbm": {"tt": NaN}}', '{"iip3_low_dbm": {"tt": true}}',
+                                  '{"iip3_low_dbm": {"tt": "1.7"}}', '[1, 2]', '{"iip3_low_dbm": '])
+def test_bad_model_figures_fail(tmp_path, text):
+    model = tmp_path / "model.json"
+    model.write_text(text)
+    with pytest.raises(twotone.TwotoneError):
+        twotone.read_model(model)
+
+
+def test_missing_model_figures_fail(tmp_path):
+    folder = write_run(tmp_path / "m30", -30, cubic(-30))
+    folders = [str(folder), str(write_run(tmp_path / "m20", -20, cubic(-20)))]
+    assert twotone.main(folders + ["--doc", str(tmp_path / "d.rst"),
+                                   "--model", str(tmp_path / "none.json")]) == 1
+    assert not (tmp_path / "d.rst").exists()

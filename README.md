@@ -94,6 +94,10 @@ interconnect strips at 0.54 um pitch, and their coupling to the outputs and
 to each other. The replica's source-node capacitor is 1/16 of the extracted
 62 fF (review finding N4).
 
+The two-tone test on transistors (doc/twotone.rst, low mode, tt, core
+extracted) gives a low-mode IIP3 of 0.18 dBm per tone, 1.56 dB under the
+model's 1.74 dBm; its IM3 products rise by 29.4 dB for a 10 dB step.
+
 Two records are kept outside CI, both with the core extracted. At the five
 crossing corners of doc/crossings.rst every row is met; the worst figures
 are 22.68 dB of gain and a 15.94 dB noise estimate at ss, 85 C and 1.62 V,
@@ -132,8 +136,9 @@ corners (doc/crossings.rst), the mismatch run at the three sign-off
 corners (doc/mismatch.rst), the sweeps of gain against frequency and LO
 level, drop against code, S11 and the model at every corner
 (doc/sweeps.rst), and the two-tone test on transistors (doc/twotone.rst).
-`make plots` draws the datasheet's PNGs from the sweep results, and needs
-matplotlib and Pillow in build/venv beside the packages that CI installs.
+`make plots` draws the datasheet's PNGs from the sweep results, and
+`make twotone` its two-tone plot; both need matplotlib and Pillow in
+build/venv beside the packages that CI installs.
 
     make -j4 crossings
     make mismatch
