@@ -539,7 +539,7 @@ extracts between the plates of its filter MIM.
 
 Both configurations were run with ``signoff run --release``, which allows
 no open item, on a clean clone of the project at the commit that added the
-model figures to the sweeps. Both ended SIGNOFF PASS.
+two-tone record on transistors, with an empty HOME. Both ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
