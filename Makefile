@@ -2,24 +2,40 @@
 # Makefile -- estuary-mixer simulations and tests
 # ============================================================================
 
-CONFIG := signoff/estuary_mixer.toml
-CORNER ?= tt
+CONFIG  := signoff/estuary_mixer.toml
+CORNER  ?= tt
+VENV    := build/venv
+GDS     := build/gds/mixer_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test signoff clean
+# Every recipe finds the project's Python packages first. The venv itself
+# is made with the machine's own python3, from the PATH make started with.
+HOST_PATH := $(PATH)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv sim test signoff clean
 
 all: test sim
 
-# whole mixer at one corner
-sim:
+# pinned Python packages in build/venv
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	PATH="$(HOST_PATH)" python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# whole mixer at one corner, on the drawn core
+sim: venv $(GDS)
 	signoff sim $(CONFIG) gain --corner $(CORNER)
 	signoff sim $(CONFIG) iftone --corner $(CORNER)
 
 # unit tests of the measurement scripts
-test:
+test: venv
 	python3 -m pytest -q tests
 
 # every check at every corner
-signoff:
+signoff: venv $(GDS)
 	signoff run $(CONFIG)
 
 clean:
@@ -48,13 +64,9 @@ MISMATCH_CORES           ?= 2
 MISMATCH_AT_tt           ?= --at temp=27 --at vdd=1.8
 MISMATCH_DOC             ?= doc/mismatch.rst
 
-VENV          := build/venv
 CROSSING_RUNS := build/crossings
 MISMATCH_RUNS := build/mismatch
 VALUES        := spec/values.csv
-
-# s11_post.py needs scikit-rf from the project's venv
-crossings mismatch: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 crossings: $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSING_RUNS)/$(bench)/$(corner)/$(VALUES)))
 	python3 sweeps/table.py crossings $(CROSSINGS) $(CROSSING_RUNS) $(CROSSINGS_DOC) \
@@ -68,8 +80,7 @@ mismatch: $(foreach corner,$(MISMATCH_CORNERS),$(MISMATCH_RUNS)/$(corner)/$(VALU
 # A run that misses a row exits 1 but still writes its table, which records
 # the miss, so the error is ignored here and the table script stops on any
 # run that wrote nothing.
-$(CROSSING_RUNS)/%/$(VALUES):
-	@test -x $(VENV)/bin/python || { echo "crossings: $(VENV) with scikit-rf is missing" >&2; exit 1; }
+$(CROSSING_RUNS)/%/$(VALUES): | venv $(GDS)
 	rm -rf $(CROSSING_RUNS)/$*
 	mkdir -p $(dir $(CROSSING_RUNS)/$*)
 	-signoff sim $(CROSSINGS) $(firstword $(subst /, ,$*)) --corner $(lastword $(subst /, ,$*)) \
@@ -80,7 +91,7 @@ $(CROSSING_RUNS)/%/$(VALUES):
 # The tt samples are read at 27 C and 1.8 V only. At the rows' four points
 # the 100 samples would be 400 trim runs, about 18 CPU hours on the
 # extracted core.
-$(MISMATCH_RUNS)/%/$(VALUES):
+$(MISMATCH_RUNS)/%/$(VALUES): | venv $(GDS)
 	rm -rf $(MISMATCH_RUNS)/$*
 	mkdir -p $(MISMATCH_RUNS)
 	-signoff sim $(CONFIG) trim --corner $* --samples $(MISMATCH_SAMPLES_$*) $(MISMATCH_AT_$*) \
@@ -104,8 +115,6 @@ TWOTONE_DOC     ?= doc/twotone.rst
 MODEL_IIP3      ?=
 TWOTONE_MODEL    = $(if $(MODEL_IIP3),--model-iip3 $(MODEL_IIP3),$(if $(wildcard $(SWEEP_MODEL)),--model $(SWEEP_MODEL)))
 
-twotone: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-
 twotone: $(foreach level,$(TWOTONE_LEVELS),$(TWOTONE_RUNS)/$(level)/$(VALUES))
 	python3 sweeps/twotone.py $(foreach level,$(TWOTONE_LEVELS),$(TWOTONE_RUNS)/$(level)) \
 	  --doc $(TWOTONE_DOC) $(TWOTONE_MODEL)
@@ -114,8 +123,7 @@ twotone: $(foreach level,$(TWOTONE_LEVELS),$(TWOTONE_RUNS)/$(level)/$(VALUES))
 
 # one run per level
 # A failed run loses its values.csv, so that the next make repeats it.
-$(TWOTONE_RUNS)/%/$(VALUES):
-	@test -s build/gds/mixer_core.gds || { echo "twotone: build/gds/mixer_core.gds is missing, run make layout" >&2; exit 1; }
+$(TWOTONE_RUNS)/%/$(VALUES): | venv $(GDS)
 	rm -rf $(TWOTONE_RUNS)/$*
 	mkdir -p $(TWOTONE_RUNS)
 	signoff sim $(TWOTONE) twotone --corner tt --at pin_dbm=$(subst m,-,$*) \
@@ -128,16 +136,19 @@ $(TWOTONE_RUNS)/%/$(VALUES):
 
 .PHONY: layout layout-png
 
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-
-# A script error leaves no GDS, which the test catches.
+# make layout always redraws, as the planted layout fault needs. The GDS
+# rule redraws only when the script is newer. A script error leaves no GDS.
 layout:
-	mkdir -p build/gds
-	rm -f build/gds/mixer_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl < /dev/null
-	test -s build/gds/mixer_core.gds
+	rm -f $(GDS)
+	$(MAKE) $(GDS)
 
-layout-png: layout
+$(GDS): layout/mixer_core.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl < /dev/null
+	test -s $@
+
+layout-png: venv layout
 	klayout -zz -r layout/png.py
 
 # ----------------------------------------------------------------------------
@@ -162,15 +173,12 @@ SWEEP_NAMES := $(foreach mhz,$(SWEEP_RF_MHZ),tone_high_$(mhz) tone_low_$(mhz)) \
                $(foreach mv,$(SWEEP_LO_MV),lo_$(mv)) \
                $(foreach corner,$(SWEEP_CORNERS),s11_$(corner) trim_$(corner))
 
-# records.py and s11_post.py read Touchstone with scikit-rf from the venv
-sweeps plots: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-
 sweeps: $(foreach name,$(SWEEP_NAMES),$(SWEEP_RUNS)/$(name)/$(VALUES)) $(SWEEP_MODEL)
 	python3 sweeps/records.py $(SWEEP_RUNS) $(SWEEP_RUNS)/results.json $(SWEEPS_DOC) \
 	  --rf-mhz $(SWEEP_RF_MHZ) --lo-mv $(SWEEP_LO_MV) --corners $(SWEEP_CORNERS) \
 	  $(if $(SWEEP_MODEL),--model $(SWEEP_MODEL))
 
-plots:
+plots: venv
 	python3 sweeps/plots.py $(SWEEP_RUNS)/results.json doc $(if $(SWEEP_MODEL),--model $(SWEEP_MODEL))
 
 # one signoff sim per point
@@ -178,20 +186,18 @@ plots:
 # then lists the run that gave no figure and exits 1. Remove a run's folder
 # to make it again.
 define sweep_run
-@test -x $(VENV)/bin/python || { echo "sweeps: $(VENV) with scikit-rf is missing" >&2; exit 1; }
-@test -s build/gds/mixer_core.gds || { echo "sweeps: run make layout first" >&2; exit 1; }
 rm -rf $(SWEEP_RUNS)/$(1)
 mkdir -p $(SWEEP_RUNS)
 -signoff sim $(2) --out $(SWEEP_RUNS)/$(1) > $(SWEEP_RUNS)/$(1).log 2>&1
 endef
 
-$(SWEEP_RUNS)/tone_high_%/$(VALUES):
+$(SWEEP_RUNS)/tone_high_%/$(VALUES): | venv $(GDS)
 	$(call sweep_run,tone_high_$*,$(SWEEPS) tone --corner tt --at frf=$*e6 --at mode_high=1)
 
-$(SWEEP_RUNS)/tone_low_%/$(VALUES):
+$(SWEEP_RUNS)/tone_low_%/$(VALUES): | venv $(GDS)
 	$(call sweep_run,tone_low_$*,$(SWEEPS) tone --corner tt --at frf=$*e6 --at mode_high=0)
 
-$(SWEEP_RUNS)/lo_%/$(VALUES):
+$(SWEEP_RUNS)/lo_%/$(VALUES): | venv $(GDS)
 	$(call sweep_run,lo_$*,$(SWEEPS) tone --corner tt --at lo_peak=$*e-3)
 
 $(SWEEP_RUNS)/s11_%/$(VALUES):
@@ -202,11 +208,11 @@ $(SWEEP_RUNS)/s11_%/$(VALUES):
 $(SWEEP_RUNS)/model.json: $(foreach corner,$(SWEEP_CORNERS),$(SWEEP_RUNS)/model_$(corner)/$(VALUES) $(SWEEP_RUNS)/model_search_$(corner)/$(VALUES))
 	python3 sweeps/model_records.py $(SWEEP_RUNS) $@ --corners $(SWEEP_CORNERS)
 
-$(SWEEP_RUNS)/model_search_%/$(VALUES):
+$(SWEEP_RUNS)/model_search_%/$(VALUES): | venv $(GDS)
 	$(call sweep_run,model_search_$*,$(CONFIG) model --corner $* --at temp=27 --at vdd=1.8)
 
-$(SWEEP_RUNS)/model_%/$(VALUES):
+$(SWEEP_RUNS)/model_%/$(VALUES): | venv $(GDS)
 	$(call sweep_run,model_$*,$(CONFIG) model --corner $*)
 
-$(SWEEP_RUNS)/trim_%/$(VALUES):
+$(SWEEP_RUNS)/trim_%/$(VALUES): | venv $(GDS)
 	$(call sweep_run,trim_$*,$(CONFIG) trim --corner $* --samples 0)

@@ -109,21 +109,26 @@ after trim, and their untrimmed drop spreads from 0.851 to 0.974 V. At tt,
 
 ## 2. Set-up
 
-The project needs these tools on the PATH: `signoff`, the sign-off command
-that judges every figure against the specification, ngspice, Magic,
-KLayout and netgen, GNU make and Python 3 with numpy, scipy, scikit-rf and
-pytest. The PDK is read from `$PDK_ROOT` (sky130A). Only a `signoff run` whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is
-on the pending list, which is not a sign-off.
-
-The main job simulates the whole mixer at the typical corner (conversion
-gain in both modes and the 2.5 MHz IF tone):
+Two commands do all the set-up on a fresh clone:
 
     make sim
-
-The unit tests of the measurement scripts:
-
     make test
+
+`make sim` draws mixer_core when build/gds/mixer_core.gds is missing or
+older than its script, then simulates the whole mixer at the typical
+corner with the core extracted and prints its conversion gain in both
+modes and the 2.5 MHz IF tone. `make test` runs the unit tests of the
+measurement scripts and the model. Both first build build/venv from the
+pinned versions in requirements.txt (numpy, scipy, scikit-rf, pytest,
+matplotlib and Pillow), so nothing is installed by hand.
+
+They need these tools of the machine on the PATH: `signoff`, the sign-off
+command that judges every figure against the specification, ngspice,
+Magic, KLayout, netgen, GNU make and Python 3 with its venv module and
+access to PyPI. The PDK is read from `$PDK_ROOT` (sky130A). Only a
+`signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that everything failing is on the pending list, which is not a
+sign-off.
 
 The layout of mixer_core, drawn by a Magic script into build/gds, and its
 picture in doc/:
@@ -137,8 +142,7 @@ corners (doc/mismatch.rst), the sweeps of gain against frequency and LO
 level, drop against code, S11 and the model at every corner
 (doc/sweeps.rst), and the two-tone test on transistors (doc/twotone.rst).
 `make plots` draws the datasheet's PNGs from the sweep results, and
-`make twotone` its two-tone plot; both need matplotlib and Pillow in
-build/venv beside the packages that CI installs.
+`make twotone` its two-tone plot.
 
     make -j4 crossings
     make mismatch
@@ -147,7 +151,7 @@ build/venv beside the packages that CI installs.
     make -j2 twotone
 
 `make signoff` runs every check at every corner, and `.ci/run` does what
-CI does: it installs the Python packages into build/venv, runs the tests,
+CI does: it runs `make test`, which builds build/venv first,
 draws the layout, runs `signoff run` on each configuration in signoff/
 (estuary_mixer.toml for the whole IP, mixer_core.toml for the drawn core
 with its DRC and LVS) and prints signoff/pending.
