@@ -48,8 +48,8 @@ RRFN  rf_s rf_n 25
 * blocks
 Xrf   rf_p rf_n gate_p gate_n vb 0 rf_input
 Xlo   lo_p lo_n drv_p drv_n vdd_lo 0 lo_buffer
-Xcore gate_p gate_n drv_p drv_n if_p if_n vbp vbn mode trim3 trim2 trim1 trim0 vdd_core 0 mixer_core
-Xbias vref drv_p drv_n vb vbp vbn vdd_bias 0 bias
+Xcore gate_p gate_n drv_p drv_n if_p if_n vb rdf vbp vbn mode trim3 trim2 trim1 trim0 vdd_core 0 mixer_core
+Xbias vref rdf vb vbp vbn vdd_bias 0 bias
 
 * next-stage load
 XCLP  if_p 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8

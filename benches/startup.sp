@@ -80,7 +80,7 @@ BHB   0 high_b i = 1m*(1 - u(v(xdut.xcore.src_b) - v(vdd)/2))*u(5 - v(high_b)) -
 CHB   high_b 0 1p
 
 .tran 10p {tend}
-.save lo_on vdd vref cm xdut.vb bias_p bias_n low_a high_a low_b high_b xdut.xbias.rep xdut.xbias.rdf
+.save lo_on vdd vref cm xdut.vb bias_p bias_n low_a high_a low_b high_b xdut.xbias.rep xdut.rdf
 
 * ----------------------------------------------------------------------------
 * Settling time
@@ -95,11 +95,11 @@ CHB   high_b 0 1p
 .control
 set num_threads=1
 run
-linearize lo_on vdd vref cm xdut.vb bias_p bias_n low_a high_a low_b high_b xdut.xbias.rep xdut.xbias.rdf
+linearize lo_on vdd vref cm xdut.vb bias_p bias_n low_a high_a low_b high_b xdut.xbias.rep xdut.rdf
 let last = length(time) - 1
 let target = vdd - 0.9
 let bad_ref = abs(v(xdut.xbias.rep) - v(vref)) gt 0.02*v(vref)
-let bad_rep = abs(v(xdut.xbias.rdf) - target) gt 0.02
+let bad_rep = abs(v(xdut.rdf) - target) gt 0.02
 let bad_cm = abs(cm - target) gt 0.02
 let bad_lo = (abs(bias_p - bias_p[last]) gt 0.01) + (abs(bias_n - bias_n[last]) gt 0.01)
 let bad_sw = v(lo_on)*((low_a gt 0.5) + (high_a gt 0.5) + (low_b gt 0.5) + (high_b gt 0.5))

@@ -106,58 +106,6 @@ XSNN snn vss vss     sky130_fd_pr__res_high_po   w=2.85 l=36.6
 .ends bias_current
 
 * ----------------------------------------------------------------------------
-* Replica, one eighth of one output half-branch
-* ----------------------------------------------------------------------------
-
-.subckt bias_replica drv_p drv_n vb vbp vbn rdf vdd vss
-
-* R_CM x 8
-XRL1 vdd rl1 vss sky130_fd_pr__res_high_po w=1.41 l=5.6
-XRL2 rl1 rl2 vss sky130_fd_pr__res_high_po w=1.41 l=5.6
-XRL3 rl2 rl3 vss sky130_fd_pr__res_high_po w=1.41 l=5.6
-XRL4 rl3 rl4 vss sky130_fd_pr__res_high_po w=1.41 l=5.6
-XRL5 rl4 rl5 vss sky130_fd_pr__res_high_po w=1.41 l=5.6
-XRL6 rl5 rl6 vss sky130_fd_pr__res_high_po w=1.41 l=5.6
-XRL7 rl6 rl7 vss sky130_fd_pr__res_high_po w=1.41 l=5.6
-XRL8 rl7 rd  vss sky130_fd_pr__res_high_po w=1.41 l=5.6
-
-* PMOS source / 8, 3 units
-XRP  rd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-
-* mid-scale sink / 8, 1 unit behind a bit-0 switch held on
-XRSW rk vdd rd  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRK  rk vbn rks vss sky130_fd_pr__nfet_01v8 w=2 l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRKS rks vss vss    sky130_fd_pr__res_high_po w=0.69 l=32
-
-* one eighth of one device of pair A and of pair B
-XRA  rd vb rsa vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=2.61 as=2.61 pd=18.6 ps=18.6
-XRB  rd vb rsb vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=2.61 as=2.61 pd=18.6 ps=18.6
-
-* replica switches, 1/16 of the core's
-* The core switch carries both devices of its pair and this one a single
-* eighth device, so the switch and the source-node wire load scale by 1/16.
-* NMOS 2.37 rather than 2.25, because a single-finger switch has twice the
-* scaled drain junction of the core's six fingers and slows the replica's
-* source edge. The core drop moves about 20 mV for each 0.1 um here.
-XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.37 l=0.15 ad=0.687 as=0.687 pd=5.32 ps=5.32
-XRPA rsa drv_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.37 l=0.15 ad=0.687 as=0.687 pd=5.32 ps=5.32
-XRPB rsb drv_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.218 as=0.218 pd=2.08 ps=2.08
-
-* replica source-node wire load
-* 1/16 of the 62 fF that extraction gives src_a and src_b. At 1.9 fF, 1/16
-* of the schematic estimate, the extracted core sat 12 mV below the replica
-* at tt; at 3.9 fF the untrimmed offset is -1 mV at tt and +1 mV at ff_hot.
-CWRA rsa vss 3.9f
-CWRB rsb vss 3.9f
-
-* drain filter, pole near 140 MHz
-XRF  rd  rdf vss sky130_fd_pr__res_high_po w=0.35 l=20
-XCF  rdf vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
-.ends bias_replica
-
-* ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
 
@@ -165,9 +113,8 @@ XCF  rdf vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * current, so rdf goes to the non-inverting (mirror-diode) side of OTA 2.
 * rep goes to the inverting side of OTA 1, because the pass device is a
 * follower.
-.subckt bias vref drv_p drv_n vb vbp vbn vdd vss
+.subckt bias vref rdf vb vbp vbn vdd vss
 X1 vref rep vg pb vdd vss bias_ota1
 X2 rdf cref vb  pb vdd vss bias_ota2
 XC vg rep pb vbp vbn cref vdd vss bias_current
-XR drv_p drv_n vb vbp vbn rdf vdd vss bias_replica
 .ends bias

@@ -1,13 +1,15 @@
 * ============================================================================
-* mixer_core.spice -- core and load, the drawn cell
+* mixer_core.spice -- core, load and replica, the drawn cell
 * ============================================================================
 
 .include core.spice
 .include load.spice
+.include replica.spice
 
-.subckt mixer_core gate_p gate_n drv_p drv_n if_p if_n vbp vbn mode trim3 trim2 trim1 trim0 vdd vss
+.subckt mixer_core gate_p gate_n drv_p drv_n if_p if_n vb rdf vbp vbn mode trim3 trim2 trim1 trim0 vdd vss
 
-Xcore gate_p gate_n drv_p drv_n if_p if_n src_a src_b vdd vss core
-Xload if_p if_n vbp vbn mode trim3 trim2 trim1 trim0 vdd vss load
+Xcore    gate_p gate_n drv_p drv_n if_p if_n src_a src_b vdd vss core
+Xload    if_p if_n vbp vbn mode trim3 trim2 trim1 trim0 vdd vss load
+Xreplica drv_p drv_n vb vbp vbn rdf vdd vss replica
 
 .ends mixer_core
