@@ -30,37 +30,50 @@ XMIP mode_b mode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * trim sink
 * Unit 2 / 1 from vbn, 12.5 uA, over 15.6 k of res_high_po, so 0.2 V of
 * degeneration cuts the sink's gm and flicker noise at the IF by about 3.
-* Bit k has 2^k units; its resistor is the unit's length at the next kit
-* width, lengthened a little for an exact binary ratio. Each switch scales
-* with its bit, so every bit drops the same few tens of mV.
+* Bit k is 2^k units, drawn interleaved by bit. Each switch scales with
+* its bit, so every bit drops the same few tens of mV.
 
 * positive side
 XTP0 tp0 trim0 if_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKP0 tp0 vbn sp0 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSP0 sp0 vss vss sky130_fd_pr__res_high_po w=0.69 l=32
+XKP0_0 tp0 vbn vss sink_unit
 XTP1 tp1 trim1 if_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKP1 tp1 vbn sp1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XSP1 sp1 vss vss sky130_fd_pr__res_high_po w=1.41 l=32.6
+XKP1_0 tp1 vbn vss sink_unit
+XKP1_1 tp1 vbn vss sink_unit
 XTP2 tp2 trim2 if_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKP2 tp2 vbn sp2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-XSP2 sp2 vss vss sky130_fd_pr__res_high_po w=2.85 l=33.0
+XKP2_0 tp2 vbn vss sink_unit
+XKP2_1 tp2 vbn vss sink_unit
+XKP2_2 tp2 vbn vss sink_unit
+XKP2_3 tp2 vbn vss sink_unit
 XTP3 tp3 trim3 if_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKP3 tp3 vbn sp3 vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.90 pd=18.3 ps=22.9
-XSP3 sp3 vss vss sky130_fd_pr__res_high_po w=5.73 l=33.1
+XKP3_0 tp3 vbn vss sink_unit
+XKP3_1 tp3 vbn vss sink_unit
+XKP3_2 tp3 vbn vss sink_unit
+XKP3_3 tp3 vbn vss sink_unit
+XKP3_4 tp3 vbn vss sink_unit
+XKP3_5 tp3 vbn vss sink_unit
+XKP3_6 tp3 vbn vss sink_unit
+XKP3_7 tp3 vbn vss sink_unit
 
 * negative side
 XTN0 tn0 trim0 if_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKN0 tn0 vbn sn0 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN0 sn0 vss vss sky130_fd_pr__res_high_po w=0.69 l=32
+XKN0_0 tn0 vbn vss sink_unit
 XTN1 tn1 trim1 if_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKN1 tn1 vbn sn1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XSN1 sn1 vss vss sky130_fd_pr__res_high_po w=1.41 l=32.6
+XKN1_0 tn1 vbn vss sink_unit
+XKN1_1 tn1 vbn vss sink_unit
 XTN2 tn2 trim2 if_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKN2 tn2 vbn sn2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-XSN2 sn2 vss vss sky130_fd_pr__res_high_po w=2.85 l=33.0
+XKN2_0 tn2 vbn vss sink_unit
+XKN2_1 tn2 vbn vss sink_unit
+XKN2_2 tn2 vbn vss sink_unit
+XKN2_3 tn2 vbn vss sink_unit
 XTN3 tn3 trim3 if_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKN3 tn3 vbn sn3 vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.90 pd=18.3 ps=22.9
-XSN3 sn3 vss vss sky130_fd_pr__res_high_po w=5.73 l=33.1
+XKN3_0 tn3 vbn vss sink_unit
+XKN3_1 tn3 vbn vss sink_unit
+XKN3_2 tn3 vbn vss sink_unit
+XKN3_3 tn3 vbn vss sink_unit
+XKN3_4 tn3 vbn vss sink_unit
+XKN3_5 tn3 vbn vss sink_unit
+XKN3_6 tn3 vbn vss sink_unit
+XKN3_7 tn3 vbn vss sink_unit
 
 * IF filter
 * about 1 pF per side, with the next stage's 0.5 pF a pole near 50 MHz
@@ -68,3 +81,12 @@ XCFP if_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCFN if_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends load
+
+* ----------------------------------------------------------------------------
+* Trim sink unit
+* ----------------------------------------------------------------------------
+
+.subckt sink_unit drain vbn vss
+XK drain vbn source vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS source vss vss sky130_fd_pr__res_high_po w=0.69 l=32
+.ends sink_unit
