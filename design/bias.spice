@@ -6,8 +6,8 @@
 * OTA 1, standard PMOS pair
 * ----------------------------------------------------------------------------
 
-* The inputs sit at 0.45 V and the output must reach vbp, up to 1.14 V at
-* ff_hot. An lvt pair, or a standard pair at L 0.15 to 0.18, puts the tail
+* The inputs sit at 0.45 V and the output drives vg, the gate of the pass
+* device, up to about 1.17 V at ff_hot. An lvt pair, or a standard pair at L 0.15 to 0.18, puts the tail
 * too low there and the output device drops out of saturation. At L 0.5
 * the offset stays within 3 mV at every corner and the tail keeps about
 * 0.1 V at ss_cold.
