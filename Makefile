@@ -62,6 +62,7 @@ MISMATCH_SAMPLES_ff_hot  ?= 30
 MISMATCH_SAMPLES_tt      ?= 100
 MISMATCH_CORES           ?= 2
 MISMATCH_AT_tt           ?= --at temp=27 --at vdd=1.8
+MISMATCH_VIEW            ?=
 MISMATCH_DOC             ?= doc/mismatch.rst
 
 CROSSING_RUNS := build/crossings
@@ -90,11 +91,11 @@ $(CROSSING_RUNS)/%/$(VALUES): | venv $(GDS)
 # and temperature points
 # The tt samples are read at 27 C and 1.8 V only. At the rows' four points
 # the 100 samples would be 400 trim runs, about 18 CPU hours on the
-# extracted core.
+# extracted core. MISMATCH_VIEW=--schematic runs every block on its schematic.
 $(MISMATCH_RUNS)/%/$(VALUES): | venv $(GDS)
 	rm -rf $(MISMATCH_RUNS)/$*
 	mkdir -p $(MISMATCH_RUNS)
-	-signoff sim $(CONFIG) trim --corner $* --samples $(MISMATCH_SAMPLES_$*) $(MISMATCH_AT_$*) \
+	-signoff sim $(CONFIG) trim --corner $* --samples $(MISMATCH_SAMPLES_$*) $(MISMATCH_AT_$*) $(MISMATCH_VIEW) \
 	  -j $(MISMATCH_CORES) --out $(MISMATCH_RUNS)/$* > $(MISMATCH_RUNS)/$*.log 2>&1
 
 # ----------------------------------------------------------------------------
