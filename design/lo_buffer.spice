@@ -12,13 +12,30 @@ Xphase_n lo_n drv_n mid_n flag vdd vss lo_phase
 * other, so flag charges on a toggling LO and ignores any common level.
 * Without an LO, flag leaks away through XRD, the second inverters lose
 * their pull-down and both drv rest at vdd with both pairs conducting.
-XDP flag mid_n mid_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN flag mid_p mid_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Four minimum-width devices a side, because at 0.42 um the kit's narrow-
+* width effect puts the threshold about 80 mV under a 1 um device at
+* ss and -40 C, which is worth more than the extra width.
+XDP1 flag mid_n mid_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDP2 flag mid_n mid_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDP3 flag mid_n mid_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDP4 flag mid_n mid_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN1 flag mid_p mid_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN2 flag mid_p mid_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN3 flag mid_p mid_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN4 flag mid_p mid_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* flag hold
-* 300 k on 35 fF plus the footer gates, about 20 ns to fall after LO loss
-XCF flag vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XRD flag vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+* flag hold from drv
+* Once the footers conduct, drv toggles near rail to rail and lifts flag
+* above the mid peak, which a small LO cannot reach. Without an LO both drv
+* sit at the same level, so these stay off. L = 1 um keeps their leakage
+* at ff_hot out of flag.
+XHP flag drv_n drv_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHN flag drv_p drv_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* flag pull-down
+* 2.4 M, so a few hundred nA of detector current holds flag up. With the
+* footer gates it falls in about 200 ns after LO loss.
+XRD flag vss vss sky130_fd_pr__res_high_po w=0.35 l=2400
 
 .ends lo_buffer
 
@@ -35,9 +52,9 @@ Xsecond mid drv flag vdd vss lo_second
 .subckt lo_input lo bias mid vdd vss
 
 * coupling capacitor
-* 295 fF against about 45 fF at the first-inverter gate, so 0.93 of the
-* LO reaches the gate at 2.4 GHz, with the high-pass corner near 125 MHz
-XCC lo bias sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 520 fF against about 45 fF at the first-inverter gate, so 0.93 of the
+* LO reaches the gate at 2.4 GHz, with the high-pass corner near 70 MHz
+XCC lo bias sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * self-bias feedback
 * 51 k: about 4 k at the gate after division by 1 + A, and a loop
@@ -50,12 +67,14 @@ XRF bias mid vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * first inverter, biased at its own trip point
 * lvt both, since Vtn + |Vtp| of the standard devices is above 1.62 V at
-* ss and -40 C. Sized for the gate of the second inverter at a fanout of
-* 1.5. The LO-loss flag charges to the mid peak less a PMOS threshold, so
-* mid must swing near both rails; at a fanout of 2 (3 / 6 driving 6 / 12)
-* it stayed at 0.85 V at ss_cold and the footers left drv stuck high.
-XN out in vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2
-XP out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+* ss and -40 C. The NMOS is the wider device on purpose. The PMOS
+* threshold moves more than the NMOS one at ss and -40 C, so a strong
+* NMOS gives the most transconductance there per unit of current at tt
+* (3.3 at 2.4 GHz at ss_cold against 2.4 for 5 / 10, for 0.42 mA at tt
+* against 0.34 mA). It also sets mid near the second inverter's trip
+* point, so a small LO still drives drv to both rails.
+XN out in vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+XP out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=2 ad=1.31 as=2.61 pd=9.58 ps=19.2
 
 .ends lo_first
 
@@ -72,8 +91,9 @@ XP out in vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 
 
 * footer, off without an LO
 * In series with the driver it also slows the drv fall, which gives the
-* make-before-break overlap; its width was not measured again after the
-* second inverter was widened
-XF foot flag vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=2 ad=2.18 as=4.35 pd=15.6 ps=31.2
+* make-before-break overlap. 30 um, because at a small LO flag reaches
+* only about 1 V at ss_cold and a 15 um footer then left drv 0.35 V above
+* vss.
+XF foot flag vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2
 
 .ends lo_second
