@@ -49,12 +49,13 @@ clean:
 # make -j2 crossings runs two crossing runs at a time. A mismatch run
 # already uses MISMATCH_CORES, so make mismatch takes no -j.
 
-.PHONY: crossings mismatch
+.PHONY: crossings crossings-lo mismatch
 
 CROSSINGS        := sweeps/crossings.toml
 CROSSING_CORNERS ?= ss_cold_typ_rc ff_hot_low_vdd ss_hot_low_vdd ss_cold_low_rc ff_cold_high_rc
 CROSSING_BENCHES ?= gain trim noise s11 stability startup
 CROSSINGS_DOC    ?= doc/crossings.rst
+CROSSINGS_LO_SECTION := LO level
 
 MISMATCH_CORNERS         ?= ss_cold ff_hot tt
 MISMATCH_SAMPLES_ss_cold ?= 30
@@ -71,6 +72,12 @@ VALUES        := spec/values.csv
 crossings: $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSING_RUNS)/$(bench)/$(corner)/$(VALUES)))
 	python3 sweeps/table.py crossings $(CROSSINGS) $(CROSSING_RUNS) $(CROSSINGS_DOC) \
 	  --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS)
+
+# The LO-level row has a section of its own, so that it can be run without
+# the other benches.
+crossings-lo: $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_RUNS)/lo_level/$(corner)/$(VALUES))
+	python3 sweeps/table.py crossings $(CROSSINGS) $(CROSSING_RUNS) $(CROSSINGS_DOC) \
+	  --benches lo_level --corners $(CROSSING_CORNERS) --section "$(CROSSINGS_LO_SECTION)"
 
 mismatch: $(foreach corner,$(MISMATCH_CORNERS),$(MISMATCH_RUNS)/$(corner)/$(VALUES))
 	python3 sweeps/table.py mismatch $(CONFIG) $(MISMATCH_RUNS) $(MISMATCH_DOC) \

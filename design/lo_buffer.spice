@@ -67,14 +67,15 @@ XRF bias mid vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * first inverter, biased at its own trip point
 * lvt both, since Vtn + |Vtp| of the standard devices is above 1.62 V at
-* ss and -40 C. The NMOS is the wider device on purpose. The PMOS
-* threshold moves more than the NMOS one at ss and -40 C, so a strong
-* NMOS gives the most transconductance there per unit of current at tt
-* (3.3 at 2.4 GHz at ss_cold against 2.4 for 5 / 10, for 0.42 mA at tt
-* against 0.34 mA). It also sets mid near the second inverter's trip
-* point, so a small LO still drives drv to both rails.
-XN out in vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
-XP out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=2 ad=1.31 as=2.61 pd=9.58 ps=19.2
+* ss and -40 C. The PMOS threshold moves more than the NMOS one at ss and
+* -40 C, so widening the NMOS alone buys the most gain there for the
+* current it adds at tt. At 8 / 10 the small-signal gain at 2.4 GHz at
+* ss_cold is 3.1 against 2.4 at 5 / 10, for 0.42 mA at tt against
+* 0.34 mA. mid then sits 50 mV lower, nearer the second inverter's trip
+* point, so a small LO still takes drv to both rails. Wider still (12 / 9)
+* the drv duty moved enough to cost 0.5 dB of gain at the nominal LO.
+XN out in vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XP out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
 .ends lo_first
 

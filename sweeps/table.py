@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-RESULTS_TITLE = re.compile(r"^\d+\. Results$")
+SECTION_TITLE = re.compile(r"^\d+\. (.+)$")
 
 
 class TableError(Exception):
@@ -258,23 +258,41 @@ def list_table(header, lines, widths):
     return "\n".join(text) + "\n"
 
 
-def replace_results(document, body):
-    """Keep the document up to its Results title and put body under it."""
-    lines = document.splitlines()
+def section_starts(lines):
+    """Indices and names of the numbered section titles, each over its own rule."""
+    starts = []
     for index in range(len(lines) - 1):
+        match = SECTION_TITLE.match(lines[index])
         underline = lines[index + 1]
-        if (RESULTS_TITLE.match(lines[index])
-                and len(underline) >= len(lines[index]) and set(underline) == {"="}):
-            return "\n".join(lines[:index + 2]) + "\n\n" + body
-    raise TableError("the document has no numbered Results section")
+        if match and len(underline) >= len(lines[index]) and set(underline) == {"="}:
+            starts.append((index, match.group(1)))
+    return starts
 
 
-def write_document(path, body):
+def replace_section(document, title, body):
+    """Put body under the numbered section called title, keeping every other section."""
+    lines = document.splitlines()
+    starts = section_starts(lines)
+    found = [number for number, (_, name) in enumerate(starts) if name == title]
+    if not found:
+        raise TableError(f"the document has no numbered section {title}")
+    if len(found) > 1:
+        raise TableError(f"the document has {len(found)} sections {title}")
+    number = found[0]
+    head = lines[:starts[number][0] + 2]
+    tail = lines[starts[number + 1][0]:] if number + 1 < len(starts) else []
+    text = "\n".join(head) + "\n\n" + body
+    if tail:
+        text = text.rstrip("\n") + "\n\n" + "\n".join(tail) + "\n"
+    return text
+
+
+def write_document(path, body, section="Results"):
     try:
         document = Path(path).read_text()
     except OSError as error:
         raise TableError(f"cannot read {path}: {error.strerror}") from None
-    Path(path).write_text(replace_results(document, body))
+    Path(path).write_text(replace_section(document, section, body))
 
 
 # ----------------------------------------------------------------------------
@@ -290,6 +308,7 @@ def main(argv=None):
     crossings.add_argument("document")
     crossings.add_argument("--benches", nargs="+", required=True)
     crossings.add_argument("--corners", nargs="+", required=True)
+    crossings.add_argument("--section", default="Results")
     mismatch = kinds.add_parser("mismatch")
     mismatch.add_argument("config")
     mismatch.add_argument("runs")
@@ -301,10 +320,11 @@ def main(argv=None):
         if arguments.kind == "crossings":
             body = crossing_body(crossing_lines(arguments.config, arguments.runs,
                                                 arguments.benches, arguments.corners))
+            write_document(arguments.document, body, arguments.section)
         else:
             body = mismatch_body(mismatch_lines(arguments.config, arguments.runs,
                                                 arguments.corners))
-        write_document(arguments.document, body)
+            write_document(arguments.document, body)
     except TableError as error:
         print(f"table: {error}", file=sys.stderr)
         return 1

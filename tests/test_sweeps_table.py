@@ -279,3 +279,38 @@ def test_mismatch_row_in_crossings_fails(crossing_runs):
                                      'about  = "High-mode gain"\nsamples = 8'))
     with pytest.raises(table.TableError, match="mismatch row"):
         crossings(config, runs)
+
+
+# named sections
+
+def test_named_section_keeps_the_sections_around_it(crossing_runs, tmp_path):
+    config, runs = crossing_runs
+    document = tmp_path / "crossings.rst"
+    text = (DOCUMENT.replace("2. Results\n==========", "2. LO level\n===========")
+            + "\n3. Results\n==========\n\nOlder figures.\n")
+    document.write_text(text)
+    assert table.main(["crossings", str(config), str(runs), str(document),
+                       "--benches", "gain", "--corners", "cold", "hot",
+                       "--section", "LO level"]) == 0
+    result = document.read_text()
+    assert result.startswith(text.split("The run is not yet made.")[0])
+    assert "not yet made" not in result
+    assert "     - 7.250 dB" in result
+    assert result.index("7.250 dB") < result.index("3. Results")
+    assert result.endswith("3. Results\n==========\n\nOlder figures.\n")
+
+
+def test_unknown_section_fails(crossing_runs, tmp_path):
+    config, runs = crossing_runs
+    document = tmp_path / "crossings.rst"
+    document.write_text(DOCUMENT)
+    assert table.main(["crossings", str(config), str(runs), str(document),
+                       "--benches", "gain", "--corners", "cold", "hot",
+                       "--section", "LO level"]) == 1
+    assert document.read_text() == DOCUMENT
+
+
+def test_twice_named_section_fails():
+    text = DOCUMENT + "\n3. Results\n==========\n\nAgain.\n"
+    with pytest.raises(table.TableError, match="2 sections Results"):
+        table.replace_section(text, "Results", "body\n")
