@@ -171,18 +171,22 @@ layout-png: venv layout
 SWEEPS        := sweeps/sweeps.toml
 SWEEP_RUNS    := build/sweeps
 SWEEP_RF_MHZ  ?= 2405 2430 2455 2480
-SWEEP_LO_MV   ?= 150 200 300 400 500
+SWEEP_LO_MV   ?= 150 200 300 450 600
+SWEEP_EDGE_MHZ ?= 2405 2480
+SWEEP_EDGE_MV ?= 150 300
 SWEEP_CORNERS ?= tt ss_cold ff_hot
 SWEEP_MODEL   ?= $(SWEEP_RUNS)/model.json
 SWEEPS_DOC    ?= doc/sweeps.rst
 
 SWEEP_NAMES := $(foreach mhz,$(SWEEP_RF_MHZ),tone_high_$(mhz) tone_low_$(mhz)) \
-               $(foreach mv,$(SWEEP_LO_MV),lo_$(mv)) \
-               $(foreach corner,$(SWEEP_CORNERS),s11_$(corner) trim_$(corner))
+               $(foreach corner,$(SWEEP_CORNERS),s11_$(corner) trim_$(corner) \
+                 $(foreach mv,$(SWEEP_LO_MV),lo_$(mv)_$(corner)) \
+                 $(foreach mhz,$(SWEEP_EDGE_MHZ),$(foreach mv,$(SWEEP_EDGE_MV),edge_$(mhz)_$(mv)_$(corner))))
 
 sweeps: $(foreach name,$(SWEEP_NAMES),$(SWEEP_RUNS)/$(name)/$(VALUES)) $(SWEEP_MODEL)
 	python3 sweeps/records.py $(SWEEP_RUNS) $(SWEEP_RUNS)/results.json $(SWEEPS_DOC) \
 	  --rf-mhz $(SWEEP_RF_MHZ) --lo-mv $(SWEEP_LO_MV) --corners $(SWEEP_CORNERS) \
+	  --edge-mhz $(SWEEP_EDGE_MHZ) --edge-mv $(SWEEP_EDGE_MV) \
 	  $(if $(SWEEP_MODEL),--model $(SWEEP_MODEL))
 
 plots: venv
@@ -204,8 +208,15 @@ $(SWEEP_RUNS)/tone_high_%/$(VALUES): | venv $(GDS)
 $(SWEEP_RUNS)/tone_low_%/$(VALUES): | venv $(GDS)
 	$(call sweep_run,tone_low_$*,$(SWEEPS) tone --corner tt --at frf=$*e6 --at mode_high=0)
 
+# lo_MV_CORNER and edge_MHZ_MV_CORNER, where a corner name may hold an
+# underscore
 $(SWEEP_RUNS)/lo_%/$(VALUES): | venv $(GDS)
-	$(call sweep_run,lo_$*,$(SWEEPS) tone --corner tt --at lo_peak=$*e-3)
+	$(call sweep_run,lo_$*,$(SWEEPS) tone --corner $(word 2,$(subst _, ,$*))$(if $(word 3,$(subst _, ,$*)),_$(word 3,$(subst _, ,$*))) \
+	  --at lo_peak=$(word 1,$(subst _, ,$*))e-3)
+
+$(SWEEP_RUNS)/edge_%/$(VALUES): | venv $(GDS)
+	$(call sweep_run,edge_$*,$(SWEEPS) tone --corner $(word 3,$(subst _, ,$*))$(if $(word 4,$(subst _, ,$*)),_$(word 4,$(subst _, ,$*))) \
+	  --at frf=$(word 1,$(subst _, ,$*))e6 --at lo_peak=$(word 2,$(subst _, ,$*))e-3)
 
 $(SWEEP_RUNS)/s11_%/$(VALUES):
 	$(call sweep_run,s11_$*,$(CONFIG) s11 --corner $*)

@@ -81,6 +81,48 @@ unless the entry says they come from the extracted core.
    coupled swing from 1.5 V to 1 V, because the kit puts the body
    capacitance at the resistor's ends.
 
+3.4 The LO chain parked at small LO levels at ss_cold
+   With an LO of 0.15 V peak per side at ss_cold the high-mode gain was
+   -19.85 dB against 23.68 dB after the step to 0.3 V, with drv held at
+   1.59 to 1.70 V (lo_level bench, core extracted, one ``signoff sim`` run).
+   Cause: the detector's threshold sat above the inverter-1 swing that a
+   small LO gives at the slow corner. Inverter 1 had a small-signal gain of
+   2.4 at 2.4 GHz there, mid swung about 0.31 V each way at 0.15 V, and one
+   0.42 um detector PMOS against 300 k needed the two mid nodes about 0.9 V
+   apart, so flag stayed near 0.03 V and the footers cut inverter 2.
+   Transients of the LO buffer alone at ss and -40 C (typical passives, the
+   core switches as load) were used to size the fix, and every figure below
+   them comes from the whole mixer with the core extracted.
+
+   Attempts, in order:
+
+   - Inverter 1 at 6 / 12, a 1 um detector and 1.2 M: flag 0.19 V at
+     0.15 V. Forcing flag to vdd showed a second limit. mid sat at 0.81 V,
+     above the trip point of inverter 2, so drv rose only to 0.77 V at
+     0.15 V and the source nodes never fell.
+   - Inverter 1 widened on the NMOS side only, which lowers mid and gives
+     more gain at ss_cold for each unit of current at tt, because the PMOS
+     threshold moves most at that corner. With flag forced, the chain then
+     switched down to 0.10 V. The detector became four 0.42 um devices a
+     side (the kit's narrow-width effect lowers their threshold by 80 mV
+     against 1 um), against 2.4 M, with the flag MIM removed.
+   - At 12 / 9 the chain woke at 0.15 V (24.97 dB), but the gain at 0.3 V
+     fell by 0.5 dB at every corner (24.48 dB at ss_cold) and the untrimmed
+     drop of the gain bench rose from 0.901 to 0.917 V, because the drv
+     duty moved with mid.
+   - At 8 / 10 the gain bench reads 24.85 dB and 0.907 V at ss_cold. This
+     is kept. A 30 um footer and two long PMOS from drv to flag keep flag
+     up once the chain toggles, which a small LO cannot do from mid alone.
+
+   Fix and result: the lo_level row (0.15 V against 0.3 V) reads 0.13 dB at
+   tt, 0.32 dB at ss_cold and 0.11 dB at ff_hot, and 0.17 dB at ss, 1.62 V
+   and 85 C (one ``signoff sim`` run of the bench at each point, core
+   extracted). The LO buffer draws 3.10 mW at tt against 2.87 mW, and the
+   total is 9.64 mW (power bench). At 0.12 V the chain wakes at ss_cold but
+   the gain is 22.10 dB, 2.74 dB under its 0.3 V value (lo_level with
+   lo_small at 0.12 V), so the aim of clean switching down to 0.12 V is not
+   met, and a wider core switch will eat into the margin at 0.15 V.
+
 4. Bias
 =======
 

@@ -17,6 +17,8 @@ CODES = 16
 IF_HZ = 2.5e6
 NOMINAL_LO_HZ = 2.4e9
 NOMINAL_LO_PEAK_V = 0.3
+NOMINAL_LO_MV = 300
+LO_CHANGE_MAX_DB = 0.5
 BAND_HZ = (2.405e9, 2.480e9)
 STATES = ("state_a", "state_b")
 S11_POINTS_HZ = (2.405e9, 2.44e9, 2.48e9)
@@ -78,9 +80,12 @@ def check_setting(value, expected, tolerance, what):
         raise RecordError(f"{what} is {value:g}, expected {expected:g}")
 
 
-def tone_point(folder, rf_hz, lo_peak_v, mode):
+def tone_point(folder, rf_hz, lo_peak_v, mode, corner="tt"):
     """IF tone gain of one tone run, after checking the point it was run at."""
     log = only_file(folder, "spec/tone/*/run.log")
+    point = log.parent.name
+    if point != corner and not point.startswith(corner + "_"):
+        raise RecordError(f"{folder}: run at {point}, expected {corner}")
     values = read_measures(log, TONE_FIGURES)
     check_setting(values["rf_frequency_hz"], rf_hz, 1.0, f"{folder}: RF frequency")
     check_setting(values["lo_frequency_hz"], rf_hz - IF_HZ, 1.0, f"{folder}: LO frequency")
@@ -185,7 +190,7 @@ def is_number(value):
 # Collection
 # ----------------------------------------------------------------------------
 
-def collect(runs, rf_mhz, lo_mv, corners):
+def collect(runs, rf_mhz, lo_mv, corners, edge_mhz=(), edge_mv=()):
     """Every sweep's figures, None where a run failed, and the failures."""
     runs = Path(runs)
     failures = []
@@ -204,8 +209,13 @@ def collect(runs, rf_mhz, lo_mv, corners):
            for mhz in rf_mhz]
     step = [None if None in (high_db, low_db) else high_db - low_db
             for high_db, low_db in zip(high, low)]
-    levels = [attempt(f"lo_{mv}", tone_point, NOMINAL_LO_HZ + IF_HZ, mv / 1000, 1)
-              for mv in lo_mv]
+    levels = {corner: [attempt(f"lo_{mv}_{corner}", tone_point, NOMINAL_LO_HZ + IF_HZ,
+                               mv / 1000, 1, corner) for mv in lo_mv]
+              for corner in corners}
+    edges = {corner: {str(mhz): [attempt(f"edge_{mhz}_{mv}_{corner}", tone_point, mhz * 1e6,
+                                         mv / 1000, 1, corner) for mv in edge_mv]
+                      for mhz in edge_mhz}
+             for corner in corners}
 
     results = {
         "gain_vs_frequency": {
@@ -217,17 +227,40 @@ def collect(runs, rf_mhz, lo_mv, corners):
             "step_db": step,
         },
         "gain_vs_lo_amplitude": {
-            "corner": "tt",
+            "corners": list(corners),
             "rf_hz": NOMINAL_LO_HZ + IF_HZ,
             "lo_hz": NOMINAL_LO_HZ,
             "lo_peak_v": [mv / 1000 for mv in lo_mv],
             "high_db": levels,
+        },
+        "gain_at_band_edges": {
+            "corners": list(corners),
+            "rf_hz": [mhz * 1e6 for mhz in edge_mhz],
+            "lo_hz": [mhz * 1e6 - IF_HZ for mhz in edge_mhz],
+            "lo_peak_v": [mv / 1000 for mv in edge_mv],
+            "high_db": edges,
         },
         "drop_vs_code": {corner: attempt(f"trim_{corner}", trim_drops) for corner in corners},
         "s11": {corner: attempt(f"s11_{corner}", s11_curve) for corner in corners},
         "failures": failures,
     }
     return results
+
+
+def changes_from_nominal(peaks_v, gains_db):
+    """Each gain minus the gain at the nominal LO, None where either is missing."""
+    if NOMINAL_LO_PEAK_V not in peaks_v:
+        return [None] * len(gains_db)
+    nominal = gains_db[peaks_v.index(NOMINAL_LO_PEAK_V)]
+    return [None if None in (gain, nominal) else gain - nominal for gain in gains_db]
+
+
+def largest_change(cases):
+    """The (change, label) of largest magnitude among cases, None if none was measured."""
+    measured = [(change, label) for change, label in cases if change is not None]
+    if not measured:
+        return None
+    return max(measured, key=lambda case: abs(case[0]))
 
 
 def least(values):
@@ -325,16 +358,72 @@ def frequency_section(results):
 
 def level_section(results):
     sweep = results["gain_vs_lo_amplitude"]
+    corners = sweep["corners"]
     lines = title("2. Gain against LO level", "=")
     lines += paragraph(
         "The LO peak per side is stepped at 2.4 GHz with the tone at 2.4025 GHz "
         "in high mode. The nominal level is 0.3 V. Each point is one run of "
-        "``signoff sim sweeps/sweeps.toml tone --corner tt --at lo_peak=P``, in "
-        "build/sweeps/lo_P (P in mV). The results at tt are given below.")
-    rows = [[f"{peak:.2f}", number(gain)]
-            for peak, gain in zip(sweep["lo_peak_v"], sweep["high_db"])]
-    lines += list_table(["LO peak per side (V)", "High mode (dB)"], rows, [50, 50])
+        "``signoff sim sweeps/sweeps.toml tone --corner C --at lo_peak=P``, in "
+        "build/sweeps/lo_P_C (P in mV), and the LO runs at P from the start, so "
+        "the LO-loss detector has to find it. Each change is the gain minus the "
+        "gain at 0.3 V at the same corner. The results are given below.")
+    changes = {corner: changes_from_nominal(sweep["lo_peak_v"], sweep["high_db"][corner])
+               for corner in corners}
+    rows = []
+    for index, peak in enumerate(sweep["lo_peak_v"]):
+        cells = [f"{peak:.2f}"]
+        for corner in corners:
+            cells += [number(sweep["high_db"][corner][index]), number(changes[corner][index])]
+        rows.append(cells)
+    header = ["LO peak per side (V)"]
+    for corner in corners:
+        header += [f"{corner} (dB)", f"{corner} change (dB)"]
+    lines += list_table(header, rows, [16] + [84 // (2 * len(corners))] * (2 * len(corners)))
+    lines += change_verdict(
+        [(changes[corner][index], f"{peak:.2f} V at {corner}")
+         for corner in corners for index, peak in enumerate(sweep["lo_peak_v"])])
+    lines += edge_lines(results)
     return lines
+
+
+def edge_lines(results):
+    sweep = results["gain_at_band_edges"]
+    if not sweep["lo_hz"]:
+        return paragraph("No band-edge LO was run.")
+    corners = sweep["corners"]
+    peaks = sweep["lo_peak_v"]
+    lines = paragraph(
+        "The same gain at the band-edge LO frequencies, with the tone 2.5 MHz "
+        "above the LO, is one run of ``signoff sim sweeps/sweeps.toml tone "
+        "--corner C --at frf=F --at lo_peak=P`` for each point, in "
+        "build/sweeps/edge_F_P_C (F, the RF, in MHz and P in mV). The results "
+        "are given below.")
+    rows = []
+    cases = []
+    for corner in corners:
+        for mhz, lo_hz in zip(sweep["rf_hz"], sweep["lo_hz"]):
+            gains = sweep["high_db"][corner][f"{mhz / 1e6:.0f}"]
+            changes = changes_from_nominal(peaks, gains)
+            rows.append([corner, f"{lo_hz / 1e9:.4f}"] + [number(gain) for gain in gains]
+                        + [number(change) for change, peak in zip(changes, peaks)
+                           if peak != NOMINAL_LO_PEAK_V])
+            cases += [(change, f"{peak:.2f} V, {lo_hz / 1e9:.4f} GHz, {corner}")
+                      for change, peak in zip(changes, peaks) if peak != NOMINAL_LO_PEAK_V]
+    header = (["Corner", "LO (GHz)"] + [f"{peak:.2f} V (dB)" for peak in peaks]
+              + [f"{peak:.2f} V change (dB)" for peak in peaks if peak != NOMINAL_LO_PEAK_V])
+    lines += list_table(header, rows, [16, 16] + [68 // (len(header) - 2)] * (len(header) - 2))
+    return lines + change_verdict(cases)
+
+
+def change_verdict(cases):
+    worst = largest_change(cases)
+    if worst is None:
+        return []
+    change, label = worst
+    verdict = "within" if abs(change) <= LO_CHANGE_MAX_DB else "outside"
+    return paragraph(
+        f"The largest change from the 0.3 V gain is {change:+.2f} dB, at {label}, "
+        f"{verdict} the {LO_CHANGE_MAX_DB} dB that the LO-level row allows.")
 
 
 def drop_section(results, corners, model):
@@ -456,6 +545,8 @@ def main(argv=None):
     parser.add_argument("document")
     parser.add_argument("--rf-mhz", type=int, nargs="+", required=True)
     parser.add_argument("--lo-mv", type=int, nargs="+", required=True)
+    parser.add_argument("--edge-mhz", type=int, nargs="*", default=[])
+    parser.add_argument("--edge-mv", type=int, nargs="*", default=[])
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--model")
     arguments = parser.parse_args(argv)
@@ -468,7 +559,8 @@ def main(argv=None):
         print(f"records: {error}", file=sys.stderr)
         return 1
 
-    results = collect(arguments.runs, arguments.rf_mhz, arguments.lo_mv, arguments.corners)
+    results = collect(arguments.runs, arguments.rf_mhz, arguments.lo_mv, arguments.corners,
+                      arguments.edge_mhz, arguments.edge_mv)
     results["model"] = model
     Path(arguments.results).write_text(json.dumps(results, indent=1) + "\n")
     Path(arguments.document).write_text(document(results, arguments.corners, model))

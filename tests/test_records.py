@@ -4,6 +4,7 @@
 
 import json
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -22,8 +23,8 @@ FREQ = np.arange(2.300e9, 2.600e9 + 1, 1e6)
 # Fake run folders
 # ----------------------------------------------------------------------------
 
-def write_tone(runs, name, gain_db, rf_hz, lo_peak=0.3, mode=1, lo_hz=None):
-    folder = runs / name / "spec" / "tone" / "tt_point"
+def write_tone(runs, name, gain_db, rf_hz, lo_peak=0.3, mode=1, lo_hz=None, corner="tt"):
+    folder = runs / name / "spec" / "tone" / f"{corner}_point"
     folder.mkdir(parents=True)
     lo_hz = rf_hz - 2.5e6 if lo_hz is None else lo_hz
     (folder / "run.log").write_text(
@@ -58,12 +59,18 @@ def db(magnitude):
     return 20 * math.log10(magnitude)
 
 
-def whole_set(runs, corners=("tt", "ff_hot")):
+def whole_set(runs, corners=("tt", "ff_hot"), tone_corners=("tt", "ff_hot")):
     for mhz, high, low in ((2405, 23.0, 15.0), (2480, 22.0, 14.5)):
         write_tone(runs, f"tone_high_{mhz}", high, mhz * 1e6, mode=1)
         write_tone(runs, f"tone_low_{mhz}", low, mhz * 1e6, mode=0)
-    for mv, gain in ((150, 12.0), (300, 23.5)):
-        write_tone(runs, f"lo_{mv}", gain, 2.4025e9, lo_peak=mv / 1000)
+    for corner in tone_corners:
+        for mv, gain in ((150, 23.25), (300, 23.5), (600, 23.375)):
+            write_tone(runs, f"lo_{mv}_{corner}", gain, 2.4025e9, lo_peak=mv / 1000,
+                       corner=corner)
+        for mhz in (2405, 2480):
+            for mv, gain in ((150, 22.0), (300, 22.25)):
+                write_tone(runs, f"edge_{mhz}_{mv}_{corner}", gain, mhz * 1e6,
+                           lo_peak=mv / 1000, corner=corner)
     for corner in corners:
         write_trim(runs, f"trim_{corner}", DROPS, corner)
         write_s11(runs, f"s11_{corner}", 0.1, 0.2)
@@ -73,7 +80,8 @@ def run_main(tmp_path, *more):
     results = tmp_path / "results.json"
     document = tmp_path / "sweeps.rst"
     code = records.main([str(tmp_path / "runs"), str(results), str(document),
-                         "--rf-mhz", "2405", "2480", "--lo-mv", "150", "300",
+                         "--rf-mhz", "2405", "2480", "--lo-mv", "150", "300", "600",
+                         "--edge-mhz", "2405", "2480", "--edge-mv", "150", "300",
                          "--corners", "tt", "ff_hot", *more])
     return code, results, document
 
@@ -268,8 +276,10 @@ def test_whole_records(tmp_path):
     assert sweep["rf_hz"] == [2.405e9, 2.48e9]
     assert sweep["lo_hz"] == [2.4025e9, 2.4775e9]
     assert sweep["step_db"] == pytest.approx([8.0, 7.5])
-    assert data["gain_vs_lo_amplitude"]["lo_peak_v"] == [0.15, 0.3]
-    assert data["gain_vs_lo_amplitude"]["high_db"] == [12.0, 23.5]
+    assert data["gain_vs_lo_amplitude"]["lo_peak_v"] == [0.15, 0.3, 0.6]
+    assert data["gain_vs_lo_amplitude"]["high_db"]["ff_hot"] == [23.25, 23.5, 23.375]
+    assert data["gain_at_band_edges"]["lo_hz"] == [2.4025e9, 2.4775e9]
+    assert data["gain_at_band_edges"]["high_db"]["tt"]["2480"] == [22.0, 22.25]
     assert data["drop_vs_code"]["ff_hot"] == pytest.approx(DROPS)
     assert max(data["s11"]["tt"]["db"]) == pytest.approx(db(0.2))
     assert data["failures"] == [] and data["model"] is None
@@ -278,6 +288,9 @@ def test_whole_records(tmp_path):
     assert "least high-mode gain across the band is 22.00 dB" in text
     assert "worst S11 is -13.98 dB" in text
     assert "step from low to high mode is 7.50 to 8.00 dB, within" in text
+    assert ("largest change from the 0.3 V gain is -0.25 dB, at 0.15 V at tt, within"
+            in " ".join(text.split()))
+    assert "     - -0.12" in text
 
 
 def test_whole_records_with_model(tmp_path):
@@ -321,3 +334,54 @@ def test_missing_runs_folder_fails(tmp_path):
     code, results, document = run_main(tmp_path)
     assert code == 1
     assert not results.exists()
+
+
+# ----------------------------------------------------------------------------
+# LO level
+# ----------------------------------------------------------------------------
+
+def test_changes_from_nominal_keep_sign():
+    assert records.changes_from_nominal([0.15, 0.3, 0.6], [23.0, 23.5, 24.25]) == \
+        pytest.approx([-0.5, 0.0, 0.75])
+    assert records.changes_from_nominal([0.15, 0.3], [None, 23.5]) == [None, 0.0]
+    assert records.changes_from_nominal([0.15, 0.6], [23.0, 23.5]) == [None, None]
+
+
+@pytest.mark.parametrize("cases", [
+    [(-0.75, "small"), (0.5, "large")],
+    [(0.5, "large"), (-0.75, "small")],
+])
+def test_largest_change_either_order(cases):
+    assert records.largest_change(cases + [(None, "failed")]) == (-0.75, "small")
+
+
+@pytest.mark.parametrize("gain_ss, gain_ff", [(19.0, 23.0), (23.0, 19.0)])
+def test_lo_level_worst_either_order(tmp_path, gain_ss, gain_ff):
+    runs = tmp_path / "runs"
+    whole_set(runs, corners=("tt", "ff_hot"))
+    for corner, gain in (("tt", gain_ss), ("ff_hot", gain_ff)):
+        shutil.rmtree(runs / f"lo_150_{corner}")
+        write_tone(runs, f"lo_150_{corner}", gain, 2.4025e9, lo_peak=0.15, corner=corner)
+    code, results, document = run_main(tmp_path)
+    assert code == 0
+    worst = "tt" if gain_ss < gain_ff else "ff_hot"
+    text = " ".join(document.read_text().split())
+    assert f"largest change from the 0.3 V gain is -4.50 dB, at 0.15 V at {worst}, outside" in text
+
+
+def test_tone_at_wrong_corner_fails(tmp_path):
+    write_tone(tmp_path, "lo_150_ss_cold", 23.0, 2.4025e9, lo_peak=0.15, corner="tt")
+    with pytest.raises(records.RecordError, match="expected ss_cold"):
+        records.tone_point(tmp_path / "lo_150_ss_cold", 2.4025e9, 0.15, 1, "ss_cold")
+
+
+def test_band_edge_run_at_wrong_level_is_recorded(tmp_path):
+    runs = tmp_path / "runs"
+    whole_set(runs)
+    shutil.rmtree(runs / "edge_2480_150_tt")
+    write_tone(runs, "edge_2480_150_tt", 22.0, 2.48e9, lo_peak=0.3)
+    code, results, document = run_main(tmp_path)
+    assert code == 1
+    data = json.loads(results.read_text())
+    assert data["gain_at_band_edges"]["high_db"]["tt"]["2480"] == [None, 22.25]
+    assert data["failures"][0]["run"] == "edge_2480_150_tt"
