@@ -77,7 +77,8 @@ crossings: $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNE
 # the other benches.
 crossings-lo: $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_RUNS)/lo_level/$(corner)/$(VALUES))
 	python3 sweeps/table.py crossings $(CROSSINGS) $(CROSSING_RUNS) $(CROSSINGS_DOC) \
-	  --benches lo_level --corners $(CROSSING_CORNERS) --section "$(CROSSINGS_LO_SECTION)"
+	  --benches lo_level --corners $(CROSSING_CORNERS) --section "$(CROSSINGS_LO_SECTION)" \
+	  --target crossings-lo
 
 mismatch: $(foreach corner,$(MISMATCH_CORNERS),$(MISMATCH_RUNS)/$(corner)/$(VALUES))
 	python3 sweeps/table.py mismatch $(CONFIG) $(MISMATCH_RUNS) $(MISMATCH_DOC) \

@@ -23,6 +23,10 @@ missed their high level (failure note 7.3). That case is kept in the
 sign-off configuration as the row startup_ss_hot, at the ss_cold corner
 held at 85 C.
 
+The runs of section 4 were made before the first LO inverter and the
+LO-loss detector were resized (failure note 3.4), and the lo_level runs of
+section 5 after it.
+
 1. Crossings
 ============
 
@@ -74,7 +78,8 @@ setting of typ is the kit's typical model.
 ===================
 
 Every row below is judged at every crossing. The limits are the
-specification's, and ota2_error is a row of the project's own.
+specification's, and ota2_error and lo_level are rows of the project's
+own.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +122,10 @@ specification's, and ota2_error is a row of the project's own.
      - startup
      - at most 10 us
      - settling after a 1 us supply ramp
+   * - lo_level
+     - lo_level
+     - at most 0.5 dB
+     - high-mode gain with a 0.15 V LO against 0.3 V, section 5
 
 The power and iftone rows are left out because the specification states
 them at the typical corner only. The mismatch rows are run separately
@@ -155,6 +164,15 @@ One crossing takes about 17 CPU minutes with the core extracted, of which
 the start-up run takes 12, the trim run 2.8 and the gain run 1.8. The
 stability, s11 and noise runs take a few seconds each. The whole set is
 therefore about 85 CPU minutes, or 30 minutes with ``make -j3 crossings``.
+
+The lo_level runs are made on their own with
+
+::
+
+    make -j2 crossings-lo
+
+which runs the same command for the five crossings of lo_level only and
+writes section 5. Each run takes about 1.2 CPU minutes.
 
 A ``signoff run`` of sweeps/crossings.toml works as well, with the note
 that its limits are its own, but it gives one status for each row over all
@@ -454,3 +472,8 @@ the log of its run.
      - at most 10 us
      - met on the schematic
      - build/crossings/startup/ff_cold_high_rc
+
+5. LO level
+===========
+
+The results of the lo_level runs are not yet made.

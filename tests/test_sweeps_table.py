@@ -291,8 +291,9 @@ def test_named_section_keeps_the_sections_around_it(crossing_runs, tmp_path):
     document.write_text(text)
     assert table.main(["crossings", str(config), str(runs), str(document),
                        "--benches", "gain", "--corners", "cold", "hot",
-                       "--section", "LO level"]) == 0
+                       "--section", "LO level", "--target", "crossings-lo"]) == 0
     result = document.read_text()
+    assert "made by ``make crossings-lo``" in result
     assert result.startswith(text.split("The run is not yet made.")[0])
     assert "not yet made" not in result
     assert "     - 7.250 dB" in result

@@ -75,6 +75,16 @@ every corner (noise bench), and start-up at ss, 1.62 V and 85 C, where the
 LO chain once failed, settles in 1.61 us (limit 10 us, startup bench, run
 of that row alone).
 
+The first LO inverter and the LO-loss detector were resized after that
+run, so that the chain wakes from an LO of 0.15 V peak per side at
+ss_cold (failure note 3.4). A fourth row of the project's own, lo_level,
+holds the high-mode gain with a 0.15 V LO within 0.5 dB of the gain at
+0.3 V. One `signoff sim` run of the lo_level bench at each corner, core
+extracted, gives 0.13 dB at tt, 0.32 dB at ss_cold and 0.11 dB at ff_hot,
+with the gain at 0.3 V now 23.55, 24.85 and 21.93 dB. The power bench
+gives 3.10 mW for the LO buffer and 9.64 mW in total at tt. The table
+above has not been run again with these sizes.
+
 The extracted wiring capacitance of the drawn core is given below against
 the plan's parasitic budget, summed from the capacitors of the
 `signoff extract` netlist (doc/layout.rst describes the drawing). The source nodes and outputs exceed their
@@ -145,6 +155,7 @@ level, drop against code, S11 and the model at every corner
 `make twotone` its two-tone plot.
 
     make -j4 crossings
+    make -j2 crossings-lo
     make mismatch
     make -j2 sweeps
     make plots
@@ -168,6 +179,7 @@ configuration, so that its four runs overlap the 35 trim runs.
 | gain | 3, and 3 in mixer_core.toml | 1.8 min |
 | iftone | 1 | 2.2 min |
 | power | 1 | 1.4 min |
+| lo_level | 3 | 1.2 min |
 | model | 3 | 4 min |
 | s11, noise, stability | 3 each, and 3 noise and 3 s11 runs of the planted faults | under 5 s |
 
