@@ -33,8 +33,9 @@ XHP flag drv_n drv_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.12
 XHN flag drv_p drv_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * flag pull-down
-* 2.4 M, so a few hundred nA of detector current holds flag up. With the
-* footer gates it falls in about 200 ns after LO loss.
+* 2.4 M, so a few hundred nA of detector current holds flag up. With about
+* 90 fF of footer gates on flag, its time constant after LO loss is about
+* 200 ns.
 XRD flag vss vss sky130_fd_pr__res_high_po w=0.35 l=2400
 
 .ends lo_buffer
@@ -52,8 +53,8 @@ Xsecond mid drv flag vdd vss lo_second
 .subckt lo_input lo bias mid vdd vss
 
 * coupling capacitor
-* 520 fF against about 45 fF at the first-inverter gate, so 0.93 of the
-* LO reaches the gate at 2.4 GHz, with the high-pass corner near 70 MHz
+* 520 fF against about 50 fF at the first-inverter gate, so about 0.9 of
+* the LO reaches the gate at 2.4 GHz, with the high-pass corner near 70 MHz
 XCC lo bias sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * self-bias feedback
