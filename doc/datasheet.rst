@@ -466,8 +466,12 @@ from .noise at the two switch states. The RF group (source, termination,
 inductor loss, core channel noise) is referred to the gates at 2.44 GHz and
 counted in the signal and image bands, with the core's white channel noise
 multiplied by pi^2/8 for folding. The IF group is read at 2.5 MHz, and each
-core device's flicker noise is weighted by 1/4. The shares of the output
-noise are given below (model bench, the same estimate as the noise bench).
+core device's flicker noise is weighted by 1/4. The signal and the RF group
+pass through 2/pi times the commutation factor, which the noise bench
+measures on a copy of mixer_core running behind its own LO buffer for
+30 ns, normalised to the held-switch currents as in section 6. The shares
+of the output noise are given below (model bench, the same estimate as the
+noise bench, from the landed release with the signal taken through 2/pi).
 
 .. list-table::
    :header-rows: 1

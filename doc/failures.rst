@@ -159,6 +159,33 @@ unless the entry says they come from the extracted core.
    res_high_po (0.2 V), and the estimate is 17.50 dB at ff_hot and 16.13 dB
    at tt.
 
+6.2 Signal path through an ideal window
+   The estimate took the signal and the RF group through 2/pi, the first
+   harmonic of an ideal square window, while the switched pairs conduct
+   through a window with a gap and an overlap at each LO edge. The noise
+   bench now runs two copies of mixer_core beside the circuit, with their
+   gates at the held gate bias split by 20 mV and their IF held. One is
+   held at the bench's switch state and the other runs behind its own LO
+   buffer for 30 ns. The first harmonic of the running copy's differential
+   current over the last twelve LO periods, over that of a square window
+   between the held currents, is the commutation factor (noise.commutation).
+   The signal and the RF group pass through it, and the core and IF groups
+   do not. On the same schematic the model bench reads 0.961 at tt against
+   0.963 here; its figures of 0.997, 0.950 and 1.013 were taken with the
+   landed core extracted. The noise bench now takes 12 s of CPU at tt.
+
+   The estimate before and after the change is given below (noise bench,
+   schematic, device sizes of the landed core, one signoff sim run per
+   corner and method).
+
+   ==========  ==========  ==========  ===========
+   Corner      2/pi        Measured    Commutation
+   ==========  ==========  ==========  ===========
+   tt          14.43 dB    14.71 dB    0.963
+   ss_cold     12.75 dB    13.18 dB    0.941
+   ff_hot      15.76 dB    15.97 dB    0.972
+   ==========  ==========  ==========  ===========
+
 7. Noise margin and resizing
 ============================
 
