@@ -5,50 +5,53 @@
 .subckt core gate_p gate_n drv_p drv_n if_p if_n src_a src_b vdd vss
 
 * pair A, on while drv_p is high
-* 8 fingers of 9 / 0.25 per device: 0.9 mA at gm/Id 12, gm 11 mS at tt;
-* lvt for its low flicker noise. Each device is written as its fingers,
-* as the layout extracts, so the replica's single finger sees the same
-* model; the kit scales its corner threshold shift with an instance's
-* whole width. The layout pairs fingers in units of two around a shared
-* drain, so each finger has half a drain strip and a whole source strip,
-* exactly as the replica finger has on its source side.
-XMA1_0 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMA1_1 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMA1_2 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMA1_3 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMA1_4 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMA1_5 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMA1_6 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMA1_7 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMA2_0 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMA2_1 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMA2_2 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMA2_3 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMA2_4 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMA2_5 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMA2_6 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMA2_7 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
+* 8 fingers of 18 / 0.25 per device: 1.8 mA at gm/Id 12.4, gm 22 mS at tt
+* with the switch held; lvt for its low flicker noise. Each device is
+* written as its fingers, as the layout extracts, so the replica's single
+* finger sees the same model; the kit scales its corner threshold shift
+* with an instance's whole width. The layout pairs fingers in units of two
+* around a shared drain, so each finger has half a drain strip and a whole
+* source strip, exactly as the replica finger has on its source side.
+XMA1_0 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMA1_1 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMA1_2 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMA1_3 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMA1_4 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMA1_5 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMA1_6 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMA1_7 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMA2_0 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMA2_1 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMA2_2 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMA2_3 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMA2_4 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMA2_5 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMA2_6 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMA2_7 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
 
 * pair B, on while drv_n is high, drains crossed
-XMB1_0 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMB1_1 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMB1_2 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMB1_3 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMB1_4 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMB1_5 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMB1_6 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMB1_7 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMB2_0 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMB2_1 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMB2_2 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMB2_3 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMB2_4 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMB2_5 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMB2_6 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
-XMB2_7 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=1.31 as=2.61 pd=9.29 ps=18.6
+XMB1_0 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMB1_1 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMB1_2 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMB1_3 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMB1_4 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMB1_5 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMB1_6 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMB1_7 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMB2_0 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMB2_1 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMB2_2 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMB2_3 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMB2_4 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMB2_5 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMB2_6 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
+XMB2_7 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
 
 * source switch A
-* NMOS 36 / 0.15: 21 ohm, 37 mV at the 1.8 mA of both devices
+* NMOS 36 / 0.15: 21 ohm, 75 mV at the 3.6 mA of both devices, which the
+* replica switch copies. It was not widened with the current, because at
+* 48 um the noise estimate fell only 0.02 dB at ff_hot while the LO buffer
+* driving the wider gate took the total power to 11.03 mW.
 * PMOS 12 / 0.35: only lifts the node past vb - Vt to turn the pair off
 XSNA src_a drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3
 XSPA src_a drv_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2

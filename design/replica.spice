@@ -18,17 +18,20 @@ XRL6 rl5 rl6 vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 XRL7 rl6 rl7 vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 XRL8 rl7 rd  vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 
-* PMOS source / 8, 3 units
-XRP  rd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* PMOS source / 8, 6 units
+* In the kit's model three fingers of 2 um carry half the current per
+* finger of 1, 5, 6, 24, 40 or 48 fingers at the same bias, so nf=3 is
+* avoided here. nf=6 carries 166 uA at tt, 1/8 of the load's 1.33 mA.
+XRP  rd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=6 ad=1.74 as=2.32 pd=13.7 ps=18.3
 
 * mid-scale sink / 8, 1 unit behind a bit-0 switch held on
 XRSW rk vdd rd  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRK  rk vbn rks vss sky130_fd_pr__nfet_01v8 w=2 l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRKS rks vss vss    sky130_fd_pr__res_high_po w=0.69 l=32
 
-* one eighth of one device of pair A and of pair B
-XRA  rd vb rsa vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=2.61 as=2.61 pd=18.6 ps=18.6
-XRB  rd vb rsb vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=2.61 as=2.61 pd=18.6 ps=18.6
+* one eighth of one device of pair A and of pair B, one 18 / 0.25 finger
+XRA  rd vb rsa vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=5.22 as=5.22 pd=36.6 ps=36.6
+XRB  rd vb rsb vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=5.22 as=5.22 pd=36.6 ps=36.6
 
 * replica switches, 1/16 of the core's
 * The core switch carries both devices of its pair and this one a single

@@ -15,9 +15,10 @@ LSN rf_n ls_n 2.61n
 RSN ls_n gate_n 4.0
 
 * shunt capacitors
-* 23.5 x 23.5: 1.12 pF, plus 139 fF of core gate and wire load
-XCSP gate_p vss sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
-XCSN gate_n vss sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+* 21.5 x 21.5: about 0.94 pF, plus about 0.3 pF of core gate and wire
+* load from the 18 um fingers
+XCSP gate_p vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+XCSN gate_n vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 
 * termination, 100 ohm per side to the centre tap
 * two 5.73 / 2.25 in parallel: 100 ohm at tt; 5.73 um is the widest drawn
