@@ -15,8 +15,8 @@ LSN rf_n ls_n 2.61n
 RSN ls_n gate_n 4.0
 
 * shunt capacitors
-* 21.5 x 21.5: about 0.94 pF, plus about 0.3 pF of core gate and wire
-* load from the 18 um fingers
+* 21.5 x 21.5, about 0.94 pF, retuned for the gate load of the 18 um core
+* fingers; ss_cold has the worst S11 and is best near this size
 XCSP gate_p vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 XCSN gate_n vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 

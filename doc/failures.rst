@@ -186,6 +186,75 @@ unless the entry says they come from the extracted core.
    ff_hot      15.76 dB    15.97 dB    0.972
    ==========  ==========  ==========  ===========
 
+6.3 Noise stretch row missed at tt and ff_hot
+   With the commutation measured, the landed core read 14.71 dB at tt and
+   15.97 dB at ff_hot against the 14 dB stretch row, and the aim was at
+   most 14 dB at tt and ss_cold and 14.5 dB at ff_hot within 11 mW at tt.
+   The core's white channel noise was 70 % of the output noise, so current
+   went to the core's gm and none to the LO buffer. The steps are given
+   below (noise and power benches, schematic, one run each). The load's
+   PMOS units set the added current, because the core devices carry it at
+   the same drop, and R_CM and the sink unit then keep their values and
+   the trim step its size.
+
+   ====  =====================================  ========  ========  ========  ========
+   Step  Change                                 tt        ss_cold   ff_hot    Power
+   ====  =====================================  ========  ========  ========  ========
+   0     landed core                            14.71 dB  13.18 dB  15.97 dB
+   1     pair fingers 9 to 18 um                13.91 dB  12.50 dB  15.05 dB  9.48 mW
+   2     load PMOS 24 to 40 units               13.44 dB            14.55 dB  10.35 mW
+   3     switches 36 to 48 um                   13.41 dB            14.52 dB
+   4     load PMOS 48 units                     13.23 dB            14.33 dB  11.03 mW
+   5     switches back to 36 um                 13.26 dB            14.34 dB  10.78 mW
+   6     L-match shunt MIMs 23.5 to 21.5 um     13.06 dB  11.63 dB  14.24 dB  10.78 mW
+   ====  =====================================  ========  ========  ========  ========
+
+   Switches of 42 um read 14.33 dB at ff_hot and 10.91 mW, so the switches
+   stay at 36 um and carry 75 mV at the doubled current, which the replica
+   switch copies. The wider switch added most of its power in the LO
+   buffer, whose output drives its gate. The step of 6 meets the aim, and
+   the stretch row stays missed at ff_hot by 0.24 dB.
+
+   The wider core lowered the high-mode output resistance, and the gain
+   step fell to 7.29 dB at tt with R_D unchanged (gain bench). R_D halves
+   of 1.41 / 1.75 and 1.41 / 1.68 gave 7.77 and 7.89 dB at tt, and
+   1.41 / 1.53 gives the figures below. With the gate load of the 18 um
+   fingers, S11 read -12.1 dB at ss_cold with the landed 23.5 um MIMs. Shunt MIMs of 22.5, 22 and 21.5 um gave -14.5,
+   -16.0 and -17.8 dB at ss_cold, and a better match also lowered the noise
+   estimate by 0.1 to 0.2 dB.
+
+   The replica's PMOS was 6 / 1 with three fingers, and in the kit's model
+   three fingers of 2 um carry 14.3 uA each where 1, 5, 6, 24, 40 or 48
+   fingers carry 27.7 uA at the same bias (operating point at tt). The
+   replica's PMOS is now 12 / 1 with six fingers, 166 uA against 1/8 of
+   the load's 1.33 mA. The bias block's PMOS diode is also 6 / 1 with
+   three fingers, so its current sets a load unit at 27.7 uA, not 15 uA.
+
+   The frozen sizes give the figures below (schematic, one signoff sim run
+   per bench and corner, trim with no mismatch samples).
+
+   ===============================  ========  ========  ========
+   Figure                           tt        ss_cold   ff_hot
+   ===============================  ========  ========  ========
+   Noise estimate                   13.06 dB  11.63 dB  14.24 dB
+   Commutation factor (noise)       0.940     0.913     0.956
+   High-mode gain                   26.84 dB  28.05 dB  25.12 dB
+   Gain step                        8.16 dB   7.88 dB   8.15 dB
+   Worst S11, 2.405 to 2.480 GHz    -27.6 dB  -17.8 dB  -23.2 dB
+   Drop after trim, high mode       0.902 V   0.916 V   0.890 V
+   Drop after trim, low mode        0.902 V   0.915 V   0.890 V
+   Drop at code 1000, untrimmed     0.890 V   0.892 V   0.891 V
+   Trim code                        9         10        8
+   ===============================  ========  ========  ========
+
+   At tt the power is 10.78 mW in both modes (LO buffer 2.74 mW,
+   mixer_core 7.74 mW, bias 0.31 mW), the smallest phase margin 69.0 deg
+   with an OTA 2 error of 3.0 mV (stability bench), and the model's gain
+   is 0.72 dB under the transistors' (model bench), with a commutation
+   factor of 0.938 and a low-mode IIP3 of -0.51 dBm. Stability and the
+   model were not run at ss_cold and ff_hot, and nothing was run on an
+   extracted core, because the drawn core predates these sizes.
+
 7. Noise margin and resizing
 ============================
 
