@@ -48,16 +48,17 @@ XMB2_6 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=
 XMB2_7 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
 
 * source switch A
-* NMOS 36 / 0.15: 21 ohm, 75 mV at the 3.6 mA of both devices, which the
-* replica switch copies. It was not widened with the current, because at
-* 48 um the noise estimate fell only 0.02 dB at ff_hot while the LO buffer
-* driving the wider gate took the total power to 11.03 mW.
-* PMOS 12 / 0.35: only lifts the node past vb - Vt to turn the pair off
+* NMOS 36 / 0.15: 21 ohm at tt, which the replica switch copies. It was
+* not widened with the current. The LO buffer drives its gate, and at ss,
+* 85 C and 1.62 V a 60 or 72 um switch slowed drv until the source node
+* no longer rose past VDD/2; at 48 um the noise estimate fell only 0.02 dB.
+* PMOS 14 / 0.35: lifts the node past VDD/2 within the half period at ss,
+* 85 C and 1.62 V, where 12 um reached 0.78 V with the 18 um fingers.
 XSNA src_a drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3
-XSPA src_a drv_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+XSPA src_a drv_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2
 
 * source switch B
 XSNB src_b drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3
-XSPB src_b drv_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+XSPB src_b drv_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2
 
 .ends core

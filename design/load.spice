@@ -10,21 +10,23 @@ XRCP vdd if_p vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 XRCN vdd if_n vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 
 * PMOS current sources
-* 48 units of 2 / 1 from vbp, 1.33 mA at tt; L = 1 for low flicker and a
-* Vsg - Vt near 0.35 V, which keeps gm low. Twice the units of the first
-* cut, so the core devices carry the added current at the same drop and
-* R_CM, R_D and the sink keep their values.
-XMSP if_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=48 ad=13.9 as=14.5 pd=110 ps=115
-XMSN if_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=48 ad=13.9 as=14.5 pd=110 ps=115
+* 40 units of 2 / 1 from vbp, 600 uA; L = 1 for low flicker and a
+* Vsg - Vt near 0.35 V, which keeps gm low. The 16 units above the first
+* cut add their current to the core devices at the same drop, so R_CM and
+* the sink keep their values. At 48 units no width of the source switch
+* PMOS let the source node reach both 0.1 V and VDD/2 at ss, 85 C and
+* 1.62 V.
+XMSP if_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=40 ad=11.6 as=12.2 pd=91.6 ps=96.2
+XMSN if_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=40 ad=11.6 as=12.2 pd=91.6 ps=96.2
 
 * gain-mode resistor
 * Two halves joined by the switch in low mode. lvt because its gate drive
 * is only VDD - VCM = 0.9 V; W 90 gives about 115 ohm at tt, scaled from
-* the 170 ohm of a 60 um switch. L 1.53 rather than 2.05, because the
-* doubled core current lowers the high-mode output resistance, and the
-* step fell to 7.3 dB at tt.
-XRDP if_p rd_p vss sky130_fd_pr__res_high_po w=1.41 l=1.53
-XRDN rd_n if_n vss sky130_fd_pr__res_high_po w=1.41 l=1.53
+* the 170 ohm of a 60 um switch. L 1.65 rather than 2.05, because the
+* added core current lowers the high-mode output resistance, and the step
+* fell below 7.5 dB at tt.
+XRDP if_p rd_p vss sky130_fd_pr__res_high_po w=1.41 l=1.65
+XRDN rd_n if_n vss sky130_fd_pr__res_high_po w=1.41 l=1.65
 XMD rd_p mode_b rd_n vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=103 ps=103
 
 * mode inverter

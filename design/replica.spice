@@ -18,11 +18,8 @@ XRL6 rl5 rl6 vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 XRL7 rl6 rl7 vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 XRL8 rl7 rd  vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 
-* PMOS source / 8, 6 units
-* In the kit's model three fingers of 2 um carry half the current per
-* finger of 1, 5, 6, 24, 40 or 48 fingers at the same bias, so nf=3 is
-* avoided here. nf=6 carries 166 uA at tt, 1/8 of the load's 1.33 mA.
-XRP  rd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=6 ad=1.74 as=2.32 pd=13.7 ps=18.3
+* PMOS source / 8, 5 units
+XRP  rd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.7 ps=13.7
 
 * mid-scale sink / 8, 1 unit behind a bit-0 switch held on
 XRSW rk vdd rd  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -39,10 +36,13 @@ XRB  rd vb rsb vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=5.22 as=5.22 pd=36
 * NMOS 2.37 rather than 2.25, because a single-finger switch has twice the
 * scaled drain junction of the core's six fingers and slows the replica's
 * source edge. The core drop moves about 20 mV for each 0.1 um here.
+* PMOS 0.96 rather than 0.875 for the same reason on the rising edge. At
+* 0.875 the drop at code 1000 sat near 0.86 V at ss, 85 C and 1.62 V,
+* outside the start-up check, and at 0.96 it is 0.89 V there.
 XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.37 l=0.15 ad=0.687 as=0.687 pd=5.32 ps=5.32
-XRPA rsa drv_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XRPA rsa drv_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.278 as=0.278 pd=2.50 ps=2.50
 XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.37 l=0.15 ad=0.687 as=0.687 pd=5.32 ps=5.32
-XRPB rsb drv_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XRPB rsb drv_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.278 as=0.278 pd=2.50 ps=2.50
 
 * drain filter, pole near 140 MHz
 XRF  rd  rdf vss sky130_fd_pr__res_high_po w=0.35 l=20
