@@ -10,12 +10,11 @@ XRCP vdd if_p vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 XRCN vdd if_n vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 
 * PMOS current sources
-* 40 units of 2 / 1 from vbp, 600 uA; L = 1 for low flicker and a
+* 40 units of 2 / 1 from vbp, 590 uA at tt; L = 1 for low flicker and a
 * Vsg - Vt near 0.35 V, which keeps gm low. The 16 units above the first
 * cut add their current to the core devices at the same drop, so R_CM and
-* the sink keep their values. At 48 units no width of the source switch
-* PMOS let the source node reach both 0.1 V and VDD/2 at ss, 85 C and
-* 1.62 V.
+* the sink keep their values. At 48 units the source node missed 0.1 V or
+* VDD/2 at ss, 85 C and 1.62 V with a switch PMOS of 12, 16 or 20 um.
 XMSP if_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=40 ad=11.6 as=12.2 pd=91.6 ps=96.2
 XMSN if_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=40 ad=11.6 as=12.2 pd=91.6 ps=96.2
 

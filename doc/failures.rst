@@ -191,11 +191,11 @@ unless the entry says they come from the extracted core.
    15.97 dB at ff_hot against the 14 dB stretch row, and the aim was at
    most 14 dB at tt and ss_cold and 14.5 dB at ff_hot within 11 mW at tt.
    The core's white channel noise was 70 % of the output noise, so current
-   went to the core's gm and none to the LO buffer. The steps are given
-   below (noise and power benches, schematic, one run each). The load's
-   PMOS units set the added current, because the core devices carry it at
-   the same drop, and R_CM and the sink unit then keep their values and
-   the trim step its size.
+   went to the core's gm and none to the LO buffer. The load's PMOS units
+   set the added current, because the core devices carry it at the same
+   drop, and R_CM and the sink unit then keep their values and the trim
+   step its size. The steps are given below (noise and power benches,
+   schematic, one run each).
 
    ====  =====================================  ========  ========  ========  ========
    Step  Change                                 tt        ss_cold   ff_hot    Power
@@ -207,53 +207,69 @@ unless the entry says they come from the extracted core.
    4     load PMOS 48 units                     13.23 dB            14.33 dB  11.03 mW
    5     switches back to 36 um                 13.26 dB            14.34 dB  10.78 mW
    6     L-match shunt MIMs 23.5 to 21.5 um     13.06 dB  11.63 dB  14.24 dB  10.78 mW
+   7     load PMOS 40 units, switch PMOS 16 um  13.41 dB  12.04 dB  14.56 dB  11.08 mW
+   8     switch PMOS 14 um                      13.33 dB            14.50 dB  10.78 mW
    ====  =====================================  ========  ========  ========  ========
 
-   Switches of 42 um read 14.33 dB at ff_hot and 10.91 mW, so the switches
-   stay at 36 um and carry 75 mV at the doubled current, which the replica
-   switch copies. The wider switch added most of its power in the LO
-   buffer, whose output drives its gate. The step of 6 meets the aim, and
-   the stretch row stays missed at ff_hot by 0.24 dB.
+   Switches of 42 um read 14.33 dB at ff_hot and 10.91 mW in step 5, since
+   a wider switch adds most of its power in the LO buffer, which drives
+   its gate. The wider core lowered the high-mode output resistance, and
+   the gain step fell to 7.29 dB at tt with R_D unchanged, so the R_D
+   halves were shortened from 2.05 to 1.53 um in step 6 and to 1.65 um in
+   step 8. With the gate load of the 18 um fingers, S11 read -12.1 dB at
+   ss_cold with the landed 23.5 um MIMs. Shunt MIMs of 22.5, 22 and 21.5 um
+   gave -14.5, -16.0 and -17.8 dB at ss_cold, and the better match also
+   lowered the noise estimate by 0.1 to 0.2 dB.
 
-   The wider core lowered the high-mode output resistance, and the gain
-   step fell to 7.29 dB at tt with R_D unchanged (gain bench). R_D halves
-   of 1.41 / 1.75 and 1.41 / 1.68 gave 7.77 and 7.89 dB at tt, and
-   1.41 / 1.53 gives the figures below. With the gate load of the 18 um
-   fingers, S11 read -12.1 dB at ss_cold with the landed 23.5 um MIMs. Shunt MIMs of 22.5, 22 and 21.5 um gave -14.5,
-   -16.0 and -17.8 dB at ss_cold, and a better match also lowered the noise
-   estimate by 0.1 to 0.2 dB.
+   The sizes of step 6 were frozen first and then failed the
+   startup_ss_hot row (start-up bench at ss, 85 C and 1.62 V). The source
+   nodes stayed under VDD/2 through the LO period (0.79 V at most), and
+   the drop at code 1000 ended at 0.870 V, 30 mV from 0.9 V. Twice the
+   source-node junction and gate load of the 18 um fingers was more than
+   the 12 um switch PMOS could lift in a half period there, and the
+   replica's source node rose more slowly than the core's. The gain deck
+   cut to 330 ns at that crossing, with the levels of src_a and drv taken
+   over its last 5 ns, gave the following:
 
-   The replica's PMOS was 6 / 1 with three fingers, and in the kit's model
-   three fingers of 2 um carry 14.3 uA each where 1, 5, 6, 24, 40 or 48
-   fingers carry 27.7 uA at the same bias (operating point at tt). The
-   replica's PMOS is now 12 / 1 with six fingers, 166 uA against 1/8 of
-   the load's 1.33 mA. The bias block's PMOS diode is also 6 / 1 with
-   three fingers, so its current sets a load unit at 27.7 uA, not 15 uA.
+   * switch PMOS 16 or 20 um at 48 load units: the source node reached 1.0
+     to 1.25 V, but its low level stayed at 0.105 to 0.121 V, over the
+     0.1 V of the check, because the larger gate slowed drv;
+   * NMOS switch 60 or 72 um: drv peaked at 1.27 to 1.36 V and the source
+     node stayed under 0.76 V;
+   * 40 load units with a 14 um switch PMOS: 0.089 to 0.906 V;
+   * replica PMOS switch at 1.0 and 1.1 times its 1/16 share, with a 16 um
+     switch PMOS: a drop at code 1000 of 0.864 and 0.890 V.
 
-   The frozen sizes give the figures below (schematic, one signoff sim run
-   per bench and corner, trim with no mismatch samples).
+   Step 8 is that last set, frozen again. It meets the aim at ff_hot by
+   0.005 dB, and the stretch row stays missed at ff_hot (14.50 dB). Its
+   figures are given below (schematic, one signoff sim run per bench and
+   corner, trim with no mismatch samples).
 
    ===============================  ========  ========  ========
    Figure                           tt        ss_cold   ff_hot
    ===============================  ========  ========  ========
-   Noise estimate                   13.06 dB  11.63 dB  14.24 dB
-   Commutation factor (noise)       0.940     0.913     0.956
-   High-mode gain                   26.84 dB  28.05 dB  25.12 dB
-   Gain step                        8.16 dB   7.88 dB   8.15 dB
-   Worst S11, 2.405 to 2.480 GHz    -27.6 dB  -17.8 dB  -23.2 dB
-   Drop after trim, high mode       0.902 V   0.916 V   0.890 V
-   Drop after trim, low mode        0.902 V   0.915 V   0.890 V
-   Drop at code 1000, untrimmed     0.890 V   0.892 V   0.891 V
-   Trim code                        9         10        8
+   Noise estimate                   13.33 dB  11.91 dB  14.50 dB
+   Commutation factor (noise)       0.931     0.899     0.949
+   High-mode gain                   26.66 dB  27.90 dB  24.97 dB
+   Gain step                        8.13 dB   7.87 dB   8.12 dB
+   Worst S11, 2.405 to 2.480 GHz    -27.7 dB  -17.9 dB  -23.1 dB
+   Drop after trim, high mode       0.901 V   0.916 V   0.903 V
+   Drop after trim, low mode        0.900 V   0.916 V   0.902 V
+   Drop at code 1000, untrimmed     0.901 V   0.904 V   0.904 V
+   Trim code                        8         9         8
+   Smallest phase margin            69.4 deg  71.5 deg  69.1 deg
+   OTA 2 error                      3.2 mV    1.6 mV    5.2 mV
    ===============================  ========  ========  ========
 
-   At tt the power is 10.78 mW in both modes (LO buffer 2.74 mW,
-   mixer_core 7.74 mW, bias 0.31 mW), the smallest phase margin 69.0 deg
-   with an OTA 2 error of 3.0 mV (stability bench), and the model's gain
-   is 0.72 dB under the transistors' (model bench), with a commutation
-   factor of 0.938 and a low-mode IIP3 of -0.51 dBm. Stability and the
-   model were not run at ss_cold and ff_hot, and nothing was run on an
-   extracted core, because the drawn core predates these sizes.
+   At tt the power is 10.78 mW in both modes (LO buffer 2.81 mW,
+   mixer_core 7.66 mW, bias 0.31 mW), and the model's gain is 0.77 dB under
+   the transistors' (model bench), with a commutation factor of 0.928, a
+   noise estimate of 13.33 dB and a low-mode IIP3 of -0.64 dBm. Start-up
+   settles in 2.09 us at ss_cold and 1.56 us at ss, 85 C and 1.62 V. The
+   model was run at tt only, and nothing was run on an extracted core,
+   because the drawn core predates these sizes. The noise estimate at ss,
+   85 C and 1.62 V is 15.43 dB (commutation 0.846), over the 14.5 dB that
+   the plan sets at the crossings; the other crossings were not run.
 
 7. Noise margin and resizing
 ============================
