@@ -10,17 +10,22 @@ XRCP vdd if_p vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 XRCN vdd if_n vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 
 * PMOS current sources
-* 24 units of 2 / 1 from vbp, 360 uA; L = 1 for low flicker and a
-* Vsg - Vt near 0.35 V, which keeps gm low
-XMSP if_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=24 ad=6.96 as=7.54 pd=55.0 ps=59.5
-XMSN if_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=24 ad=6.96 as=7.54 pd=55.0 ps=59.5
+* 40 units of 2 / 1 from vbp, 590 uA at tt; L = 1 for low flicker and a
+* Vsg - Vt near 0.35 V, which keeps gm low. The 16 units above the first
+* cut add their current to the core devices at the same drop, so R_CM and
+* the sink keep their values. At 48 units the source node missed 0.1 V or
+* VDD/2 at ss, 85 C and 1.62 V with a switch PMOS of 12, 16 or 20 um.
+XMSP if_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=40 ad=11.6 as=12.2 pd=91.6 ps=96.2
+XMSN if_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=40 ad=11.6 as=12.2 pd=91.6 ps=96.2
 
 * gain-mode resistor
 * Two halves joined by the switch in low mode. lvt because its gate drive
 * is only VDD - VCM = 0.9 V; W 90 gives about 115 ohm at tt, scaled from
-* the 170 ohm of a 60 um switch.
-XRDP if_p rd_p vss sky130_fd_pr__res_high_po w=1.41 l=2.05
-XRDN rd_n if_n vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+* the 170 ohm of a 60 um switch. L 1.65 rather than 2.05, because the
+* added core current lowers the high-mode output resistance, and the step
+* fell below 7.5 dB at tt.
+XRDP if_p rd_p vss sky130_fd_pr__res_high_po w=1.41 l=1.65
+XRDN rd_n if_n vss sky130_fd_pr__res_high_po w=1.41 l=1.65
 XMD rd_p mode_b rd_n vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=103 ps=103
 
 * mode inverter
