@@ -102,11 +102,20 @@ ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
    * - LO amplitude, peak per side
      - 0.15 V
      - 0.3 V
-     - 0.5 V
+     - 0.6 V
    * - IF load per side
      -
      - 0.5 pF
      -
+
+The LO range is the range that was run. In the LO sweep of ``make sweeps``
+(long sweeps record, section 2, transistors, core extracted) the high-mode
+gain stays within 0.32 dB of its value at 0.3 V from 0.15 to 0.6 V peak per
+side at tt, ss_cold and ff_hot, and within 0.31 dB at 0.15 V with the LO at
+2.4025 and 2.4775 GHz. The lo_level row holds 0.15 V against 0.3 V at every
+corner, and one ``make crossings-lo`` run read 0.03 to 0.23 dB at the five
+crossings (crossing corners record, section 5). No level under 0.15 V or
+over 0.6 V is stated, and 0.6 V was not run at the crossings.
 
 4. Specification
 ================
@@ -425,31 +434,46 @@ them. Both figures are over 10 dB above the specification's -10 dBm.
 8. Frequency response
 =====================
 
-The conversion gain across the band is flat within 0.04 dB at tt
+The conversion gain across the band is flat within 0.05 dB at tt
 (``make sweeps``, tone runs with the LO 2.5 MHz below the RF, transistors,
 core extracted).
 
 .. image:: gain_vs_frequency.png
 
-High-mode gain against the LO amplitude at tt is given below (same record,
-RF 2.4025 GHz).
+High-mode gain against the LO amplitude is given below (same record, RF
+2.4025 GHz, LO running at its level from the start). These runs were made
+after the first LO inverter and the LO-loss detector were resized (failure
+note 3.4), like the frequency sweep above. The figures of sections 4 to 7
+come from the release run before that change.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 10 10 10 10 10
+   :widths: 30 14 14 14 14 14
 
    * - LO peak per side
      - 0.15 V
      - 0.20 V
      - 0.30 V
-     - 0.40 V
-     - 0.50 V
-   * - High-mode gain
-     - 23.29 dB
-     - 23.71 dB
+     - 0.45 V
+     - 0.60 V
+   * - tt
      - 23.67 dB
-     - 23.62 dB
-     - 23.58 dB
+     - 23.63 dB
+     - 23.54 dB
+     - 23.47 dB
+     - 23.44 dB
+   * - ss_cold
+     - 25.16 dB
+     - 25.09 dB
+     - 24.84 dB
+     - 24.73 dB
+     - 24.71 dB
+   * - ff_hot
+     - 21.82 dB
+     - 21.91 dB
+     - 21.93 dB
+     - 21.92 dB
+     - 21.91 dB
 
 S11 across the band at the three corners is shown below, the worse of the
 two switch states at each frequency (``make sweeps``, s11 runs, transistors,

@@ -122,6 +122,18 @@ unless the entry says they come from the extracted core.
    the gain is 22.10 dB, 2.74 dB under its 0.3 V value (lo_level with
    lo_small at 0.12 V), so the aim of clean switching down to 0.12 V is not
    met, and a wider core switch will eat into the margin at 0.15 V.
+   The row reads 0.03 to 0.23 dB at the five crossings (crossing corners
+   record). The LO sweep of the long sweeps record stays within 0.32 dB of
+   the 0.3 V gain from 0.15 to 0.6 V at the three corners and at both
+   band-edge LO frequencies, where before the change the chain parked at
+   ss_cold below about 0.25 V. The cost at the nominal LO is 0.13, 0.14
+   and 0.09 dB of gain at tt, ss_cold and ff_hot, and the drop at code
+   1000 in the trim search rose by 7, 8 and 4 mV. Start-up reads 2.12 us
+   at ss_cold, 1.27 us at ff_hot and 1.58 us at ss, 1.62 V and 85 C
+   (startup bench), against 2.14, 1.33 and 1.61 us before. With no LO both
+   drv sit at vdd and flag stays under 0.09 V at ss_cold and ff_hot, and
+   0.2 us after a 0.3 V LO arrives the gain equals its settled value
+   (lo_level with lo_small at 0).
 
 4. Bias
 =======
