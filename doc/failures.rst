@@ -83,18 +83,17 @@ unless the entry says they come from the extracted core.
 
 3.4 The LO chain parked at small LO levels at ss_cold
    With an LO of 0.15 V peak per side at ss_cold the high-mode gain was
-   -19.85 dB against 23.68 dB after the step to 0.3 V, with drv held at
-   1.59 to 1.70 V (lo_level bench, core extracted, one ``signoff sim`` run).
-   Cause: the detector's threshold sat above the inverter-1 swing that a
-   small LO gives at the slow corner. Inverter 1 had a small-signal gain of
-   2.4 at 2.4 GHz there, mid swung about 0.31 V each way at 0.15 V, and one
-   0.42 um detector PMOS against 300 k needed the two mid nodes about 0.9 V
-   apart, so flag stayed near 0.03 V and the footers cut inverter 2.
-   Transients of the LO buffer alone at ss and -40 C (typical passives, the
-   core switches as load) were used to size the fix, and every figure below
-   them comes from the whole mixer with the core extracted.
+   -19.85 dB against 24.99 dB at 0.3 V, with drv held at 1.59 to 1.70 V
+   (lo_level and gain benches, core extracted). Cause: the detector's
+   threshold sat above the inverter-1 swing that a small LO gives at the
+   slow corner. Inverter 1 had a small-signal gain of 2.4 at 2.4 GHz
+   there, mid swung about 0.31 V each way at 0.15 V, and one 0.42 um
+   detector PMOS against 300 k needed the two mid nodes about 0.9 V apart,
+   so flag stayed near 0.03 V and the footers cut inverter 2.
 
-   Attempts, in order:
+   The first two attempts were judged by transients of the LO buffer alone
+   at ss and -40 C, with typical passives and the core switches as load.
+   The others were judged by the whole mixer with the core extracted.
 
    - Inverter 1 at 6 / 12, a 1 um detector and 1.2 M: flag 0.19 V at
      0.15 V. Forcing flag to vdd showed a second limit. mid sat at 0.81 V,
@@ -114,26 +113,26 @@ unless the entry says they come from the extracted core.
      is kept. A 30 um footer and two long PMOS from drv to flag keep flag
      up once the chain toggles, which a small LO cannot do from mid alone.
 
-   Fix and result: the lo_level row (0.15 V against 0.3 V) reads 0.13 dB at
-   tt, 0.32 dB at ss_cold and 0.11 dB at ff_hot, and 0.17 dB at ss, 1.62 V
-   and 85 C (one ``signoff sim`` run of the bench at each point, core
-   extracted). The LO buffer draws 3.10 mW at tt against 2.87 mW, and the
-   total is 9.64 mW (power bench). At 0.12 V the chain wakes at ss_cold but
-   the gain is 22.10 dB, 2.74 dB under its 0.3 V value (lo_level with
-   lo_small at 0.12 V), so the aim of clean switching down to 0.12 V is not
-   met, and a wider core switch will eat into the margin at 0.15 V.
-   The row reads 0.03 to 0.23 dB at the five crossings (crossing corners
+   Result: the lo_level row (0.15 V against 0.3 V) reads 0.13 dB at tt,
+   0.32 dB at ss_cold and 0.11 dB at ff_hot, 0.17 dB at ss, 1.62 V and
+   85 C, and 0.03 to 0.23 dB at the five crossings (crossing corners
    record). The LO sweep of the long sweeps record stays within 0.32 dB of
    the 0.3 V gain from 0.15 to 0.6 V at the three corners and at both
-   band-edge LO frequencies, where before the change the chain parked at
-   ss_cold below about 0.25 V. The cost at the nominal LO is 0.13, 0.14
-   and 0.09 dB of gain at tt, ss_cold and ff_hot, and the drop at code
-   1000 in the trim search rose by 7, 8 and 4 mV. Start-up reads 2.12 us
-   at ss_cold, 1.27 us at ff_hot and 1.58 us at ss, 1.62 V and 85 C
-   (startup bench), against 2.14, 1.33 and 1.61 us before. With no LO both
-   drv sit at vdd and flag stays under 0.09 V at ss_cold and ff_hot, and
-   0.2 us after a 0.3 V LO arrives the gain equals its settled value
-   (lo_level with lo_small at 0).
+   band-edge LO frequencies. At 0.12 V the chain wakes at ss_cold but the
+   gain is 22.10 dB, 2.74 dB under its 0.3 V value (lo_level with
+   lo_small at 0.12 V), so the aim of clean switching down to 0.12 V is
+   not met, and a wider core switch will eat into the margin at 0.15 V.
+
+   The cost at the nominal LO is 0.13, 0.14 and 0.09 dB of gain at tt,
+   ss_cold and ff_hot, and the drop at code 1000 in the trim search rose
+   by 7, 8 and 4 mV. The trim bench without mismatch reads 0.905, 0.906
+   and 0.902 V after trim in high mode. The LO buffer draws 3.10 mW at tt
+   against 2.87 mW, and the total is 9.64 mW (power bench). Start-up reads
+   2.12 us at ss_cold, 1.27 us at ff_hot and 1.58 us at ss, 1.62 V and
+   85 C (startup bench), against 2.14, 1.33 and 1.61 us before. With no
+   LO both drv sit at vdd and flag stays under 0.09 V at ss_cold and
+   ff_hot, and 0.2 us after a 0.3 V LO arrives the gain equals its settled
+   value (lo_level with lo_small at 0).
 
 4. Bias
 =======
