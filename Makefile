@@ -55,7 +55,6 @@ CROSSINGS        := sweeps/crossings.toml
 CROSSING_CORNERS ?= ss_cold_typ_rc ff_hot_low_vdd ss_hot_low_vdd ss_cold_low_rc ff_cold_high_rc
 CROSSING_BENCHES ?= gain trim noise s11 stability startup
 CROSSINGS_DOC    ?= doc/crossings.rst
-CROSSINGS_LO_SECTION := LO level
 
 MISMATCH_CORNERS         ?= ss_cold ff_hot tt
 MISMATCH_SAMPLES_ss_cold ?= 30
@@ -77,7 +76,7 @@ crossings: $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNE
 # the other benches.
 crossings-lo: $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_RUNS)/lo_level/$(corner)/$(VALUES))
 	python3 sweeps/table.py crossings $(CROSSINGS) $(CROSSING_RUNS) $(CROSSINGS_DOC) \
-	  --benches lo_level --corners $(CROSSING_CORNERS) --section "$(CROSSINGS_LO_SECTION)" \
+	  --benches lo_level --corners $(CROSSING_CORNERS) --section "LO level" \
 	  --target crossings-lo
 
 mismatch: $(foreach corner,$(MISMATCH_CORNERS),$(MISMATCH_RUNS)/$(corner)/$(VALUES))
@@ -169,15 +168,15 @@ layout-png: venv layout
 
 .PHONY: sweeps plots
 
-SWEEPS        := sweeps/sweeps.toml
-SWEEP_RUNS    := build/sweeps
-SWEEP_RF_MHZ  ?= 2405 2430 2455 2480
-SWEEP_LO_MV   ?= 150 200 300 450 600
+SWEEPS         := sweeps/sweeps.toml
+SWEEP_RUNS     := build/sweeps
+SWEEP_RF_MHZ   ?= 2405 2430 2455 2480
+SWEEP_LO_MV    ?= 150 200 300 450 600
 SWEEP_EDGE_MHZ ?= 2405 2480
-SWEEP_EDGE_MV ?= 150 300
-SWEEP_CORNERS ?= tt ss_cold ff_hot
-SWEEP_MODEL   ?= $(SWEEP_RUNS)/model.json
-SWEEPS_DOC    ?= doc/sweeps.rst
+SWEEP_EDGE_MV  ?= 150 300
+SWEEP_CORNERS  ?= tt ss_cold ff_hot
+SWEEP_MODEL    ?= $(SWEEP_RUNS)/model.json
+SWEEPS_DOC     ?= doc/sweeps.rst
 
 SWEEP_NAMES := $(foreach mhz,$(SWEEP_RF_MHZ),tone_high_$(mhz) tone_low_$(mhz)) \
                $(foreach corner,$(SWEEP_CORNERS),s11_$(corner) trim_$(corner) \

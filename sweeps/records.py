@@ -17,7 +17,6 @@ CODES = 16
 IF_HZ = 2.5e6
 NOMINAL_LO_HZ = 2.4e9
 NOMINAL_LO_PEAK_V = 0.3
-NOMINAL_LO_MV = 300
 LO_CHANGE_MAX_DB = 0.5
 BAND_HZ = (2.405e9, 2.480e9)
 STATES = ("state_a", "state_b")
@@ -84,7 +83,7 @@ def tone_point(folder, rf_hz, lo_peak_v, mode, corner="tt"):
     """IF tone gain of one tone run, after checking the point it was run at."""
     log = only_file(folder, "spec/tone/*/run.log")
     point = log.parent.name
-    if point != corner and not point.startswith(corner + "_"):
+    if point != corner and not re.match(rf"{re.escape(corner)}_(frf|lo_peak|mode_high)_", point):
         raise RecordError(f"{folder}: run at {point}, expected {corner}")
     values = read_measures(log, TONE_FIGURES)
     check_setting(values["rf_frequency_hz"], rf_hz, 1.0, f"{folder}: RF frequency")

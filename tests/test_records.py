@@ -24,7 +24,7 @@ FREQ = np.arange(2.300e9, 2.600e9 + 1, 1e6)
 # ----------------------------------------------------------------------------
 
 def write_tone(runs, name, gain_db, rf_hz, lo_peak=0.3, mode=1, lo_hz=None, corner="tt"):
-    folder = runs / name / "spec" / "tone" / f"{corner}_point"
+    folder = runs / name / "spec" / "tone" / f"{corner}_lo_peak_{lo_peak}"
     folder.mkdir(parents=True)
     lo_hz = rf_hz - 2.5e6 if lo_hz is None else lo_hz
     (folder / "run.log").write_text(
@@ -369,8 +369,9 @@ def test_lo_level_worst_either_order(tmp_path, gain_ss, gain_ff):
     assert f"largest change from the 0.3 V gain is -4.50 dB, at 0.15 V at {worst}, outside" in text
 
 
-def test_tone_at_wrong_corner_fails(tmp_path):
-    write_tone(tmp_path, "lo_150_ss_cold", 23.0, 2.4025e9, lo_peak=0.15, corner="tt")
+@pytest.mark.parametrize("corner", ["tt", "ss_cold_typ_rc"])
+def test_tone_at_wrong_corner_fails(tmp_path, corner):
+    write_tone(tmp_path, "lo_150_ss_cold", 23.0, 2.4025e9, lo_peak=0.15, corner=corner)
     with pytest.raises(records.RecordError, match="expected ss_cold"):
         records.tone_point(tmp_path / "lo_150_ss_cold", 2.4025e9, 0.15, 1, "ss_cold")
 
