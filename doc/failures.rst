@@ -128,8 +128,9 @@ unless the entry says they come from the extracted core.
    by 7, 8 and 4 mV. The trim bench without mismatch reads 0.905, 0.906
    and 0.902 V after trim in high mode. The LO buffer draws 3.10 mW at tt
    against 2.87 mW, and the total is 9.64 mW (power bench). Start-up reads
-   2.12 us at ss_cold, 1.27 us at ff_hot and 1.58 us at ss, 1.62 V and
-   85 C (startup bench), against 2.14, 1.33 and 1.61 us before. With no
+   1.32 us at tt, 2.12 us at ss_cold, 1.27 us at ff_hot and 1.58 us at ss,
+   1.62 V and 85 C (startup bench), against 1.28, 2.14, 1.33 and 1.61 us
+   before. The gain step is 8.03, 7.81 and 8.04 dB (gain bench). With no
    LO both drv sit at vdd and flag stays under 0.09 V at ss_cold and
    ff_hot, and 0.2 us after a 0.3 V LO arrives the gain equals its settled
    value (lo_level with lo_small at 0).
