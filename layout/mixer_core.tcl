@@ -1,15 +1,16 @@
 # ============================================================================
-# mixer_core.tcl -- Magic layout of the mixer core and load
+# mixer_core.tcl -- Magic layout of the mixer core, load and replica
 # ============================================================================
 
 # ----------------------------------------------------------------------------
 # Device sizes
 # ----------------------------------------------------------------------------
 # Widths are per finger, where the netlists give totals. Each PMOS source
-# is drawn as two devices of source_nf fingers.
+# is drawn as source_rows devices of source_nf fingers.
 
 set pair_w          9
 set pair_l          0.25
+set pair_fingers    8
 set switch_n_w      6
 set switch_n_l      0.15
 set switch_n_nf     6
@@ -19,6 +20,7 @@ set switch_p_nf     2
 set source_w        2
 set source_l        1
 set source_nf       12
+set source_rows     2
 set rcm_w           1.41
 set rcm_l           5.6
 set rd_w            1.41
@@ -31,11 +33,25 @@ set mode_p_w        1
 set mode_l          0.15
 set sink_w          2
 set sink_l          1
+set sink_res_w      0.69
+set sink_res_l      32
 set trim_l          0.15
 set trim_switch_w   {1 1 2 4}
-set trim_res_w      {0.69 1.41 2.85 5.73}
-set trim_res_l      {32 32.6 33.0 33.1}
 set filter_size     22
+
+# replica half-branch
+set replica_n_w        2.37
+set replica_p_w        0.75
+set replica_rcm_count  8
+set replica_source_nf  3
+set replica_trim_w     1
+set replica_filter_w   0.35
+set replica_filter_l   20
+set replica_cap_size   5
+
+# Length of the metal 3 stub on each replica source node, which sets its
+# load against the core's. It is nulled on the extracted core at tt.
+set stub_length     4.0
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -98,6 +114,17 @@ proc via3 {x y {width 0.32} {height 0.32}} {
     sky130::via3_draw
 }
 
+proc via4 {x y {width 1.18} {height 1.18}} {
+    centred $x $y $width $height
+    sky130::via4_draw
+}
+
+# via array filling a rectangle, type one of via1 via2 via3
+proc via_rect {type x1 y1 x2 y2} {
+    box_at $x1 $y1 $x2 $y2
+    sky130::${type}_draw
+}
+
 proc stack12 {x y {width 0.3} {height 0.3}} {
     via1 $x $y $width $height
     via2 $x $y [expr {max($width, 0.3)}] [expr {max($height, 0.3)}]
@@ -108,9 +135,27 @@ proc stack23 {x y {width 0.4} {height 0.4}} {
     via3 $x $y $width $height
 }
 
+proc stack13 {x y {width 0.4} {height 0.4}} {
+    via1 $x $y $width $height
+    stack23 $x $y $width $height
+}
+
 proc pin {net layer x y} {
     centred $x $y 0.1 0.1
     label $net c $layer
+}
+
+# substrate ring around a group of devices, centred on x y
+proc ring {x y width height} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    sky130::guard_ring $width $height \
+        [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc \
+            sub_type psub full_metal 1}]
+}
+
+# one contact from a ring's local interconnect up to metal 1
+proc ring_tap {x y {width 0.17} {height 0.6}} {
+    mcon $x $y $width $height
 }
 
 # ----------------------------------------------------------------------------
@@ -161,11 +206,24 @@ proc ring_x {xc l nf side} {
     return [expr {$xc + $side * ($nf / 2.0 * [pitch $l $nf] + 0.57)}]
 }
 
-set res_type {0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+# metal 1 bar over the gate contacts of every finger at one end
+proc gate_bar {xc y l nf pad} {
+    set half [expr {[pad_width $l] / 2.0}]
+    rect metal1 [expr {[finger_x $xc $l $nf 0] - $half}] [expr {$y + $pad - 0.115}] \
+        [expr {[finger_x $xc $l $nf [expr {$nf - 1}]] + $half}] [expr {$y + $pad + 0.115}]
+}
+
+set res_type {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
 
 proc resistor {name w l} {
     global res_type
-    device $name sky130_fd_pr__res_high_po_[dict get $res_type $w] [list w $w l $l]
+    device $name sky130_fd_pr__res_high_po_[dict get $res_type $w] \
+        [list w $w l $l guard 0]
+}
+
+# half length of a resistor cell, to its end contact centre
+proc res_end {l} {
+    return [expr {$l / 2.0 + 1.0}]
 }
 
 # ============================================================================
@@ -178,43 +236,64 @@ units internal
 snap internal
 
 # ----------------------------------------------------------------------------
-# Row 2: pairs A and B
+# Row 2: pairs A and B and the replica unit
 # ----------------------------------------------------------------------------
-# Units of two fingers with the drain in the middle. Gates are contacted at
-# both ends, so the generator's interleaved contacts are turned off.
+# Units of two fingers around a shared drain, two dummy units at each end.
+# The replica unit is the same cell, one finger on each replica source
+# node, beyond the right-hand dummies. Gates are contacted at both ends, so
+# the generator's interleaved contacts are turned off.
 
 device pair_unit sky130_fd_pr__nfet_01v8_lvt \
     [list w $pair_w l $pair_l nf 2 guard 0 min_allc 0]
 
+set pattern     {A1 B1 B2 A2 A2 B2 B1 A1}
+set core_order  {}
+for {set i 0} {$i < $pair_fingers / 4} {incr i} {
+    set core_order [concat $core_order $pattern]
+}
+set unit_order  [concat {dummy dummy} $core_order {dummy dummy replica dummy}]
+set core_units  [expr {[llength $core_order] + 4}]
 set unit_pitch  2.2
-set unit_order  {dummy A1 B1 B2 A2 A2 B2 B1 A1 A1 B1 B2 A2 A2 B2 B1 A1 dummy}
-set unit_gate   {A1 gate_p A2 gate_n B1 gate_n B2 gate_p}
+set unit_gate   {A1 gate_p A2 gate_n B1 gate_n B2 gate_p replica vb}
 set unit_drain  {A1 if_p A2 if_n B1 if_p B2 if_n}
 set unit_source {A1 src_a A2 src_a B1 src_b B2 src_b}
 
 set half_w   [expr {$pair_w / 2.0}]
 set pad_y    [expr {$half_w + 0.275}]
 set strip_dx [pitch $pair_l 2]
-set units    [llength $unit_order]
 
-set band_y  {if_p 3.4 src_a 1.2 src_b -1.2 if_n -3.4}
-set band_h  0.8
-set gate_y  {top {gate_p 6.4 gate_n 7.9} bottom {gate_n -6.4 gate_p -7.9}}
+# bands over the fingers, sources outermost, vss shields between
+set band_y   [dict create src_b [expr {$half_w - 1.1}] shield_b 1.8 if_p 0.8 \
+                  if_n -0.8 shield_a -1.8 src_a [expr {1.1 - $half_w}]]
+set band_h   {src_b 2.0 shield_b 0.4 if_p 0.8 if_n 0.8 shield_a 0.4 src_a 2.0}
+set gate_y   [dict create top [dict create gate_p [expr {$half_w + 1.9}] \
+                  gate_n [expr {$half_w + 3.4}]] \
+                  bottom [dict create gate_n [expr {-$half_w - 1.9}] \
+                  gate_p [expr {-$half_w - 3.4}]]]
 
-set last_unit [expr {($units - 1) / 2.0 * $unit_pitch}]
-set ring_half_x [expr {$last_unit + $strip_dx + 0.57}]
+proc unit_x {index} {
+    global unit_pitch core_units
+    return [expr {($index - ($core_units - 1) / 2.0) * $unit_pitch}]
+}
+
+set units       [llength $unit_order]
+set left_unit   [unit_x 0]
+set right_unit  [unit_x [expr {$units - 1}]]
+set core_edge   [expr {[unit_x [expr {$core_units - 3}]] + $strip_dx + 0.4}]
+set ring_left   [expr {$left_unit - $strip_dx - 0.57}]
+set ring_right  [expr {$right_unit + $strip_dx + 0.57}]
 set ring_half_y [expr {$half_w + 0.785}]
-set band_half_x [expr {$last_unit - $unit_pitch + $strip_dx + 0.26}]
+set replica_x   [unit_x [expr {$units - 2}]]
 
-# substrate ring
-box values 0 0 0 0
-sky130::guard_ring [expr {2 * $ring_half_x}] [expr {2 * $ring_half_y}] \
-    [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc \
-        sub_type psub full_metal 1}]
+ring [expr {($ring_left + $ring_right) / 2.0}] 0 \
+    [expr {$ring_right - $ring_left}] [expr {2 * $ring_half_y}]
+
+set strap_w     1.0
+set strap_x     {src_a {} src_b {}}
 
 for {set index 0} {$index < $units} {incr index} {
     set device [lindex $unit_order $index]
-    set x [expr {($index - ($units - 1) / 2.0) * $unit_pitch}]
+    set x [unit_x $index]
     place pair_unit $x 0
 
     # gate pads joined at each end
@@ -224,15 +303,22 @@ for {set index 0} {$index < $units} {incr index} {
             [expr {$x + 0.415}] [expr {$y + 0.115}]
     }
 
+    # dummies: gate and strips on vss through the shields
     if {$device == "dummy"} {
         foreach end {1 -1} {
             rect metal1 [expr {$x - 0.655}] [expr {$end * ($half_w - 0.1)}] \
                 [expr {$x + 0.655}] [expr {$end * ($pad_y + 0.115)}]
         }
-        set side [expr {$x < 0 ? -1 : 1}]
-        mcon [expr {$side * $ring_half_x}] 0 0.17 0.6
-        rect metal1 [expr {$side * ($ring_half_x + 0.1)}] -0.3 \
-            [expr {$x - $side * 0.655}] 0.3
+        if {$index == $units - 1} {
+            ring_tap $ring_right 0
+            rect metal1 [expr {$ring_right + 0.1}] -0.3 [expr {$x + 0.655}] 0.3
+        } else {
+            foreach j {-1 0 1} {
+                foreach shield {shield_a shield_b} {
+                    via1 [expr {$x + $j * $strip_dx}] [dict get $band_y $shield]
+                }
+            }
+        }
         continue
     }
 
@@ -240,496 +326,320 @@ for {set index 0} {$index < $units} {incr index} {
     set gate [dict get $unit_gate $device]
     foreach end {top bottom} {
         set sign [expr {$end == "top" ? 1 : -1}]
-        set bus [dict get [dict get $gate_y $end] $gate]
+        if {$device == "replica"} {
+            set bus [dict get [dict get $gate_y $end] gate_p]
+        } else {
+            set bus [dict get [dict get $gate_y $end] $gate]
+        }
         vwire metal1 $x [expr {$sign * ($pad_y - 0.115)}] \
             [expr {$bus + $sign * 0.18}] 0.3
         via1 $x $bus
     }
 
-    # drain and sources onto their bands
+    if {$device == "replica"} {
+        via1 $x [dict get $band_y if_p] 0.26 0.6
+        foreach {side net band} {-1 rsa src_a 1 rsb src_b} {
+            set xs [expr {$x + $side * $strip_dx}]
+            set y [dict get $band_y $band]
+            via1 $xs $y 0.26 [expr {[dict get $band_h $band] - 0.1}]
+            via2 $xs $y 0.4 [expr {[dict get $band_h $band] - 0.2}]
+        }
+        continue
+    }
+
+    # drain onto its output band, both sources onto the source band and
+    # a metal 3 strap from the unit's centre
     set drain [dict get $unit_drain $device]
     set source [dict get $unit_source $device]
-    via1 $x [dict get $band_y $drain] 0.26 0.5
+    via1 $x [dict get $band_y $drain] 0.26 0.6
+    set y [dict get $band_y $source]
+    set h [dict get $band_h $source]
     foreach side {-1 1} {
-        via1 [expr {$x + $side * $strip_dx}] [dict get $band_y $source] 0.26 0.5
+        via1 [expr {$x + $side * $strip_dx}] $y 0.26 [expr {$h - 0.1}]
     }
+    via2 $x $y 0.8 [expr {$h - 0.2}]
+    dict lappend strap_x $source $x
 }
 
-foreach {net y} $band_y {
-    hwire metal2 [expr {-$band_half_x}] $band_half_x $y $band_h
+# bands, the outputs carried out past the left end of the ring
+set band_left  [expr {$ring_left - 3.6}]
+foreach net {src_b src_a} {
+    hwire metal2 [expr {-$core_edge}] $core_edge [dict get $band_y $net] [dict get $band_h $net]
+}
+foreach net {if_p if_n} {
+    hwire metal2 $band_left $core_edge [dict get $band_y $net] [dict get $band_h $net]
+}
+set shield_right [expr {[unit_x [expr {$core_units - 1}]] + $strip_dx + 0.2}]
+foreach net {shield_a shield_b} {
+    set y [dict get $band_y $net]
+    hwire metal2 [expr {$ring_left - 0.2}] $shield_right $y [dict get $band_h $net]
+    ring_tap $ring_left $y 0.17 0.17
+    via1 $ring_left $y
 }
 
-# gate buses, each net once inner and once outer
-set gate_bus_x 22.4
+# replica drain band
+hwire metal2 [expr {$replica_x - 0.3}] [expr {$ring_right + 1.5}] [dict get $band_y if_p] 0.8
+
+# gate buses, each net once inner and once outer, joined at the left end
+set gate_bus_left [expr {$ring_left - 2.0}]
+set gate_bus_right [expr {$core_edge + 0.2}]
 foreach end {top bottom} {
-    foreach {net y} [dict get $gate_y $end] {
-        hwire metal2 [expr {-$gate_bus_x}] $gate_bus_x $y 0.6
+    dict for {net y} [dict get $gate_y $end] {
+        hwire metal2 $gate_bus_left $gate_bus_right $y 0.6
     }
 }
-foreach side {-1 1} {
-    set x [expr {$side * 21.0}]
-    vwire metal3 $x -7.9 6.4 0.6
-    via2 $x 6.4
-    via2 $x -7.9
-    set x [expr {$side * 22.0}]
-    vwire metal3 $x -6.4 7.9 0.6
-    via2 $x 7.9
-    via2 $x -6.4
+foreach {x net} [list [expr {$ring_left - 1.0}] gate_p [expr {$ring_left - 1.8}] gate_n] {
+    set top [dict get [dict get $gate_y top] $net]
+    set bottom [dict get [dict get $gate_y bottom] $net]
+    vwire metal3 $x $bottom $top 0.5
+    via2 $x $top
+    via2 $x $bottom
 }
-pin gate_p metal2 0 6.4
-pin gate_n metal2 0 7.9
+pin gate_p metal2 0 [dict get [dict get $gate_y top] gate_p]
+pin gate_n metal2 0 [dict get [dict get $gate_y top] gate_n]
+
+# replica gate bus
+foreach end {top bottom} {
+    set y [dict get [dict get $gate_y $end] gate_p]
+    hwire metal2 [expr {$replica_x - 0.5}] [expr {$ring_right + 1.5}] $y 0.6
+}
+set x [expr {$ring_right + 1.2}]
+set top [dict get [dict get $gate_y top] gate_p]
+set bottom [dict get [dict get $gate_y bottom] gate_p]
+vwire metal3 $x $bottom $top 0.5
+via2 $x $top
+via2 $x $bottom
+pin vb metal3 $x 3.0
 
 # ----------------------------------------------------------------------------
-# Source and output straps
+# Collectors and source straps
 # ----------------------------------------------------------------------------
-# Every strap starts at the top of the src_a band, so src_a and src_b carry
-# equal lengths of metal 3 over the pair.
+# Each unit drops its own strap to a wide metal 3 collector, src_b above
+# the row and src_a below, so no source strap crosses an output band.
 
-set switch_y     -14.0
-set strap_w      1.6
-set strap_x      {6.6 13.2}
-set trunk_x      4.4
-set trunk_w      1.2
+set collector_gap   4.5
+set collector_h     3.0
+set collector_half  [expr {[lindex [lsort -real [dict get $strap_x src_a]] end] + 1.0}]
+set collector_y     {}
 
-foreach {net side} {src_a -1 src_b 1} {
-    foreach offset $strap_x {
-        set x [expr {$side * $offset}]
-        vwire metal3 $x 2.0 [expr {$switch_y + 0.6}] $strap_w
-        via2 $x [dict get $band_y $net] 1.2 0.6
-        via2 $x [expr {$switch_y + 1.6}] 1.2 1.2
+foreach {net sign} {src_b 1 src_a -1} {
+    set inner [expr {$sign * ($half_w + $collector_gap)}]
+    set outer [expr {$sign * ($half_w + $collector_gap + $collector_h)}]
+    dict set collector_y $net $outer
+    rect metal3 [expr {-$collector_half}] $inner $collector_half $outer
+    foreach x [dict get $strap_x $net] {
+        vwire metal3 $x [dict get $band_y $net] $inner $strap_w
     }
-    pin $net metal3 [expr {$side * 13.2}] 0
 }
-
-foreach {net side line} {if_p -1 -47.5 if_n 1 -48.5} {
-    set x [expr {$side * $trunk_x}]
-    vwire metal3 $x 4.2 [expr {$line - 0.3}] $trunk_w
-    via2 $x [dict get $band_y $net] 0.8 0.6
-    pin $net metal3 $x -6.0
-}
+pin src_a metal3 0 [expr {[dict get $collector_y src_a] + 1.0}]
+pin src_b metal3 0 [expr {[dict get $collector_y src_b] - 1.0}]
 
 # ----------------------------------------------------------------------------
-# Supply trunks
+# Row 3: source switch inverters, B above the row and A below
 # ----------------------------------------------------------------------------
-
-set vss_x   30.5
-set vdd_x   33.0
-set trunk_top    -9.0
-foreach side {-1 1} {
-    vwire metal4 [expr {$side * $vss_x}] $trunk_top -129.4 2.0
-    vwire metal4 [expr {$side * $vdd_x}] $trunk_top -44.0 2.0
-}
-pin vss metal4 [expr {-$vss_x}] -60
-pin vdd metal4 [expr {-$vdd_x}] -30
-
-proc to_trunk {x y {height 0.8}} {
-    stack23 $x $y 1.2 $height
-}
-
-# ----------------------------------------------------------------------------
-# Row 3: source switch inverters, mirrored
-# ----------------------------------------------------------------------------
+# Drains in the half nearest the row, sources in the far half, each strip
+# with a full-length via column onto a metal 2 finger. The far ends meet
+# on the vss strap, which is tapped at its centre for the replica.
 
 device switch_n sky130_fd_pr__nfet_01v8_lvt \
     [list w $switch_n_w l $switch_n_l nf $switch_n_nf]
 device switch_p sky130_fd_pr__pfet_01v8_lvt \
     [list w $switch_p_w l $switch_p_l nf $switch_p_nf]
+device replica_n sky130_fd_pr__nfet_01v8_lvt \
+    [list w $replica_n_w l $switch_n_l nf 1]
+device replica_p sky130_fd_pr__pfet_01v8_lvt \
+    [list w $replica_p_w l $switch_p_l nf 1]
 
-set y $switch_y
-foreach {side drive} {-1 drv_p 1 drv_n} {
-    set xn [expr {$side * 9.9}]
-    set xp [expr {$side * 15.8}]
-    place switch_n $xn $y
-    place switch_p $xp $y
+set switch_p_x     [expr {$switch_n_nf / 2.0 * [pitch $switch_n_l $switch_n_nf] + \
+                       $switch_p_nf / 2.0 * [pitch $switch_p_l $switch_p_nf] + 3.3}]
+set replica_n_x    [expr {$replica_x - 1.6}]
+set replica_p_x    [expr {$replica_x + 1.6}]
+set column_w       0.76
 
-    # src band over both drains
-    hwire metal2 [expr {$side * 5.7}] [expr {$side * 16.8}] [expr {$y + 1.6}] 2.0
-    for {set j 1} {$j < $switch_n_nf} {incr j 2} {
-        via1 [strip_x $xn $switch_n_l $switch_n_nf $j] [expr {$y + 1.6}] 0.26 1.6
+# One strip's via column and metal 2 finger; half is 1 for the far half
+# and -1 for the near half, seen from the row.
+proc strip_column {x y sign half w {finger_w 0.76}} {
+    set inner [expr {$y + $sign * $half * 0.15}]
+    set outer [expr {$y + $sign * $half * ($w / 2.0 - 0.15)}]
+    via1 $x [expr {($inner + $outer) / 2.0}] 0.26 [expr {abs($outer - $inner)}]
+    rect metal2 [expr {$x - $finger_w / 2.0}] $inner [expr {$x + $finger_w / 2.0}] $outer
+}
+
+set vss_strap {}
+set vdd_strap {}
+
+foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
+    set y [expr {$sign * ($half_w + $collector_gap + $collector_h + $switch_n_w / 2.0 + 1.6)}]
+    set n_half [expr {$switch_n_w / 2.0}]
+    set p_half [expr {$switch_p_w / 2.0}]
+    set near [expr {$y - $sign * ($n_half + 0.9)}]
+    set far [expr {$y + $sign * ($n_half + 0.9)}]
+    set far_edge [expr {$y + $sign * ($n_half + 2.2)}]
+    place switch_n 0 $y
+    place switch_p $switch_p_x $y
+
+    # NMOS drains to the collector, sources to the vss strap
+    for {set j 0} {$j <= $switch_n_nf} {incr j} {
+        set x [strip_x 0 $switch_n_l $switch_n_nf $j]
+        if {$j % 2} {
+            strip_column $x $y $sign -1 $switch_n_w
+            rect metal2 [expr {$x - 0.38}] $y [expr {$x + 0.38}] $near
+            via2 $x [expr {$y - $sign * ($n_half + 0.3) / 2.0}] 0.68 [expr {$n_half - 0.3}]
+        } else {
+            strip_column $x $y $sign 1 $switch_n_w
+            rect metal2 [expr {$x - 0.38}] $y [expr {$x + 0.38}] $far_edge
+            via2 $x [expr {$y + $sign * ($n_half + 0.3) / 2.0}] 0.68 [expr {$n_half - 0.3}]
+        }
     }
-    via1 $xp [expr {$y + 1.6}] 0.26 1.6
+    set n_left [strip_x 0 $switch_n_l $switch_n_nf 0]
+    set n_right [strip_x 0 $switch_n_l $switch_n_nf $switch_n_nf]
+    rect metal2 [expr {$n_left - 0.38}] $far [expr {$n_right + 0.38}] $far_edge
 
-    # vdd band over the PMOS sources and well ring
-    hwire metal2 [expr {$side * 14.0}] [expr {$side * $vdd_x}] [expr {$y - 1.0}] 1.0
-    foreach j {0 2} {
-        via1 [strip_x $xp $switch_p_l $switch_p_nf $j] [expr {$y - 1.0}] 0.26 0.6
+    # PMOS drains to the collector, sources to the vdd strap
+    for {set j 0} {$j <= $switch_p_nf} {incr j} {
+        set x [strip_x $switch_p_x $switch_p_l $switch_p_nf $j]
+        if {$j % 2} {
+            strip_column $x $y $sign -1 $switch_p_w
+            via2 $x [expr {$y - $sign * ($p_half + 0.3) / 2.0}] 0.68 [expr {$p_half - 0.3}]
+        } else {
+            strip_column $x $y $sign 1 $switch_p_w
+            rect metal2 [expr {$x - 0.38}] $y [expr {$x + 0.38}] $far_edge
+            via2 $x [expr {$y + $sign * ($p_half + 0.3) / 2.0}] 0.68 [expr {$p_half - 0.3}]
+        }
     }
-    foreach ring {-1 1} {
-        set x [ring_x $xp $switch_p_l $switch_p_nf $ring]
-        mcon $x [expr {$y - 1.0}] 0.17 0.8
-        via1 $x [expr {$y - 1.0}] 0.26 0.6
-    }
-    to_trunk [expr {$side * $vdd_x}] [expr {$y - 1.0}]
+    set p_left [strip_x $switch_p_x $switch_p_l $switch_p_nf 0]
+    set p_right [strip_x $switch_p_x $switch_p_l $switch_p_nf $switch_p_nf]
+    rect metal2 [expr {$p_left - 0.38}] $far [expr {$p_right + 0.38}] $far_edge
 
-    # vss band over the NMOS sources and substrate ring
-    hwire metal2 [expr {$side * 8.2}] [expr {$side * $vss_x}] [expr {$y - 2.4}] 1.0
-    for {set j 0} {$j <= $switch_n_nf} {incr j 2} {
-        via1 [strip_x $xn $switch_n_l $switch_n_nf $j] [expr {$y - 2.4}] 0.26 0.6
-    }
-    set x [ring_x $xn $switch_n_l $switch_n_nf $side]
-    mcon $x [expr {$y - 2.4}] 0.17 0.8
-    via1 $x [expr {$y - 2.4}] 0.26 0.6
-    to_trunk [expr {$side * $vss_x}] [expr {$y - 2.4}]
+    # collector over both near halves
+    rect metal3 [expr {-$collector_half}] [dict get $collector_y $net] \
+        [expr {$p_right + 0.5}] [expr {$y - $sign * 0.25}]
 
-    # gate bars, NMOS contacts alternate between the ends
-    set n_pad [expr {$switch_n_w / 2.0 + 0.275}]
-    set p_pad [expr {$switch_p_w / 2.0 + 0.32}]
-    set n_half [expr {[pad_width $switch_n_l] / 2.0}]
-    set p_half [expr {[pad_width $switch_p_l] / 2.0}]
-    set n_first [finger_x $xn $switch_n_l $switch_n_nf 0]
-    set n_last [finger_x $xn $switch_n_l $switch_n_nf [expr {$switch_n_nf - 1}]]
-    set n_second [finger_x $xn $switch_n_l $switch_n_nf 1]
-    set n_before [finger_x $xn $switch_n_l $switch_n_nf [expr {$switch_n_nf - 2}]]
-    rect metal1 [expr {min($n_second, $n_last) - $n_half}] [expr {$y + $n_pad - 0.115}] \
-        [expr {max($n_second, $n_last) + $n_half}] [expr {$y + $n_pad + 0.115}]
-    rect metal1 [expr {min($n_first, $n_before) - $n_half}] [expr {$y - $n_pad - 0.115}] \
-        [expr {max($n_first, $n_before) + $n_half}] [expr {$y - $n_pad + 0.115}]
-    set p_first [finger_x $xp $switch_p_l $switch_p_nf 0]
-    set p_last [finger_x $xp $switch_p_l $switch_p_nf [expr {$switch_p_nf - 1}]]
+    # vss and vdd straps over the far halves
+    rect metal3 [expr {$n_left - 0.5}] [expr {$y + $sign * 0.25}] \
+        [expr {$n_right + 0.5}] $far_edge
+    rect metal3 [expr {$p_left - 0.5}] [expr {$y + $sign * 0.25}] \
+        [expr {$p_right + 0.5}] $far_edge
+    dict set vss_strap $sign [list $n_left $n_right $far_edge]
+    dict set vdd_strap $sign [list $p_left $p_right $far_edge]
+
+    # substrate and well rings onto their straps
+    set x [ring_x 0 $switch_n_l $switch_n_nf -1]
+    ring_tap $x [expr {$y + $sign * 1.5}]
+    via1 $x [expr {$y + $sign * 1.5}] 0.26 0.5
+    rect metal2 [expr {$x - 0.13}] [expr {$y + $sign * 1.2}] $n_left $far
+    set x [ring_x $switch_p_x $switch_p_l $switch_p_nf 1]
+    ring_tap $x [expr {$y + $sign * 1.5}]
+    via1 $x [expr {$y + $sign * 1.5}] 0.26 0.5
+    rect metal2 $p_right [expr {$y + $sign * 1.2}] [expr {$x + 0.13}] $far
+
+    # gate bars at both ends, joined between the devices
+    set n_pad [expr {$n_half + 0.275}]
+    set p_pad [expr {$p_half + 0.32}]
     foreach end {1 -1} {
-        rect metal1 [expr {$p_first - $p_half}] [expr {$y + $end * $p_pad - 0.115}] \
-            [expr {$p_last + $p_half}] [expr {$y + $end * $p_pad + 0.115}]
+        gate_bar 0 $y $switch_n_l $switch_n_nf [expr {$end * $n_pad}]
+        gate_bar $switch_p_x $y $switch_p_l $switch_p_nf [expr {$end * $p_pad}]
+        rect metal1 [finger_x 0 $switch_n_l $switch_n_nf [expr {$switch_n_nf - 1}]] \
+            [expr {$y + $end * $n_pad - 0.115}] \
+            [finger_x $switch_p_x $switch_p_l $switch_p_nf 0] \
+            [expr {$y + $end * $p_pad + 0.115}]
     }
+    set gate_x [expr {($n_right + $p_left) / 2.0}]
+    set drive_y [expr {$far_edge + $sign * 1.2}]
+    vwire metal1 $gate_x [expr {$y - $sign * $n_pad}] [expr {$drive_y + $sign * 0.2}] 0.3
+    via1 $gate_x $drive_y
+    pin $drive metal1 $gate_x $y
 
-    # drive lines above and below, joined outside the PMOS
-    set top_line [expr {$y + 4.7}]
-    set bottom_line [expr {$y - 4.7}]
-    foreach line [list $top_line $bottom_line] {
-        hwire metal2 [expr {$side * 8.0}] [expr {$side * 18.6}] $line 0.5
+    # vss tie, drive line and vdd rail beyond the straps
+    set tie_y [expr {$far_edge + $sign * 1.3}]
+    set drive_line [expr {$far_edge + $sign * 2.7}]
+    set vdd_y [expr {$far_edge + $sign * 4.6}]
+    vwire metal3 0 $far_edge [expr {$tie_y + $sign * 0.5}] 0.8
+    via3 0 $tie_y 0.8 0.8
+    hwire metal2 $gate_x [expr {$replica_p_x + 0.3}] $drive_line 0.4
+    via1 $gate_x $drive_line
+    vwire metal3 [expr {($p_left + $p_right) / 2.0}] $far_edge [expr {$vdd_y - $sign * 0.5}] \
+        [expr {$p_right - $p_left + 1.0}]
+    via3 [expr {($p_left + $p_right) / 2.0}] $vdd_y [expr {$p_right - $p_left + 0.8}] 1.6
+    dict set vdd_rail $sign $vdd_y
+    dict set vss_far $sign [list $y $far_edge]
+
+    # replica switches
+    place replica_n $replica_n_x $y
+    place replica_p $replica_p_x $y
+    set rn_half [expr {$replica_n_w / 2.0}]
+    set rp_half [expr {$replica_p_w / 2.0}]
+    set rn_drain [strip_x $replica_n_x $switch_n_l 1 0]
+    set rn_source [strip_x $replica_n_x $switch_n_l 1 1]
+    set rp_source [strip_x $replica_p_x $switch_p_l 1 0]
+    set rp_drain [strip_x $replica_p_x $switch_p_l 1 1]
+    set link_y [expr {$y - $sign * 1.0}]
+
+    # drains to the replica source node
+    strip_column $rn_drain $y $sign -1 $replica_n_w 0.26
+    via2 $rn_drain $link_y 0.28 0.4
+    via1 $rp_drain $y 0.26 [expr {$replica_p_w - 0.1}]
+    vwire metal2 $rp_drain $y [expr {$link_y - $sign * 0.2}] 0.28
+    via2 $rp_drain $link_y 0.28 0.4
+    hwire metal3 [expr {$rn_drain - 0.2}] [expr {$rp_drain + 0.2}] $link_y 0.4
+
+    # NMOS source to the tie, one point on the vss strap
+    strip_column $rn_source $y $sign 1 $replica_n_w 0.26
+    vwire metal2 $rn_source $y [expr {$tie_y + $sign * 0.3}] 0.3
+    stack23 $rn_source $tie_y 0.5 0.5
+    hwire metal4 -0.4 [expr {$rn_source + 0.3}] $tie_y 0.8
+    set x [ring_x $replica_n_x $switch_n_l 1 -1]
+    ring_tap $x [expr {$y + $sign * 0.6}]
+    vwire metal1 $x [expr {$y + $sign * 0.3}] [expr {$tie_y + $sign * 0.3}] 0.3
+    stack13 $x $tie_y 0.5 0.5
+
+    # PMOS source and well to the vdd rail
+    via1 $rp_source $y 0.26 [expr {$replica_p_w - 0.1}]
+    via2 $rp_source $y 0.28 [expr {$replica_p_w - 0.1}]
+    vwire metal3 $rp_source $y $vdd_y 0.4
+    via3 $rp_source $vdd_y 0.4 0.8
+    set x [ring_x $replica_p_x $switch_p_l 1 1]
+    ring_tap $x [expr {$y + $sign * 0.3}] 0.17 0.4
+    vwire metal1 $x $y [expr {$vdd_y - $sign * 0.3}] 0.3
+    stack13 $x $vdd_y 0.4 0.8
+
+    # gates from their far pads to the drive line
+    foreach {xc half pad} [list $replica_n_x $rn_half 0.275 $replica_p_x $rp_half 0.32] {
+        set top [expr {$y + $sign * ($half + $pad)}]
+        hwire metal1 [expr {$xc - 0.3}] [expr {$xc + 0.3}] [expr {$y - $sign * ($half + $pad)}] 0.23
+        vwire metal1 $xc $top [expr {$drive_line + $sign * 0.2}] 0.3
+        via1 $xc $drive_line
     }
-    set xg [finger_x $xn $switch_n_l $switch_n_nf 3]
-    vwire metal1 $xg [expr {$y + $n_pad}] [expr {$top_line + 0.18}] 0.3
-    via1 $xg $top_line
-    set xg [finger_x $xn $switch_n_l $switch_n_nf 2]
-    vwire metal1 $xg [expr {$y - $n_pad}] [expr {$bottom_line - 0.18}] 0.3
-    via1 $xg $bottom_line
-    vwire metal1 $xp [expr {$y + $p_pad}] [expr {$top_line + 0.18}] 0.3
-    via1 $xp $top_line
-    set x [expr {$side * 18.2}]
-    vwire metal3 $x $bottom_line $top_line 0.5
-    via2 $x $top_line
-    via2 $x $bottom_line
-    pin $drive metal2 [expr {$side * 12.0}] $top_line
+}
+
+# replica source straps from the pair row, with their stubs
+set stub_y [expr {$half_w + $collector_gap + $collector_h / 2.0}]
+foreach {net sign band} {rsb 1 src_b rsa -1 src_a} {
+    set x [expr {$replica_x + $sign * $strip_dx}]
+    set y [expr {$sign * ($half_w + $collector_gap + $collector_h + $switch_n_w / 2.0 + 1.6)}]
+    vwire metal3 $x [dict get $band_y $band] [expr {$y - $sign * 0.8}] 0.5
+    hwire metal3 [expr {$x - 0.25}] [expr {$x + $stub_length}] [expr {$sign * $stub_y}] 0.5
 }
 
 # ----------------------------------------------------------------------------
-# Row 4: PMOS sources and mode inverter
+# Supply trunks and the switch straps
 # ----------------------------------------------------------------------------
+# vss runs down the left edge and vdd down the right, both on metal 4.
+# Each vss strap leaves for the trunk from its left half, so the replica
+# tie at its centre carries no core current.
 
-device source_p sky130_fd_pr__pfet_01v8_lvt \
-    [list w $source_w l $source_l nf $source_nf]
-device mode_p sky130_fd_pr__pfet_01v8 [list w $mode_p_w l $mode_l nf 1]
-device mode_n sky130_fd_pr__nfet_01v8 [list w $mode_n_w l $mode_l nf 1]
+set vss_x    -40.0
+set vdd_x    48.0
+set trunk_w  3.0
+set rd_x     [expr {$replica_x + 20.0}]
 
-set source_y   {-23.0 -27.4}
-set source_xc  12.0
-set vbp_line   -20.3
-set source_pad [expr {$source_w / 2.0 + 0.32}]
-set source_half [expr {[pad_width $source_l] / 2.0}]
-
-foreach {side net} {-1 if_p 1 if_n} {
-    set xc [expr {$side * $source_xc}]
-    set first [finger_x $xc $source_l $source_nf 0]
-    set last [finger_x $xc $source_l $source_nf [expr {$source_nf - 1}]]
-    foreach y $source_y {
-        place source_p $xc $y
-
-        # drains to the output trunk, sources to vdd
-        hwire metal2 [expr {$side * 3.6}] [expr {$side * 19.0}] [expr {$y + 0.5}] 0.7
-        hwire metal2 [expr {$side * 4.0}] [expr {$side * $vdd_x}] [expr {$y - 0.5}] 0.7
-        for {set j 0} {$j <= $source_nf} {incr j} {
-            set x [strip_x $xc $source_l $source_nf $j]
-            if {$j % 2} {
-                via1 $x [expr {$y + 0.5}] 0.26 0.5
-            } else {
-                via1 $x [expr {$y - 0.5}] 0.26 0.5
-            }
-        }
-        via2 [expr {$side * $trunk_x}] [expr {$y + 0.5}] 0.8 0.5
-        set x [ring_x $xc $source_l $source_nf $side]
-        mcon $x [expr {$y - 0.5}] 0.17 0.6
-        via1 $x [expr {$y - 0.5}] 0.26 0.5
-        to_trunk [expr {$side * $vdd_x}] [expr {$y - 0.5}] 0.7
-
-        foreach end {1 -1} {
-            rect metal1 [expr {min($first, $last) - $source_half}] \
-                [expr {$y + $end * $source_pad - 0.115}] \
-                [expr {max($first, $last) + $source_half}] \
-                [expr {$y + $end * $source_pad + 0.115}]
-        }
-    }
-
-    # gates to vbp, both devices joined between them
-    set upper [lindex $source_y 0]
-    set lower [lindex $source_y 1]
-    set xg [finger_x $xc $source_l $source_nf 5]
-    vwire metal1 $xg [expr {$upper + $source_pad}] [expr {$vbp_line + 0.18}] 0.3
-    via1 $xg $vbp_line
-    vwire metal1 $xg [expr {$upper - $source_pad}] [expr {$lower + $source_pad}] 0.3
-
-    # one well for both devices
-    rect nwell [expr {[ring_x $xc $source_l $source_nf -1] - 0.265}] [expr {$upper - 1.5}] \
-        [expr {[ring_x $xc $source_l $source_nf 1] + 0.265}] [expr {$lower + 1.5}]
-}
-hwire metal2 [expr {-$source_xc - 1.0}] [expr {$source_xc + 1.0}] $vbp_line 0.5
-pin vbp metal2 -8.0 $vbp_line
-
-# vdd band carried across the axis for the inverter
-set upper [lindex $source_y 0]
-set lower [lindex $source_y 1]
-hwire metal2 -4.0 4.0 [expr {$upper - 0.5}] 0.6
-
-# mode inverter
-place mode_p 0 $upper
-place mode_n 0 $lower
-set p_pad [expr {$mode_p_w / 2.0 + 0.32}]
-set n_pad [expr {$mode_n_w / 2.0 + 0.275}]
-set dx [expr {[pitch $mode_l 1] / 2.0}]
-via1 [expr {-$dx}] [expr {$upper - 0.3}] 0.26 0.4
-set x [ring_x 0 $mode_l 1 -1]
-mcon $x [expr {$upper - 0.3}] 0.17 0.6
-via1 $x [expr {$upper - 0.3}] 0.26 0.4
-
-rect metal1 -0.18 [expr {$upper + $p_pad - 0.115}] 0.18 [expr {$upper + $p_pad + 0.7}]
-stack12 0 [expr {$upper + $p_pad + 0.45}]
-vwire metal3 0 [expr {$upper + $p_pad + 0.3}] -17.0 0.4
-pin mode metal3 0 -17.5
-vwire metal1 0 [expr {$upper - $p_pad}] [expr {$lower + $n_pad}] 0.23
-rect metal1 -0.145 [expr {$lower - $n_pad + 0.115}] 0.145 [expr {$lower - $n_pad - 0.3}]
-
-# NMOS source down to the bottom plate strip of the filter capacitor,
-# which is the nearest vss metal
-set x [ring_x 0 $mode_l 1 -1]
-mcon $x $lower 0.17 0.4
-rect metal1 -1.2 [expr {$lower - 0.15}] [expr {-$dx}] [expr {$lower + 0.15}]
-via1 -1.0 $lower
-stack23 -1.0 $lower 0.5 0.5
-set mode_vss_x -1.0
-
-set mode_b_x $dx
-stack12 $mode_b_x [expr {$upper + 0.25}] 0.26 0.4
-stack12 $mode_b_x $lower 0.26 0.3
-
-# ----------------------------------------------------------------------------
-# Row 4: R_CM, R_D and the R_D switch
-# ----------------------------------------------------------------------------
-
-device rd_switch sky130_fd_pr__nfet_01v8_lvt \
-    [list w $rd_switch_w l $rd_switch_l nf $rd_switch_nf]
-resistor rcm $rcm_w $rcm_l
-resistor rd $rd_w $rd_l
-
-set resistor_top -31.0
-set md_half_h [expr {$rd_switch_w / 2.0 + 0.785 + 0.27}]
-set md_y [expr {$resistor_top - $md_half_h + 0.4}]
-place rd_switch 0 $md_y
-
-set rd_pad [expr {$rd_switch_w / 2.0 + 0.275}]
-set rd_half [expr {[pad_width $rd_switch_l] / 2.0}]
-set band_half [expr {($rd_switch_w / 2.0 - 0.6) / 2.0}]
-set band_off [expr {$band_half + 0.2}]
-foreach {net sign} {rd_p 1 rd_n -1} {
-    set y [expr {$md_y + $sign * $band_off}]
-    hwire metal2 -2.6 2.6 $y [expr {2 * $band_half}]
-}
-for {set j 0} {$j <= $rd_switch_nf} {incr j} {
-    set x [strip_x 0 $rd_switch_l $rd_switch_nf $j]
-    set sign [expr {$j % 2 ? -1 : 1}]
-    via1 $x [expr {$md_y + $sign * $band_off}] 0.26 [expr {2 * $band_half - 0.3}]
-}
-
-# switch gate, both rows of contacts onto mode_b
-set top_first [finger_x 0 $rd_switch_l $rd_switch_nf 1]
-set top_last [finger_x 0 $rd_switch_l $rd_switch_nf [expr {$rd_switch_nf - 2}]]
-set bottom_last [finger_x 0 $rd_switch_l $rd_switch_nf [expr {$rd_switch_nf - 1}]]
-set bottom_first [finger_x 0 $rd_switch_l $rd_switch_nf 0]
-rect metal1 [expr {$top_first - $rd_half}] [expr {$md_y + $rd_pad - 0.115}] \
-    [expr {$top_last + $rd_half}] [expr {$md_y + $rd_pad + 0.115}]
-rect metal1 [expr {$bottom_first - $rd_half}] [expr {$md_y - $rd_pad - 0.115}] \
-    [expr {$bottom_last + $rd_half}] [expr {$md_y - $rd_pad + 0.115}]
-set top_via [expr {$md_y + $rd_pad + 0.7}]
-set bottom_via [expr {$md_y - $rd_pad - 0.7}]
-vwire metal1 $mode_b_x [expr {$md_y + $rd_pad}] [expr {$top_via + 0.18}] 0.3
-stack12 $mode_b_x $top_via
-vwire metal3 $mode_b_x [expr {$upper + 0.25}] $top_via 0.4
-vwire metal1 0 [expr {$md_y - $rd_pad}] [expr {$bottom_via - 0.18}] 0.3
-stack12 0 $bottom_via
-hwire metal3 0 3.1 $bottom_via 0.4
-vwire metal3 2.9 [expr {$bottom_via - 0.2}] [expr {$top_via + 0.2}] 0.4
-hwire metal3 $mode_b_x 3.1 $top_via 0.4
-
-foreach side {-1 1} {
-    # R_D half, top end to the output and bottom end to the switch
-    set x [expr {$side * 6.2}]
-    set yc [expr {$resistor_top - ($rd_l / 2.0 + 2.645)}]
-    place rd $x $yc
-    set top [expr {$yc + $rd_l / 2.0 + 1.0}]
-    set bottom [expr {$yc - $rd_l / 2.0 - 1.0}]
-    set band [expr {$md_y - $side * $band_off}]
-    set link [expr {$band + $side * 0.9}]
-    hwire metal2 [expr {$side * 2.4}] $x $link 1.0
-    via1 $x $bottom 0.8 0.8
-    vwire metal2 $x $bottom $link 1.0
-    via1 $x $top 0.8 0.8
-    hwire metal2 $x [expr {$side * $trunk_x}] $top 0.8
-    via2 [expr {$side * $trunk_x}] $top 0.8 0.6
-
-    # R_CM from vdd
-    set x [expr {$side * 9.4}]
-    set yc [expr {$resistor_top - ($rcm_l / 2.0 + 2.645)}]
-    place rcm $x $yc
-    set top [expr {$yc + $rcm_l / 2.0 + 1.0}]
-    set bottom [expr {$yc - $rcm_l / 2.0 - 1.0}]
-    via1 $x $top 0.8 0.8
-    hwire metal2 $x [expr {$side * $vdd_x}] $top 0.8
-    to_trunk [expr {$side * $vdd_x}] $top
-    via1 $x $bottom 0.8 0.8
-    hwire metal2 $x [expr {$side * $trunk_x}] $bottom 0.8
-    via2 [expr {$side * $trunk_x}] $bottom 0.8 0.6
-}
-
-# ----------------------------------------------------------------------------
-# Row 5: trim sink, P N N P
-# ----------------------------------------------------------------------------
-
-set if_line   {if_p -47.5 if_n -48.5}
-set trim_line -49.6
-set switch_top -50.6
-set sink_y    -58.5
-set vbn_line  -61.1
-set res_top   -61.8
-set vss_line  -101.2
-
-set columns {{3 p} {3 n} {2 n} {2 p} {1 p} {1 n} {0 n} {0 p}}
-
-proc column_half {bit} {
-    global trim_res_w
-    set nf [expr {1 << $bit}]
-    set sink [expr {$nf * 0.645 + 0.835}]
-    set res [expr {[lindex $trim_res_w $bit] / 2.0 + 0.83}]
-    return [expr {max($sink, $res, 1.25) + 0.25}]
-}
-
-set total 0
-foreach column $columns {
-    set total [expr {$total + 2 * [column_half [lindex $column 0]]}]
-}
-
-foreach {net y} $if_line {
-    hwire metal2 [expr {-$total / 2.0 - 0.2}] [expr {$total / 2.0 + 0.2}] $y 0.6
-}
-via2 [expr {-$trunk_x}] [dict get $if_line if_p] 0.8 0.4
-via2 $trunk_x [dict get $if_line if_n] 0.8 0.4
-hwire metal3 [expr {-$total / 2.0 - 0.2}] [expr {$total / 2.0 + 0.2}] $vbn_line 0.4
-pin vbn metal3 0 $vbn_line
-hwire metal2 [expr {-$vss_x}] $vss_x $vss_line 0.8
-foreach side {-1 1} {
-    to_trunk [expr {$side * $vss_x}] $vss_line
-}
-
-set left [expr {-$total / 2.0}]
-set trim_x {}
-foreach column $columns {
-    lassign $column bit polarity
-    set half [column_half $bit]
-    set xc [expr {$left + $half}]
-    set left [expr {$left + 2 * $half}]
-    dict lappend trim_x $bit $xc
-    set nf [expr {1 << $bit}]
-    set switch_w [lindex $trim_switch_w $bit]
-    set res_w [lindex $trim_res_w $bit]
-    set res_l [lindex $trim_res_l $bit]
-
-    device trim_switch_$switch_w sky130_fd_pr__nfet_01v8 \
-        [list w $switch_w l $trim_l nf 1]
-    device sink_$nf sky130_fd_pr__nfet_01v8 [list w $sink_w l $sink_l nf $nf]
-    resistor trim_res_$bit $res_w $res_l
-
-    # switch, trim gate on top and output on the right
-    set y [expr {$switch_top - ($switch_w / 2.0 + 0.785)}]
-    place trim_switch_$switch_w $xc $y
-    set pad [expr {$switch_w / 2.0 + 0.275}]
-    set dx [expr {[pitch $trim_l 1] / 2.0}]
-    rect metal1 [expr {$xc - 0.145}] [expr {$y + $pad - 0.115}] \
-        [expr {$xc + 0.145}] [expr {$trim_line + 0.13}]
-    via1 $xc $trim_line
-    rect metal1 [expr {$xc - 0.145}] [expr {$y - $pad + 0.115}] \
-        [expr {$xc + 0.145}] [expr {$y - $pad - 0.3}]
-    set line [dict get $if_line if_$polarity]
-    hwire metal1 [expr {$xc + $dx}] [expr {$xc + 1.2}] $y 0.3
-    vwire metal1 [expr {$xc + 1.05}] $y [expr {$line + 0.18}] 0.3
-    via1 [expr {$xc + 1.05}] $line
-
-    # switch to sink drain
-    via1 [expr {$xc - $dx}] $y 0.26 [expr {min($switch_w - 0.2, 0.6)}]
-    vwire metal2 [expr {$xc - $dx}] $y [expr {$sink_y + 0.475}] 0.4
-
-    # sink unit, drains above and sources below
-    place sink_$nf $xc $sink_y
-    set first [strip_x $xc $sink_l $nf 0]
-    set last [strip_x $xc $sink_l $nf $nf]
-    hwire metal2 [expr {$first - 0.3}] [expr {$last + 0.3}] [expr {$sink_y + 0.475}] 0.75
-    hwire metal2 [expr {$first - 0.3}] [expr {$last + 0.3}] [expr {$sink_y - 0.475}] 0.75
-    for {set j 0} {$j <= $nf} {incr j} {
-        set x [strip_x $xc $sink_l $nf $j]
-        set sign [expr {$j % 2 ? 1 : -1}]
-        via1 $x [expr {$sink_y + $sign * 0.475}] 0.26 0.5
-    }
-    set gate_pad [expr {$sink_w / 2.0 + 0.275}]
-    set gate_first [finger_x $xc $sink_l $nf 0]
-    set gate_last [finger_x $xc $sink_l $nf [expr {$nf - 1}]]
-    set gate_half [expr {[pad_width $sink_l] / 2.0}]
-    rect metal1 [expr {$gate_first - $gate_half}] [expr {$sink_y - $gate_pad - 0.115}] \
-        [expr {$gate_last + $gate_half}] [expr {$sink_y - $gate_pad + 0.115}]
-    vwire metal1 $gate_first [expr {$sink_y - $gate_pad}] [expr {$vbn_line - 0.18}] 0.3
-    stack12 $gate_first $vbn_line
-
-    # unit resistor, top to the sink source, bottom to vss
-    set yr [expr {$res_top - ($res_l / 2.0 + 2.645)}]
-    place trim_res_$bit $xc $yr
-    set top [expr {$yr + $res_l / 2.0 + 1.0}]
-    set bottom [expr {$yr - $res_l / 2.0 - 1.0}]
-    set via_w [expr {max(0.26, min($res_w - 0.4, 2.0))}]
-    vwire metal2 $first [expr {$sink_y - 0.475}] $top 0.4
-    hwire metal2 $first $xc $top 0.8
-    via1 $xc $top $via_w 0.8
-    via1 $xc $bottom $via_w 0.8
-    vwire metal2 $xc $bottom $vss_line 0.8
-}
-
-foreach bit {3 2 1 0} {
-    lassign [dict get $trim_x $bit] x1 x2
-    hwire metal2 $x1 $x2 $trim_line 0.5
-    pin trim$bit metal2 [expr {($x1 + $x2) / 2.0}] $trim_line
-}
-
-# ----------------------------------------------------------------------------
-# Row 6: IF filter capacitors, mirrored
-# ----------------------------------------------------------------------------
-
-device filter sky130_fd_pr__cap_mim_m3_1 [list w $filter_size l $filter_size]
-
-set cap_x  12.5
-set cap_y  -115.0
-set plate  [expr {$filter_size / 2.0 + 0.93}]
-set vss_rail [expr {$cap_y - $plate - 1.5}]
-hwire metal4 [expr {-$vss_x}] $vss_x $vss_rail 2.0
-foreach {side orient net} {-1 0 if_p 1 h if_n} {
-    set x [expr {$side * $cap_x}]
-    place filter $x $cap_y $orient
-
-    # bottom plate from its own metal 4 strip near the axis
-    set xb [expr {$x - $side * ($plate - 0.26)}]
-    vwire metal4 $xb [expr {$cap_y - 10.0}] $vss_rail 0.4
-    if {$side == -1} {
-        vwire metal4 $mode_vss_x $lower [expr {$cap_y + 5.0}] 0.4
-    }
-
-    # top plate from the output trunk
-    set xt [expr {$side * $trunk_x}]
-    set line [dict get $if_line $net]
-    via3 $xt $line 0.8 0.4
-    vwire metal4 $xt $line [expr {$cap_y + 2.0}] 1.2
+dict for {sign edges} $vss_far {
+    lassign $edges y far_edge
+    set n_left [lindex [dict get $vss_strap $sign] 0]
+    rect metal4 $vss_x [expr {$y + $sign * 0.3}] -0.8 [expr {$far_edge - $sign * 0.2}]
+    via_rect via3 [expr {$n_left - 0.35}] [expr {$y + $sign * 0.4}] \
+        -0.9 [expr {$far_edge - $sign * 0.3}]
+    hwire metal4 [expr {$switch_p_x - 1.4}] $vdd_x [dict get $vdd_rail $sign] 2.0
 }
 
 # ----------------------------------------------------------------------------
