@@ -362,12 +362,14 @@ for {set index 0} {$index < $units} {incr index} {
 }
 
 # bands, the outputs carried out past the left end of the ring
-set band_left  [expr {$ring_left - 3.6}]
+set if_exit    [dict create if_p [expr {$ring_left - 3.2}] if_n [expr {$ring_left - 4.8}]]
 foreach net {src_b src_a} {
     hwire metal2 [expr {-$core_edge}] $core_edge [dict get $band_y $net] [dict get $band_h $net]
 }
 foreach net {if_p if_n} {
-    hwire metal2 $band_left $core_edge [dict get $band_y $net] [dict get $band_h $net]
+    set x [dict get $if_exit $net]
+    hwire metal2 [expr {$x - 0.5}] $core_edge [dict get $band_y $net] [dict get $band_h $net]
+    via2 $x [dict get $band_y $net] 0.8 0.6
 }
 set shield_right [expr {[unit_x [expr {$core_units - 1}]] + $strip_dx + 0.2}]
 foreach net {shield_a shield_b} {
@@ -378,7 +380,6 @@ foreach net {shield_a shield_b} {
 }
 
 # replica drain band
-hwire metal2 [expr {$replica_x - 0.3}] [expr {$ring_right + 1.5}] [dict get $band_y if_p] 0.8
 
 # gate buses, each net once inner and once outer, joined at the left end
 set gate_bus_left [expr {$ring_left - 2.0}]
@@ -483,11 +484,11 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
         set x [strip_x 0 $switch_n_l $switch_n_nf $j]
         if {$j % 2} {
             strip_column $x $y $sign -1 $switch_n_w
-            rect metal2 [expr {$x - 0.38}] $y [expr {$x + 0.38}] $near
+            rect metal2 [expr {$x - 0.38}] [expr {$y - $sign * 0.15}] [expr {$x + 0.38}] $near
             via2 $x [expr {$y - $sign * ($n_half + 0.3) / 2.0}] 0.68 [expr {$n_half - 0.3}]
         } else {
             strip_column $x $y $sign 1 $switch_n_w
-            rect metal2 [expr {$x - 0.38}] $y [expr {$x + 0.38}] $far_edge
+            rect metal2 [expr {$x - 0.38}] [expr {$y + $sign * 0.15}] [expr {$x + 0.38}] $far_edge
             via2 $x [expr {$y + $sign * ($n_half + 0.3) / 2.0}] 0.68 [expr {$n_half - 0.3}]
         }
     }
@@ -503,7 +504,7 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
             via2 $x [expr {$y - $sign * ($p_half + 0.3) / 2.0}] 0.68 [expr {$p_half - 0.3}]
         } else {
             strip_column $x $y $sign 1 $switch_p_w
-            rect metal2 [expr {$x - 0.38}] $y [expr {$x + 0.38}] $far_edge
+            rect metal2 [expr {$x - 0.38}] [expr {$y + $sign * 0.15}] [expr {$x + 0.38}] $far_edge
             via2 $x [expr {$y + $sign * ($p_half + 0.3) / 2.0}] 0.68 [expr {$p_half - 0.3}]
         }
     }
@@ -545,7 +546,7 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
             [expr {$y + $end * $p_pad + 0.115}]
     }
     set gate_x [expr {($n_right + $p_left) / 2.0}]
-    set drive_y [expr {$far_edge + $sign * 1.2}]
+    set drive_y [expr {$far_edge + $sign * 2.7}]
     vwire metal1 $gate_x [expr {$y - $sign * $n_pad}] [expr {$drive_y + $sign * 0.2}] 0.3
     via1 $gate_x $drive_y
     pin $drive metal1 $gate_x $y
@@ -641,6 +642,594 @@ dict for {sign edges} $vss_far {
         -0.9 [expr {$far_edge - $sign * 0.3}]
     hwire metal4 [expr {$switch_p_x - 1.4}] $vdd_x [dict get $vdd_rail $sign] 2.0
 }
+
+# ----------------------------------------------------------------------------
+# Output trunks into the load
+# ----------------------------------------------------------------------------
+# Both outputs leave the pair row at its left end. if_n crosses the if_p
+# trunk on a short metal 2 bridge, then each runs down the axis to the
+# filter capacitors.
+
+set trunk_x     1.5
+set trunk_w     1.2
+set load_top    [expr {[dict get $vdd_rail -1] - 2.6}]
+set if_turn     [dict create if_p $load_top if_n [expr {$load_top + 1.2}]]
+
+foreach {net side} {if_p -1 if_n 1} {
+    set x [dict get $if_exit $net]
+    set y [dict get $if_turn $net]
+    vwire metal3 $x [dict get $band_y $net] [expr {$y - 0.3}] 1.0
+}
+set x_p [dict get $if_exit if_p]
+set x_n [dict get $if_exit if_n]
+set y [dict get $if_turn if_n]
+hwire metal3 [expr {$x_n - 0.5}] [expr {$x_p - 1.0}] $y 0.6
+via2 [expr {$x_p - 1.2}] $y 0.4 0.4
+hwire metal2 [expr {$x_p - 1.4}] [expr {$x_p + 1.4}] $y 0.6
+via2 [expr {$x_p + 1.2}] $y 0.4 0.4
+hwire metal3 [expr {$x_p + 1.0}] [expr {$trunk_x + $trunk_w / 2.0}] $y 0.6
+hwire metal3 [expr {$x_p - 0.5}] [expr {-$trunk_x + $trunk_w / 2.0}] [dict get $if_turn if_p] 0.6
+
+# ----------------------------------------------------------------------------
+# Row 4: PMOS sources
+# ----------------------------------------------------------------------------
+# Drains on odd strips up to the output bar, sources on even strips down to
+# a vdd bar between the two rows, which meets the vdd plane through via
+# arrays.
+
+device source_p sky130_fd_pr__pfet_01v8_lvt \
+    [list w $source_w l $source_l nf $source_nf]
+device replica_source sky130_fd_pr__pfet_01v8_lvt \
+    [list w $source_w l $source_l nf $replica_source_nf]
+
+set source_pitch  [pitch $source_l $source_nf]
+set source_half   [expr {$source_nf / 2.0 * $source_pitch + 0.9}]
+set source_x      [expr {$source_half + $trunk_x + 1.5}]
+set replica_source_x [expr {$source_x + $source_half + 4.0 + \
+                          $replica_source_nf / 2.0 * $source_pitch}]
+set row_pitch     [expr {$source_w + 2.8}]
+set source_top    [expr {$load_top - 4.0}]
+set source_bottom [expr {$source_top - $row_pitch}]
+set vbp_line      [expr {$source_top + $source_w / 2.0 + 2.0}]
+set source_pad    [expr {$source_w / 2.0 + 0.32}]
+set bar_off       [expr {$source_w / 2.0 + 0.9}]
+set vdd_bar       [expr {($source_top + $source_bottom) / 2.0}]
+set vdd_bar_h     [expr {$row_pitch - $source_w - 1.0}]
+
+proc source_device {name xc y sign nf drain_net} {
+    global source_l source_w source_pad bar_off vdd_bar vdd_bar_h
+    place $name $xc $y
+    set first [strip_x $xc $source_l $nf 0]
+    set last [strip_x $xc $source_l $nf $nf]
+    set out [expr {$y + $sign * $bar_off}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [strip_x $xc $source_l $nf $j]
+        via1 $x $y 0.26 [expr {$source_w - 0.3}]
+        if {$j % 2} {
+            vwire metal2 $x $y $out 0.5
+        } else {
+            vwire metal2 $x $y $vdd_bar 0.5
+        }
+    }
+    hwire metal2 [expr {$first - 0.3}] [expr {$last + 0.3}] $out 0.8
+    foreach end {1 -1} {
+        gate_bar $xc $y $source_l $nf [expr {$end * $source_pad}]
+    }
+
+    # well ring onto the vdd bar
+    set x [expr {$first + [pitch $source_l $nf] / 2.0}]
+    set ring [expr {$y - $sign * ($source_w / 2.0 + 0.83)}]
+    mcon $x $ring
+    via1 $x $ring
+    hwire metal2 [expr {$first - 0.3}] [expr {$last + 0.3}] $vdd_bar $vdd_bar_h
+}
+
+foreach {side net} {-1 if_p 1 if_n} {
+    set xc [expr {$side * $source_x}]
+    source_device source_p $xc $source_top 1 $source_nf $net
+    source_device source_p $xc $source_bottom -1 $source_nf $net
+
+    # drains to the trunk on their side
+    foreach y [list [expr {$source_top + $bar_off}] [expr {$source_bottom - $bar_off}]] {
+        hwire metal2 [expr {$side * ($trunk_x - 0.5)}] $xc $y 0.8
+        via2 [expr {$side * $trunk_x}] $y 0.8 0.6
+    }
+
+    # gates to vbp, both rows joined
+    set xg [finger_x $xc $source_l $source_nf [expr {$source_nf / 2}]]
+    vwire metal1 $xg [expr {$source_top + $source_pad}] [expr {$vbp_line + 0.18}] 0.3
+    via1 $xg $vbp_line
+    vwire metal1 $xg [expr {$source_top - $source_pad}] [expr {$source_bottom + $source_pad}] 0.3
+
+    # one well for both rows
+    rect nwell [expr {[ring_x $xc $source_l $source_nf -1] - 0.265}] [expr {$source_top + 1.5}] \
+        [expr {[ring_x $xc $source_l $source_nf 1] + 0.265}] [expr {$source_bottom - 1.5}]
+}
+
+# replica source, drains to rd
+source_device replica_source $replica_source_x $source_top 1 $replica_source_nf rd
+set rd_bar [expr {$source_top + $bar_off}]
+hwire metal2 $replica_source_x [expr {$rd_x + 0.4}] $rd_bar 0.8
+set xg [finger_x $replica_source_x $source_l $replica_source_nf 1]
+vwire metal1 $xg [expr {$source_top + $source_pad}] [expr {$vbp_line + 0.18}] 0.3
+via1 $xg $vbp_line
+
+hwire metal2 [expr {-$source_x - $source_half}] [expr {$replica_source_x + 1.0}] $vbp_line 0.5
+pin vbp metal2 [expr {-$source_x}] $vbp_line
+
+# vdd bars into the plane, clear of the output trunks
+set replica_source_half [expr {$replica_source_nf / 2.0 * $source_pitch}]
+foreach {x1 x2} [list [expr {-$source_x - $source_half + 1.2}] [expr {-$source_x + $source_half - 1.2}] \
+                      [expr {$source_x - $source_half + 1.2}] [expr {$source_x + $source_half - 1.2}] \
+                      [expr {$replica_source_x - $replica_source_half + 0.2}] \
+                      [expr {$replica_source_x + $replica_source_half - 0.2}]] {
+    set y1 [expr {$vdd_bar - $vdd_bar_h / 2.0 + 0.15}]
+    set y2 [expr {$vdd_bar + $vdd_bar_h / 2.0 - 0.15}]
+    via_rect via2 $x1 $y1 $x2 $y2
+    via_rect via3 $x1 $y1 $x2 $y2
+}
+
+# ----------------------------------------------------------------------------
+# Row 4: R_CM and the replica string
+# ----------------------------------------------------------------------------
+# One row of equal resistors with a dummy at each end: half the replica
+# string, the two R_CM, then the other half. The heads of R_CM and of the
+# string share one metal 2 bar, which meets the vdd plane through via
+# arrays beside them.
+
+resistor rcm $rcm_w $rcm_l
+set res_pitch   3.0
+set half_count  [expr {$replica_rcm_count / 2}]
+set rcm_order   [list dummy]
+for {set i 1} {$i <= $half_count} {incr i} {lappend rcm_order R$i}
+lappend rcm_order if_p if_n
+for {set i [expr {$half_count + 1}]} {$i <= $replica_rcm_count} {incr i} {lappend rcm_order R$i}
+lappend rcm_order dummy
+
+set rcm_count   [llength $rcm_order]
+set rcm_span    [expr {($rcm_count - 1) * $res_pitch}]
+set rcm_y       [expr {$source_bottom - 3.6 - ($rcm_l / 2.0 + 2.68)}]
+set rcm_top     [expr {$rcm_y + [res_end $rcm_l]}]
+set rcm_bottom  [expr {$rcm_y - [res_end $rcm_l]}]
+set rcm_ring_x  [expr {$rcm_span / 2.0 + $rcm_w / 2.0 + 0.7}]
+set rcm_ring_y  [expr {$rcm_l / 2.0 + 2.68}]
+ring 0 $rcm_y [expr {2 * $rcm_ring_x}] [expr {2 * $rcm_ring_y}]
+
+set rcm_x {}
+for {set k 0} {$k < $rcm_count} {incr k} {
+    set x [expr {($k - ($rcm_count - 1) / 2.0) * $res_pitch}]
+    set name [lindex $rcm_order $k]
+    place rcm $x $rcm_y
+    dict set rcm_x $name $x
+    if {$name == "dummy"} {
+        set side [expr {$x < 0 ? -1 : 1}]
+        foreach y [list $rcm_top $rcm_bottom] {
+            ring_tap [expr {$side * $rcm_ring_x}] $y
+            hwire metal1 $x [expr {$side * $rcm_ring_x}] $y 0.4
+        }
+    }
+}
+
+# heads on the vdd bar
+set head_x [list [dict get $rcm_x R1] [dict get $rcm_x if_p] [dict get $rcm_x if_n]]
+hwire metal2 [expr {[dict get $rcm_x R1] - 0.8}] [expr {[dict get $rcm_x if_n] + 0.8}] $rcm_top 1.8
+foreach x $head_x {
+    via_rect via1 [expr {$x - 0.55}] [expr {$rcm_top - 0.8}] [expr {$x + 0.55}] [expr {$rcm_top + 0.8}]
+}
+set x1 [expr {[dict get $rcm_x R1] - 0.6}]
+set x2 [expr {-$trunk_x - $trunk_w / 2.0 - 0.5}]
+via_rect via2 $x1 [expr {$rcm_top - 0.75}] $x2 [expr {$rcm_top + 0.75}]
+via_rect via3 $x1 [expr {$rcm_top - 0.75}] $x2 [expr {$rcm_top + 0.75}]
+
+# string links, bottoms after odd members and tops after even ones
+for {set i 1} {$i < $replica_rcm_count} {incr i} {
+    set xa [dict get $rcm_x R$i]
+    set xb [dict get $rcm_x R[expr {$i + 1}]]
+    if {$i % 2} {
+        hwire metal1 $xa $xb $rcm_bottom 0.4
+    } elseif {$i == $half_count} {
+        set y [expr {$rcm_top + 1.55}]
+        vwire metal1 $xa $rcm_top [expr {$y + 0.2}] 0.4
+        vwire metal1 $xb $rcm_top [expr {$y + 0.2}] 0.4
+        hwire metal1 $xa $xb $y 0.4
+    } else {
+        hwire metal1 $xa $xb $rcm_top 0.4
+    }
+}
+
+# tail of the string to rd, R_CM feet onto the output trunks
+set x [dict get $rcm_x R$replica_rcm_count]
+via1 $x $rcm_top 0.6 0.6
+hwire metal2 $x [expr {$rd_x + 0.4}] $rcm_top 0.8
+foreach {net side} {if_p -1 if_n 1} {
+    stack12 [dict get $rcm_x $net] $rcm_bottom 0.6 0.6
+}
+
+# ----------------------------------------------------------------------------
+# Row 4: R_D, its switch and the mode inverter
+# ----------------------------------------------------------------------------
+
+resistor rd $rd_w $rd_l
+device rd_switch sky130_fd_pr__nfet_01v8_lvt \
+    [list w $rd_switch_w l $rd_switch_l nf $rd_switch_nf]
+device mode_p sky130_fd_pr__pfet_01v8 [list w $mode_p_w l $mode_l nf 1]
+device mode_n sky130_fd_pr__nfet_01v8 [list w $mode_n_w l $mode_l nf 1]
+
+set rd_y       [expr {$rcm_y - $rcm_ring_y - 1.0 - ($rd_l / 2.0 + 2.68)}]
+set rd_top     [expr {$rd_y + [res_end $rd_l]}]
+set rd_bottom  [expr {$rd_y - [res_end $rd_l]}]
+set rd_pos     {dummy -6.0 if_p -3.0 if_n 3.0 dummy_n 6.0}
+set rd_ring_x  [expr {6.0 + $rd_w / 2.0 + 0.7}]
+set rd_ring_y  [expr {$rd_l / 2.0 + 2.68}]
+ring 0 $rd_y [expr {2 * $rd_ring_x}] [expr {2 * $rd_ring_y}]
+
+dict for {name x} $rd_pos {
+    place rd $x $rd_y
+    if {[string match dummy* $name]} {
+        set side [expr {$x < 0 ? -1 : 1}]
+        foreach y [list $rd_top $rd_bottom] {
+            ring_tap [expr {$side * $rd_ring_x}] $y
+            hwire metal1 $x [expr {$side * $rd_ring_x}] $y 0.4
+        }
+    } else {
+        set side [expr {$x < 0 ? -1 : 1}]
+        stack13 $x $rd_top 0.5 0.5
+        hwire metal3 $x [expr {$side * $trunk_x}] $rd_top 0.5
+    }
+}
+
+# switch, rd_p band above and rd_n band below
+set md_y      [expr {$rd_y - $rd_ring_y - 1.2 - ($rd_switch_w / 2.0 + 0.8)}]
+place rd_switch 0 $md_y
+set rd_pad    [expr {$rd_switch_w / 2.0 + 0.275}]
+set band_half [expr {($rd_switch_w / 2.0 - 0.6) / 2.0}]
+set band_off  [expr {$band_half + 0.2}]
+set band_end  [expr {[dict get $rd_pos if_n] + 0.4}]
+foreach sign {1 -1} {
+    hwire metal2 [expr {-$band_end}] $band_end [expr {$md_y + $sign * $band_off}] [expr {2 * $band_half}]
+}
+for {set j 0} {$j <= $rd_switch_nf} {incr j} {
+    set x [strip_x 0 $rd_switch_l $rd_switch_nf $j]
+    set sign [expr {$j % 2 ? -1 : 1}]
+    via1 $x [expr {$md_y + $sign * $band_off}] 0.26 [expr {2 * $band_half - 0.3}]
+}
+set x [dict get $rd_pos if_p]
+via1 $x $rd_bottom 0.6 0.6
+vwire metal2 $x $rd_bottom [expr {$md_y + $band_off}] 0.6
+set x [dict get $rd_pos if_n]
+stack12 $x $rd_bottom 0.5 0.5
+vwire metal3 $x $rd_bottom [expr {$md_y - $band_off}] 0.5
+via2 $x [expr {$md_y - $band_off}] 0.5 0.5
+
+# switch gate, both rows of contacts joined on the left
+set gate_half [expr {[pad_width $rd_switch_l] / 2.0}]
+set top_first [finger_x 0 $rd_switch_l $rd_switch_nf 1]
+set top_last [finger_x 0 $rd_switch_l $rd_switch_nf [expr {$rd_switch_nf - 2}]]
+set bottom_first [finger_x 0 $rd_switch_l $rd_switch_nf 0]
+set bottom_last [finger_x 0 $rd_switch_l $rd_switch_nf [expr {$rd_switch_nf - 1}]]
+set gate_x [expr {[ring_x 0 $rd_switch_l $rd_switch_nf -1] - 1.5}]
+rect metal1 $gate_x [expr {$md_y + $rd_pad - 0.115}] \
+    [expr {$top_last + $gate_half}] [expr {$md_y + $rd_pad + 0.115}]
+rect metal1 $gate_x [expr {$md_y - $rd_pad - 0.115}] \
+    [expr {$bottom_last + $gate_half}] [expr {$md_y - $rd_pad + 0.115}]
+vwire metal1 [expr {$gate_x + 0.15}] [expr {$md_y - $rd_pad - 0.115}] \
+    [expr {$md_y + $rd_pad + 0.115}] 0.3
+set x [ring_x 0 $rd_switch_l $rd_switch_nf 1]
+ring_tap $x $md_y 0.17 1.0
+
+# mode inverter to the left of the switch
+set mode_x    [expr {$gate_x - 4.0}]
+set mode_up   [expr {$md_y + 1.8}]
+set mode_down [expr {$md_y - 1.8}]
+place mode_p $mode_x $mode_up
+place mode_n $mode_x $mode_down
+set p_pad [expr {$mode_p_w / 2.0 + 0.32}]
+set n_pad [expr {$mode_n_w / 2.0 + 0.275}]
+set drain_x [strip_x $mode_x $mode_l 1 0]
+set source_x_mode [strip_x $mode_x $mode_l 1 1]
+vwire metal1 $mode_x [expr {$mode_up - $p_pad}] [expr {$mode_down + $n_pad}] 0.23
+vwire metal1 $mode_x [expr {$mode_up + $p_pad}] [expr {$mode_up + $p_pad + 0.6}] 0.23
+pin mode metal1 $mode_x [expr {$mode_up + $p_pad + 0.4}]
+hwire metal1 [expr {$mode_x - 0.3}] [expr {$mode_x + 0.3}] [expr {$mode_down - $n_pad}] 0.23
+via1 $drain_x $mode_up 0.26 [expr {max($mode_p_w - 0.2, 0.26)}]
+via1 $drain_x $mode_down 0.26 0.26
+vwire metal2 $drain_x $mode_down $mode_up 0.26
+hwire metal2 $drain_x [expr {$gate_x + 0.3}] $md_y 0.3
+via1 [expr {$gate_x + 0.15}] $md_y
+
+# inverter sources and rings to the supplies on metal 4
+set x [expr {$mode_x + 0.875 - 0.085}]
+foreach {y supply} [list $mode_up vdd $mode_down vss] {
+    mcon $x $y
+    hwire metal1 $source_x_mode $x $y 0.3
+    stack13 [expr {$x + 0.5}] $y 0.5 0.5
+    hwire metal1 $x [expr {$x + 0.6}] $y 0.4
+}
+set mode_supply_x [expr {$x + 0.5}]
+
+# ----------------------------------------------------------------------------
+# Row 5: trim sink in unit devices
+# ----------------------------------------------------------------------------
+# One column per unit device over its own unit resistor, interleaved by bit
+# and side about the replica's unit in the middle. Each drain rises on
+# metal 1 to the track of its bit and side; the tracks meet the bit
+# switches above them.
+
+set sink_half_order {P3 N3 N2 P2 P3 N3 N1 P1 N3 P3 P2 N2 N3 P3 P0}
+set sink_order [concat dummy $sink_half_order replica]
+foreach unit [lreverse $sink_half_order] {
+    if {$unit == "P0"} {set unit N0}
+    lappend sink_order $unit
+}
+lappend sink_order dummy
+set track_order {P3 N3 P2 N2 P1 N1 P0 N0 replica}
+set switch_order {P3 N3 N2 P2 P1 N1 N0 P0}
+set switch_x     {-21.0 -16.0 -11.0 -6.0 6.0 11.0 16.0 21.0}
+set replica_trim_x 26.0
+
+device sink_unit sky130_fd_pr__nfet_01v8 \
+    [list w $sink_w l $sink_l nf 1 guard 0 topc 0]
+device sink_dummy sky130_fd_pr__nfet_01v8 \
+    [list w $sink_w l $sink_l nf 1 guard 0]
+resistor sink_res $sink_res_w $sink_res_l
+foreach w [lsort -unique [concat $trim_switch_w $replica_trim_w]] {
+    device trim_switch_$w sky130_fd_pr__nfet_01v8 \
+        [list w $w l $trim_l nf 1 guard 0 botc 0]
+}
+
+set column_pitch 2.2
+
+# With one row of gate contacts the generator centres the whole cell, so
+# the channel sits this far off the cell's origin.
+set contact_shift 0.155
+set columns     [llength $sink_order]
+set column_half [expr {($columns - 1) / 2.0 * $column_pitch}]
+set max_switch_w [lindex [lsort -real [concat $trim_switch_w $replica_trim_w]] end]
+
+set if_line     [dict create if_p [expr {$md_y - $rd_switch_w / 2.0 - 2.4}]]
+dict set if_line if_n [expr {[dict get $if_line if_p] - 0.9}]
+set rd_line     [expr {[dict get $if_line if_n] - 0.9}]
+set trim_line   {}
+foreach bit {3 2 1 0} {
+    dict set trim_line $bit [expr {$rd_line - 0.9 * (4 - $bit)}]
+}
+set trim_y      [expr {[dict get $trim_line 0] - 1.4 - ($max_switch_w / 2.0 + 0.5)}]
+set track_top   [expr {$trim_y - $max_switch_w / 2.0 - 1.2}]
+set track_y     {}
+for {set k 0} {$k < [llength $track_order]} {incr k} {
+    dict set track_y [lindex $track_order $k] [expr {$track_top - 0.8 * $k}]
+}
+set sink_y      [expr {$track_top - 0.8 * [llength $track_order] - $sink_w / 2.0 - 0.8}]
+set gate_line   [expr {$sink_y - $sink_w / 2.0 - 0.275}]
+set res_y       [expr {$sink_y - $sink_w / 2.0 - 4.3 - $sink_res_l / 2.0 - 2.08}]
+set res_top     [expr {$res_y + [res_end $sink_res_l]}]
+set res_bottom  [expr {$res_y - [res_end $sink_res_l]}]
+set trim_ring_x [expr {$column_half + 1.4}]
+set trim_ring_top    [expr {$trim_y + $max_switch_w / 2.0 + 1.0}]
+set trim_ring_bottom [expr {$res_bottom - 1.68}]
+ring 0 [expr {($trim_ring_top + $trim_ring_bottom) / 2.0}] \
+    [expr {2 * $trim_ring_x}] [expr {$trim_ring_top - $trim_ring_bottom}]
+
+# substrate taps above and below the sink devices
+ring 0 $sink_y [expr {2 * $trim_ring_x}] [expr {$sink_w + 2.6}]
+
+# lines above the switches
+set line_left  [expr {[lindex $switch_x 0] - 1.5}]
+set line_right [expr {[lindex $switch_x end] + 1.5}]
+dict for {net y} $if_line {
+    hwire metal2 $line_left $line_right $y 0.5
+}
+via2 [expr {-$trunk_x}] [dict get $if_line if_p] 0.8 0.4
+via2 $trunk_x [dict get $if_line if_n] 0.8 0.4
+hwire metal2 $replica_trim_x [expr {$rd_x + 0.4}] $rd_line 0.5
+dict for {bit y} $trim_line {
+    hwire metal2 $line_left $line_right $y 0.5
+    pin trim$bit metal2 [expr {$line_left + 0.5}] $y
+}
+
+# tracks and the vss bar under the resistors
+dict for {name y} $track_y {
+    hwire metal2 [expr {-$column_half - 0.8}] [expr {$column_half + 0.8}] $y 0.4
+}
+hwire metal2 [expr {-$column_half - 1.2}] [expr {$column_half + 0.8}] $res_bottom 1.6
+
+# bit switches and the replica's held-on switch
+foreach name [concat $switch_order replica] x [concat $switch_x $replica_trim_x] {
+    if {$name == "replica"} {
+        set w $replica_trim_w
+    } else {
+        set w [lindex $trim_switch_w [string index $name 1]]
+    }
+    place trim_switch_$w $x [expr {$trim_y + $contact_shift}]
+    set left [strip_x $x $trim_l 1 0]
+    set right [strip_x $x $trim_l 1 1]
+    set pad [expr {$w / 2.0 + 0.275}]
+
+    # left strip down to its track
+    set low [expr {$trim_y - 0.25}]
+    set high [expr {$trim_y + 0.25}]
+    via1 $left $low
+    hwire metal2 [expr {$x - 1.0}] $left $low 0.3
+    via2 [expr {$x - 0.9}] $low 0.3 0.3
+    set y [dict get $track_y $name]
+    vwire metal3 [expr {$x - 0.9}] $low $y 0.3
+    via2 [expr {$x - 0.9}] $y 0.3 0.3
+
+    # right strip up to its output, gate up to its bit
+    via1 $right $high
+    hwire metal2 $right [expr {$x + 1.0}] $high 0.3
+    via2 [expr {$x + 0.9}] $high 0.3 0.3
+    if {$name == "replica"} {
+        set top $rd_line
+        set gate_top [expr {$trim_ring_top + 0.6}]
+    } else {
+        set top [dict get $if_line if_[expr {[string index $name 0] == "P" ? "p" : "n"}]]
+        set gate_top [dict get $trim_line [string index $name 1]]
+    }
+    vwire metal3 [expr {$x + 0.9}] $high $top 0.3
+    via2 [expr {$x + 0.9}] $top 0.3 0.3
+    vwire metal1 $x [expr {$trim_y + $pad}] [expr {$gate_top + 0.15}] 0.3
+    if {$name == "replica"} {
+        stack13 $x $gate_top 0.5 0.5
+    } else {
+        via1 $x $gate_top
+    }
+}
+
+# columns
+set replica_column 0
+for {set k 0} {$k < $columns} {incr k} {
+    set name [lindex $sink_order $k]
+    set x [expr {($k - ($columns - 1) / 2.0) * $column_pitch}]
+    set drain [expr {$x - [pitch $sink_l 1] / 2.0}]
+    set source [expr {$x + [pitch $sink_l 1] / 2.0}]
+    place sink_res $x $res_y
+    via1 $x $res_bottom 0.26 0.6
+
+    if {$name == "dummy"} {
+        place sink_dummy $x $sink_y
+        set side [expr {$x < 0 ? -1 : 1}]
+        rect metal1 [expr {$x - 0.76}] [expr {$sink_y - $sink_w / 2.0 + 0.1}] \
+            [expr {$x + 0.76}] [expr {$gate_line - 0.115}]
+        rect metal1 [expr {$x - 0.76}] [expr {$sink_y + $sink_w / 2.0 - 0.1}] \
+            [expr {$x + 0.76}] [expr {$sink_y + $sink_w / 2.0 + 0.39}]
+        foreach y [list $sink_y $res_top] {
+            ring_tap [expr {$side * $trim_ring_x}] $y
+            hwire metal1 $x [expr {$side * $trim_ring_x}] $y 0.4
+        }
+        continue
+    }
+    if {$name == "replica"} {set replica_column $x}
+
+    place sink_unit $x [expr {$sink_y - $contact_shift}]
+    vwire metal1 $drain $sink_y [expr {[dict get $track_y $name] + 0.2}] 0.23
+    via1 $drain [dict get $track_y $name] 0.26 0.26
+    via1 $source $sink_y 0.26 [expr {$sink_w - 0.3}]
+    vwire metal2 $source $sink_y [expr {$res_top - 0.3}] 0.3
+    hwire metal2 $x $source [expr {$res_top - 0.3}] 0.4
+    via1 $x [expr {$res_top - 0.3}] 0.26 0.6
+}
+set first_unit [expr {-$column_half + $column_pitch}]
+hwire metal1 [expr {$first_unit - 0.48}] [expr {-$first_unit + 0.48}] $gate_line 0.23
+pin vbn metal1 0 $gate_line
+
+# vss bar onto metal 4, clear of the output trunks
+foreach {x1 x2} [list [expr {-$column_half - 0.6}] [expr {-$trunk_x - $trunk_w / 2.0 - 0.5}] \
+                      [expr {$trunk_x + $trunk_w / 2.0 + 0.5}] [expr {$column_half + 0.6}]] {
+    via_rect via2 $x1 [expr {$res_bottom - 0.65}] $x2 [expr {$res_bottom + 0.65}]
+    via_rect via3 $x1 [expr {$res_bottom - 0.65}] $x2 [expr {$res_bottom + 0.65}]
+}
+hwire metal4 [expr {$vss_x}] [expr {$column_half + 0.8}] $res_bottom 2.0
+
+# ----------------------------------------------------------------------------
+# Row 6: IF filter capacitors, mirrored
+# ----------------------------------------------------------------------------
+# Bottom-plate contacts face outwards, so the top plates meet the trunks
+# on metal 4 at the axis.
+
+device filter sky130_fd_pr__cap_mim_m3_1 [list w $filter_size l $filter_size]
+
+set plate     [expr {$filter_size / 2.0 + 0.93}]
+set cap_x     [expr {$trunk_x + $trunk_w / 2.0 + 1.6 + $plate}]
+set cap_y     [expr {$res_bottom - 2.5 - $plate}]
+set vss_rail  [expr {$cap_y - $plate - 2.0}]
+hwire metal4 $vss_x [expr {$cap_x + $plate + 1.0}] $vss_rail 2.0
+foreach {side orient net} {-1 h if_p 1 0 if_n} {
+    set x [expr {$side * $cap_x}]
+    place filter $x $cap_y $orient
+    set xb [expr {$x + $side * ($plate - 0.26)}]
+    vwire metal4 $xb [expr {$cap_y - $filter_size / 2.0 + 1.0}] $vss_rail 0.4
+    set xt [expr {$side * $trunk_x}]
+    vwire metal3 $xt [dict get $if_line $net] $cap_y $trunk_w
+    via3 $xt $cap_y 0.8 0.8
+    hwire metal4 $xt [expr {$x - $side * ($plate - 3.0)}] $cap_y 1.2
+}
+foreach side {-1 1} {
+    set xt [expr {$side * $trunk_x}]
+    vwire metal3 $xt [dict get $if_turn [expr {$side < 0 ? "if_p" : "if_n"}]] \
+        [dict get $if_line [expr {$side < 0 ? "if_p" : "if_n"}]] $trunk_w
+}
+
+# ----------------------------------------------------------------------------
+# Replica drain and its filter
+# ----------------------------------------------------------------------------
+# rd runs on metal 2 from the replica unit down the right-hand side to the
+# string's tail, the replica's PMOS, its held-on trim switch and the filter.
+
+hwire metal2 [expr {$replica_x - 0.3}] [expr {$rd_x + 0.3}] [dict get $band_y if_p] 0.8
+vwire metal2 $rd_x $rd_line [dict get $band_y if_p] 0.6
+
+resistor replica_filter $replica_filter_w $replica_filter_l
+device replica_cap sky130_fd_pr__cap_mim_m3_1 [list w $replica_cap_size l $replica_cap_size]
+
+set cap_plate  [expr {$replica_cap_size / 2.0 + 0.93}]
+set rcap_x     [expr {$rd_x - $cap_plate - 1.6}]
+set rcap_y     $md_y
+set rdf_y      [expr {$rcap_y + $cap_plate + 1.2}]
+set rf_x       [expr {$rd_x + 2.2}]
+set rf_y       [expr {$rdf_y + [res_end $replica_filter_l]}]
+place replica_filter $rf_x $rf_y
+place replica_cap $rcap_x $rcap_y
+
+set top [expr {$rf_y + [res_end $replica_filter_l]}]
+via1 $rf_x $top 0.26 0.6
+hwire metal2 [expr {$rd_x - 0.4}] [expr {$rf_x + 0.2}] $top 0.6
+stack13 $rf_x $rdf_y 0.5 0.5
+hwire metal4 [expr {$rcap_x - 1.0}] [expr {$rf_x + 0.3}] $rdf_y 0.6
+vwire metal4 [expr {$rcap_x - 1.0}] $rcap_y [expr {$rdf_y + 0.3}] 0.6
+pin rdf metal4 [expr {$rcap_x - 1.0}] $rdf_y
+set xb [expr {$rcap_x + $cap_plate - 0.26}]
+hwire metal4 [expr {$xb - 0.2}] $vdd_x $rcap_y 1.0
+
+# ----------------------------------------------------------------------------
+# Supply network
+# ----------------------------------------------------------------------------
+# The vdd plane carries the PMOS sources, the R_CM heads and the replica
+# head from one sheet, and the vdd label sits on it between the heads.
+
+set plane_left [expr {-$source_x - $source_half}]
+set plane_bottom [expr {$rcm_top - 1.0}]
+rect metal4 $plane_left $plane_bottom [expr {$vdd_x + $trunk_w / 2.0}] \
+    [expr {[dict get $vdd_rail -1] + 1.0}]
+pin vdd metal4 -6.0 $rcm_top
+
+set top_edge [expr {[lindex [dict get $vss_far 1] 1] + 0.2}]
+vwire metal4 $vss_x $vss_rail $top_edge $trunk_w
+vwire metal4 $vdd_x $rcap_y [expr {[dict get $vdd_rail 1] + 1.0}] $trunk_w
+pin vss metal4 $vss_x [expr {([lindex [dict get $vss_far -1] 0] + [lindex [dict get $vss_far -1] 1]) / 2.0}]
+
+# spurs to the mode inverter and the replica's held-on trim switch
+vwire metal4 $mode_supply_x $mode_up $plane_bottom 0.6
+hwire metal4 $vss_x $mode_supply_x $mode_down 0.6
+vwire metal4 $replica_trim_x [expr {$trim_ring_top + 0.3}] $plane_bottom 0.6
+
+# substrate rings to vss
+set x [expr {$ring_left}]
+set y [expr {-$ring_half_y}]
+ring_tap $x $y 0.17 0.17
+stack13 $x $y 0.5 0.5
+hwire metal4 $vss_x $x $y 0.6
+set x [expr {-$rcm_ring_x}]
+ring_tap $x $rcm_y
+stack13 $x $rcm_y 0.5 0.5
+hwire metal4 $vss_x $x $rcm_y 0.6
+set x [expr {-$rd_ring_x + 0.2}]
+ring_tap $x [expr {$rd_y + $rd_ring_y}] 0.17 0.17
+ring_tap $x [expr {$rcm_y - $rcm_ring_y}] 0.17 0.17
+vwire metal1 $x [expr {$rd_y + $rd_ring_y}] [expr {$rcm_y - $rcm_ring_y}] 0.3
+set x 2.4
+set y [expr {$md_y + $rd_switch_w / 2.0 + 0.785}]
+ring_tap $x $y 0.17 0.17
+ring_tap $x [expr {$rd_y - $rd_ring_y}] 0.17 0.17
+vwire metal1 $x $y [expr {$rd_y - $rd_ring_y}] 0.3
+set x [expr {-$column_half - 1.0}]
+ring_tap $x $trim_ring_bottom 0.17 0.17
+vwire metal1 $x $trim_ring_bottom $res_bottom 0.3
+via1 $x $res_bottom
+
+# output labels
+pin if_p metal3 [expr {-$trunk_x}] [expr {$cap_y + $plate + 1.0}]
+pin if_n metal3 $trunk_x [expr {$cap_y + $plate + 1.0}]
 
 # ----------------------------------------------------------------------------
 # Output
