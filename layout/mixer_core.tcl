@@ -49,9 +49,17 @@ set replica_filter_w   0.35
 set replica_filter_l   20
 set replica_cap_size   5
 
+# Metal 1 ballast in each replica switch's vss tie, ballast_runs runs of
+# ballast_run um at 0.14 um. The core switch shares each inner strip
+# between two fingers, so its contact and strip resistance per unit of
+# current is higher than the replica's single finger with full contact
+# rows. The ballast restores sixteen times the core's series resistance.
+set ballast_runs    5
+set ballast_run     8.4
+
 # Length of the metal 3 stub on each replica source node, which sets its
 # load against the core's. It is nulled on the extracted core at tt.
-set stub_length     4.0
+set stub_length     26.0
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -584,11 +592,27 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
     via2 $rp_drain $link_y 0.28 0.4
     hwire metal3 [expr {$rn_drain - 0.2}] [expr {$rp_drain + 0.2}] $link_y 0.4
 
-    # NMOS source to the tie, one point on the vss strap
+    # NMOS source through the ballast to the tie, one point on the vss strap
     strip_column $rn_source $y $sign 1 $replica_n_w 0.26
-    vwire metal2 $rn_source $y [expr {$tie_y + $sign * 0.3}] 0.3
-    stack23 $rn_source $tie_y 0.5 0.5
-    hwire metal4 -0.4 [expr {$rn_source + 0.3}] $tie_y 0.8
+    set ballast_x [expr {$replica_p_x + 2.6}]
+    set ballast_y [expr {$far_edge + $sign * 0.5}]
+    vwire metal2 $rn_source $y [expr {$ballast_y + $sign * 0.15}] 0.3
+    hwire metal2 $rn_source [expr {$ballast_x + 0.15}] $ballast_y 0.3
+    via1 $ballast_x $ballast_y
+    set right [expr {$ballast_x + $ballast_run}]
+    for {set i 0} {$i < $ballast_runs} {incr i} {
+        set yi [expr {$ballast_y + $sign * 0.5 * $i}]
+        hwire metal1 $ballast_x $right $yi 0.14
+        if {$i < $ballast_runs - 1} {
+            set xi [expr {$i % 2 ? $ballast_x : $right}]
+            vwire metal1 $xi [expr {$yi - $sign * 0.07}] [expr {$yi + $sign * 0.57}] 0.14
+        }
+    }
+    set end_x [expr {($ballast_runs % 2) ? $right : $ballast_x}]
+    set end_y [expr {$ballast_y + $sign * 0.5 * ($ballast_runs - 1)}]
+    stack13 $end_x $end_y 0.5 0.5
+    vwire metal4 $end_x $tie_y $end_y 0.8
+    hwire metal4 -0.4 [expr {$end_x + 0.4}] $tie_y 0.8
     set x [ring_x $replica_n_x $switch_n_l 1 -1]
     ring_tap $x [expr {$y + $sign * 0.6}]
     vwire metal1 $x [expr {$y + $sign * 0.3}] [expr {$tie_y + $sign * 0.3}] 0.3
