@@ -271,3 +271,40 @@ after the LO chain changes below (power bench, extracted core).
    frequency is a parameter of its own, and a test runs the deck's Fourier
    section on a known IF. The record now gives IM3 slopes of 2.94 and 2.95
    and an IIP3 of 0.18 dBm per tone, 1.56 dB under the model's 1.74 dBm.
+
+9. Layout
+=========
+
+9.1 A single-via vss return under the switches
+   With mixer_core extracted with resistance as well (parasitics "rc",
+   outside CI), the drop at code 1000 read 0.608 V at tt against 0.899 V
+   with capacitance only, the high-mode gain 21.28 dB and the step
+   3.69 dB. The core switches' sources sat 22 to 27 ohm from the vss
+   label and the R_CM heads 16 to 32 ohm from the vdd label. Cause: each
+   switch strip met a 1 um metal 2 vss band through one via, the band met
+   the rail through one contact, local interconnect carried current in
+   places, and the replica on the schematic saw none of it, so the whole
+   source drop reached the output common mode multiplied by about 13. Fix:
+   the replica moved into the cell beside the pairs, every current-carrying
+   strip has full contact rows and a full-length via column, the supplies
+   run on metal 4 with via arrays, and each replica switch is tied to its
+   core switch's strap at one point (doc/layout.rst, sections 3 and 6).
+
+9.2 The replica's switch path short of sixteen times the core's
+   The first redraw matched every metal path, but a DC solve of the
+   resistance-extracted netlist put the replica's sources 12.9 mV below
+   the core's at the conduction-window currents (4.1 mA per core switch),
+   which the drop would show multiplied by about 13. Cause: the core
+   switch shares each inner strip between two fingers, so it has fewer
+   contacts per unit of current than the replica's single finger with a
+   full contact row on each side. Trimming the replica's contact rows was
+   tried first and rejected: at 55 to 95 % cover the extracted difference
+   jumped between -18 and +7 mV as the contact count changed, and it broke
+   the rule of full contact rows. Fix: a metal 1 ballast in each replica
+   tie, 5 runs of 8.4 um at 0.14 um, which brings the difference to
+   0.02 mV in the same solve.
+
+9.3 Nulling the untrimmed drop with the source-node stub
+   With a 4 um stub the untrimmed drop read 0.8937 V at tt (trim bench,
+   mixer_core extracted). Runs at 0 and 16 um gave 0.8929 and 0.8973 V,
+   0.27 mV per um, and 26 um gave 0.8997 V, which was kept.

@@ -2,13 +2,15 @@
 Layout of mixer_core
 =====================
 
-mixer_core holds the two switched NMOS pairs, their source switch
-inverters, the load with its gain-mode resistor and trim sink, and the IF
-filter capacitors. It is drawn by layout/mixer_core.tcl, which places the
-kit's Magic device generators by coordinates and joins them with straight
-wires. ``make layout`` writes build/gds/mixer_core.gds, and ``make
-layout-png`` draws doc/mixer_core_layout.png from it. The cell measures
-9359 um2.
+mixer_core holds the two switched NMOS pairs and their source switch
+inverters, the load with its gain-mode resistor and trim sink, the IF
+filter capacitors, and the switched replica half-branch that sets the gate
+bias. It is drawn by layout/mixer_core.tcl, which places the kit's Magic
+device generators by coordinates and joins them with straight wires. Every
+device size is a variable at the head of the script. ``make layout`` writes
+build/gds/mixer_core.gds, and ``make layout-png`` draws
+doc/mixer_core_layout.png from it. The cell measures 90 by 194 um
+(signoff reports 17,288 um2).
 
 .. image:: mixer_core_layout.png
    :width: 300
@@ -16,105 +18,364 @@ layout-png`` draws doc/mixer_core_layout.png from it. The cell measures
 1. Floorplan
 ============
 
-The rows run from the RF side at the top to the IF side at the bottom, as
-listed below.
+The pair row sits near the top, with switch inverter B above it and switch
+inverter A below it, so each source net runs straight out of its own side
+of the row. The load follows below switch A, from the supply side at the
+top to the filter capacitors at the bottom. The rows are listed below from
+top to bottom.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 54
+   :widths: 22 42 36
 
    * - Row
      - Contents
      - Matching
-   * - 1
-     - gate_p and gate_n straps on metal 2, above and below the pairs
-     - every finger's gate is contacted at both ends, from both straps
-   * - 2
-     - pairs A and B, 16 units of two 9 / 0.25 um fingers around a shared
-       drain, with a dummy unit at each end tied to vss
-     - units in the order A1 B1 B2 A2 A2 B2 B1 A1 A1 B1 B2 A2 A2 B2 B1
-       A1, so MA1, MA2, MB1 and MB2 share one centroid
-   * - 3
-     - source switch inverters A and B
-     - mirror images about the block's axis, src_a and src_b straps of
-       equal length and width
-   * - 4
-     - PMOS sources, mode inverter, R_CM, R_D halves and the R_D switch
+   * - switch B
+     - NMOS 6 x 6 / 0.15 um and PMOS 2 x 6 / 0.35 um, with the replica's
+       switches RNB and RPB at the right-hand end
+     - mirror image of switch A about the pair row
+   * - src_b collector
+     - metal 3, 3 um high, fed by one strap from each src_b unit
+     - every unit has its own strap of equal length
+   * - gate buses
+     - gate_p inner and gate_n outer above the row, the reverse below,
+       joined at the left end
+     - each finger's gate is contacted at both ends
+   * - pair row
+     - two dummy units, 16 units of two 9 / 0.25 um fingers around a shared
+       drain, two dummy units, the replica unit and one dummy
+     - units in the order A1 B1 B2 A2 A2 B2 B1 A1 twice, so MA1, MA2, MB1
+       and MB2 share one centroid and both sides of each pair see the same
+       neighbours
+   * - src_a collector and switch A
+     - as for src_b and switch B, with RNA and RPA
+     - mirror images
+   * - PMOS sources
+     - two rows of 12-finger 2 / 1 um devices per side, the replica's
+       3-finger device at the right, all under one metal 4 vdd plane
      - left and right halves mirrored about the output axis
-   * - 5
-     - trim sink, bits 3 to 0, positive and negative sides
-     - columns P3 N3 N2 P2 P1 N1 N0 P0
-   * - 6
-     - IF filter MIMs, 22 x 22 um, one for each output
+   * - R_CM row
+     - dummy, replica string R1 to R4, R_CM of if_p, R_CM of if_n, R5 to
+       R8, dummy, all 1.41 x 5.6 um
+     - core and replica resistors in one array with dummy ends
+   * - R_D row
+     - dummy, R_D halves, dummy, then the R_D switch and the mode inverter
+     - halves mirrored
+   * - trim sink
+     - output, rd and trim lines, the eight bit switches and the replica's
+       held-on switch, nine tracks, 33 columns of one 2 / 1 um device over
+       one 0.69 x 32 um resistor
+     - columns dummy, P3 N3 N2 P2 P3 N3 N1 P1 N3 P3 P2 N2 N3 P3 P0, the
+       replica unit, the same order reversed with N0, dummy
+   * - filter
+     - two 22 x 22 um MIM capacitors, bottom-plate contacts facing out
      - mirrored
 
-Every port is labelled on metal in the top cell, and so are the inner nets
-src_a and src_b, which the noise and start-up benches probe.
+The replica's drain filter (0.35 x 20 um res_high_po and a 5 x 5 um MIM)
+stands at the right-hand edge beside the rd trunk, which runs down from the
+replica unit on metal 2.
 
-2. Departures from the plan
-===========================
+Over the pair row, the bands run from top to bottom as src_b, a vss
+shield, if_p, if_n, a vss shield and src_a. Each source strap leaves its
+band outwards, so no source strap crosses an output band, and each output
+couples equally to both source nodes (13.0 fF from src_a to each output).
+Both outputs leave the row at its left end and come down the axis of the
+load on metal 3 trunks 1.2 um wide, if_n crossing the if_p trunk once on a
+short metal 2 bridge.
 
-The drawing departs from the plan's floorplan in four points. The trim
-sink interleaves its positive and negative sides bit by bit, but each bit
-is one multi-finger device over one resistor rather than a row of unit
-devices. The resistors have no dummy ends, because the kit's res_high_po
-generator draws none. Each PMOS source is two devices of 12 fingers side by
-side, since one row of 24 was wider than the block. The mode inverter's
-NMOS reaches vss through a metal 4 line to the bottom-plate strip of the
-left filter capacitor, because LVS needs a metal path to vss there and the
-other NMOS rings reach vss only through the substrate.
+Every current-carrying finger of the pairs, switches and replica has the
+generator's full contact rows and a metal 1 strap over its length. The
+switch strips carry full-length via columns onto metal 2 fingers, the
+drains in the half nearest the pair row and the sources in the far half,
+because a via on every strip at one height would break the metal 1
+spacing at the 0.48 um finger pitch. No local interconnect carries DC
+current. The supplies run on metal 4: a vss trunk down the left edge, a
+vdd trunk down the right, a vdd plane over the PMOS sources and the R_CM
+heads, and a vdd rail beyond each switch row.
 
-3. Checks and parasitics
-========================
+2. Pins
+=======
 
-``signoff run signoff/mixer_core.toml`` judges the drawn cell. It gave
-SIGNOFF PASS with zero errors in the kit's KLayout DRC deck and in Magic's
-full rules, an LVS match against design/mixer_core.spice, the high-mode
-gain of the whole mixer with this cell extracted (23.7 dB at tt, 25.0 dB at
-ss_cold, 22.0 dB at ff_hot) and the planted layout fault caught.
-
-The wiring capacitance of the nets that the plan budgets is given below.
-The figures are the sums of the capacitors in the netlist that
-``signoff extract signoff/mixer_core.toml mixer_core`` writes, with the
-devices' own capacitance left to their models.
+Every port is labelled on metal in the top cell, as listed below. The
+inner nets src_a and src_b are labelled on their collectors for the
+benches that probe them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 34 18
+   :widths: 20 16 64
+
+   * - Port
+     - Layer
+     - Place
+   * - gate_p, gate_n
+     - metal 2
+     - upper gate buses, on the axis
+   * - drv_p, drv_n
+     - metal 1
+     - gate strap between NMOS and PMOS of switch A and B
+   * - if_p, if_n
+     - metal 3
+     - output trunks above the filter capacitors
+   * - vb
+     - metal 3
+     - replica gate strap, right of the pair row
+   * - rdf
+     - metal 4
+     - top plate lead of the replica's filter capacitor
+   * - vbp
+     - metal 2
+     - gate line above the PMOS sources
+   * - vbn
+     - metal 1
+     - gate line of the sink devices
+   * - mode
+     - metal 1
+     - gate of the mode inverter
+   * - trim3 to trim0
+     - metal 2
+     - bit lines above the trim switches, left end
+   * - vdd
+     - metal 4
+     - vdd plane between the R_CM heads
+   * - vss
+     - metal 4
+     - left trunk, level with switch A
+   * - src_a, src_b
+     - metal 3
+     - collectors, on the axis
+
+3. The replica beside the pairs
+===============================
+
+The replica unit is the pair row's own two-finger cell, with one finger on
+each replica source node (rsa, rsb) and the shared drain on rd, so each
+replica finger has exactly the strip, contacts and vias of a core finger.
+Its switches stand at the right-hand end of each switch row, driven from
+the same gate strap as the core switch through a metal 2 line. Each
+replica switch source is tied to the core switch's vss strap at one point,
+the centre of the strap's outer edge, through a metal 4 line that carries
+only replica current. The core current leaves the strap for the vss trunk
+through via arrays in the strap's left half, away from the tie.
+
+The tie holds a metal 1 ballast of 5 runs of 8.4 um at 0.14 um (about
+39 ohm). The core switch shares each inner source and drain strip between
+two fingers, while the replica's single finger has a full contact row on
+each side, so without it the replica's switch path would carry only about
+three quarters of sixteen times the core's series resistance. The ballast length was
+set on the network of the resistance-extracted netlist (section 6).
+
+The replica's source-node load comes from drawn geometry. A metal 3 stub,
+0.5 um wide, runs from each replica source strap at the height of the
+collectors, and its length (``stub_length``) is the tuning element. The
+stub adds 0.082 fF per um, so a step of 3.7 um adds 0.3 fF and moves the
+untrimmed drop by about 1 mV. Section 7 gives the nulling.
+
+4. Checks
+=========
+
+``signoff run signoff/mixer_core.toml`` judges the drawn cell: zero errors
+in the kit's KLayout DRC deck and in Magic's full rules, an LVS match
+against design/mixer_core.spice, the high-mode gain of the whole mixer with
+this cell extracted (capacitance only) and the other blocks on the
+schematic, and the planted layout fault caught by LVS. Its result is given
+in section 8.
+
+5. Extracted capacitance
+========================
+
+The wiring capacitance of the nets that the plan budgets is given below,
+summed from the capacitors of the netlist that ``signoff extract
+signoff/mixer_core.toml mixer_core`` writes, with the devices' own
+capacitance left to their models. The landed column is the layout before
+the replica moved into the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 26 14
 
    * - Net
      - Extracted
+     - Landed
      - Budget
      - Met
    * - src_a, src_b
-     - 62.0 and 61.4 fF
+     - 78.5, 77.2 fF
+     - 62.0, 61.4 fF
      - at most 25 fF, equal within 2 %
      - equal, not size
    * - gate_p, gate_n
-     - 32.9 and 32.3 fF
+     - 33.3, 33.3 fF
+     - 32.9, 32.3 fF
      - at most 25 fF, equal within 2 %
      - equal, not size
    * - drv_p, drv_n
-     - 8.0 and 8.0 fF
+     - 12.9, 12.8 fF
+     - 8.0, 8.0 fF
      - at most 15 fF
      - yes
    * - if_p, if_n
-     - 121.8 and 123.7 fF
+     - 150.5, 151.0 fF
+     - 121.8, 123.7 fF
      - at most 30 fF
      - no
+   * - rsa, rsb (replica)
+     - 8.2, 8.3 fF
+     -
+     - set by the untrimmed drop
+     -
 
-The budget is missed on three pairs of nets, and the sign-off rows are met
-with these loads in place. Each output includes 43 fF that Magic extracts
-between the plates of its filter MIM, next to the 1 pF of the capacitor
-itself, and about 78 fF of wiring from the pairs down to the load and the
-filter. The source nodes carry the pairs' own metal 1 and local
-interconnect strips at 0.54 um pitch, with 14 fF to each output and 11 fF
-to the other source node; halving the metal 2 bands removed only 8 fF. The
-larger source-node load is copied into the replica at 1/16 (3.9 fF in
-design/bias.spice), which nulls the untrimmed offset at tt, and the larger
-gate load lowers the L-match's resonance, which leaves S11 at -15.6 dB at
-ss_cold.
+The source nodes grew by 16 fF with the 2 um source bands, the per-unit
+straps and the 3 um collectors, chosen for low resistance. The drive nets
+carry the lines to the replica switches, and the outputs the longer run
+from the left end of the row to the axis of the load. The sign-off rows
+are met with these loads in place.
 
-The extraction gives capacitance only. The gate resistance of the 9 um
-fingers, contacted at both ends, and the resistance of the straps are not
-simulated.
+6. Resistance of the core and replica paths
+===========================================
+
+Sign-off extraction gives capacitance only, so the resistance of the paths
+that the core and its replica do not share exactly is checked here by
+hand. Any difference between the potentials of the core's and the
+replica's sources reaches the drop multiplied by about 13, and the plan
+holds it under 0.5 mV.
+
+The sheet and contact resistances are the kit's, from the extract section
+(typical style) of its Magic technology file, libs.tech/magic/sky130A.tech
+under $PDK_ROOT/sky130A. Magic's resistance extraction uses the same
+values. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Layer or cut
+     - Resistance
+   * - local interconnect
+     - 12.8 ohm per square
+   * - metal 1, metal 2
+     - 0.125 ohm per square
+   * - metal 3, metal 4
+     - 0.047 ohm per square
+   * - licon on n diffusion, on p diffusion
+     - 185, 585 ohm per cut
+   * - licon on poly
+     - 152 ohm per cut
+   * - mcon, via 1, via 2, via 3
+     - 9.3, 4.5, 3.41, 3.41 ohm per cut
+
+Cut counts follow the kit's cut rules in the same file (licon 0.17 um at
+0.17 um spacing, mcon 0.17 at 0.19, via 1 0.15 at 0.17, vias 2 and 3 0.2
+at 0.2). The currents are averages over a switch's conduction window at
+tt: 1.8 mA of device current and about 2.3 mA to discharge the source
+node (0.48 pC in half a 2.4 GHz period), 4.1 mA in all for a core switch
+and 0.26 mA for a replica switch. The paths in series between the pair
+fingers' sources and the vss tie point are given below, per switch. The
+pair fingers' own strips, contacts and vias are the same cell in core and
+replica, so they scale exactly and are left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 12 12 14
+
+   * - Path
+     - Drawn
+     - Core
+     - Replica
+     - Drop core, replica
+   * - switch source to the tie
+     - core: 4 strips of 6 um (68 licon, 64 mcon), 32 via 1 and 56 via 2
+       cuts, metal 3 strap to the tie; replica: 1 strip of 2.37 um
+       (7 licon, 6 mcon), 2 via 1 cuts, metal 2 and the ballast, 3 stacked
+       cuts, 28 um of 0.8 um metal 4, 4 via 3 cuts
+     - 3.34 ohm
+     - 91.5 ohm
+     - 13.7, 23.4 mV
+   * - source node, pair straps to switch drain
+     - core: 8 unit straps (8 via 2 cuts and 5.6 um of 1 um metal 3 each),
+       the collector, 42 via 2 and 24 via 1 cuts, 3 drain strips (51
+       licon, 48 mcon); replica: 4 via 2 cuts, 12.2 um of 0.5 um metal 3,
+       1 via 2 and 2 via 1 cuts, 1 drain strip (7 licon, 6 mcon)
+     - 4.51 ohm
+     - 36.6 ohm
+     - 18.5, 9.4 mV
+   * - vdd plane to the R_CM head
+     - 15 via 1 cuts on each head, metal 2 head bar 1.8 um high, 116 via 2
+       and 84 via 3 cuts onto the plane; R_CM of if_n is 4.1 um from the
+       arrays, the replica head under them
+     - 0.42, 0.64 ohm
+     - 0.33 ohm
+     - 0.32, 0.03 mV
+
+By hand, the replica's sources sit 0.66 mV above the core's (23.4 + 9.4
+against 13.7 + 18.5 mV), within the accuracy of the hand terms for the
+metal 1 strips and for how the current spreads along them. The R_CM heads
+differ by 0.29 mV, which enters the drop directly and is 0.02 mV when
+referred to the sources.
+
+The resistor network of the netlist that ``signoff extract sweeps/rc.toml
+mixer_core`` writes was also solved at DC with the same currents, and the
+ballast was set on it. There the core's sources sit 19.2 mV (switch A) and
+25.3 mV (switch B) above the vss label and 44.1 mV above their pair
+fingers' sources, and the replica's 28.1, 34.2 and 35.2 mV; the
+difference is 0.02 mV for each switch. The metal part of the R_CM head
+paths differs by 0.39 mV, and the PMOS sources of core and replica sit
+within 0.09 mV of each other. Without the ballast the difference was
+12.9 mV, which the drop would have shown multiplied by about 13.
+
+The ballast is metal and the core's series resistance is mostly contacts,
+so their ratio moves with temperature. Magic extracts resistance at one
+temperature, so the resistance record (``make rc``, not run here) sees
+the nulling at every corner, and silicon will not exactly.
+
+7. Nulling the untrimmed drop
+=============================
+
+The stub length was set by the trim bench at tt with mixer_core extracted
+(``signoff sim signoff/estuary_mixer.toml trim --corner tt --samples 0``),
+reading VDD - VCM at code 1000 (trim.cm_drop_untrimmed_v). The runs are
+listed below. The stub moves the drop by 0.27 mV per um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Stub
+     - Untrimmed drop at tt
+     - Run
+   * - 0 um
+     - 0.8929 V
+     - build/try/trim_tt_stub0
+   * - 4 um
+     - 0.8937 V
+     - build/try/trim_tt_stub4
+   * - 16 um
+     - 0.8973 V
+     - build/try/trim_tt_stub16
+   * - 26 um
+     - 0.8997 V
+     - build/try/trim_tt_stub26
+
+With the 26 um stub the untrimmed drop, extracted (capacitance only), is
+0.8997 V at tt, 0.8903 V at ss_cold and 0.9066 V at ff_hot, and the
+trimmed drops at the held code are 0.9046 V (ss_cold, code 1001) and
+0.8947 V (ff_hot, code 0111) in high mode. The same bench on the schematic
+(``--schematic``), which has no stub and no wiring, reads SCHEMATIC_TT at
+tt.
+
+8. Sign-off result
+==================
+
+SIGNOFF_RESULT
+
+9. Departures from the plan
+===========================
+
+The drawing departs from the plan's floorplan in these points. The two
+switch inverters stand above and below the pair row rather than side by
+side beneath it, so that each source net leaves the row on its own side
+without crossing the other. The replica switches are tied to their own
+core switch's strap, one point on each, since the two switches are on
+opposite sides of the row. Each PMOS source is two rows of 12 fingers, since
+one row of 24 was wider than the block. The replica's drain filter stands
+at the right-hand edge, and the mode inverter beside the R_D switch.
