@@ -360,13 +360,16 @@ With the 26 um stub the untrimmed drop, extracted (capacitance only), is
 0.8997 V at tt, 0.8903 V at ss_cold and 0.9066 V at ff_hot, and the
 trimmed drops at the held code are 0.9046 V (ss_cold, code 1001) and
 0.8947 V (ff_hot, code 0111) in high mode. The same bench on the schematic
-(``--schematic``), which has no stub and no wiring, reads SCHEMATIC_TT at
+(``--schematic``), which has no stub and no wiring, reads 0.9003 V at
 tt.
 
 8. Sign-off result
 ==================
 
-SIGNOFF_RESULT
+``signoff run signoff/mixer_core.toml`` ended SIGNOFF PASS: zero DRC
+errors, an LVS match, extraction, a high-mode gain of 22.07 to 25.02 dB
+over the three corners (23.70 dB at tt) and the layout fault caught by
+LVS.
 
 9. Departures from the plan
 ===========================
