@@ -6,9 +6,9 @@
 # Device sizes
 # ----------------------------------------------------------------------------
 # Widths are per finger, where the netlists give totals. Each PMOS source
-# is drawn as source_rows devices of source_nf fingers.
+# is drawn as source_rows devices of source_nf fingers, source_rows even.
 
-set pair_w          9
+set pair_w          18
 set pair_l          0.25
 set pair_fingers    8
 set switch_n_w      6
@@ -20,11 +20,11 @@ set switch_p_nf     2
 set source_w        2
 set source_l        1
 set source_nf       12
-set source_rows     2
+set source_rows     4
 set rcm_w           1.41
 set rcm_l           5.6
 set rd_w            1.41
-set rd_l            2.05
+set rd_l            1.53
 set rd_switch_w     10
 set rd_switch_l     0.15
 set rd_switch_nf    9
@@ -43,7 +43,7 @@ set filter_size     22
 set replica_n_w        2.37
 set replica_p_w        0.75
 set replica_rcm_count  8
-set replica_source_nf  3
+set replica_source_nf  6
 set replica_trim_w     1
 set replica_filter_w   0.35
 set replica_filter_l   20
@@ -271,9 +271,12 @@ set pad_y    [expr {$half_w + 0.275}]
 set strip_dx [pitch $pair_l 2]
 
 # bands over the fingers, sources outermost, vss shields between
-set band_y   [dict create src_b [expr {$half_w - 1.1}] shield_b 1.8 if_p 0.8 \
-                  if_n -0.8 shield_a -1.8 src_a [expr {1.1 - $half_w}]]
-set band_h   {src_b 2.0 shield_b 0.4 if_p 0.8 if_n 0.8 shield_a 0.4 src_a 2.0}
+set source_h [expr {max(2.0, min(4.0, $half_w - 3.0))}]
+set source_c [expr {$half_w - 0.1 - $source_h / 2.0}]
+set band_y   [dict create src_b $source_c shield_b 1.8 if_p 0.8 \
+                  if_n -0.8 shield_a -1.8 src_a [expr {-$source_c}]]
+set band_h   [dict create src_b $source_h shield_b 0.4 if_p 0.8 if_n 0.8 \
+                  shield_a 0.4 src_a $source_h]
 set gate_y   [dict create top [dict create gate_p [expr {$half_w + 1.9}] \
                   gate_n [expr {$half_w + 3.4}]] \
                   bottom [dict create gate_n [expr {-$half_w - 1.9}] \
@@ -697,9 +700,10 @@ hwire metal3 [expr {$x_p - 0.5}] [expr {-$trunk_x + $trunk_w / 2.0}] [dict get $
 # ----------------------------------------------------------------------------
 # Row 4: PMOS sources
 # ----------------------------------------------------------------------------
-# Drains on odd strips up to the output bar, sources on even strips down to
-# a vdd bar between the two rows, which meets the vdd plane through via
-# arrays.
+# Rows alternate, so each bar between two rows serves both: vdd between
+# rows 0 and 1, the output between rows 1 and 2, and so on. Drains are the
+# odd strips, sources the even ones. The vdd bars meet the vdd plane
+# through via arrays.
 
 device source_p sky130_fd_pr__pfet_01v8_lvt \
     [list w $source_w l $source_l nf $source_nf]
@@ -709,69 +713,97 @@ device replica_source sky130_fd_pr__pfet_01v8_lvt \
 set source_pitch  [pitch $source_l $source_nf]
 set source_half   [expr {$source_nf / 2.0 * $source_pitch + 0.9}]
 set source_x      [expr {$source_half + $trunk_x + 1.5}]
-set replica_source_x [expr {$source_x + $source_half + 4.0 + \
-                          $replica_source_nf / 2.0 * $source_pitch}]
+set replica_source_half [expr {$replica_source_nf / 2.0 * $source_pitch}]
+set replica_source_x [expr {$source_x + $source_half + 4.0 + $replica_source_half}]
 set row_pitch     [expr {$source_w + 2.8}]
 set source_top    [expr {$load_top - 4.0}]
-set source_bottom [expr {$source_top - $row_pitch}]
+set source_y      {}
+for {set k 0} {$k < $source_rows} {incr k} {
+    lappend source_y [expr {$source_top - $k * $row_pitch}]
+}
+set source_bottom [lindex $source_y end]
 set vbp_line      [expr {$source_top + $source_w / 2.0 + 2.0}]
 set source_pad    [expr {$source_w / 2.0 + 0.32}]
 set bar_off       [expr {$source_w / 2.0 + 0.9}]
-set vdd_bar       [expr {($source_top + $source_bottom) / 2.0}]
-set vdd_bar_h     [expr {$row_pitch - $source_w - 1.0}]
+set inner_bar_h   [expr {$row_pitch - $source_w - 1.0}]
 
-proc source_device {name xc y sign nf drain_net} {
-    global source_l source_w source_pad bar_off vdd_bar vdd_bar_h
+# bars: {y height net} from the top, net drain or vdd
+set source_bars [list [list [expr {$source_top + $bar_off}] 0.8 drain]]
+for {set k 0} {$k < $source_rows - 1} {incr k} {
+    lappend source_bars [list [expr {[lindex $source_y $k] - $row_pitch / 2.0}] $inner_bar_h \
+        [expr {$k % 2 ? "drain" : "vdd"}]]
+}
+lappend source_bars [list [expr {$source_bottom - $bar_off}] 0.8 drain]
+
+proc source_device {name xc y nf drain_y vdd_y} {
+    global source_l source_w source_pad
     place $name $xc $y
     set first [strip_x $xc $source_l $nf 0]
     set last [strip_x $xc $source_l $nf $nf]
-    set out [expr {$y + $sign * $bar_off}]
     for {set j 0} {$j <= $nf} {incr j} {
         set x [strip_x $xc $source_l $nf $j]
         via1 $x $y 0.26 [expr {$source_w - 0.3}]
-        if {$j % 2} {
-            vwire metal2 $x $y $out 0.5
-        } else {
-            vwire metal2 $x $y $vdd_bar 0.5
-        }
+        vwire metal2 $x $y [expr {$j % 2 ? $drain_y : $vdd_y}] 0.5
     }
-    hwire metal2 [expr {$first - 0.3}] [expr {$last + 0.3}] $out 0.8
     foreach end {1 -1} {
         gate_bar $xc $y $source_l $nf [expr {$end * $source_pad}]
     }
 
     # well ring onto the vdd bar
     set x [expr {$first + [pitch $source_l $nf] / 2.0}]
-    set ring [expr {$y - $sign * ($source_w / 2.0 + 0.83)}]
+    set ring [expr {$y + ($vdd_y > $y ? 1 : -1) * ($source_w / 2.0 + 0.83)}]
     mcon $x $ring
     via1 $x $ring
-    hwire metal2 [expr {$first - 0.3}] [expr {$last + 0.3}] $vdd_bar $vdd_bar_h
+}
+
+proc source_column {name xc nf rows} {
+    global source_y source_bars source_l
+    set first [strip_x $xc $source_l $nf 0]
+    set last [strip_x $xc $source_l $nf $nf]
+    for {set k 0} {$k < $rows} {incr k} {
+        set above [lindex [lindex $source_bars $k] 0]
+        set below [lindex [lindex $source_bars [expr {$k + 1}]] 0]
+        if {$k % 2} {
+            source_device $name $xc [lindex $source_y $k] $nf $below $above
+        } else {
+            source_device $name $xc [lindex $source_y $k] $nf $above $below
+        }
+    }
+    foreach bar [lrange $source_bars 0 $rows] {
+        lassign $bar y h net
+        hwire metal2 [expr {$first - 0.3}] [expr {$last + 0.3}] $y $h
+    }
 }
 
 foreach {side net} {-1 if_p 1 if_n} {
     set xc [expr {$side * $source_x}]
-    source_device source_p $xc $source_top 1 $source_nf $net
-    source_device source_p $xc $source_bottom -1 $source_nf $net
+    source_column source_p $xc $source_nf $source_rows
 
     # drains to the trunk on their side
-    foreach y [list [expr {$source_top + $bar_off}] [expr {$source_bottom - $bar_off}]] {
-        hwire metal2 [expr {$side * ($trunk_x - 0.5)}] $xc $y 0.8
-        via2 [expr {$side * $trunk_x}] $y 0.8 0.6
+    foreach bar $source_bars {
+        lassign $bar y h kind
+        if {$kind == "drain"} {
+            hwire metal2 [expr {$side * ($trunk_x - 0.5)}] $xc $y 0.8
+            via2 [expr {$side * $trunk_x}] $y 0.8 0.6
+        }
     }
 
-    # gates to vbp, both rows joined
+    # gates to vbp, every row joined to the next
     set xg [finger_x $xc $source_l $source_nf [expr {$source_nf / 2}]]
     vwire metal1 $xg [expr {$source_top + $source_pad}] [expr {$vbp_line + 0.18}] 0.3
     via1 $xg $vbp_line
-    vwire metal1 $xg [expr {$source_top - $source_pad}] [expr {$source_bottom + $source_pad}] 0.3
+    for {set k 0} {$k < $source_rows - 1} {incr k} {
+        vwire metal1 $xg [expr {[lindex $source_y $k] - $source_pad}] \
+            [expr {[lindex $source_y [expr {$k + 1}]] + $source_pad}] 0.3
+    }
 
-    # one well for both rows
+    # one well for every row
     rect nwell [expr {[ring_x $xc $source_l $source_nf -1] - 0.265}] [expr {$source_top + 1.5}] \
         [expr {[ring_x $xc $source_l $source_nf 1] + 0.265}] [expr {$source_bottom - 1.5}]
 }
 
-# replica source, drains to rd
-source_device replica_source $replica_source_x $source_top 1 $replica_source_nf rd
+# replica source on the top row, drains to rd
+source_column replica_source $replica_source_x $replica_source_nf 1
 set rd_bar [expr {$source_top + $bar_off}]
 hwire metal2 $replica_source_x [expr {$rd_x + 0.4}] $rd_bar 0.8
 set xg [finger_x $replica_source_x $source_l $replica_source_nf 1]
@@ -781,17 +813,24 @@ via1 $xg $vbp_line
 hwire metal2 [expr {-$source_x - $source_half}] [expr {$replica_source_x + 1.0}] $vbp_line 0.5
 pin vbp metal2 [expr {-$source_x}] $vbp_line
 
-# vdd bars into the plane, clear of the output trunks
-set replica_source_half [expr {$replica_source_nf / 2.0 * $source_pitch}]
-foreach {x1 x2} [list [expr {-$source_x - $source_half + 1.2}] [expr {-$source_x + $source_half - 1.2}] \
-                      [expr {$source_x - $source_half + 1.2}] [expr {$source_x + $source_half - 1.2}] \
-                      [expr {$replica_source_x - $replica_source_half + 0.2}] \
-                      [expr {$replica_source_x + $replica_source_half - 0.2}]] {
-    set y1 [expr {$vdd_bar - $vdd_bar_h / 2.0 + 0.15}]
-    set y2 [expr {$vdd_bar + $vdd_bar_h / 2.0 - 0.15}]
+# vdd bars into the plane, the replica's on the first only
+proc bar_vias {x1 x2 bar} {
+    lassign $bar y h kind
+    set y1 [expr {$y - $h / 2.0 + 0.15}]
+    set y2 [expr {$y + $h / 2.0 - 0.15}]
     via_rect via2 $x1 $y1 $x2 $y2
     via_rect via3 $x1 $y1 $x2 $y2
 }
+
+foreach bar $source_bars {
+    if {[lindex $bar 2] != "vdd"} {continue}
+    foreach side {-1 1} {
+        set xc [expr {$side * $source_x}]
+        bar_vias [expr {$xc - $source_half + 1.2}] [expr {$xc + $source_half - 1.2}] $bar
+    }
+}
+bar_vias [expr {$replica_source_x - $replica_source_half + 0.2}] \
+    [expr {$replica_source_x + $replica_source_half - 0.2}] [lindex $source_bars 1]
 
 # ----------------------------------------------------------------------------
 # Row 4: R_CM and the replica string
