@@ -59,7 +59,8 @@ set ballast_run     8.4
 
 # Length of the metal 3 stub on each replica source node, which sets its
 # load against the core's. It is nulled on the extracted core at tt.
-set stub_length     26.0
+set stub_length     0.0
+set couple_length   14.0
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -270,8 +271,10 @@ set half_w   [expr {$pair_w / 2.0}]
 set pad_y    [expr {$half_w + 0.275}]
 set strip_dx [pitch $pair_l 2]
 
-# bands over the fingers, sources outermost, vss shields between
-set source_h [expr {max(2.0, min(4.0, $half_w - 3.0))}]
+# bands over the fingers: each unit's sources meet on a short bridge of
+# its own at the outer ends of the strips, so no source metal crosses
+# another unit, and the output bands run the whole row between vss shields
+set source_h 2.0
 set source_c [expr {$half_w - 0.1 - $source_h / 2.0}]
 set band_y   [dict create src_b $source_c shield_b 1.8 if_p 0.8 \
                   if_n -0.8 shield_a -1.8 src_a [expr {-$source_c}]]
@@ -358,8 +361,8 @@ for {set index 0} {$index < $units} {incr index} {
         continue
     }
 
-    # drain onto its output band, both sources onto the source band and
-    # a metal 3 strap from the unit's centre
+    # drain onto its output band, both sources onto a bridge of the
+    # unit's own and a metal 3 strap from the unit's centre
     set drain [dict get $unit_drain $device]
     set source [dict get $unit_source $device]
     via1 $x [dict get $band_y $drain] 0.26 0.6
@@ -368,15 +371,13 @@ for {set index 0} {$index < $units} {incr index} {
     foreach side {-1 1} {
         via1 [expr {$x + $side * $strip_dx}] $y 0.26 [expr {$h - 0.1}]
     }
+    hwire metal2 [expr {$x - $strip_dx - 0.13}] [expr {$x + $strip_dx + 0.13}] $y $h
     via2 $x $y 0.8 [expr {$h - 0.2}]
     dict lappend strap_x $source $x
 }
 
-# bands, the outputs carried out past the left end of the ring
+# output bands, carried out past the left end of the ring
 set if_exit    [dict create if_p [expr {$ring_left - 3.2}] if_n [expr {$ring_left - 4.8}]]
-foreach net {src_b src_a} {
-    hwire metal2 [expr {-$core_edge}] $core_edge [dict get $band_y $net] [dict get $band_h $net]
-}
 foreach net {if_p if_n} {
     set x [dict get $if_exit $net]
     hwire metal2 [expr {$x - 0.5}] $core_edge [dict get $band_y $net] [dict get $band_h $net]
@@ -641,12 +642,19 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
 }
 
 # replica source straps from the pair row, with their stubs
+# Each stub runs out at the height of the collectors, turns towards the
+# row and runs beside the other replica source node for couple_length, so
+# rsa and rsb couple as src_a and src_b do in the core. The tail beyond
+# the turn is stub_length long.
 set stub_y [expr {$half_w + $collector_gap + $collector_h / 2.0}]
+set couple_x [expr {$ring_right + 4.6}]
 foreach {net sign band} {rsb 1 src_b rsa -1 src_a} {
     set x [expr {$replica_x + $sign * $strip_dx}]
     set y [expr {$sign * ($half_w + $collector_gap + $collector_h + $switch_n_w / 2.0 + 1.6)}]
     vwire metal3 $x [dict get $band_y $band] [expr {$y - $sign * 0.8}] 0.5
-    hwire metal3 [expr {$x - 0.25}] [expr {$x + $stub_length}] [expr {$sign * $stub_y}] 0.5
+    set turn [expr {$couple_x + $sign * 0.4}]
+    hwire metal3 [expr {$x - 0.25}] [expr {$turn + 0.25 + $stub_length}] [expr {$sign * $stub_y}] 0.5
+    vwire metal3 $turn [expr {$sign * ($stub_y + 0.25)}] [expr {-$sign * $couple_length / 2.0}] 0.5
 }
 
 # ----------------------------------------------------------------------------
