@@ -57,10 +57,11 @@ set replica_cap_size   5
 set ballast_runs    5
 set ballast_run     8.4
 
-# Length of the metal 3 stub on each replica source node, which sets its
-# load against the core's. It is nulled on the extracted core at tt.
-set stub_length     0.0
-set couple_length   14.0
+# Length of the metal 1 stub on each replica source node, plate_w um wide,
+# which sets its load against the core's. It is nulled on the extracted
+# core at tt.
+set stub_length     32.0
+set plate_w         10.0
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -642,19 +643,22 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
 }
 
 # replica source straps from the pair row, with their stubs
-# Each stub runs out at the height of the collectors, turns towards the
-# row and runs beside the other replica source node for couple_length, so
-# rsa and rsb couple as src_a and src_b do in the core. The tail beyond
-# the turn is stub_length long.
+# Each strap carries a feeder at the height of the collectors out to a
+# metal 1 stub beside the pair row, over bare substrate.
 set stub_y [expr {$half_w + $collector_gap + $collector_h / 2.0}]
-set couple_x [expr {$ring_right + 4.6}]
+set stub_x [expr {$ring_right + 3.0}]
 foreach {net sign band} {rsb 1 src_b rsa -1 src_a} {
     set x [expr {$replica_x + $sign * $strip_dx}]
     set y [expr {$sign * ($half_w + $collector_gap + $collector_h + $switch_n_w / 2.0 + 1.6)}]
     vwire metal3 $x [dict get $band_y $band] [expr {$y - $sign * 0.8}] 0.5
-    set turn [expr {$couple_x + $sign * 0.4}]
-    hwire metal3 [expr {$x - 0.25}] [expr {$turn + 0.25 + $stub_length}] [expr {$sign * $stub_y}] 0.5
-    vwire metal3 $turn [expr {$sign * ($stub_y + 0.25)}] [expr {-$sign * $couple_length / 2.0}] 0.5
+    hwire metal3 [expr {$x - 0.25}] [expr {$stub_x + 0.5}] [expr {$sign * $stub_y}] 0.5
+    stack13 [expr {$stub_x + 0.25}] [expr {$sign * $stub_y}] 0.5 0.5
+    set inner [expr {$sign * 2.6}]
+    set outer [expr {$sign * (2.6 + $plate_w)}]
+    vwire metal1 [expr {$stub_x + 0.25}] [expr {$sign * $stub_y}] $outer 0.5
+    if {$stub_length > 0} {
+        rect metal1 $stub_x $inner [expr {$stub_x + $stub_length}] $outer
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -665,9 +669,9 @@ foreach {net sign band} {rsb 1 src_b rsa -1 src_a} {
 # tie at its centre carries no core current.
 
 set vss_x    -40.0
-set vdd_x    48.0
+set vdd_x    [expr {$replica_x + 45.0}]
 set trunk_w  3.0
-set rd_x     [expr {$replica_x + 20.0}]
+set rd_x     [expr {$replica_x + 40.0}]
 
 dict for {sign edges} $vss_far {
     lassign $edges y far_edge
