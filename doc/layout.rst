@@ -9,8 +9,8 @@ bias. It is drawn by layout/mixer_core.tcl, which places the kit's Magic
 device generators by coordinates and joins them with straight wires. Every
 device size is a variable at the head of the script. ``make layout`` writes
 build/gds/mixer_core.gds, and ``make layout-png`` draws
-doc/mixer_core_layout.png from it. The cell measures 90 by 194 um
-(signoff reports 17,288 um2).
+doc/mixer_core_layout.png from it. The cell measures 109 by 212 um
+(signoff reports AREA_FIGURE um2).
 
 .. image:: mixer_core_layout.png
    :width: 300
@@ -43,8 +43,8 @@ top to bottom.
        joined at the left end
      - each finger's gate is contacted at both ends
    * - pair row
-     - two dummy units, 16 units of two 9 / 0.25 um fingers around a shared
-       drain, two dummy units, the replica unit and one dummy
+     - two dummy units, 16 units of two 18 / 0.25 um fingers around a
+       shared drain, two dummy units, the replica unit and one dummy
      - units in the order A1 B1 B2 A2 A2 B2 B1 A1 twice, so MA1, MA2, MB1
        and MB2 share one centroid and both sides of each pair see the same
        neighbours
@@ -52,15 +52,16 @@ top to bottom.
      - as for src_b and switch B, with RNA and RPA
      - mirror images
    * - PMOS sources
-     - two rows of 12-finger 2 / 1 um devices per side, the replica's
-       3-finger device at the right, all under one metal 4 vdd plane
+     - four rows of 12-finger 2 / 1 um devices per side, the replica's
+       6-finger device at the right, all under one metal 4 vdd plane
      - left and right halves mirrored about the output axis
    * - R_CM row
      - dummy, replica string R1 to R4, R_CM of if_p, R_CM of if_n, R5 to
        R8, dummy, all 1.41 x 5.6 um
      - core and replica resistors in one array with dummy ends
    * - R_D row
-     - dummy, R_D halves, dummy, then the R_D switch and the mode inverter
+     - dummy, R_D halves (1.41 x 1.53 um), dummy, then the R_D switch and
+       the mode inverter
      - halves mirrored
    * - trim sink
      - output, rd and trim lines, the eight bit switches and the replica's
@@ -72,14 +73,18 @@ top to bottom.
      - two 22 x 22 um MIM capacitors, bottom-plate contacts facing out
      - mirrored
 
-The replica's drain filter (0.35 x 20 um res_high_po and a 5 x 5 um MIM)
-stands at the right-hand edge beside the rd trunk, which runs down from the
-replica unit on metal 2.
+The replica's source-node stubs lie to the right of the pair row, and its
+drain filter (0.35 x 20 um res_high_po and a 5 x 5 um MIM) stands at the
+right-hand edge beside the rd trunk, which runs down from the replica unit
+on metal 2.
 
-Over the pair row, the bands run from top to bottom as src_b, a vss
-shield, if_p, if_n, a vss shield and src_a. Each source strap leaves its
-band outwards, so no source strap crosses an output band, and each output
-couples equally to both source nodes (13.0 fF from src_a to each output).
+Over the pair row, the output bands run the whole row, if_p above if_n,
+between two vss shields. Each unit's two source strips meet on a short
+metal 2 bridge of its own at the outer ends of the strips, src_b at the
+top and src_a at the bottom, and its strap leaves outwards. No source
+metal crosses another unit or an output band, so each output couples
+equally to both source nodes (22.1 fF from src_a to each output, mostly
+between the fingers' own strips).
 Both outputs leave the row at its left end and come down the axis of the
 load on metal 3 trunks 1.2 um wide, if_n crossing the if_p trunk once on a
 short metal 2 bridge.
@@ -165,11 +170,13 @@ each side, so without it the replica's switch path would carry only about
 three quarters of sixteen times the core's series resistance. The ballast length was
 set on the network of the resistance-extracted netlist (section 6).
 
-The replica's source-node load comes from drawn geometry. A metal 3 stub,
-0.5 um wide, runs from each replica source strap at the height of the
-collectors, and its length (``stub_length``) is the tuning element. The
-stub adds 0.082 fF per um, so a step of 3.7 um adds 0.3 fF and moves the
-untrimmed drop by about 1 mV. Section 7 gives the nulling.
+The replica's source-node load comes from drawn geometry. A metal 3
+feeder runs from each replica source strap at the height of the
+collectors to a metal 1 stub 10 um wide beside the pair row, over bare
+substrate, and the stub's length (``stub_length``) is the tuning element.
+The stub adds 0.36 fF per um, so a step of 0.8 um adds 0.3 fF. At the
+frozen core sizes it moves the untrimmed drop by only about 0.2 mV per fF,
+and section 7 gives the nulling.
 
 4. Checks
 =========
@@ -200,12 +207,12 @@ the replica moved into the cell.
      - Budget
      - Met
    * - src_a, src_b
-     - 78.5, 77.2 fF
+     - 99.2, 96.5 fF
      - 62.0, 61.4 fF
      - at most 25 fF, equal within 2 %
-     - equal, not size
+     - no (2.7 % apart)
    * - gate_p, gate_n
-     - 33.3, 33.3 fF
+     - 40.7, 40.8 fF
      - 32.9, 32.3 fF
      - at most 25 fF, equal within 2 %
      - equal, not size
@@ -215,21 +222,24 @@ the replica moved into the cell.
      - at most 15 fF
      - yes
    * - if_p, if_n
-     - 150.5, 151.0 fF
+     - 192.8, 193.2 fF
      - 121.8, 123.7 fF
      - at most 30 fF
      - no
    * - rsa, rsb (replica)
-     - 8.2, 8.3 fF
+     - 20.9, 21.1 fF
      -
      - set by the untrimmed drop
      -
 
-The source nodes grew by 16 fF with the 2 um source bands, the per-unit
-straps and the 3 um collectors, chosen for low resistance. The drive nets
-carry the lines to the replica switches, and the outputs the longer run
-from the left end of the row to the axis of the load. The sign-off rows
-are met with these loads in place.
+The landed layout had 9 um fingers, and the frozen core has 18 um fingers,
+whose strips couple 22 fF to each output and whose gates carry more
+wiring. The per-unit straps and the 3 um collectors were chosen for low
+resistance, and the source bridges replaced full-length source bands,
+which had put 119 fF on each source node. The drive nets carry the lines
+to the replica switches, and the outputs the longer run from the left end
+of the row to the axis of the load. The sign-off rows are met with these
+loads in place.
 
 6. Resistance of the core and replica paths
 ===========================================
@@ -267,9 +277,10 @@ values. They are listed below.
 Cut counts follow the kit's cut rules in the same file (licon 0.17 um at
 0.17 um spacing, mcon 0.17 at 0.19, via 1 0.15 at 0.17, vias 2 and 3 0.2
 at 0.2). The currents are averages over a switch's conduction window at
-tt: 1.8 mA of device current and about 2.3 mA to discharge the source
-node (0.48 pC in half a 2.4 GHz period), 4.1 mA in all for a core switch
-and 0.26 mA for a replica switch. The paths in series between the pair
+tt: 3.7 mA of device current (the R_CM and PMOS currents less the
+mid-scale sink) and about 2.3 mA to discharge the source node (0.48 pC in
+half a 2.4 GHz period), 6.0 mA in all for a core switch and 0.375 mA for
+a replica switch. The paths in series between the pair
 fingers' sources and the vss tie point are given below, per switch. The
 pair fingers' own strips, contacts and vias are the same cell in core and
 replica, so they scale exactly and are left out.
@@ -290,15 +301,15 @@ replica, so they scale exactly and are left out.
        cuts, 28 um of 0.8 um metal 4, 4 via 3 cuts
      - 3.34 ohm
      - 91.5 ohm
-     - 13.7, 23.4 mV
-   * - source node, pair straps to switch drain
+     - 20.0, 34.3 mV
+   * - source node, pair bridges to switch drain
      - core: 8 unit straps (8 via 2 cuts and 5.6 um of 1 um metal 3 each),
        the collector, 42 via 2 and 24 via 1 cuts, 3 drain strips (51
        licon, 48 mcon); replica: 4 via 2 cuts, 12.2 um of 0.5 um metal 3,
        1 via 2 and 2 via 1 cuts, 1 drain strip (7 licon, 6 mcon)
      - 4.51 ohm
      - 36.6 ohm
-     - 18.5, 9.4 mV
+     - 27.1, 13.7 mV
    * - vdd plane to the R_CM head
      - 15 via 1 cuts on each head, metal 2 head bar 1.8 um high, 116 via 2
        and 84 via 3 cuts onto the plane; R_CM of if_n is 4.1 um from the
@@ -307,21 +318,22 @@ replica, so they scale exactly and are left out.
      - 0.33 ohm
      - 0.32, 0.03 mV
 
-By hand, the replica's sources sit 0.66 mV above the core's (23.4 + 9.4
-against 13.7 + 18.5 mV), within the accuracy of the hand terms for the
-metal 1 strips and for how the current spreads along them. The R_CM heads
-differ by 0.29 mV, which enters the drop directly and is 0.02 mV when
-referred to the sources.
+By hand, the replica's sources sit 0.9 mV above the core's (34.3 + 13.7
+against 20.0 + 27.1 mV), which misses the 0.5 mV aim but lies within the
+accuracy of the hand terms for the metal 1 strips and for how the current
+spreads along them. The R_CM heads differ by 0.29 mV, which enters the
+drop directly and is 0.02 mV when referred to the sources.
 
 The resistor network of the netlist that ``signoff extract sweeps/rc.toml
 mixer_core`` writes was also solved at DC with the same currents, and the
-ballast was set on it. There the core's sources sit 19.2 mV (switch A) and
-25.3 mV (switch B) above the vss label and 44.1 mV above their pair
-fingers' sources, and the replica's 28.1, 34.2 and 35.2 mV; the
-difference is 0.02 mV for each switch. The metal part of the R_CM head
-paths differs by 0.39 mV, and the PMOS sources of core and replica sit
-within 0.09 mV of each other. Without the ballast the difference was
-12.9 mV, which the drop would have shown multiplied by about 13.
+ballast was set on it. There the core's switch sources sit 28.1 mV
+(switch A) and 39.2 mV (switch B) above the vss label and their pair
+fingers' sources 32.4 mV above the switch drains, against 41.1, 52.2 and
+19.5 mV in the replica, so the two paths differ by 0.01 mV (A) and
+0.03 mV (B). The metal part of the R_CM head paths differs by 0.38 mV,
+and the PMOS sources of core and replica sit within 0.10 mV of each
+other. Before the ballast the difference was 12.9 mV at the landed sizes,
+which the drop would have shown multiplied by about 13.
 
 The ballast is metal and the core's series resistance is mostly contacts,
 so their ratio moves with temperature. Magic extracts resistance at one
@@ -331,37 +343,53 @@ the nulling at every corner, and silicon will not exactly.
 7. Nulling the untrimmed drop
 =============================
 
-The stub length was set by the trim bench at tt with mixer_core extracted
+The stub was set by the trim bench with mixer_core extracted
 (``signoff sim signoff/estuary_mixer.toml trim --corner tt --samples 0``),
-reading VDD - VCM at code 1000 (trim.cm_drop_untrimmed_v). The runs are
-listed below. The stub moves the drop by 0.27 mV per um.
+reading VDD - VCM at code 1000 (trim.cm_drop_untrimmed_v). Each run is
+listed below, with its output folder under build/try.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 46 20 34
 
-   * - Stub
-     - Untrimmed drop at tt
+   * - Layout
+     - Drop at tt
      - Run
-   * - 0 um
-     - 0.8929 V
-     - build/try/trim_tt_stub0
-   * - 4 um
-     - 0.8937 V
-     - build/try/trim_tt_stub4
-   * - 16 um
-     - 0.8973 V
-     - build/try/trim_tt_stub16
-   * - 26 um
-     - 0.8997 V
-     - build/try/trim_tt_stub26
+   * - landed sizes, metal 3 stub of 0, 4, 16, 26 um
+     - 0.8929, 0.8937, 0.8973, 0.8997 V
+     - trim_tt_stub0, _stub4, _stub16, _stub26
+   * - frozen sizes, full source bands, metal 3 stub of 6 and 26 um
+     - 0.8774, 0.8795 V
+     - trim_tt_n_stub6, trim_tt_n_stub26
+   * - as above, stubs run 14 um beside each other
+     - 0.8808 V
+     - trim_tt_c14_s0
+   * - source bridges, stubs beside each other for 14 and 24 um
+     - 0.8833, 0.8836 V
+     - trim_tt_b_c14_s0, trim_tt_b_c24_s0
+   * - source bridges, metal 1 stub of 20, 32 and 34 um
+     - 0.8830, 0.8848, 0.8852 V
+     - trim_tt_p20, trim_tt_p32, trim_tt_p34
 
-With the 26 um stub the untrimmed drop, extracted (capacitance only), is
-0.8997 V at tt, 0.8903 V at ss_cold and 0.9066 V at ff_hot, and the
-trimmed drops at the held code are 0.9046 V (ss_cold, code 1001) and
-0.8947 V (ff_hot, code 0111) in high mode. The same bench on the schematic
-(``--schematic``), which has no stub and no wiring, reads 0.9003 V at
-tt.
+At the landed sizes the stub nulled the drop at 0.8997 V with 26 um of
+metal 3. At the frozen sizes it does not. The drawing keeps the 32 um
+metal 1 stub, the longest that fits before the rd trunk, and the
+untrimmed drop reads 0.8848 V at tt, 0.8789 V at ss_cold and 0.9054 V at
+ff_hot (extracted, capacitance only). The same bench on the schematic
+(``--schematic``), which has no wiring, reads 0.8898 V at tt, so the
+frozen sizes themselves sit 10 mV low and extraction adds 5 mV.
+
+Two runs on edited copies of the extracted netlist, not committed, show
+where the extracted offset comes from: without the capacitors of src_a
+and src_b the drop read 0.9027 V, and without those of rd 0.8780 V
+(full source bands, 14 um coupled stubs). The core's source-node wiring
+therefore costs about 22 mV, while the replica's own source-node load
+moves the drop by only about 0.2 mV per fF at these sizes, because it
+slows the falling edge, which lowers the replica's current, and the
+rising edge, which raises it, by similar amounts. The trim bench finds
+the code nearest 0.9 V at every corner, and the held drops after trim
+are 0.8990 V at tt, 0.9024 V at ss_cold and 0.9050 V at ff_hot in high
+mode.
 
 8. Sign-off result
 ==================
