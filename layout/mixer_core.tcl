@@ -392,8 +392,6 @@ foreach net {shield_a shield_b} {
     via1 $ring_left $y
 }
 
-# replica drain band
-
 # gate buses, each net once inner and once outer, joined at the left end
 set gate_bus_left [expr {$ring_left - 2.0}]
 set gate_bus_right [expr {$core_edge + 0.2}]
@@ -468,7 +466,6 @@ set switch_p_x     [expr {$switch_n_nf / 2.0 * [pitch $switch_n_l $switch_n_nf] 
                        $switch_p_nf / 2.0 * [pitch $switch_p_l $switch_p_nf] + 3.3}]
 set replica_n_x    [expr {$replica_x - 1.6}]
 set replica_p_x    [expr {$replica_x + 1.6}]
-set column_w       0.76
 
 # One strip's via column and metal 2 finger; half is 1 for the far half
 # and -1 for the near half, seen from the row.
@@ -480,7 +477,6 @@ proc strip_column {x y sign half w {finger_w 0.76}} {
 }
 
 set vss_strap {}
-set vdd_strap {}
 
 foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
     set y [expr {$sign * ($half_w + $collector_gap + $collector_h + $switch_n_w / 2.0 + 1.6)}]
@@ -535,7 +531,6 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
     rect metal3 [expr {$p_left - 0.5}] [expr {$y + $sign * 0.25}] \
         [expr {$p_right + 0.5}] $far_edge
     dict set vss_strap $sign [list $n_left $n_right $far_edge]
-    dict set vdd_strap $sign [list $p_left $p_right $far_edge]
 
     # substrate and well rings onto their straps
     set x [ring_x 0 $switch_n_l $switch_n_nf -1]
@@ -558,20 +553,17 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
             [finger_x $switch_p_x $switch_p_l $switch_p_nf 0] \
             [expr {$y + $end * $p_pad + 0.115}]
     }
-    set gate_x [expr {($n_right + $p_left) / 2.0}]
-    set drive_y [expr {$far_edge + $sign * 2.7}]
-    vwire metal1 $gate_x [expr {$y - $sign * $n_pad}] [expr {$drive_y + $sign * 0.2}] 0.3
-    via1 $gate_x $drive_y
-    pin $drive metal1 $gate_x $y
-
     # vss tie, drive line and vdd rail beyond the straps
     set tie_y [expr {$far_edge + $sign * 1.3}]
     set drive_line [expr {$far_edge + $sign * 2.7}]
     set vdd_y [expr {$far_edge + $sign * 4.6}]
+    set gate_x [expr {($n_right + $p_left) / 2.0}]
+    vwire metal1 $gate_x [expr {$y - $sign * $n_pad}] [expr {$drive_line + $sign * 0.2}] 0.3
+    via1 $gate_x $drive_line
+    pin $drive metal1 $gate_x $y
     vwire metal3 0 $far_edge [expr {$tie_y + $sign * 0.5}] 0.8
     via3 0 $tie_y 0.8 0.8
     hwire metal2 $gate_x [expr {$replica_p_x + 0.3}] $drive_line 0.4
-    via1 $gate_x $drive_line
     vwire metal3 [expr {($p_left + $p_right) / 2.0}] $far_edge [expr {$vdd_y - $sign * 0.5}] \
         [expr {$p_right - $p_left + 1.0}]
     via3 [expr {($p_left + $p_right) / 2.0}] $vdd_y [expr {$p_right - $p_left + 0.8}] 1.6
@@ -670,7 +662,7 @@ foreach {net sign band} {rsb 1 src_b rsa -1 src_a} {
 
 set vss_x    -40.0
 set vdd_x    [expr {$replica_x + 45.0}]
-set trunk_w  3.0
+set supply_w 3.0
 set rd_x     [expr {$replica_x + 40.0}]
 
 dict for {sign edges} $vss_far {
@@ -1264,13 +1256,13 @@ hwire metal4 [expr {$xb - 0.2}] $vdd_x $rcap_y 1.0
 
 set plane_left [expr {-$source_x - $source_half}]
 set plane_bottom [expr {$rcm_top - 1.0}]
-rect metal4 $plane_left $plane_bottom [expr {$vdd_x + $trunk_w / 2.0}] \
+rect metal4 $plane_left $plane_bottom [expr {$vdd_x + $supply_w / 2.0}] \
     [expr {[dict get $vdd_rail -1] + 1.0}]
 pin vdd metal4 -6.0 $rcm_top
 
 set top_edge [expr {[lindex [dict get $vss_far 1] 1] + 0.2}]
-vwire metal4 $vss_x $vss_rail $top_edge $trunk_w
-vwire metal4 $vdd_x $rcap_y [expr {[dict get $vdd_rail 1] + 1.0}] $trunk_w
+vwire metal4 $vss_x $vss_rail $top_edge $supply_w
+vwire metal4 $vdd_x $rcap_y [expr {[dict get $vdd_rail 1] + 1.0}] $supply_w
 pin vss metal4 $vss_x [expr {([lindex [dict get $vss_far -1] 0] + [lindex [dict get $vss_far -1] 1]) / 2.0}]
 
 # spurs to the mode inverter and the replica's held-on trim switch
