@@ -6,6 +6,10 @@
 * core's own finger. Its source-node load comes from the drawn wiring, so
 * the schematic, which has none of it, is not the sign-off view of this
 * cell.
+* The layout adds a metal 1 stub of known length on rsa and rsb, which
+* loads them against the core's source nodes, and a metal 1 ballast in
+* each switch's vss tie, which keeps the replica's series resistance at
+* sixteen times the core's; neither appears here.
 .subckt replica drv_p drv_n vb vbp vbn rdf vdd vss
 
 * R_CM x 8

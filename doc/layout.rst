@@ -9,8 +9,8 @@ bias. It is drawn by layout/mixer_core.tcl, which places the kit's Magic
 device generators by coordinates and joins them with straight wires. Every
 device size is a variable at the head of the script. ``make layout`` writes
 build/gds/mixer_core.gds, and ``make layout-png`` draws
-doc/mixer_core_layout.png from it. The cell measures 109 by 212 um
-(signoff reports AREA_FIGURE um2).
+doc/mixer_core_layout.png from it. The cell measures 111 by 212 um
+(signoff reports 23,541 um2).
 
 .. image:: mixer_core_layout.png
    :width: 300
@@ -394,10 +394,25 @@ mode.
 8. Sign-off result
 ==================
 
-``signoff run signoff/mixer_core.toml`` ended SIGNOFF PASS: zero DRC
-errors, an LVS match, extraction, a high-mode gain of 22.07 to 25.02 dB
-over the three corners (23.70 dB at tt) and the layout fault caught by
-LVS.
+``signoff run signoff/mixer_core.toml`` ended SIGNOFF PASS at the frozen
+core sizes: zero DRC errors, an LVS match, extraction, and the layout
+fault caught by LVS. The high-mode gain of the whole mixer with this cell
+extracted (capacitance only) is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - High-mode gain, at least 14 dB
+     - 26.79 dB
+     - 27.96 dB
+     - 25.14 dB
+
+The resistance record (``make rc``) was not run here.
 
 9. Departures from the plan
 ===========================
@@ -405,8 +420,13 @@ LVS.
 The drawing departs from the plan's floorplan in these points. The two
 switch inverters stand above and below the pair row rather than side by
 side beneath it, so that each source net leaves the row on its own side
-without crossing the other. The replica switches are tied to their own
-core switch's strap, one point on each, since the two switches are on
-opposite sides of the row. Each PMOS source is two rows of 12 fingers, since
-one row of 24 was wider than the block. The replica's drain filter stands
-at the right-hand edge, and the mode inverter beside the R_D switch.
+without crossing the other, and each replica switch is tied to its own
+core switch's strap, at one point on each. The replica's ties carry a
+metal 1 ballast, which the plan did not foresee, because the core
+switch's shared strips give it less contact resistance per finger than a
+single finger has. The source-node stub is a metal 1 plate, since a
+metal 3 line moved the drop too little at the frozen sizes, and even so
+it does not null the drop (section 7). Each PMOS source is four rows of
+12 fingers, since one row of 48 was wider than the block. The replica's
+drain filter stands at the right-hand edge, and the mode inverter beside
+the R_D switch.
