@@ -411,10 +411,10 @@ after the LO chain changes below (power bench, extracted core).
    source nodes from 119 to 99 fF and gave 0.8833 V; a metal 1 stub 10 um
    wide and 20 to 34 um long gave 0.8830 to 0.8852 V. Cause: the core's
    source-node wiring costs about 22 mV (0.9027 V with its capacitors
-   removed from the extracted netlist), and at these sizes added load on
-   the replica's source nodes slows both of its edges, whose effects on
-   its current nearly cancel, so the stub moves the drop by only about
-   0.2 mV per fF. The frozen sizes also sit 10 mV low on the schematic
+   removed from the extracted netlist), while the stub moves the drop by
+   only 0.2 to 0.4 mV per fF, most likely because added load slows both
+   edges of the replica's source nodes, whose effects on its current
+   nearly cancel. The frozen sizes also sit 10 mV low on the schematic
    (0.8898 V). Not fixed in the layout: the drawing keeps the 32 um metal 1
    stub, with 0.8848 V at tt, 0.8789 V at ss_cold and 0.9054 V at ff_hot,
    and trimmed drops of 0.8990, 0.9024 and 0.9050 V. The replica switch

@@ -85,6 +85,7 @@ top and src_a at the bottom, and its strap leaves outwards. No source
 metal crosses another unit or an output band, so each output couples
 equally to both source nodes (22.1 fF from src_a to each output, mostly
 between the fingers' own strips).
+
 Both outputs leave the row at its left end and come down the axis of the
 load on metal 3 trunks 1.2 um wide, if_n crossing the if_p trunk once on a
 short metal 2 bridge.
@@ -175,7 +176,7 @@ feeder runs from each replica source strap at the height of the
 collectors to a metal 1 stub 10 um wide beside the pair row, over bare
 substrate, and the stub's length (``stub_length``) is the tuning element.
 The stub adds 0.36 fF per um, so a step of 0.8 um adds 0.3 fF. At the
-frozen core sizes it moves the untrimmed drop by only about 0.2 mV per fF,
+frozen core sizes it moves the untrimmed drop by only 0.2 to 0.4 mV per fF,
 and section 7 gives the nulling.
 
 4. Checks
@@ -384,9 +385,9 @@ where the extracted offset comes from: without the capacitors of src_a
 and src_b the drop read 0.9027 V, and without those of rd 0.8780 V
 (full source bands, 14 um coupled stubs). The core's source-node wiring
 therefore costs about 22 mV, while the replica's own source-node load
-moves the drop by only about 0.2 mV per fF at these sizes, because it
-slows the falling edge, which lowers the replica's current, and the
-rising edge, which raises it, by similar amounts. The trim bench finds
+moves the drop by only 0.2 to 0.4 mV per fF at these sizes, most likely
+because it slows both the falling edge, which lowers the replica's
+current, and the rising edge, which raises it. The trim bench finds
 the code nearest 0.9 V at every corner, and the held drops after trim
 are 0.8990 V at tt, 0.9024 V at ss_cold and 0.9050 V at ff_hot in high
 mode.
@@ -423,8 +424,8 @@ side beneath it, so that each source net leaves the row on its own side
 without crossing the other, and each replica switch is tied to its own
 core switch's strap, at one point on each. The replica's ties carry a
 metal 1 ballast, which the plan did not foresee, because the core
-switch's shared strips give it less contact resistance per finger than a
-single finger has. The source-node stub is a metal 1 plate, since a
+switch's shared strips give it fewer contacts per finger than the
+replica's single finger has. The source-node stub is a metal 1 plate, since a
 metal 3 line moved the drop too little at the frozen sizes, and even so
 it does not null the drop (section 7). Each PMOS source is four rows of
 12 fingers, since one row of 48 was wider than the block. The replica's
