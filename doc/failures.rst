@@ -422,3 +422,19 @@ after the LO chain changes below (power bench, extracted core).
    and is the lever that remains. At ss_cold the untrimmed drop is 21 mV
    from 0.9 V, outside the 20 mV that the start-up check allows at code
    1000.
+
+9.4 Start-up at ss_cold with the extracted core at the frozen sizes
+   The start-up bench at ss_cold printed no figure with mixer_core
+   extracted (signoff sim, run startup_ss_cold): the output common mode
+   ended 25 mV short of VDD - 0.9 V (0.8753 V of drop) and a source node
+   missed one of its levels in some LO period, both still off at the end
+   of the 4 us run. On the schematic the same corner settles in 2.11 us
+   with 0.8884 V of drop (run startup_ss_cold_schematic), while the
+   ss, 85 C and 1.62 V row fails on the schematic as well (0.8696 V, a
+   source node missing a level). Cause: the frozen sizes sit 10 to 30 mV
+   low at code 1000 at the slow corners, and the extracted source-node
+   wiring (99 fF per node, on top of the 18 um fingers' own junctions)
+   lowers the drop and slows the source nodes further. Not fixed in the
+   layout, whose source-node load is already down from 119 fF; the
+   replica switch width and the switch PMOS are the levers, both in the
+   netlists.

@@ -392,6 +392,12 @@ the code nearest 0.9 V at every corner, and the held drops after trim
 are 0.8990 V at tt, 0.9024 V at ss_cold and 0.9050 V at ff_hot in high
 mode.
 
+The start-up bench reads the output common mode at code 1000, and with
+mixer_core extracted it settles in 1.33 us at tt but prints no figure at
+ss_cold, where the drop ends at 0.8753 V and a source node misses a level
+(runs startup_tt and startup_ss_cold). The failure notes give the
+schematic's figures beside these.
+
 8. Sign-off result
 ==================
 
