@@ -14,17 +14,17 @@ set pair_fingers    8
 set switch_n_w      6
 set switch_n_l      0.15
 set switch_n_nf     6
-set switch_p_w      6
+set switch_p_w      7
 set switch_p_l      0.35
 set switch_p_nf     2
 set source_w        2
 set source_l        1
-set source_nf       12
+set source_nf       10
 set source_rows     4
 set rcm_w           1.41
 set rcm_l           5.6
 set rd_w            1.41
-set rd_l            1.53
+set rd_l            1.65
 set rd_switch_w     10
 set rd_switch_l     0.15
 set rd_switch_nf    9
@@ -41,9 +41,9 @@ set filter_size     22
 
 # replica half-branch
 set replica_n_w        2.37
-set replica_p_w        0.75
+set replica_p_w        0.96
 set replica_rcm_count  8
-set replica_source_nf  6
+set replica_source_nf  5
 set replica_trim_w     1
 set replica_filter_w   0.35
 set replica_filter_l   20
@@ -542,23 +542,25 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
     via1 $x [expr {$y + $sign * 1.5}] 0.26 0.5
     rect metal2 $p_right [expr {$y + $sign * 1.2}] [expr {$x + 0.13}] $far
 
-    # gate bars at both ends, joined between the devices
+    # gate bars at both ends, each run to a strap between the devices
     set n_pad [expr {$n_half + 0.275}]
     set p_pad [expr {$p_half + 0.32}]
+    set gate_x [expr {($n_right + $p_left) / 2.0}]
     foreach end {1 -1} {
         gate_bar 0 $y $switch_n_l $switch_n_nf [expr {$end * $n_pad}]
         gate_bar $switch_p_x $y $switch_p_l $switch_p_nf [expr {$end * $p_pad}]
-        rect metal1 [finger_x 0 $switch_n_l $switch_n_nf [expr {$switch_n_nf - 1}]] \
-            [expr {$y + $end * $n_pad - 0.115}] \
-            [finger_x $switch_p_x $switch_p_l $switch_p_nf 0] \
-            [expr {$y + $end * $p_pad + 0.115}]
+        hwire metal1 [finger_x 0 $switch_n_l $switch_n_nf [expr {$switch_n_nf - 1}]] \
+            [expr {$gate_x + 0.15}] [expr {$y + $end * $n_pad}] 0.23
+        hwire metal1 [expr {$gate_x - 0.15}] [finger_x $switch_p_x $switch_p_l $switch_p_nf 0] \
+            [expr {$y + $end * $p_pad}] 0.23
     }
+
     # vss tie, drive line and vdd rail beyond the straps
     set tie_y [expr {$far_edge + $sign * 1.3}]
     set drive_line [expr {$far_edge + $sign * 2.7}]
     set vdd_y [expr {$far_edge + $sign * 4.6}]
-    set gate_x [expr {($n_right + $p_left) / 2.0}]
-    vwire metal1 $gate_x [expr {$y - $sign * $n_pad}] [expr {$drive_line + $sign * 0.2}] 0.3
+    set pad [expr {max($n_pad, $p_pad) + 0.115}]
+    vwire metal1 $gate_x [expr {$y - $sign * $pad}] [expr {$drive_line + $sign * 0.2}] 0.3
     via1 $gate_x $drive_line
     pin $drive metal1 $gate_x $y
     vwire metal3 0 $far_edge [expr {$tie_y + $sign * 0.5}] 0.8
