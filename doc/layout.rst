@@ -32,7 +32,7 @@ top to bottom.
      - Contents
      - Matching
    * - switch B
-     - NMOS 6 x 6 / 0.15 um and PMOS 2 x 6 / 0.35 um, with the replica's
+     - NMOS 6 x 6 / 0.15 um and PMOS 2 x 7 / 0.35 um, with the replica's
        switches RNB and RPB at the right-hand end
      - mirror image of switch A about the pair row
    * - src_b collector
@@ -52,15 +52,15 @@ top to bottom.
      - as for src_b and switch B, with RNA and RPA
      - mirror images
    * - PMOS sources
-     - four rows of 12-finger 2 / 1 um devices per side, the replica's
-       6-finger device at the right, all under one metal 4 vdd plane
+     - four rows of 10-finger 2 / 1 um devices per side, the replica's
+       5-finger device at the right, all under one metal 4 vdd plane
      - left and right halves mirrored about the output axis
    * - R_CM row
      - dummy, replica string R1 to R4, R_CM of if_p, R_CM of if_n, R5 to
        R8, dummy, all 1.41 x 5.6 um
      - core and replica resistors in one array with dummy ends
    * - R_D row
-     - dummy, R_D halves (1.41 x 1.53 um), dummy, then the R_D switch and
+     - dummy, R_D halves (1.41 x 1.65 um), dummy, then the R_D switch and
        the mode inverter
      - halves mirrored
    * - trim sink
@@ -278,9 +278,9 @@ values. They are listed below.
 Cut counts follow the kit's cut rules in the same file (licon 0.17 um at
 0.17 um spacing, mcon 0.17 at 0.19, via 1 0.15 at 0.17, vias 2 and 3 0.2
 at 0.2). The currents are averages over a switch's conduction window at
-tt: 3.7 mA of device current (the R_CM and PMOS currents less the
+tt: 3.2 mA of device current (the R_CM and PMOS currents less the
 mid-scale sink) and about 2.3 mA to discharge the source node (0.48 pC in
-half a 2.4 GHz period), 6.0 mA in all for a core switch and 0.375 mA for
+half a 2.4 GHz period), 5.5 mA in all for a core switch and 0.344 mA for
 a replica switch. The paths in series between the pair
 fingers' sources and the vss tie point are given below, per switch. The
 pair fingers' own strips, contacts and vias are the same cell in core and
@@ -302,7 +302,7 @@ replica, so they scale exactly and are left out.
        cuts, 28 um of 0.8 um metal 4, 4 via 3 cuts
      - 3.34 ohm
      - 91.5 ohm
-     - 20.0, 34.3 mV
+     - 18.4, 31.5 mV
    * - source node, pair bridges to switch drain
      - core: 8 unit straps (8 via 2 cuts and 5.6 um of 1 um metal 3 each),
        the collector, 42 via 2 and 24 via 1 cuts, 3 drain strips (51
@@ -310,7 +310,7 @@ replica, so they scale exactly and are left out.
        1 via 2 and 2 via 1 cuts, 1 drain strip (7 licon, 6 mcon)
      - 4.51 ohm
      - 36.6 ohm
-     - 27.1, 13.7 mV
+     - 24.8, 12.6 mV
    * - vdd plane to the R_CM head
      - 15 via 1 cuts on each head, metal 2 head bar 1.8 um high, 116 via 2
        and 84 via 3 cuts onto the plane; R_CM of if_n is 4.1 um from the
@@ -319,20 +319,20 @@ replica, so they scale exactly and are left out.
      - 0.33 ohm
      - 0.32, 0.03 mV
 
-By hand, the replica's sources sit 0.9 mV above the core's (34.3 + 13.7
-against 20.0 + 27.1 mV), which misses the 0.5 mV aim but lies within the
+By hand, the replica's sources sit 0.9 mV above the core's (31.5 + 12.6
+against 18.4 + 24.8 mV), which misses the 0.5 mV aim but lies within the
 accuracy of the hand terms for the metal 1 strips and for how the current
 spreads along them. The R_CM heads differ by 0.29 mV, which enters the
 drop directly and is 0.02 mV when referred to the sources.
 
 The resistor network of the netlist that ``signoff extract sweeps/rc.toml
 mixer_core`` writes was also solved at DC with the same currents, and the
-ballast was set on it. There the core's switch sources sit 28.1 mV
-(switch A) and 39.2 mV (switch B) above the vss label and their pair
-fingers' sources 32.4 mV above the switch drains, against 41.1, 52.2 and
-19.5 mV in the replica, so the two paths differ by 0.01 mV (A) and
-0.03 mV (B). The metal part of the R_CM head paths differs by 0.38 mV,
-and the PMOS sources of core and replica sit within 0.10 mV of each
+ballast was set on it. There the core's switch sources sit 25.7 mV
+(switch A) and 29.9 mV (switch B) above the vss label and their pair
+fingers' sources 29.7 mV above the switch drains, against 37.6, 41.8 and
+17.8 mV in the replica, so the two paths differ by 0.01 mV (A) and
+0.04 mV (B). The metal part of the R_CM head paths differs by 0.38 mV,
+and the PMOS sources of core and replica sit within 0.05 mV of each
 other. Before the ballast the difference was 12.9 mV at the landed sizes,
 which the drop would have shown multiplied by about 13.
 
@@ -434,6 +434,6 @@ switch's shared strips give it fewer contacts per finger than the
 replica's single finger has. The source-node stub is a metal 1 plate, since a
 metal 3 line moved the drop too little at the frozen sizes, and even so
 it does not null the drop (section 7). Each PMOS source is four rows of
-12 fingers, since one row of 48 was wider than the block. The replica's
+10 fingers, since one row of 40 was wider than the block. The replica's
 drain filter stands at the right-hand edge, and the mode inverter beside
 the R_D switch.

@@ -60,7 +60,7 @@ set ballast_run     8.4
 # Length of the metal 1 stub on each replica source node, plate_w um wide,
 # which sets its load against the core's. It is nulled on the extracted
 # core at tt.
-set stub_length     32.0
+set stub_length     10.5
 set plate_w         10.0
 
 # ----------------------------------------------------------------------------
