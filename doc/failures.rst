@@ -416,28 +416,23 @@ after the LO chain changes below (power bench, extracted core).
    tie, 5 runs of 8.4 um at 0.14 um, which brings the difference to
    0.02 mV in the same solve.
 
-9.3 Untrimmed drop left 15 mV low at the frozen sizes
+9.3 Untrimmed drop 15 mV low at the first size freeze
    At the landed sizes a 26 um metal 3 stub on each replica source node
    nulled the untrimmed drop at 0.8997 V at tt (trim bench, mixer_core
    extracted; 0, 4 and 16 um gave 0.8929, 0.8937 and 0.8973 V). At the
-   frozen sizes (18 um fingers, twice the core current) the same drawing
-   read 0.8774 to 0.8795 V. Stubs run beside each other, so that rsa and
-   rsb couple as src_a and src_b do, gave 0.8808 V; replacing the
+   first freeze (18 um fingers, 48 load PMOS units per side) the same
+   drawing read 0.8774 to 0.8795 V. Stubs run beside each other, so that
+   rsa and rsb couple as src_a and src_b do, gave 0.8808 V; replacing the
    full-length source bands by short bridges of each unit took the core's
    source nodes from 119 to 99 fF and gave 0.8833 V; a metal 1 stub 10 um
    wide and 20 to 34 um long gave 0.8830 to 0.8852 V. Cause: the core's
-   source-node wiring costs about 22 mV (0.9027 V with its capacitors
-   removed from the extracted netlist), while the stub moves the drop by
-   only 0.2 to 0.4 mV per fF, most likely because added load slows both
-   edges of the replica's source nodes, whose effects on its current
-   nearly cancel. The frozen sizes also sit 10 mV low on the schematic
-   (0.8898 V). Not fixed in the layout: the drawing keeps the 32 um metal 1
-   stub, with 0.8848 V at tt, 0.8789 V at ss_cold and 0.9054 V at ff_hot,
-   and trimmed drops of 0.8990, 0.9024 and 0.9050 V. The replica switch
-   width in design/replica.spice moves the drop by about 20 mV per 0.1 um
-   and is the lever that remains. At ss_cold the untrimmed drop is 21 mV
-   from 0.9 V, outside the 20 mV that the start-up check allows at code
-   1000.
+   source-node wiring lowered the drop by about 22 mV (0.9027 V with its
+   capacitors removed from the extracted netlist), the stub moved it by
+   only 0.2 to 0.4 mV per fF at those sizes, and the sizes sat 10 mV low
+   on the schematic (0.8898 V). At the second freeze (40 units, a 7 um
+   switch PMOS) the stub moves the drop by about 2 mV per fF over its
+   first 12 um, and 10.5 um nulls it: 0.9005 V at tt, 0.8950 V at ss_cold
+   and 0.9150 V at ff_hot.
 
 9.4 Start-up at ss_cold with the extracted core at the frozen sizes
    The start-up bench at ss_cold printed no figure with mixer_core

@@ -176,8 +176,9 @@ feeder runs from each replica source strap at the height of the
 collectors to a metal 1 stub 10 um wide beside the pair row, over bare
 substrate, and the stub's length (``stub_length``) is the tuning element.
 The stub adds 0.36 fF per um, so a step of 0.8 um adds 0.3 fF. At the
-frozen core sizes it moves the untrimmed drop by only 0.2 to 0.4 mV per fF,
-and section 7 gives the nulling.
+core sizes drawn, the untrimmed drop rises by about 0.75 mV per um of
+stub over the first 12 um and 0.4 mV per um beyond, so a step moves it by
+about 0.6 mV. Section 7 gives the nulling.
 
 4. Checks
 =========
@@ -208,7 +209,7 @@ the replica moved into the cell.
      - Budget
      - Met
    * - src_a, src_b
-     - 99.2, 96.5 fF
+     - 99.6, 97.0 fF
      - 62.0, 61.4 fF
      - at most 25 fF, equal within 2 %
      - no (2.7 % apart)
@@ -218,22 +219,22 @@ the replica moved into the cell.
      - at most 25 fF, equal within 2 %
      - equal, not size
    * - drv_p, drv_n
-     - 12.9, 12.8 fF
+     - 13.1, 13.0 fF
      - 8.0, 8.0 fF
      - at most 15 fF
      - yes
    * - if_p, if_n
-     - 192.8, 193.2 fF
+     - 186.6, 187.1 fF
      - 121.8, 123.7 fF
      - at most 30 fF
      - no
    * - rsa, rsb (replica)
-     - 20.9, 21.1 fF
+     - 13.5, 13.6 fF
      -
      - set by the untrimmed drop
      -
 
-The landed layout had 9 um fingers, and the frozen core has 18 um fingers,
+The landed layout had 9 um fingers, and the core drawn now has 18 um fingers,
 whose strips couple 22 fF to each output and whose gates carry more
 wiring. The per-unit straps and the 3 um collectors were chosen for low
 resistance, and the source bridges replaced full-length source bands,
@@ -346,8 +347,11 @@ the nulling at every corner, and silicon will not exactly.
 
 The stub was set by the trim bench with mixer_core extracted
 (``signoff sim signoff/estuary_mixer.toml trim --corner tt --samples 0``),
-reading VDD - VCM at code 1000 (trim.cm_drop_untrimmed_v). Each run is
-listed below, with its output folder under build/try.
+reading VDD - VCM at code 1000 (trim.cm_drop_untrimmed_v). The core sizes
+were frozen twice while the layout was drawn, and each run is listed
+below with its output folder under build/try. The first freeze has
+48 load PMOS units per side, a six-finger replica PMOS and 6 / 0.35 um
+switch PMOS fingers; the second has 40 units, five fingers and 7 um.
 
 .. list-table::
    :header-rows: 1
@@ -359,44 +363,41 @@ listed below, with its output folder under build/try.
    * - landed sizes, metal 3 stub of 0, 4, 16, 26 um
      - 0.8929, 0.8937, 0.8973, 0.8997 V
      - trim_tt_stub0, _stub4, _stub16, _stub26
-   * - frozen sizes, full source bands, metal 3 stub of 6 and 26 um
+   * - first freeze, full source bands, metal 3 stub of 6 and 26 um
      - 0.8774, 0.8795 V
      - trim_tt_n_stub6, trim_tt_n_stub26
    * - as above, stubs run 14 um beside each other
      - 0.8808 V
      - trim_tt_c14_s0
-   * - source bridges, stubs beside each other for 14 and 24 um
+   * - first freeze, source bridges, stubs beside each other for 14 and
+       24 um
      - 0.8833, 0.8836 V
      - trim_tt_b_c14_s0, trim_tt_b_c24_s0
-   * - source bridges, metal 1 stub of 20, 32 and 34 um
+   * - first freeze, source bridges, metal 1 stub of 20, 32 and 34 um
      - 0.8830, 0.8848, 0.8852 V
      - trim_tt_p20, trim_tt_p32, trim_tt_p34
+   * - second freeze, metal 1 stub of 0, 12 and 32 um
+     - 0.8922, 0.9013, 0.9094 V
+     - trim_tt_f2_s0, trim_tt_f2_s12, trim_tt_f2
+   * - second freeze, metal 1 stub of 10.5 um
+     - 0.9005 V
+     - trim_tt_f2_s10p5
 
-At the landed sizes the stub nulled the drop at 0.8997 V with 26 um of
-metal 3. At the frozen sizes it does not. The drawing keeps the 32 um
-metal 1 stub, the longest that fits before the rd trunk, and the
-untrimmed drop reads 0.8848 V at tt, 0.8789 V at ss_cold and 0.9054 V at
-ff_hot (extracted, capacitance only). The same bench on the schematic
-(``--schematic``), which has no wiring, reads 0.8898 V at tt, so the
-frozen sizes themselves sit 10 mV low and extraction adds 5 mV.
+At the first freeze no stub nulled the drop (failure note 9.3). At the
+second, the 10.5 um metal 1 stub nulls it at tt, and the untrimmed drop
+reads 0.9005 V at tt, 0.8950 V at ss_cold and 0.9150 V at ff_hot (extracted,
+capacitance only). The held drops after trim are 0.8999 V at tt, 0.9079 V
+at ss_cold and 0.9038 V at ff_hot in high mode. The same bench on the
+schematic (``--schematic``), which has no wiring, reads 0.9010 V at tt.
 
-Two runs on edited copies of the extracted netlist, not committed, show
-where the extracted offset comes from: without the capacitors of src_a
-and src_b the drop read 0.9027 V, and without those of rd 0.8780 V
-(full source bands, 14 um coupled stubs). The core's source-node wiring
-therefore costs about 22 mV, while the replica's own source-node load
-moves the drop by only 0.2 to 0.4 mV per fF at these sizes, most likely
-because it slows both the falling edge, which lowers the replica's
-current, and the rising edge, which raises it. The trim bench finds
-the code nearest 0.9 V at every corner, and the held drops after trim
-are 0.8990 V at tt, 0.9024 V at ss_cold and 0.9050 V at ff_hot in high
-mode.
+Two runs on edited copies of the extracted netlist at the first freeze,
+not committed, show how the extracted loads act on the drop: without the
+capacitors of src_a and src_b it read 0.9027 V, and without those of rd
+0.8780 V, against 0.8808 V with both (full source bands, 14 um coupled
+stubs). The core's source-node wiring therefore lowers the drop by about
+22 mV, and the stub on the replica's source nodes is what restores it.
 
-The start-up bench reads the output common mode at code 1000, and with
-mixer_core extracted it settles in 1.33 us at tt but prints no figure at
-ss_cold, where the drop ends at 0.8753 V and a source node misses a level
-(runs startup_tt and startup_ss_cold). The failure notes give the
-schematic's figures beside these.
+STARTUP_NOTE
 
 8. Sign-off result
 ==================
