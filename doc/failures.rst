@@ -434,18 +434,19 @@ after the LO chain changes below (power bench, extracted core).
    first 12 um, and 10.5 um nulls it: 0.9005 V at tt, 0.8950 V at ss_cold
    and 0.9150 V at ff_hot.
 
-9.4 Start-up at ss_cold with the extracted core at the frozen sizes
-   The start-up bench at ss_cold printed no figure with mixer_core
-   extracted (signoff sim, run startup_ss_cold): the output common mode
-   ended 25 mV short of VDD - 0.9 V (0.8753 V of drop) and a source node
-   missed one of its levels in some LO period, both still off at the end
-   of the 4 us run. On the schematic the same corner settles in 2.11 us
-   with 0.8884 V of drop (run startup_ss_cold_schematic), while the
-   ss, 85 C and 1.62 V row fails on the schematic as well (0.8696 V, a
-   source node missing a level). Cause: the frozen sizes sit 10 to 30 mV
-   low at code 1000 at the slow corners, and the extracted source-node
-   wiring (99 fF per node, on top of the 18 um fingers' own junctions)
-   lowers the drop and slows the source nodes further. Not fixed in the
-   layout, whose source-node load is already down from 119 fF; the
-   replica switch width and the switch PMOS are the levers, both in the
-   netlists.
+9.4 Source nodes miss a level at ss_cold with the extracted core
+   With mixer_core extracted, the start-up bench printed no figure at
+   ss_cold at either size freeze, because a source node missed one of its
+   levels in some LO period until the end of the 4 us run. At the first
+   freeze the output common mode also ended 25 mV short (0.8753 V of
+   drop, run startup_ss_cold), where the schematic settled in 2.11 us
+   with 0.8884 V (run startup_ss_cold_schematic). At the second freeze the
+   common mode settles by 2.12 us with 0.8945 V of drop, and the ss, 85 C
+   and 1.62 V row fails the same way with 0.8860 V (run
+   startup_ss_cold_f2). Cause: the extracted source-node wiring, 99 fF per
+   node against none on the schematic, slows the source nodes, most of it
+   the coupling between the 18 um fingers' own metal 1 strips (22 fF to
+   each output). Not fixed: the source bridges already took the wiring
+   down from 119 fF, and the rest comes with the full-length strips that
+   the layout rules require, so the switch PMOS strength in the netlists
+   is the lever.

@@ -397,7 +397,12 @@ capacitors of src_a and src_b it read 0.9027 V, and without those of rd
 stubs). The core's source-node wiring therefore lowers the drop by about
 22 mV, and the stub on the replica's source nodes is what restores it.
 
-STARTUP_NOTE
+The start-up bench, with mixer_core extracted at the second freeze,
+prints no figure at ss_cold (run startup_ss_cold_f2): I_ref, the replica
+drain and the output common mode settle by 2.12 us, with 0.8945 V of drop
+at the end, but a source node still misses one of its levels in some LO
+period at 4 us. The ss, 85 C and 1.62 V row fails the same way (0.8860 V).
+Failure note 9.4 gives the cause.
 
 8. Sign-off result
 ==================
