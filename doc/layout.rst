@@ -10,7 +10,7 @@ device generators by coordinates and joins them with straight wires. Every
 device size is a variable at the head of the script. ``make layout`` writes
 build/gds/mixer_core.gds, and ``make layout-png`` draws
 doc/mixer_core_layout.png from it. The cell measures 111 by 212 um
-(signoff reports 23,541 um2).
+(signoff reports 23,554 um2).
 
 .. image:: mixer_core_layout.png
    :width: 300
@@ -168,8 +168,9 @@ The tie holds a metal 1 ballast of 5 runs of 8.4 um at 0.14 um (about
 39 ohm). The core switch shares each inner source and drain strip between
 two fingers, while the replica's single finger has a full contact row on
 each side, so without it the replica's switch path would carry only about
-three quarters of sixteen times the core's series resistance. The ballast length was
-set on the network of the resistance-extracted netlist (section 6).
+three quarters of sixteen times the core's series resistance. The ballast
+length was set on the network of the resistance-extracted netlist
+(section 6).
 
 The replica's source-node load comes from drawn geometry. A metal 3
 feeder runs from each replica source strap at the height of the
@@ -407,8 +408,8 @@ Failure note 9.4 gives the cause.
 8. Sign-off result
 ==================
 
-``signoff run signoff/mixer_core.toml`` ended SIGNOFF PASS at the frozen
-core sizes: zero DRC errors, an LVS match, extraction, and the layout
+``signoff run signoff/mixer_core.toml`` ended SIGNOFF PASS at the second
+size freeze: zero DRC errors, an LVS match, extraction, and the layout
 fault caught by LVS. The high-mode gain of the whole mixer with this cell
 extracted (capacitance only) is given below.
 
@@ -421,9 +422,9 @@ extracted (capacitance only) is given below.
      - ss_cold
      - ff_hot
    * - High-mode gain, at least 14 dB
-     - 26.79 dB
-     - 27.96 dB
-     - 25.14 dB
+     - 26.65 dB
+     - 27.83 dB
+     - 25.01 dB
 
 The resistance record (``make rc``) was not run here.
 
