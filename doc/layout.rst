@@ -438,9 +438,9 @@ without crossing the other, and each replica switch is tied to its own
 core switch's strap, at one point on each. The replica's ties carry a
 metal 1 ballast, which the plan did not foresee, because the core
 switch's shared strips give it fewer contacts per finger than the
-replica's single finger has. The source-node stub is a metal 1 plate, since a
-metal 3 line moved the drop too little at the frozen sizes, and even so
-it does not null the drop (section 7). Each PMOS source is four rows of
+replica's single finger has. The source-node stub is a metal 1 plate,
+since a metal 3 line moved the drop too little at the first size freeze
+(section 7). Each PMOS source is four rows of
 10 fingers, since one row of 40 was wider than the block. The replica's
 drain filter stands at the right-hand edge, and the mode inverter beside
 the R_D switch.
