@@ -437,3 +437,70 @@ after the LO chain changes below (power bench, extracted core).
    frequency is a parameter of its own, and a test runs the deck's Fourier
    section on a known IF. The record now gives IM3 slopes of 2.94 and 2.95
    and an IIP3 of 0.18 dBm per tone, 1.56 dB under the model's 1.74 dBm.
+
+9. Layout
+=========
+
+9.1 A single-via vss return under the switches
+   With mixer_core extracted with resistance as well (parasitics "rc",
+   outside CI), the drop at code 1000 read 0.608 V at tt against 0.899 V
+   with capacitance only, the high-mode gain 21.28 dB and the step
+   3.69 dB. The core switches' sources sat 22 to 27 ohm from the vss
+   label and the R_CM heads 16 to 32 ohm from the vdd label. Cause: each
+   switch strip met a 1 um metal 2 vss band through one via, the band met
+   the rail through one contact, local interconnect carried current in
+   places, and the replica on the schematic saw none of it, so the whole
+   source drop reached the output common mode multiplied by about 13. Fix:
+   the replica moved into the cell beside the pairs, every current-carrying
+   strip has full contact rows and a full-length via column, the supplies
+   run on metal 4 with via arrays, and each replica switch is tied to its
+   core switch's strap at one point (doc/layout.rst, sections 3 and 6).
+
+9.2 The replica's switch path short of sixteen times the core's
+   The first redraw matched every metal path, but a DC solve of the
+   resistance-extracted netlist put the replica's sources 12.9 mV below
+   the core's at the conduction-window currents (4.1 mA per core switch),
+   which the drop would show multiplied by about 13. Cause: the core
+   switch shares each inner strip between two fingers, so it has fewer
+   contacts per unit of current than the replica's single finger with a
+   full contact row on each side. Trimming the replica's contact rows was
+   tried first and rejected: at 55 to 95 % cover the extracted difference
+   jumped between -18 and +7 mV as the contact count changed, and it broke
+   the rule of full contact rows. Fix: a metal 1 ballast in each replica
+   tie, 5 runs of 8.4 um at 0.14 um, which brings the difference to
+   0.02 mV in the same solve.
+
+9.3 Untrimmed drop 15 mV low at the first size freeze
+   At the landed sizes a 26 um metal 3 stub on each replica source node
+   nulled the untrimmed drop at 0.8997 V at tt (trim bench, mixer_core
+   extracted; 0, 4 and 16 um gave 0.8929, 0.8937 and 0.8973 V). At the
+   first freeze (18 um fingers, 48 load PMOS units per side) the same
+   drawing read 0.8774 to 0.8795 V. Stubs run beside each other, so that
+   rsa and rsb couple as src_a and src_b do, gave 0.8808 V; replacing the
+   full-length source bands by short bridges of each unit took the core's
+   source nodes from 119 to 99 fF and gave 0.8833 V; a metal 1 stub 10 um
+   wide and 20 to 34 um long gave 0.8830 to 0.8852 V. Cause: the core's
+   source-node wiring lowered the drop by about 22 mV (0.9027 V with its
+   capacitors removed from the extracted netlist), the stub moved it by
+   only 0.2 to 0.4 mV per fF at those sizes, and the sizes sat 10 mV low
+   on the schematic (0.8898 V). At the second freeze (40 units, a 7 um
+   switch PMOS) the stub moves the drop by about 2 mV per fF over its
+   first 12 um, and 10.5 um nulls it: 0.9005 V at tt, 0.8950 V at ss_cold
+   and 0.9150 V at ff_hot.
+
+9.4 Source nodes miss a level at ss_cold with the extracted core
+   With mixer_core extracted, the start-up bench printed no figure at
+   ss_cold at either size freeze, because a source node missed one of its
+   levels in some LO period until the end of the 4 us run. At the first
+   freeze the output common mode also ended 25 mV short (0.8753 V of
+   drop, run startup_ss_cold), where the schematic settled in 2.11 us
+   with 0.8884 V (run startup_ss_cold_schematic). At the second freeze the
+   common mode settles by 2.12 us with 0.8945 V of drop, and the ss, 85 C
+   and 1.62 V row fails the same way with 0.8860 V (run
+   startup_ss_cold_f2). Cause: the extracted source-node wiring, 99 fF per
+   node against none on the schematic, slows the source nodes, most of it
+   the coupling between the 18 um fingers' own metal 1 strips (22 fF to
+   each output). Not fixed: the source bridges already took the wiring
+   down from 119 fF, and the rest comes with the full-length strips that
+   the layout rules require, so the switch PMOS strength in the netlists
+   is the lever.

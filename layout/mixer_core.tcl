@@ -1,28 +1,30 @@
 # ============================================================================
-# mixer_core.tcl -- Magic layout of the mixer core and load
+# mixer_core.tcl -- Magic layout of the mixer core, load and replica
 # ============================================================================
 
 # ----------------------------------------------------------------------------
 # Device sizes
 # ----------------------------------------------------------------------------
 # Widths are per finger, where the netlists give totals. Each PMOS source
-# is drawn as two devices of source_nf fingers.
+# is drawn as source_rows devices of source_nf fingers, source_rows even.
 
-set pair_w          9
+set pair_w          18
 set pair_l          0.25
+set pair_fingers    8
 set switch_n_w      6
 set switch_n_l      0.15
 set switch_n_nf     6
-set switch_p_w      6
+set switch_p_w      7
 set switch_p_l      0.35
 set switch_p_nf     2
 set source_w        2
 set source_l        1
-set source_nf       12
+set source_nf       10
+set source_rows     4
 set rcm_w           1.41
 set rcm_l           5.6
 set rd_w            1.41
-set rd_l            2.05
+set rd_l            1.65
 set rd_switch_w     10
 set rd_switch_l     0.15
 set rd_switch_nf    9
@@ -31,11 +33,35 @@ set mode_p_w        1
 set mode_l          0.15
 set sink_w          2
 set sink_l          1
+set sink_res_w      0.69
+set sink_res_l      32
 set trim_l          0.15
 set trim_switch_w   {1 1 2 4}
-set trim_res_w      {0.69 1.41 2.85 5.73}
-set trim_res_l      {32 32.6 33.0 33.1}
 set filter_size     22
+
+# replica half-branch
+set replica_n_w        2.37
+set replica_p_w        0.96
+set replica_rcm_count  8
+set replica_source_nf  5
+set replica_trim_w     1
+set replica_filter_w   0.35
+set replica_filter_l   20
+set replica_cap_size   5
+
+# Metal 1 ballast in each replica switch's vss tie, ballast_runs runs of
+# ballast_run um at 0.14 um. The core switch shares each inner strip
+# between two fingers, so its contact and strip resistance per unit of
+# current is higher than the replica's single finger with full contact
+# rows. The ballast restores sixteen times the core's series resistance.
+set ballast_runs    5
+set ballast_run     8.4
+
+# Length of the metal 1 stub on each replica source node, plate_w um wide,
+# which sets its load against the core's. It is nulled on the extracted
+# core at tt.
+set stub_length     10.5
+set plate_w         10.0
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -98,6 +124,17 @@ proc via3 {x y {width 0.32} {height 0.32}} {
     sky130::via3_draw
 }
 
+proc via4 {x y {width 1.18} {height 1.18}} {
+    centred $x $y $width $height
+    sky130::via4_draw
+}
+
+# via array filling a rectangle, type one of via1 via2 via3
+proc via_rect {type x1 y1 x2 y2} {
+    box_at $x1 $y1 $x2 $y2
+    sky130::${type}_draw
+}
+
 proc stack12 {x y {width 0.3} {height 0.3}} {
     via1 $x $y $width $height
     via2 $x $y [expr {max($width, 0.3)}] [expr {max($height, 0.3)}]
@@ -108,9 +145,27 @@ proc stack23 {x y {width 0.4} {height 0.4}} {
     via3 $x $y $width $height
 }
 
+proc stack13 {x y {width 0.4} {height 0.4}} {
+    via1 $x $y $width $height
+    stack23 $x $y $width $height
+}
+
 proc pin {net layer x y} {
     centred $x $y 0.1 0.1
     label $net c $layer
+}
+
+# substrate ring around a group of devices, centred on x y
+proc ring {x y width height} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    sky130::guard_ring $width $height \
+        [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc \
+            sub_type psub full_metal 1}]
+}
+
+# one contact from a ring's local interconnect up to metal 1
+proc ring_tap {x y {width 0.17} {height 0.6}} {
+    mcon $x $y $width $height
 }
 
 # ----------------------------------------------------------------------------
@@ -161,11 +216,24 @@ proc ring_x {xc l nf side} {
     return [expr {$xc + $side * ($nf / 2.0 * [pitch $l $nf] + 0.57)}]
 }
 
-set res_type {0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+# metal 1 bar over the gate contacts of every finger at one end
+proc gate_bar {xc y l nf pad} {
+    set half [expr {[pad_width $l] / 2.0}]
+    rect metal1 [expr {[finger_x $xc $l $nf 0] - $half}] [expr {$y + $pad - 0.115}] \
+        [expr {[finger_x $xc $l $nf [expr {$nf - 1}]] + $half}] [expr {$y + $pad + 0.115}]
+}
+
+set res_type {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
 
 proc resistor {name w l} {
     global res_type
-    device $name sky130_fd_pr__res_high_po_[dict get $res_type $w] [list w $w l $l]
+    device $name sky130_fd_pr__res_high_po_[dict get $res_type $w] \
+        [list w $w l $l guard 0]
+}
+
+# half length of a resistor cell, to its end contact centre
+proc res_end {l} {
+    return [expr {$l / 2.0 + 1.0}]
 }
 
 # ============================================================================
@@ -178,43 +246,69 @@ units internal
 snap internal
 
 # ----------------------------------------------------------------------------
-# Row 2: pairs A and B
+# Row 2: pairs A and B and the replica unit
 # ----------------------------------------------------------------------------
-# Units of two fingers with the drain in the middle. Gates are contacted at
-# both ends, so the generator's interleaved contacts are turned off.
+# Units of two fingers around a shared drain, two dummy units at each end.
+# The replica unit is the same cell, one finger on each replica source
+# node, beyond the right-hand dummies. Gates are contacted at both ends, so
+# the generator's interleaved contacts are turned off.
 
 device pair_unit sky130_fd_pr__nfet_01v8_lvt \
     [list w $pair_w l $pair_l nf 2 guard 0 min_allc 0]
 
+set pattern     {A1 B1 B2 A2 A2 B2 B1 A1}
+set core_order  {}
+for {set i 0} {$i < $pair_fingers / 4} {incr i} {
+    set core_order [concat $core_order $pattern]
+}
+set unit_order  [concat {dummy dummy} $core_order {dummy dummy replica dummy}]
+set core_units  [expr {[llength $core_order] + 4}]
 set unit_pitch  2.2
-set unit_order  {dummy A1 B1 B2 A2 A2 B2 B1 A1 A1 B1 B2 A2 A2 B2 B1 A1 dummy}
-set unit_gate   {A1 gate_p A2 gate_n B1 gate_n B2 gate_p}
+set unit_gate   {A1 gate_p A2 gate_n B1 gate_n B2 gate_p replica vb}
 set unit_drain  {A1 if_p A2 if_n B1 if_p B2 if_n}
 set unit_source {A1 src_a A2 src_a B1 src_b B2 src_b}
 
 set half_w   [expr {$pair_w / 2.0}]
 set pad_y    [expr {$half_w + 0.275}]
 set strip_dx [pitch $pair_l 2]
-set units    [llength $unit_order]
 
-set band_y  {if_p 3.4 src_a 1.2 src_b -1.2 if_n -3.4}
-set band_h  0.8
-set gate_y  {top {gate_p 6.4 gate_n 7.9} bottom {gate_n -6.4 gate_p -7.9}}
+# bands over the fingers: each unit's sources meet on a short bridge of
+# its own at the outer ends of the strips, so no source metal crosses
+# another unit, and the output bands run the whole row between vss shields
+set source_h 2.0
+set source_c [expr {$half_w - 0.1 - $source_h / 2.0}]
+set band_y   [dict create src_b $source_c shield_b 1.8 if_p 0.8 \
+                  if_n -0.8 shield_a -1.8 src_a [expr {-$source_c}]]
+set band_h   [dict create src_b $source_h shield_b 0.4 if_p 0.8 if_n 0.8 \
+                  shield_a 0.4 src_a $source_h]
+set gate_y   [dict create top [dict create gate_p [expr {$half_w + 1.9}] \
+                  gate_n [expr {$half_w + 3.4}]] \
+                  bottom [dict create gate_n [expr {-$half_w - 1.9}] \
+                  gate_p [expr {-$half_w - 3.4}]]]
 
-set last_unit [expr {($units - 1) / 2.0 * $unit_pitch}]
-set ring_half_x [expr {$last_unit + $strip_dx + 0.57}]
+proc unit_x {index} {
+    global unit_pitch core_units
+    return [expr {($index - ($core_units - 1) / 2.0) * $unit_pitch}]
+}
+
+set units       [llength $unit_order]
+set left_unit   [unit_x 0]
+set right_unit  [unit_x [expr {$units - 1}]]
+set core_edge   [expr {[unit_x [expr {$core_units - 3}]] + $strip_dx + 0.4}]
+set ring_left   [expr {$left_unit - $strip_dx - 0.57}]
+set ring_right  [expr {$right_unit + $strip_dx + 0.57}]
 set ring_half_y [expr {$half_w + 0.785}]
-set band_half_x [expr {$last_unit - $unit_pitch + $strip_dx + 0.26}]
+set replica_x   [unit_x [expr {$units - 2}]]
 
-# substrate ring
-box values 0 0 0 0
-sky130::guard_ring [expr {2 * $ring_half_x}] [expr {2 * $ring_half_y}] \
-    [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc \
-        sub_type psub full_metal 1}]
+ring [expr {($ring_left + $ring_right) / 2.0}] 0 \
+    [expr {$ring_right - $ring_left}] [expr {2 * $ring_half_y}]
+
+set strap_w     1.0
+set strap_x     {src_a {} src_b {}}
 
 for {set index 0} {$index < $units} {incr index} {
     set device [lindex $unit_order $index]
-    set x [expr {($index - ($units - 1) / 2.0) * $unit_pitch}]
+    set x [unit_x $index]
     place pair_unit $x 0
 
     # gate pads joined at each end
@@ -224,15 +318,22 @@ for {set index 0} {$index < $units} {incr index} {
             [expr {$x + 0.415}] [expr {$y + 0.115}]
     }
 
+    # dummies: gate and strips on vss through the shields
     if {$device == "dummy"} {
         foreach end {1 -1} {
             rect metal1 [expr {$x - 0.655}] [expr {$end * ($half_w - 0.1)}] \
                 [expr {$x + 0.655}] [expr {$end * ($pad_y + 0.115)}]
         }
-        set side [expr {$x < 0 ? -1 : 1}]
-        mcon [expr {$side * $ring_half_x}] 0 0.17 0.6
-        rect metal1 [expr {$side * ($ring_half_x + 0.1)}] -0.3 \
-            [expr {$x - $side * 0.655}] 0.3
+        if {$index == $units - 1} {
+            ring_tap $ring_right 0
+            rect metal1 [expr {$ring_right + 0.1}] -0.3 [expr {$x + 0.655}] 0.3
+        } else {
+            foreach j {-1 0 1} {
+                foreach shield {shield_a shield_b} {
+                    via1 [expr {$x + $j * $strip_dx}] [dict get $band_y $shield]
+                }
+            }
+        }
         continue
     }
 
@@ -240,497 +341,964 @@ for {set index 0} {$index < $units} {incr index} {
     set gate [dict get $unit_gate $device]
     foreach end {top bottom} {
         set sign [expr {$end == "top" ? 1 : -1}]
-        set bus [dict get [dict get $gate_y $end] $gate]
+        if {$device == "replica"} {
+            set bus [dict get [dict get $gate_y $end] gate_p]
+        } else {
+            set bus [dict get [dict get $gate_y $end] $gate]
+        }
         vwire metal1 $x [expr {$sign * ($pad_y - 0.115)}] \
             [expr {$bus + $sign * 0.18}] 0.3
         via1 $x $bus
     }
 
-    # drain and sources onto their bands
+    if {$device == "replica"} {
+        via1 $x [dict get $band_y if_p] 0.26 0.6
+        foreach {side net band} {-1 rsa src_a 1 rsb src_b} {
+            set xs [expr {$x + $side * $strip_dx}]
+            set y [dict get $band_y $band]
+            via1 $xs $y 0.26 [expr {[dict get $band_h $band] - 0.1}]
+            via2 $xs $y 0.4 [expr {[dict get $band_h $band] - 0.2}]
+        }
+        continue
+    }
+
+    # drain onto its output band, both sources onto a bridge of the
+    # unit's own and a metal 3 strap from the unit's centre
     set drain [dict get $unit_drain $device]
     set source [dict get $unit_source $device]
-    via1 $x [dict get $band_y $drain] 0.26 0.5
+    via1 $x [dict get $band_y $drain] 0.26 0.6
+    set y [dict get $band_y $source]
+    set h [dict get $band_h $source]
     foreach side {-1 1} {
-        via1 [expr {$x + $side * $strip_dx}] [dict get $band_y $source] 0.26 0.5
+        via1 [expr {$x + $side * $strip_dx}] $y 0.26 [expr {$h - 0.1}]
     }
+    hwire metal2 [expr {$x - $strip_dx - 0.13}] [expr {$x + $strip_dx + 0.13}] $y $h
+    via2 $x $y 0.8 [expr {$h - 0.2}]
+    dict lappend strap_x $source $x
 }
 
-foreach {net y} $band_y {
-    hwire metal2 [expr {-$band_half_x}] $band_half_x $y $band_h
-}
-
-# gate buses, each net once inner and once outer
-set gate_bus_x 22.4
-foreach end {top bottom} {
-    foreach {net y} [dict get $gate_y $end] {
-        hwire metal2 [expr {-$gate_bus_x}] $gate_bus_x $y 0.6
-    }
-}
-foreach side {-1 1} {
-    set x [expr {$side * 21.0}]
-    vwire metal3 $x -7.9 6.4 0.6
-    via2 $x 6.4
-    via2 $x -7.9
-    set x [expr {$side * 22.0}]
-    vwire metal3 $x -6.4 7.9 0.6
-    via2 $x 7.9
-    via2 $x -6.4
-}
-pin gate_p metal2 0 6.4
-pin gate_n metal2 0 7.9
-
-# ----------------------------------------------------------------------------
-# Source and output straps
-# ----------------------------------------------------------------------------
-# Every strap starts at the top of the src_a band, so src_a and src_b carry
-# equal lengths of metal 3 over the pair.
-
-set switch_y     -14.0
-set strap_w      1.6
-set strap_x      {6.6 13.2}
-set trunk_x      4.4
-set trunk_w      1.2
-
-foreach {net side} {src_a -1 src_b 1} {
-    foreach offset $strap_x {
-        set x [expr {$side * $offset}]
-        vwire metal3 $x 2.0 [expr {$switch_y + 0.6}] $strap_w
-        via2 $x [dict get $band_y $net] 1.2 0.6
-        via2 $x [expr {$switch_y + 1.6}] 1.2 1.2
-    }
-    pin $net metal3 [expr {$side * 13.2}] 0
-}
-
-foreach {net side line} {if_p -1 -47.5 if_n 1 -48.5} {
-    set x [expr {$side * $trunk_x}]
-    vwire metal3 $x 4.2 [expr {$line - 0.3}] $trunk_w
+# output bands, carried out past the left end of the ring
+set if_exit    [dict create if_p [expr {$ring_left - 3.2}] if_n [expr {$ring_left - 4.8}]]
+foreach net {if_p if_n} {
+    set x [dict get $if_exit $net]
+    hwire metal2 [expr {$x - 0.5}] $core_edge [dict get $band_y $net] [dict get $band_h $net]
     via2 $x [dict get $band_y $net] 0.8 0.6
-    pin $net metal3 $x -6.0
+}
+set shield_right [expr {[unit_x [expr {$core_units - 1}]] + $strip_dx + 0.2}]
+foreach net {shield_a shield_b} {
+    set y [dict get $band_y $net]
+    hwire metal2 [expr {$ring_left - 0.2}] $shield_right $y [dict get $band_h $net]
+    ring_tap $ring_left $y 0.17 0.17
+    via1 $ring_left $y
 }
 
-# ----------------------------------------------------------------------------
-# Supply trunks
-# ----------------------------------------------------------------------------
-
-set vss_x   30.5
-set vdd_x   33.0
-set trunk_top    -9.0
-foreach side {-1 1} {
-    vwire metal4 [expr {$side * $vss_x}] $trunk_top -129.4 2.0
-    vwire metal4 [expr {$side * $vdd_x}] $trunk_top -44.0 2.0
+# gate buses, each net once inner and once outer, joined at the left end
+set gate_bus_left [expr {$ring_left - 2.0}]
+set gate_bus_right [expr {$core_edge + 0.2}]
+foreach end {top bottom} {
+    dict for {net y} [dict get $gate_y $end] {
+        hwire metal2 $gate_bus_left $gate_bus_right $y 0.6
+    }
 }
-pin vss metal4 [expr {-$vss_x}] -60
-pin vdd metal4 [expr {-$vdd_x}] -30
-
-proc to_trunk {x y {height 0.8}} {
-    stack23 $x $y 1.2 $height
+foreach {x net} [list [expr {$ring_left - 1.0}] gate_p [expr {$ring_left - 1.8}] gate_n] {
+    set top [dict get [dict get $gate_y top] $net]
+    set bottom [dict get [dict get $gate_y bottom] $net]
+    vwire metal3 $x $bottom $top 0.5
+    via2 $x $top
+    via2 $x $bottom
 }
+pin gate_p metal2 0 [dict get [dict get $gate_y top] gate_p]
+pin gate_n metal2 0 [dict get [dict get $gate_y top] gate_n]
+
+# replica gate bus
+foreach end {top bottom} {
+    set y [dict get [dict get $gate_y $end] gate_p]
+    hwire metal2 [expr {$replica_x - 0.5}] [expr {$ring_right + 1.5}] $y 0.6
+}
+set x [expr {$ring_right + 1.2}]
+set top [dict get [dict get $gate_y top] gate_p]
+set bottom [dict get [dict get $gate_y bottom] gate_p]
+vwire metal3 $x $bottom $top 0.5
+via2 $x $top
+via2 $x $bottom
+pin vb metal3 $x 3.0
 
 # ----------------------------------------------------------------------------
-# Row 3: source switch inverters, mirrored
+# Collectors and source straps
 # ----------------------------------------------------------------------------
+# Each unit drops its own strap to a wide metal 3 collector, src_b above
+# the row and src_a below, so no source strap crosses an output band.
+
+set collector_gap   4.5
+set collector_h     3.0
+set collector_half  [expr {[lindex [lsort -real [dict get $strap_x src_a]] end] + 1.0}]
+set collector_y     {}
+
+foreach {net sign} {src_b 1 src_a -1} {
+    set inner [expr {$sign * ($half_w + $collector_gap)}]
+    set outer [expr {$sign * ($half_w + $collector_gap + $collector_h)}]
+    dict set collector_y $net $outer
+    rect metal3 [expr {-$collector_half}] $inner $collector_half $outer
+    foreach x [dict get $strap_x $net] {
+        vwire metal3 $x [dict get $band_y $net] $inner $strap_w
+    }
+}
+pin src_a metal3 0 [expr {[dict get $collector_y src_a] + 1.0}]
+pin src_b metal3 0 [expr {[dict get $collector_y src_b] - 1.0}]
+
+# ----------------------------------------------------------------------------
+# Row 3: source switch inverters, B above the row and A below
+# ----------------------------------------------------------------------------
+# Drains in the half nearest the row, sources in the far half, each strip
+# with a full-length via column onto a metal 2 finger. The far ends meet
+# on the vss strap, which is tapped at its centre for the replica.
 
 device switch_n sky130_fd_pr__nfet_01v8_lvt \
     [list w $switch_n_w l $switch_n_l nf $switch_n_nf]
 device switch_p sky130_fd_pr__pfet_01v8_lvt \
     [list w $switch_p_w l $switch_p_l nf $switch_p_nf]
+device replica_n sky130_fd_pr__nfet_01v8_lvt \
+    [list w $replica_n_w l $switch_n_l nf 1]
+device replica_p sky130_fd_pr__pfet_01v8_lvt \
+    [list w $replica_p_w l $switch_p_l nf 1]
 
-set y $switch_y
-foreach {side drive} {-1 drv_p 1 drv_n} {
-    set xn [expr {$side * 9.9}]
-    set xp [expr {$side * 15.8}]
-    place switch_n $xn $y
-    place switch_p $xp $y
+set switch_p_x     [expr {$switch_n_nf / 2.0 * [pitch $switch_n_l $switch_n_nf] + \
+                       $switch_p_nf / 2.0 * [pitch $switch_p_l $switch_p_nf] + 3.3}]
+set replica_n_x    [expr {$replica_x - 1.6}]
+set replica_p_x    [expr {$replica_x + 1.6}]
 
-    # src band over both drains
-    hwire metal2 [expr {$side * 5.7}] [expr {$side * 16.8}] [expr {$y + 1.6}] 2.0
-    for {set j 1} {$j < $switch_n_nf} {incr j 2} {
-        via1 [strip_x $xn $switch_n_l $switch_n_nf $j] [expr {$y + 1.6}] 0.26 1.6
+# One strip's via column and metal 2 finger; half is 1 for the far half
+# and -1 for the near half, seen from the row.
+proc strip_column {x y sign half w {finger_w 0.76}} {
+    set inner [expr {$y + $sign * $half * 0.15}]
+    set outer [expr {$y + $sign * $half * ($w / 2.0 - 0.15)}]
+    via1 $x [expr {($inner + $outer) / 2.0}] 0.26 [expr {abs($outer - $inner)}]
+    rect metal2 [expr {$x - $finger_w / 2.0}] $inner [expr {$x + $finger_w / 2.0}] $outer
+}
+
+set vss_strap {}
+
+foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
+    set y [expr {$sign * ($half_w + $collector_gap + $collector_h + $switch_n_w / 2.0 + 1.6)}]
+    set n_half [expr {$switch_n_w / 2.0}]
+    set p_half [expr {$switch_p_w / 2.0}]
+    set near [expr {$y - $sign * ($n_half + 0.9)}]
+    set far [expr {$y + $sign * ($n_half + 0.9)}]
+    set far_edge [expr {$y + $sign * ($n_half + 2.2)}]
+    place switch_n 0 $y
+    place switch_p $switch_p_x $y
+
+    # NMOS drains to the collector, sources to the vss strap
+    for {set j 0} {$j <= $switch_n_nf} {incr j} {
+        set x [strip_x 0 $switch_n_l $switch_n_nf $j]
+        if {$j % 2} {
+            strip_column $x $y $sign -1 $switch_n_w
+            rect metal2 [expr {$x - 0.38}] [expr {$y - $sign * 0.15}] [expr {$x + 0.38}] $near
+            via2 $x [expr {$y - $sign * ($n_half + 0.3) / 2.0}] 0.68 [expr {$n_half - 0.3}]
+        } else {
+            strip_column $x $y $sign 1 $switch_n_w
+            rect metal2 [expr {$x - 0.38}] [expr {$y + $sign * 0.15}] [expr {$x + 0.38}] $far_edge
+            via2 $x [expr {$y + $sign * ($n_half + 0.3) / 2.0}] 0.68 [expr {$n_half - 0.3}]
+        }
     }
-    via1 $xp [expr {$y + 1.6}] 0.26 1.6
+    set n_left [strip_x 0 $switch_n_l $switch_n_nf 0]
+    set n_right [strip_x 0 $switch_n_l $switch_n_nf $switch_n_nf]
+    rect metal2 [expr {$n_left - 0.38}] $far [expr {$n_right + 0.38}] $far_edge
 
-    # vdd band over the PMOS sources and well ring
-    hwire metal2 [expr {$side * 14.0}] [expr {$side * $vdd_x}] [expr {$y - 1.0}] 1.0
-    foreach j {0 2} {
-        via1 [strip_x $xp $switch_p_l $switch_p_nf $j] [expr {$y - 1.0}] 0.26 0.6
+    # PMOS drains to the collector, sources to the vdd strap
+    for {set j 0} {$j <= $switch_p_nf} {incr j} {
+        set x [strip_x $switch_p_x $switch_p_l $switch_p_nf $j]
+        if {$j % 2} {
+            strip_column $x $y $sign -1 $switch_p_w
+            via2 $x [expr {$y - $sign * ($p_half + 0.3) / 2.0}] 0.68 [expr {$p_half - 0.3}]
+        } else {
+            strip_column $x $y $sign 1 $switch_p_w
+            rect metal2 [expr {$x - 0.38}] [expr {$y + $sign * 0.15}] [expr {$x + 0.38}] $far_edge
+            via2 $x [expr {$y + $sign * ($p_half + 0.3) / 2.0}] 0.68 [expr {$p_half - 0.3}]
+        }
     }
-    foreach ring {-1 1} {
-        set x [ring_x $xp $switch_p_l $switch_p_nf $ring]
-        mcon $x [expr {$y - 1.0}] 0.17 0.8
-        via1 $x [expr {$y - 1.0}] 0.26 0.6
-    }
-    to_trunk [expr {$side * $vdd_x}] [expr {$y - 1.0}]
+    set p_left [strip_x $switch_p_x $switch_p_l $switch_p_nf 0]
+    set p_right [strip_x $switch_p_x $switch_p_l $switch_p_nf $switch_p_nf]
+    rect metal2 [expr {$p_left - 0.38}] $far [expr {$p_right + 0.38}] $far_edge
 
-    # vss band over the NMOS sources and substrate ring
-    hwire metal2 [expr {$side * 8.2}] [expr {$side * $vss_x}] [expr {$y - 2.4}] 1.0
-    for {set j 0} {$j <= $switch_n_nf} {incr j 2} {
-        via1 [strip_x $xn $switch_n_l $switch_n_nf $j] [expr {$y - 2.4}] 0.26 0.6
-    }
-    set x [ring_x $xn $switch_n_l $switch_n_nf $side]
-    mcon $x [expr {$y - 2.4}] 0.17 0.8
-    via1 $x [expr {$y - 2.4}] 0.26 0.6
-    to_trunk [expr {$side * $vss_x}] [expr {$y - 2.4}]
+    # collector over both near halves
+    rect metal3 [expr {-$collector_half}] [dict get $collector_y $net] \
+        [expr {$p_right + 0.5}] [expr {$y - $sign * 0.25}]
 
-    # gate bars, NMOS contacts alternate between the ends
-    set n_pad [expr {$switch_n_w / 2.0 + 0.275}]
-    set p_pad [expr {$switch_p_w / 2.0 + 0.32}]
-    set n_half [expr {[pad_width $switch_n_l] / 2.0}]
-    set p_half [expr {[pad_width $switch_p_l] / 2.0}]
-    set n_first [finger_x $xn $switch_n_l $switch_n_nf 0]
-    set n_last [finger_x $xn $switch_n_l $switch_n_nf [expr {$switch_n_nf - 1}]]
-    set n_second [finger_x $xn $switch_n_l $switch_n_nf 1]
-    set n_before [finger_x $xn $switch_n_l $switch_n_nf [expr {$switch_n_nf - 2}]]
-    rect metal1 [expr {min($n_second, $n_last) - $n_half}] [expr {$y + $n_pad - 0.115}] \
-        [expr {max($n_second, $n_last) + $n_half}] [expr {$y + $n_pad + 0.115}]
-    rect metal1 [expr {min($n_first, $n_before) - $n_half}] [expr {$y - $n_pad - 0.115}] \
-        [expr {max($n_first, $n_before) + $n_half}] [expr {$y - $n_pad + 0.115}]
-    set p_first [finger_x $xp $switch_p_l $switch_p_nf 0]
-    set p_last [finger_x $xp $switch_p_l $switch_p_nf [expr {$switch_p_nf - 1}]]
+    # vss and vdd straps over the far halves
+    rect metal3 [expr {$n_left - 0.5}] [expr {$y + $sign * 0.25}] \
+        [expr {$n_right + 0.5}] $far_edge
+    rect metal3 [expr {$p_left - 0.5}] [expr {$y + $sign * 0.25}] \
+        [expr {$p_right + 0.5}] $far_edge
+    dict set vss_strap $sign [list $n_left $n_right $far_edge]
+
+    # substrate and well rings onto their straps
+    set x [ring_x 0 $switch_n_l $switch_n_nf -1]
+    ring_tap $x [expr {$y + $sign * 1.5}]
+    via1 $x [expr {$y + $sign * 1.5}] 0.26 0.5
+    rect metal2 [expr {$x - 0.13}] [expr {$y + $sign * 1.2}] $n_left $far
+    set x [ring_x $switch_p_x $switch_p_l $switch_p_nf 1]
+    ring_tap $x [expr {$y + $sign * 1.5}]
+    via1 $x [expr {$y + $sign * 1.5}] 0.26 0.5
+    rect metal2 $p_right [expr {$y + $sign * 1.2}] [expr {$x + 0.13}] $far
+
+    # gate bars at both ends, each run to a strap between the devices
+    set n_pad [expr {$n_half + 0.275}]
+    set p_pad [expr {$p_half + 0.32}]
+    set gate_x [expr {($n_right + $p_left) / 2.0}]
     foreach end {1 -1} {
-        rect metal1 [expr {$p_first - $p_half}] [expr {$y + $end * $p_pad - 0.115}] \
-            [expr {$p_last + $p_half}] [expr {$y + $end * $p_pad + 0.115}]
+        gate_bar 0 $y $switch_n_l $switch_n_nf [expr {$end * $n_pad}]
+        gate_bar $switch_p_x $y $switch_p_l $switch_p_nf [expr {$end * $p_pad}]
+        hwire metal1 [finger_x 0 $switch_n_l $switch_n_nf [expr {$switch_n_nf - 1}]] \
+            [expr {$gate_x + 0.15}] [expr {$y + $end * $n_pad}] 0.23
+        hwire metal1 [expr {$gate_x - 0.15}] [finger_x $switch_p_x $switch_p_l $switch_p_nf 0] \
+            [expr {$y + $end * $p_pad}] 0.23
     }
 
-    # drive lines above and below, joined outside the PMOS
-    set top_line [expr {$y + 4.7}]
-    set bottom_line [expr {$y - 4.7}]
-    foreach line [list $top_line $bottom_line] {
-        hwire metal2 [expr {$side * 8.0}] [expr {$side * 18.6}] $line 0.5
+    # vss tie, drive line and vdd rail beyond the straps
+    set tie_y [expr {$far_edge + $sign * 1.3}]
+    set drive_line [expr {$far_edge + $sign * 2.7}]
+    set vdd_y [expr {$far_edge + $sign * 4.6}]
+    set pad [expr {max($n_pad, $p_pad) + 0.115}]
+    vwire metal1 $gate_x [expr {$y - $sign * $pad}] [expr {$drive_line + $sign * 0.2}] 0.3
+    via1 $gate_x $drive_line
+    pin $drive metal1 $gate_x $y
+    vwire metal3 0 $far_edge [expr {$tie_y + $sign * 0.5}] 0.8
+    via3 0 $tie_y 0.8 0.8
+    hwire metal2 $gate_x [expr {$replica_p_x + 0.3}] $drive_line 0.4
+    vwire metal3 [expr {($p_left + $p_right) / 2.0}] $far_edge [expr {$vdd_y - $sign * 0.5}] \
+        [expr {$p_right - $p_left + 1.0}]
+    via3 [expr {($p_left + $p_right) / 2.0}] $vdd_y [expr {$p_right - $p_left + 0.8}] 1.6
+    dict set vdd_rail $sign $vdd_y
+    dict set vss_far $sign [list $y $far_edge]
+
+    # replica switches
+    place replica_n $replica_n_x $y
+    place replica_p $replica_p_x $y
+    set rn_half [expr {$replica_n_w / 2.0}]
+    set rp_half [expr {$replica_p_w / 2.0}]
+    set rn_drain [strip_x $replica_n_x $switch_n_l 1 0]
+    set rn_source [strip_x $replica_n_x $switch_n_l 1 1]
+    set rp_source [strip_x $replica_p_x $switch_p_l 1 0]
+    set rp_drain [strip_x $replica_p_x $switch_p_l 1 1]
+    set link_y [expr {$y - $sign * 1.0}]
+
+    # drains to the replica source node
+    strip_column $rn_drain $y $sign -1 $replica_n_w 0.26
+    via2 $rn_drain $link_y 0.28 0.4
+    via1 $rp_drain $y 0.26 [expr {$replica_p_w - 0.1}]
+    vwire metal2 $rp_drain $y [expr {$link_y - $sign * 0.2}] 0.28
+    via2 $rp_drain $link_y 0.28 0.4
+    hwire metal3 [expr {$rn_drain - 0.2}] [expr {$rp_drain + 0.2}] $link_y 0.4
+
+    # NMOS source through the ballast to the tie, one point on the vss strap
+    strip_column $rn_source $y $sign 1 $replica_n_w 0.26
+    set ballast_x [expr {$replica_p_x + 2.6}]
+    set ballast_y [expr {$far_edge + $sign * 0.5}]
+    vwire metal2 $rn_source $y [expr {$ballast_y + $sign * 0.15}] 0.3
+    hwire metal2 $rn_source [expr {$ballast_x + 0.15}] $ballast_y 0.3
+    via1 $ballast_x $ballast_y
+    set right [expr {$ballast_x + $ballast_run}]
+    for {set i 0} {$i < $ballast_runs} {incr i} {
+        set yi [expr {$ballast_y + $sign * 0.5 * $i}]
+        hwire metal1 $ballast_x $right $yi 0.14
+        if {$i < $ballast_runs - 1} {
+            set xi [expr {$i % 2 ? $ballast_x : $right}]
+            vwire metal1 $xi [expr {$yi - $sign * 0.07}] [expr {$yi + $sign * 0.57}] 0.14
+        }
     }
-    set xg [finger_x $xn $switch_n_l $switch_n_nf 3]
-    vwire metal1 $xg [expr {$y + $n_pad}] [expr {$top_line + 0.18}] 0.3
-    via1 $xg $top_line
-    set xg [finger_x $xn $switch_n_l $switch_n_nf 2]
-    vwire metal1 $xg [expr {$y - $n_pad}] [expr {$bottom_line - 0.18}] 0.3
-    via1 $xg $bottom_line
-    vwire metal1 $xp [expr {$y + $p_pad}] [expr {$top_line + 0.18}] 0.3
-    via1 $xp $top_line
-    set x [expr {$side * 18.2}]
-    vwire metal3 $x $bottom_line $top_line 0.5
-    via2 $x $top_line
-    via2 $x $bottom_line
-    pin $drive metal2 [expr {$side * 12.0}] $top_line
+    set end_x [expr {($ballast_runs % 2) ? $right : $ballast_x}]
+    set end_y [expr {$ballast_y + $sign * 0.5 * ($ballast_runs - 1)}]
+    stack13 $end_x $end_y 0.5 0.5
+    vwire metal4 $end_x $tie_y $end_y 0.8
+    hwire metal4 -0.4 [expr {$end_x + 0.4}] $tie_y 0.8
+    set x [ring_x $replica_n_x $switch_n_l 1 -1]
+    ring_tap $x [expr {$y + $sign * 0.6}]
+    vwire metal1 $x [expr {$y + $sign * 0.3}] [expr {$tie_y + $sign * 0.3}] 0.3
+    stack13 $x $tie_y 0.5 0.5
+
+    # PMOS source and well to the vdd rail
+    via1 $rp_source $y 0.26 [expr {$replica_p_w - 0.1}]
+    via2 $rp_source $y 0.28 [expr {$replica_p_w - 0.1}]
+    vwire metal3 $rp_source $y $vdd_y 0.4
+    via3 $rp_source $vdd_y 0.4 0.8
+    set x [ring_x $replica_p_x $switch_p_l 1 1]
+    ring_tap $x [expr {$y + $sign * 0.3}] 0.17 0.4
+    vwire metal1 $x $y [expr {$vdd_y - $sign * 0.3}] 0.3
+    stack13 $x $vdd_y 0.4 0.8
+
+    # gates from their far pads to the drive line
+    foreach {xc half pad} [list $replica_n_x $rn_half 0.275 $replica_p_x $rp_half 0.32] {
+        set top [expr {$y + $sign * ($half + $pad)}]
+        hwire metal1 [expr {$xc - 0.3}] [expr {$xc + 0.3}] [expr {$y - $sign * ($half + $pad)}] 0.23
+        vwire metal1 $xc $top [expr {$drive_line + $sign * 0.2}] 0.3
+        via1 $xc $drive_line
+    }
+}
+
+# replica source straps from the pair row, with their stubs
+# Each strap carries a feeder at the height of the collectors out to a
+# metal 1 stub beside the pair row, over bare substrate.
+set stub_y [expr {$half_w + $collector_gap + $collector_h / 2.0}]
+set stub_x [expr {$ring_right + 3.0}]
+foreach {net sign band} {rsb 1 src_b rsa -1 src_a} {
+    set x [expr {$replica_x + $sign * $strip_dx}]
+    set y [expr {$sign * ($half_w + $collector_gap + $collector_h + $switch_n_w / 2.0 + 1.6)}]
+    vwire metal3 $x [dict get $band_y $band] [expr {$y - $sign * 0.8}] 0.5
+    hwire metal3 [expr {$x - 0.25}] [expr {$stub_x + 0.5}] [expr {$sign * $stub_y}] 0.5
+    stack13 [expr {$stub_x + 0.25}] [expr {$sign * $stub_y}] 0.5 0.5
+    set inner [expr {$sign * 2.6}]
+    set outer [expr {$sign * (2.6 + $plate_w)}]
+    vwire metal1 [expr {$stub_x + 0.25}] [expr {$sign * $stub_y}] $outer 0.5
+    if {$stub_length > 0} {
+        rect metal1 $stub_x $inner [expr {$stub_x + $stub_length}] $outer
+    }
 }
 
 # ----------------------------------------------------------------------------
-# Row 4: PMOS sources and mode inverter
+# Supply trunks and the switch straps
 # ----------------------------------------------------------------------------
+# vss runs down the left edge and vdd down the right, both on metal 4.
+# Each vss strap leaves for the trunk from its left half, so the replica
+# tie at its centre carries no core current.
+
+set vss_x    -40.0
+set vdd_x    [expr {$replica_x + 45.0}]
+set supply_w 3.0
+set rd_x     [expr {$replica_x + 40.0}]
+
+dict for {sign edges} $vss_far {
+    lassign $edges y far_edge
+    set n_left [lindex [dict get $vss_strap $sign] 0]
+    rect metal4 $vss_x [expr {$y + $sign * 0.3}] -0.8 [expr {$far_edge - $sign * 0.2}]
+    via_rect via3 [expr {$n_left - 0.35}] [expr {$y + $sign * 0.4}] \
+        -0.9 [expr {$far_edge - $sign * 0.3}]
+    hwire metal4 [expr {$switch_p_x - 1.4}] $vdd_x [dict get $vdd_rail $sign] 2.0
+}
+
+# ----------------------------------------------------------------------------
+# Output trunks into the load
+# ----------------------------------------------------------------------------
+# Both outputs leave the pair row at its left end. if_n crosses the if_p
+# trunk on a short metal 2 bridge, then each runs down the axis to the
+# filter capacitors.
+
+set trunk_x     1.5
+set trunk_w     1.2
+set load_top    [expr {[dict get $vdd_rail -1] - 2.6}]
+set if_turn     [dict create if_p $load_top if_n [expr {$load_top + 1.2}]]
+
+foreach {net side} {if_p -1 if_n 1} {
+    set x [dict get $if_exit $net]
+    set y [dict get $if_turn $net]
+    vwire metal3 $x [dict get $band_y $net] [expr {$y - 0.3}] 1.0
+}
+set x_p [dict get $if_exit if_p]
+set x_n [dict get $if_exit if_n]
+set y [dict get $if_turn if_n]
+hwire metal3 [expr {$x_n - 0.5}] [expr {$x_p - 1.0}] $y 0.6
+via2 [expr {$x_p - 1.2}] $y 0.4 0.4
+hwire metal2 [expr {$x_p - 1.4}] [expr {$x_p + 1.4}] $y 0.6
+via2 [expr {$x_p + 1.2}] $y 0.4 0.4
+hwire metal3 [expr {$x_p + 1.0}] [expr {$trunk_x + $trunk_w / 2.0}] $y 0.6
+hwire metal3 [expr {$x_p - 0.5}] [expr {-$trunk_x + $trunk_w / 2.0}] [dict get $if_turn if_p] 0.6
+
+# ----------------------------------------------------------------------------
+# Row 4: PMOS sources
+# ----------------------------------------------------------------------------
+# Rows alternate, so each bar between two rows serves both: vdd between
+# rows 0 and 1, the output between rows 1 and 2, and so on. Drains are the
+# odd strips, sources the even ones. The vdd bars meet the vdd plane
+# through via arrays.
 
 device source_p sky130_fd_pr__pfet_01v8_lvt \
     [list w $source_w l $source_l nf $source_nf]
-device mode_p sky130_fd_pr__pfet_01v8 [list w $mode_p_w l $mode_l nf 1]
-device mode_n sky130_fd_pr__nfet_01v8 [list w $mode_n_w l $mode_l nf 1]
+device replica_source sky130_fd_pr__pfet_01v8_lvt \
+    [list w $source_w l $source_l nf $replica_source_nf]
 
-set source_y   {-23.0 -27.4}
-set source_xc  12.0
-set vbp_line   -20.3
-set source_pad [expr {$source_w / 2.0 + 0.32}]
-set source_half [expr {[pad_width $source_l] / 2.0}]
+set source_pitch  [pitch $source_l $source_nf]
+set source_half   [expr {$source_nf / 2.0 * $source_pitch + 0.9}]
+set source_x      [expr {$source_half + $trunk_x + 1.5}]
+set replica_source_half [expr {$replica_source_nf / 2.0 * $source_pitch}]
+set replica_source_x [expr {$source_x + $source_half + 4.0 + $replica_source_half}]
+set row_pitch     [expr {$source_w + 2.8}]
+set source_top    [expr {$load_top - 4.0}]
+set source_y      {}
+for {set k 0} {$k < $source_rows} {incr k} {
+    lappend source_y [expr {$source_top - $k * $row_pitch}]
+}
+set source_bottom [lindex $source_y end]
+set vbp_line      [expr {$source_top + $source_w / 2.0 + 2.0}]
+set source_pad    [expr {$source_w / 2.0 + 0.32}]
+set bar_off       [expr {$source_w / 2.0 + 0.9}]
+set inner_bar_h   [expr {$row_pitch - $source_w - 1.0}]
+
+# bars: {y height net} from the top, net drain or vdd
+set source_bars [list [list [expr {$source_top + $bar_off}] 0.8 drain]]
+for {set k 0} {$k < $source_rows - 1} {incr k} {
+    lappend source_bars [list [expr {[lindex $source_y $k] - $row_pitch / 2.0}] $inner_bar_h \
+        [expr {$k % 2 ? "drain" : "vdd"}]]
+}
+lappend source_bars [list [expr {$source_bottom - $bar_off}] 0.8 drain]
+
+proc source_device {name xc y nf drain_y vdd_y} {
+    global source_l source_w source_pad
+    place $name $xc $y
+    set first [strip_x $xc $source_l $nf 0]
+    set last [strip_x $xc $source_l $nf $nf]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [strip_x $xc $source_l $nf $j]
+        via1 $x $y 0.26 [expr {$source_w - 0.3}]
+        vwire metal2 $x $y [expr {$j % 2 ? $drain_y : $vdd_y}] 0.5
+    }
+    foreach end {1 -1} {
+        gate_bar $xc $y $source_l $nf [expr {$end * $source_pad}]
+    }
+
+    # well ring onto the vdd bar
+    set x [expr {$first + [pitch $source_l $nf] / 2.0}]
+    set ring [expr {$y + ($vdd_y > $y ? 1 : -1) * ($source_w / 2.0 + 0.83)}]
+    mcon $x $ring
+    via1 $x $ring
+}
+
+proc source_column {name xc nf rows} {
+    global source_y source_bars source_l
+    set first [strip_x $xc $source_l $nf 0]
+    set last [strip_x $xc $source_l $nf $nf]
+    for {set k 0} {$k < $rows} {incr k} {
+        set above [lindex [lindex $source_bars $k] 0]
+        set below [lindex [lindex $source_bars [expr {$k + 1}]] 0]
+        if {$k % 2} {
+            source_device $name $xc [lindex $source_y $k] $nf $below $above
+        } else {
+            source_device $name $xc [lindex $source_y $k] $nf $above $below
+        }
+    }
+    foreach bar [lrange $source_bars 0 $rows] {
+        lassign $bar y h net
+        hwire metal2 [expr {$first - 0.3}] [expr {$last + 0.3}] $y $h
+    }
+}
 
 foreach {side net} {-1 if_p 1 if_n} {
-    set xc [expr {$side * $source_xc}]
-    set first [finger_x $xc $source_l $source_nf 0]
-    set last [finger_x $xc $source_l $source_nf [expr {$source_nf - 1}]]
-    foreach y $source_y {
-        place source_p $xc $y
+    set xc [expr {$side * $source_x}]
+    source_column source_p $xc $source_nf $source_rows
 
-        # drains to the output trunk, sources to vdd
-        hwire metal2 [expr {$side * 3.6}] [expr {$side * 19.0}] [expr {$y + 0.5}] 0.7
-        hwire metal2 [expr {$side * 4.0}] [expr {$side * $vdd_x}] [expr {$y - 0.5}] 0.7
-        for {set j 0} {$j <= $source_nf} {incr j} {
-            set x [strip_x $xc $source_l $source_nf $j]
-            if {$j % 2} {
-                via1 $x [expr {$y + 0.5}] 0.26 0.5
-            } else {
-                via1 $x [expr {$y - 0.5}] 0.26 0.5
-            }
-        }
-        via2 [expr {$side * $trunk_x}] [expr {$y + 0.5}] 0.8 0.5
-        set x [ring_x $xc $source_l $source_nf $side]
-        mcon $x [expr {$y - 0.5}] 0.17 0.6
-        via1 $x [expr {$y - 0.5}] 0.26 0.5
-        to_trunk [expr {$side * $vdd_x}] [expr {$y - 0.5}] 0.7
-
-        foreach end {1 -1} {
-            rect metal1 [expr {min($first, $last) - $source_half}] \
-                [expr {$y + $end * $source_pad - 0.115}] \
-                [expr {max($first, $last) + $source_half}] \
-                [expr {$y + $end * $source_pad + 0.115}]
+    # drains to the trunk on their side
+    foreach bar $source_bars {
+        lassign $bar y h kind
+        if {$kind == "drain"} {
+            hwire metal2 [expr {$side * ($trunk_x - 0.5)}] $xc $y 0.8
+            via2 [expr {$side * $trunk_x}] $y 0.8 0.6
         }
     }
 
-    # gates to vbp, both devices joined between them
-    set upper [lindex $source_y 0]
-    set lower [lindex $source_y 1]
-    set xg [finger_x $xc $source_l $source_nf 5]
-    vwire metal1 $xg [expr {$upper + $source_pad}] [expr {$vbp_line + 0.18}] 0.3
+    # gates to vbp, every row joined to the next
+    set xg [finger_x $xc $source_l $source_nf [expr {$source_nf / 2}]]
+    vwire metal1 $xg [expr {$source_top + $source_pad}] [expr {$vbp_line + 0.18}] 0.3
     via1 $xg $vbp_line
-    vwire metal1 $xg [expr {$upper - $source_pad}] [expr {$lower + $source_pad}] 0.3
+    for {set k 0} {$k < $source_rows - 1} {incr k} {
+        vwire metal1 $xg [expr {[lindex $source_y $k] - $source_pad}] \
+            [expr {[lindex $source_y [expr {$k + 1}]] + $source_pad}] 0.3
+    }
 
-    # one well for both devices
-    rect nwell [expr {[ring_x $xc $source_l $source_nf -1] - 0.265}] [expr {$upper - 1.5}] \
-        [expr {[ring_x $xc $source_l $source_nf 1] + 0.265}] [expr {$lower + 1.5}]
+    # one well for every row
+    rect nwell [expr {[ring_x $xc $source_l $source_nf -1] - 0.265}] [expr {$source_top + 1.5}] \
+        [expr {[ring_x $xc $source_l $source_nf 1] + 0.265}] [expr {$source_bottom - 1.5}]
 }
-hwire metal2 [expr {-$source_xc - 1.0}] [expr {$source_xc + 1.0}] $vbp_line 0.5
-pin vbp metal2 -8.0 $vbp_line
 
-# vdd band carried across the axis for the inverter
-set upper [lindex $source_y 0]
-set lower [lindex $source_y 1]
-hwire metal2 -4.0 4.0 [expr {$upper - 0.5}] 0.6
+# replica source on the top row, drains to rd
+source_column replica_source $replica_source_x $replica_source_nf 1
+set rd_bar [expr {$source_top + $bar_off}]
+hwire metal2 $replica_source_x [expr {$rd_x + 0.4}] $rd_bar 0.8
+set xg [finger_x $replica_source_x $source_l $replica_source_nf 1]
+vwire metal1 $xg [expr {$source_top + $source_pad}] [expr {$vbp_line + 0.18}] 0.3
+via1 $xg $vbp_line
 
-# mode inverter
-place mode_p 0 $upper
-place mode_n 0 $lower
-set p_pad [expr {$mode_p_w / 2.0 + 0.32}]
-set n_pad [expr {$mode_n_w / 2.0 + 0.275}]
-set dx [expr {[pitch $mode_l 1] / 2.0}]
-via1 [expr {-$dx}] [expr {$upper - 0.3}] 0.26 0.4
-set x [ring_x 0 $mode_l 1 -1]
-mcon $x [expr {$upper - 0.3}] 0.17 0.6
-via1 $x [expr {$upper - 0.3}] 0.26 0.4
+hwire metal2 [expr {-$source_x - $source_half}] [expr {$replica_source_x + 1.0}] $vbp_line 0.5
+pin vbp metal2 [expr {-$source_x}] $vbp_line
 
-rect metal1 -0.18 [expr {$upper + $p_pad - 0.115}] 0.18 [expr {$upper + $p_pad + 0.7}]
-stack12 0 [expr {$upper + $p_pad + 0.45}]
-vwire metal3 0 [expr {$upper + $p_pad + 0.3}] -17.0 0.4
-pin mode metal3 0 -17.5
-vwire metal1 0 [expr {$upper - $p_pad}] [expr {$lower + $n_pad}] 0.23
-rect metal1 -0.145 [expr {$lower - $n_pad + 0.115}] 0.145 [expr {$lower - $n_pad - 0.3}]
+# vdd bars into the plane, the replica's on the first only
+proc bar_vias {x1 x2 bar} {
+    lassign $bar y h kind
+    set y1 [expr {$y - $h / 2.0 + 0.15}]
+    set y2 [expr {$y + $h / 2.0 - 0.15}]
+    via_rect via2 $x1 $y1 $x2 $y2
+    via_rect via3 $x1 $y1 $x2 $y2
+}
 
-# NMOS source down to the bottom plate strip of the filter capacitor,
-# which is the nearest vss metal
-set x [ring_x 0 $mode_l 1 -1]
-mcon $x $lower 0.17 0.4
-rect metal1 -1.2 [expr {$lower - 0.15}] [expr {-$dx}] [expr {$lower + 0.15}]
-via1 -1.0 $lower
-stack23 -1.0 $lower 0.5 0.5
-set mode_vss_x -1.0
-
-set mode_b_x $dx
-stack12 $mode_b_x [expr {$upper + 0.25}] 0.26 0.4
-stack12 $mode_b_x $lower 0.26 0.3
+foreach bar $source_bars {
+    if {[lindex $bar 2] != "vdd"} {continue}
+    foreach side {-1 1} {
+        set xc [expr {$side * $source_x}]
+        bar_vias [expr {$xc - $source_half + 1.2}] [expr {$xc + $source_half - 1.2}] $bar
+    }
+}
+bar_vias [expr {$replica_source_x - $replica_source_half + 0.2}] \
+    [expr {$replica_source_x + $replica_source_half - 0.2}] [lindex $source_bars 1]
 
 # ----------------------------------------------------------------------------
-# Row 4: R_CM, R_D and the R_D switch
+# Row 4: R_CM and the replica string
+# ----------------------------------------------------------------------------
+# One row of equal resistors with a dummy at each end: half the replica
+# string, the two R_CM, then the other half. The heads of R_CM and of the
+# string share one metal 2 bar, which meets the vdd plane through via
+# arrays beside them.
+
+resistor rcm $rcm_w $rcm_l
+set res_pitch   3.0
+set half_count  [expr {$replica_rcm_count / 2}]
+set rcm_order   [list dummy]
+for {set i 1} {$i <= $half_count} {incr i} {lappend rcm_order R$i}
+lappend rcm_order if_p if_n
+for {set i [expr {$half_count + 1}]} {$i <= $replica_rcm_count} {incr i} {lappend rcm_order R$i}
+lappend rcm_order dummy
+
+set rcm_count   [llength $rcm_order]
+set rcm_span    [expr {($rcm_count - 1) * $res_pitch}]
+set rcm_y       [expr {$source_bottom - 3.6 - ($rcm_l / 2.0 + 2.68)}]
+set rcm_top     [expr {$rcm_y + [res_end $rcm_l]}]
+set rcm_bottom  [expr {$rcm_y - [res_end $rcm_l]}]
+set rcm_ring_x  [expr {$rcm_span / 2.0 + $rcm_w / 2.0 + 0.7}]
+set rcm_ring_y  [expr {$rcm_l / 2.0 + 2.68}]
+ring 0 $rcm_y [expr {2 * $rcm_ring_x}] [expr {2 * $rcm_ring_y}]
+
+set rcm_x {}
+for {set k 0} {$k < $rcm_count} {incr k} {
+    set x [expr {($k - ($rcm_count - 1) / 2.0) * $res_pitch}]
+    set name [lindex $rcm_order $k]
+    place rcm $x $rcm_y
+    dict set rcm_x $name $x
+    if {$name == "dummy"} {
+        set side [expr {$x < 0 ? -1 : 1}]
+        foreach y [list $rcm_top $rcm_bottom] {
+            ring_tap [expr {$side * $rcm_ring_x}] $y
+            hwire metal1 $x [expr {$side * $rcm_ring_x}] $y 0.4
+        }
+    }
+}
+
+# heads on the vdd bar
+set head_x [list [dict get $rcm_x R1] [dict get $rcm_x if_p] [dict get $rcm_x if_n]]
+hwire metal2 [expr {[dict get $rcm_x R1] - 0.8}] [expr {[dict get $rcm_x if_n] + 0.8}] $rcm_top 1.8
+foreach x $head_x {
+    via_rect via1 [expr {$x - 0.55}] [expr {$rcm_top - 0.8}] [expr {$x + 0.55}] [expr {$rcm_top + 0.8}]
+}
+set x1 [expr {[dict get $rcm_x R1] - 0.6}]
+set x2 [expr {-$trunk_x - $trunk_w / 2.0 - 0.5}]
+via_rect via2 $x1 [expr {$rcm_top - 0.75}] $x2 [expr {$rcm_top + 0.75}]
+via_rect via3 $x1 [expr {$rcm_top - 0.75}] $x2 [expr {$rcm_top + 0.75}]
+
+# string links, bottoms after odd members and tops after even ones
+for {set i 1} {$i < $replica_rcm_count} {incr i} {
+    set xa [dict get $rcm_x R$i]
+    set xb [dict get $rcm_x R[expr {$i + 1}]]
+    if {$i % 2} {
+        hwire metal1 $xa $xb $rcm_bottom 0.4
+    } elseif {$i == $half_count} {
+        set y [expr {$rcm_top + 1.55}]
+        vwire metal1 $xa $rcm_top [expr {$y + 0.2}] 0.4
+        vwire metal1 $xb $rcm_top [expr {$y + 0.2}] 0.4
+        hwire metal1 $xa $xb $y 0.4
+    } else {
+        hwire metal1 $xa $xb $rcm_top 0.4
+    }
+}
+
+# tail of the string to rd, R_CM feet onto the output trunks
+set x [dict get $rcm_x R$replica_rcm_count]
+via1 $x $rcm_top 0.6 0.6
+hwire metal2 $x [expr {$rd_x + 0.4}] $rcm_top 0.8
+foreach {net side} {if_p -1 if_n 1} {
+    stack12 [dict get $rcm_x $net] $rcm_bottom 0.6 0.6
+}
+
+# ----------------------------------------------------------------------------
+# Row 4: R_D, its switch and the mode inverter
 # ----------------------------------------------------------------------------
 
+resistor rd $rd_w $rd_l
 device rd_switch sky130_fd_pr__nfet_01v8_lvt \
     [list w $rd_switch_w l $rd_switch_l nf $rd_switch_nf]
-resistor rcm $rcm_w $rcm_l
-resistor rd $rd_w $rd_l
+device mode_p sky130_fd_pr__pfet_01v8 [list w $mode_p_w l $mode_l nf 1]
+device mode_n sky130_fd_pr__nfet_01v8 [list w $mode_n_w l $mode_l nf 1]
 
-set resistor_top -31.0
-set md_half_h [expr {$rd_switch_w / 2.0 + 0.785 + 0.27}]
-set md_y [expr {$resistor_top - $md_half_h + 0.4}]
+set rd_y       [expr {$rcm_y - $rcm_ring_y - 1.0 - ($rd_l / 2.0 + 2.68)}]
+set rd_top     [expr {$rd_y + [res_end $rd_l]}]
+set rd_bottom  [expr {$rd_y - [res_end $rd_l]}]
+set rd_pos     {dummy -6.0 if_p -3.0 if_n 3.0 dummy_n 6.0}
+set rd_ring_x  [expr {6.0 + $rd_w / 2.0 + 0.7}]
+set rd_ring_y  [expr {$rd_l / 2.0 + 2.68}]
+ring 0 $rd_y [expr {2 * $rd_ring_x}] [expr {2 * $rd_ring_y}]
+
+dict for {name x} $rd_pos {
+    place rd $x $rd_y
+    if {[string match dummy* $name]} {
+        set side [expr {$x < 0 ? -1 : 1}]
+        foreach y [list $rd_top $rd_bottom] {
+            ring_tap [expr {$side * $rd_ring_x}] $y
+            hwire metal1 $x [expr {$side * $rd_ring_x}] $y 0.4
+        }
+    } else {
+        set side [expr {$x < 0 ? -1 : 1}]
+        stack13 $x $rd_top 0.5 0.5
+        hwire metal3 $x [expr {$side * $trunk_x}] $rd_top 0.5
+    }
+}
+
+# switch, rd_p band above and rd_n band below
+set md_y      [expr {$rd_y - $rd_ring_y - 1.2 - ($rd_switch_w / 2.0 + 0.8)}]
 place rd_switch 0 $md_y
-
-set rd_pad [expr {$rd_switch_w / 2.0 + 0.275}]
-set rd_half [expr {[pad_width $rd_switch_l] / 2.0}]
+set rd_pad    [expr {$rd_switch_w / 2.0 + 0.275}]
 set band_half [expr {($rd_switch_w / 2.0 - 0.6) / 2.0}]
-set band_off [expr {$band_half + 0.2}]
-foreach {net sign} {rd_p 1 rd_n -1} {
-    set y [expr {$md_y + $sign * $band_off}]
-    hwire metal2 -2.6 2.6 $y [expr {2 * $band_half}]
+set band_off  [expr {$band_half + 0.2}]
+set band_end  [expr {[dict get $rd_pos if_n] + 0.4}]
+foreach sign {1 -1} {
+    hwire metal2 [expr {-$band_end}] $band_end [expr {$md_y + $sign * $band_off}] [expr {2 * $band_half}]
 }
 for {set j 0} {$j <= $rd_switch_nf} {incr j} {
     set x [strip_x 0 $rd_switch_l $rd_switch_nf $j]
     set sign [expr {$j % 2 ? -1 : 1}]
     via1 $x [expr {$md_y + $sign * $band_off}] 0.26 [expr {2 * $band_half - 0.3}]
 }
+set x [dict get $rd_pos if_p]
+via1 $x $rd_bottom 0.6 0.6
+vwire metal2 $x $rd_bottom [expr {$md_y + $band_off}] 0.6
+set x [dict get $rd_pos if_n]
+stack12 $x $rd_bottom 0.5 0.5
+vwire metal3 $x $rd_bottom [expr {$md_y - $band_off}] 0.5
+via2 $x [expr {$md_y - $band_off}] 0.5 0.5
 
-# switch gate, both rows of contacts onto mode_b
+# switch gate, both rows of contacts joined on the left
+set gate_half [expr {[pad_width $rd_switch_l] / 2.0}]
 set top_first [finger_x 0 $rd_switch_l $rd_switch_nf 1]
 set top_last [finger_x 0 $rd_switch_l $rd_switch_nf [expr {$rd_switch_nf - 2}]]
-set bottom_last [finger_x 0 $rd_switch_l $rd_switch_nf [expr {$rd_switch_nf - 1}]]
 set bottom_first [finger_x 0 $rd_switch_l $rd_switch_nf 0]
-rect metal1 [expr {$top_first - $rd_half}] [expr {$md_y + $rd_pad - 0.115}] \
-    [expr {$top_last + $rd_half}] [expr {$md_y + $rd_pad + 0.115}]
-rect metal1 [expr {$bottom_first - $rd_half}] [expr {$md_y - $rd_pad - 0.115}] \
-    [expr {$bottom_last + $rd_half}] [expr {$md_y - $rd_pad + 0.115}]
-set top_via [expr {$md_y + $rd_pad + 0.7}]
-set bottom_via [expr {$md_y - $rd_pad - 0.7}]
-vwire metal1 $mode_b_x [expr {$md_y + $rd_pad}] [expr {$top_via + 0.18}] 0.3
-stack12 $mode_b_x $top_via
-vwire metal3 $mode_b_x [expr {$upper + 0.25}] $top_via 0.4
-vwire metal1 0 [expr {$md_y - $rd_pad}] [expr {$bottom_via - 0.18}] 0.3
-stack12 0 $bottom_via
-hwire metal3 0 3.1 $bottom_via 0.4
-vwire metal3 2.9 [expr {$bottom_via - 0.2}] [expr {$top_via + 0.2}] 0.4
-hwire metal3 $mode_b_x 3.1 $top_via 0.4
+set bottom_last [finger_x 0 $rd_switch_l $rd_switch_nf [expr {$rd_switch_nf - 1}]]
+set gate_x [expr {[ring_x 0 $rd_switch_l $rd_switch_nf -1] - 1.5}]
+rect metal1 $gate_x [expr {$md_y + $rd_pad - 0.115}] \
+    [expr {$top_last + $gate_half}] [expr {$md_y + $rd_pad + 0.115}]
+rect metal1 $gate_x [expr {$md_y - $rd_pad - 0.115}] \
+    [expr {$bottom_last + $gate_half}] [expr {$md_y - $rd_pad + 0.115}]
+vwire metal1 [expr {$gate_x + 0.15}] [expr {$md_y - $rd_pad - 0.115}] \
+    [expr {$md_y + $rd_pad + 0.115}] 0.3
+set x [ring_x 0 $rd_switch_l $rd_switch_nf 1]
+ring_tap $x $md_y 0.17 1.0
 
-foreach side {-1 1} {
-    # R_D half, top end to the output and bottom end to the switch
-    set x [expr {$side * 6.2}]
-    set yc [expr {$resistor_top - ($rd_l / 2.0 + 2.645)}]
-    place rd $x $yc
-    set top [expr {$yc + $rd_l / 2.0 + 1.0}]
-    set bottom [expr {$yc - $rd_l / 2.0 - 1.0}]
-    set band [expr {$md_y - $side * $band_off}]
-    set link [expr {$band + $side * 0.9}]
-    hwire metal2 [expr {$side * 2.4}] $x $link 1.0
-    via1 $x $bottom 0.8 0.8
-    vwire metal2 $x $bottom $link 1.0
-    via1 $x $top 0.8 0.8
-    hwire metal2 $x [expr {$side * $trunk_x}] $top 0.8
-    via2 [expr {$side * $trunk_x}] $top 0.8 0.6
+# mode inverter to the left of the switch
+set mode_x    [expr {$gate_x - 4.0}]
+set mode_up   [expr {$md_y + 1.8}]
+set mode_down [expr {$md_y - 1.8}]
+place mode_p $mode_x $mode_up
+place mode_n $mode_x $mode_down
+set p_pad [expr {$mode_p_w / 2.0 + 0.32}]
+set n_pad [expr {$mode_n_w / 2.0 + 0.275}]
+set drain_x [strip_x $mode_x $mode_l 1 0]
+set source_x_mode [strip_x $mode_x $mode_l 1 1]
+vwire metal1 $mode_x [expr {$mode_up - $p_pad}] [expr {$mode_down + $n_pad}] 0.23
+vwire metal1 $mode_x [expr {$mode_up + $p_pad}] [expr {$mode_up + $p_pad + 0.6}] 0.23
+pin mode metal1 $mode_x [expr {$mode_up + $p_pad + 0.4}]
+hwire metal1 [expr {$mode_x - 0.3}] [expr {$mode_x + 0.3}] [expr {$mode_down - $n_pad}] 0.23
+via1 $drain_x $mode_up 0.26 [expr {max($mode_p_w - 0.2, 0.26)}]
+via1 $drain_x $mode_down 0.26 0.26
+vwire metal2 $drain_x $mode_down $mode_up 0.26
+hwire metal2 $drain_x [expr {$gate_x + 0.3}] $md_y 0.3
+via1 [expr {$gate_x + 0.15}] $md_y
 
-    # R_CM from vdd
-    set x [expr {$side * 9.4}]
-    set yc [expr {$resistor_top - ($rcm_l / 2.0 + 2.645)}]
-    place rcm $x $yc
-    set top [expr {$yc + $rcm_l / 2.0 + 1.0}]
-    set bottom [expr {$yc - $rcm_l / 2.0 - 1.0}]
-    via1 $x $top 0.8 0.8
-    hwire metal2 $x [expr {$side * $vdd_x}] $top 0.8
-    to_trunk [expr {$side * $vdd_x}] $top
-    via1 $x $bottom 0.8 0.8
-    hwire metal2 $x [expr {$side * $trunk_x}] $bottom 0.8
-    via2 [expr {$side * $trunk_x}] $bottom 0.8 0.6
+# inverter sources and rings to the supplies on metal 4
+set x [expr {$mode_x + 0.875 - 0.085}]
+foreach {y supply} [list $mode_up vdd $mode_down vss] {
+    mcon $x $y
+    hwire metal1 $source_x_mode $x $y 0.3
+    stack13 [expr {$x + 0.5}] $y 0.5 0.5
+    hwire metal1 $x [expr {$x + 0.6}] $y 0.4
 }
+set mode_supply_x [expr {$x + 0.5}]
 
 # ----------------------------------------------------------------------------
-# Row 5: trim sink, P N N P
+# Row 5: trim sink in unit devices
 # ----------------------------------------------------------------------------
+# One column per unit device over its own unit resistor, interleaved by bit
+# and side about the replica's unit in the middle. Each drain rises on
+# metal 1 to the track of its bit and side; the tracks meet the bit
+# switches above them.
 
-set if_line   {if_p -47.5 if_n -48.5}
-set trim_line -49.6
-set switch_top -50.6
-set sink_y    -58.5
-set vbn_line  -61.1
-set res_top   -61.8
-set vss_line  -101.2
+set sink_half_order {P3 N3 N2 P2 P3 N3 N1 P1 N3 P3 P2 N2 N3 P3 P0}
+set sink_order [concat dummy $sink_half_order replica]
+foreach unit [lreverse $sink_half_order] {
+    if {$unit == "P0"} {set unit N0}
+    lappend sink_order $unit
+}
+lappend sink_order dummy
+set track_order {P3 N3 P2 N2 P1 N1 P0 N0 replica}
+set switch_order {P3 N3 N2 P2 P1 N1 N0 P0}
+set switch_x     {-21.0 -16.0 -11.0 -6.0 6.0 11.0 16.0 21.0}
+set replica_trim_x 26.0
 
-set columns {{3 p} {3 n} {2 n} {2 p} {1 p} {1 n} {0 n} {0 p}}
-
-proc column_half {bit} {
-    global trim_res_w
-    set nf [expr {1 << $bit}]
-    set sink [expr {$nf * 0.645 + 0.835}]
-    set res [expr {[lindex $trim_res_w $bit] / 2.0 + 0.83}]
-    return [expr {max($sink, $res, 1.25) + 0.25}]
+device sink_unit sky130_fd_pr__nfet_01v8 \
+    [list w $sink_w l $sink_l nf 1 guard 0 topc 0]
+device sink_dummy sky130_fd_pr__nfet_01v8 \
+    [list w $sink_w l $sink_l nf 1 guard 0]
+resistor sink_res $sink_res_w $sink_res_l
+foreach w [lsort -unique [concat $trim_switch_w $replica_trim_w]] {
+    device trim_switch_$w sky130_fd_pr__nfet_01v8 \
+        [list w $w l $trim_l nf 1 guard 0 botc 0]
 }
 
-set total 0
-foreach column $columns {
-    set total [expr {$total + 2 * [column_half [lindex $column 0]]}]
-}
+set column_pitch 2.2
 
-foreach {net y} $if_line {
-    hwire metal2 [expr {-$total / 2.0 - 0.2}] [expr {$total / 2.0 + 0.2}] $y 0.6
+# With one row of gate contacts the generator centres the whole cell, so
+# the channel sits this far off the cell's origin.
+set contact_shift 0.155
+set columns     [llength $sink_order]
+set column_half [expr {($columns - 1) / 2.0 * $column_pitch}]
+set max_switch_w [lindex [lsort -real [concat $trim_switch_w $replica_trim_w]] end]
+
+set if_line     [dict create if_p [expr {$md_y - $rd_switch_w / 2.0 - 2.4}]]
+dict set if_line if_n [expr {[dict get $if_line if_p] - 0.9}]
+set rd_line     [expr {[dict get $if_line if_n] - 0.9}]
+set trim_line   {}
+foreach bit {3 2 1 0} {
+    dict set trim_line $bit [expr {$rd_line - 0.9 * (4 - $bit)}]
+}
+set trim_y      [expr {[dict get $trim_line 0] - 1.4 - ($max_switch_w / 2.0 + 0.5)}]
+set track_top   [expr {$trim_y - $max_switch_w / 2.0 - 1.2}]
+set track_y     {}
+for {set k 0} {$k < [llength $track_order]} {incr k} {
+    dict set track_y [lindex $track_order $k] [expr {$track_top - 0.8 * $k}]
+}
+set sink_y      [expr {$track_top - 0.8 * [llength $track_order] - $sink_w / 2.0 - 0.8}]
+set gate_line   [expr {$sink_y - $sink_w / 2.0 - 0.275}]
+set res_y       [expr {$sink_y - $sink_w / 2.0 - 4.3 - $sink_res_l / 2.0 - 2.08}]
+set res_top     [expr {$res_y + [res_end $sink_res_l]}]
+set res_bottom  [expr {$res_y - [res_end $sink_res_l]}]
+set trim_ring_x [expr {$column_half + 1.4}]
+set trim_ring_top    [expr {$trim_y + $max_switch_w / 2.0 + 1.0}]
+set trim_ring_bottom [expr {$res_bottom - 1.68}]
+ring 0 [expr {($trim_ring_top + $trim_ring_bottom) / 2.0}] \
+    [expr {2 * $trim_ring_x}] [expr {$trim_ring_top - $trim_ring_bottom}]
+
+# substrate taps above and below the sink devices
+ring 0 $sink_y [expr {2 * $trim_ring_x}] [expr {$sink_w + 2.6}]
+
+# lines above the switches
+set line_left  [expr {[lindex $switch_x 0] - 1.5}]
+set line_right [expr {[lindex $switch_x end] + 1.5}]
+dict for {net y} $if_line {
+    hwire metal2 $line_left $line_right $y 0.5
 }
 via2 [expr {-$trunk_x}] [dict get $if_line if_p] 0.8 0.4
 via2 $trunk_x [dict get $if_line if_n] 0.8 0.4
-hwire metal3 [expr {-$total / 2.0 - 0.2}] [expr {$total / 2.0 + 0.2}] $vbn_line 0.4
-pin vbn metal3 0 $vbn_line
-hwire metal2 [expr {-$vss_x}] $vss_x $vss_line 0.8
-foreach side {-1 1} {
-    to_trunk [expr {$side * $vss_x}] $vss_line
+hwire metal2 $replica_trim_x [expr {$rd_x + 0.4}] $rd_line 0.5
+dict for {bit y} $trim_line {
+    hwire metal2 $line_left $line_right $y 0.5
+    pin trim$bit metal2 [expr {$line_left + 0.5}] $y
 }
 
-set left [expr {-$total / 2.0}]
-set trim_x {}
-foreach column $columns {
-    lassign $column bit polarity
-    set half [column_half $bit]
-    set xc [expr {$left + $half}]
-    set left [expr {$left + 2 * $half}]
-    dict lappend trim_x $bit $xc
-    set nf [expr {1 << $bit}]
-    set switch_w [lindex $trim_switch_w $bit]
-    set res_w [lindex $trim_res_w $bit]
-    set res_l [lindex $trim_res_l $bit]
+# tracks and the vss bar under the resistors
+dict for {name y} $track_y {
+    hwire metal2 [expr {-$column_half - 0.8}] [expr {$column_half + 0.8}] $y 0.4
+}
+hwire metal2 [expr {-$column_half - 1.2}] [expr {$column_half + 0.8}] $res_bottom 1.6
 
-    device trim_switch_$switch_w sky130_fd_pr__nfet_01v8 \
-        [list w $switch_w l $trim_l nf 1]
-    device sink_$nf sky130_fd_pr__nfet_01v8 [list w $sink_w l $sink_l nf $nf]
-    resistor trim_res_$bit $res_w $res_l
-
-    # switch, trim gate on top and output on the right
-    set y [expr {$switch_top - ($switch_w / 2.0 + 0.785)}]
-    place trim_switch_$switch_w $xc $y
-    set pad [expr {$switch_w / 2.0 + 0.275}]
-    set dx [expr {[pitch $trim_l 1] / 2.0}]
-    rect metal1 [expr {$xc - 0.145}] [expr {$y + $pad - 0.115}] \
-        [expr {$xc + 0.145}] [expr {$trim_line + 0.13}]
-    via1 $xc $trim_line
-    rect metal1 [expr {$xc - 0.145}] [expr {$y - $pad + 0.115}] \
-        [expr {$xc + 0.145}] [expr {$y - $pad - 0.3}]
-    set line [dict get $if_line if_$polarity]
-    hwire metal1 [expr {$xc + $dx}] [expr {$xc + 1.2}] $y 0.3
-    vwire metal1 [expr {$xc + 1.05}] $y [expr {$line + 0.18}] 0.3
-    via1 [expr {$xc + 1.05}] $line
-
-    # switch to sink drain
-    via1 [expr {$xc - $dx}] $y 0.26 [expr {min($switch_w - 0.2, 0.6)}]
-    vwire metal2 [expr {$xc - $dx}] $y [expr {$sink_y + 0.475}] 0.4
-
-    # sink unit, drains above and sources below
-    place sink_$nf $xc $sink_y
-    set first [strip_x $xc $sink_l $nf 0]
-    set last [strip_x $xc $sink_l $nf $nf]
-    hwire metal2 [expr {$first - 0.3}] [expr {$last + 0.3}] [expr {$sink_y + 0.475}] 0.75
-    hwire metal2 [expr {$first - 0.3}] [expr {$last + 0.3}] [expr {$sink_y - 0.475}] 0.75
-    for {set j 0} {$j <= $nf} {incr j} {
-        set x [strip_x $xc $sink_l $nf $j]
-        set sign [expr {$j % 2 ? 1 : -1}]
-        via1 $x [expr {$sink_y + $sign * 0.475}] 0.26 0.5
+# bit switches and the replica's held-on switch
+foreach name [concat $switch_order replica] x [concat $switch_x $replica_trim_x] {
+    if {$name == "replica"} {
+        set w $replica_trim_w
+    } else {
+        set w [lindex $trim_switch_w [string index $name 1]]
     }
-    set gate_pad [expr {$sink_w / 2.0 + 0.275}]
-    set gate_first [finger_x $xc $sink_l $nf 0]
-    set gate_last [finger_x $xc $sink_l $nf [expr {$nf - 1}]]
-    set gate_half [expr {[pad_width $sink_l] / 2.0}]
-    rect metal1 [expr {$gate_first - $gate_half}] [expr {$sink_y - $gate_pad - 0.115}] \
-        [expr {$gate_last + $gate_half}] [expr {$sink_y - $gate_pad + 0.115}]
-    vwire metal1 $gate_first [expr {$sink_y - $gate_pad}] [expr {$vbn_line - 0.18}] 0.3
-    stack12 $gate_first $vbn_line
+    place trim_switch_$w $x [expr {$trim_y + $contact_shift}]
+    set left [strip_x $x $trim_l 1 0]
+    set right [strip_x $x $trim_l 1 1]
+    set pad [expr {$w / 2.0 + 0.275}]
 
-    # unit resistor, top to the sink source, bottom to vss
-    set yr [expr {$res_top - ($res_l / 2.0 + 2.645)}]
-    place trim_res_$bit $xc $yr
-    set top [expr {$yr + $res_l / 2.0 + 1.0}]
-    set bottom [expr {$yr - $res_l / 2.0 - 1.0}]
-    set via_w [expr {max(0.26, min($res_w - 0.4, 2.0))}]
-    vwire metal2 $first [expr {$sink_y - 0.475}] $top 0.4
-    hwire metal2 $first $xc $top 0.8
-    via1 $xc $top $via_w 0.8
-    via1 $xc $bottom $via_w 0.8
-    vwire metal2 $xc $bottom $vss_line 0.8
+    # left strip down to its track
+    set low [expr {$trim_y - 0.25}]
+    set high [expr {$trim_y + 0.25}]
+    via1 $left $low
+    hwire metal2 [expr {$x - 1.0}] $left $low 0.3
+    via2 [expr {$x - 0.9}] $low 0.3 0.3
+    set y [dict get $track_y $name]
+    vwire metal3 [expr {$x - 0.9}] $low $y 0.3
+    via2 [expr {$x - 0.9}] $y 0.3 0.3
+
+    # right strip up to its output, gate up to its bit
+    via1 $right $high
+    hwire metal2 $right [expr {$x + 1.0}] $high 0.3
+    via2 [expr {$x + 0.9}] $high 0.3 0.3
+    if {$name == "replica"} {
+        set top $rd_line
+        set gate_top [expr {$trim_ring_top + 0.6}]
+    } else {
+        set top [dict get $if_line if_[expr {[string index $name 0] == "P" ? "p" : "n"}]]
+        set gate_top [dict get $trim_line [string index $name 1]]
+    }
+    vwire metal3 [expr {$x + 0.9}] $high $top 0.3
+    via2 [expr {$x + 0.9}] $top 0.3 0.3
+    vwire metal1 $x [expr {$trim_y + $pad}] [expr {$gate_top + 0.15}] 0.3
+    if {$name == "replica"} {
+        stack13 $x $gate_top 0.5 0.5
+    } else {
+        via1 $x $gate_top
+    }
 }
 
-foreach bit {3 2 1 0} {
-    lassign [dict get $trim_x $bit] x1 x2
-    hwire metal2 $x1 $x2 $trim_line 0.5
-    pin trim$bit metal2 [expr {($x1 + $x2) / 2.0}] $trim_line
+# columns
+set replica_column 0
+for {set k 0} {$k < $columns} {incr k} {
+    set name [lindex $sink_order $k]
+    set x [expr {($k - ($columns - 1) / 2.0) * $column_pitch}]
+    set drain [expr {$x - [pitch $sink_l 1] / 2.0}]
+    set source [expr {$x + [pitch $sink_l 1] / 2.0}]
+    place sink_res $x $res_y
+    via1 $x $res_bottom 0.26 0.6
+
+    if {$name == "dummy"} {
+        place sink_dummy $x $sink_y
+        set side [expr {$x < 0 ? -1 : 1}]
+        rect metal1 [expr {$x - 0.76}] [expr {$sink_y - $sink_w / 2.0 + 0.1}] \
+            [expr {$x + 0.76}] [expr {$gate_line - 0.115}]
+        rect metal1 [expr {$x - 0.76}] [expr {$sink_y + $sink_w / 2.0 - 0.1}] \
+            [expr {$x + 0.76}] [expr {$sink_y + $sink_w / 2.0 + 0.39}]
+        foreach y [list $sink_y $res_top] {
+            ring_tap [expr {$side * $trim_ring_x}] $y
+            hwire metal1 $x [expr {$side * $trim_ring_x}] $y 0.4
+        }
+        continue
+    }
+    if {$name == "replica"} {set replica_column $x}
+
+    place sink_unit $x [expr {$sink_y - $contact_shift}]
+    vwire metal1 $drain $sink_y [expr {[dict get $track_y $name] + 0.2}] 0.23
+    via1 $drain [dict get $track_y $name] 0.26 0.26
+    via1 $source $sink_y 0.26 [expr {$sink_w - 0.3}]
+    vwire metal2 $source $sink_y [expr {$res_top - 0.3}] 0.3
+    hwire metal2 $x $source [expr {$res_top - 0.3}] 0.4
+    via1 $x [expr {$res_top - 0.3}] 0.26 0.6
 }
+set first_unit [expr {-$column_half + $column_pitch}]
+hwire metal1 [expr {$first_unit - 0.48}] [expr {-$first_unit + 0.48}] $gate_line 0.23
+pin vbn metal1 0 $gate_line
+
+# vss bar onto metal 4, clear of the output trunks
+foreach {x1 x2} [list [expr {-$column_half - 0.6}] [expr {-$trunk_x - $trunk_w / 2.0 - 0.5}] \
+                      [expr {$trunk_x + $trunk_w / 2.0 + 0.5}] [expr {$column_half + 0.6}]] {
+    via_rect via2 $x1 [expr {$res_bottom - 0.65}] $x2 [expr {$res_bottom + 0.65}]
+    via_rect via3 $x1 [expr {$res_bottom - 0.65}] $x2 [expr {$res_bottom + 0.65}]
+}
+hwire metal4 [expr {$vss_x}] [expr {$column_half + 0.8}] $res_bottom 2.0
 
 # ----------------------------------------------------------------------------
 # Row 6: IF filter capacitors, mirrored
 # ----------------------------------------------------------------------------
+# Bottom-plate contacts face outwards, so the top plates meet the trunks
+# on metal 4 at the axis.
 
 device filter sky130_fd_pr__cap_mim_m3_1 [list w $filter_size l $filter_size]
 
-set cap_x  12.5
-set cap_y  -115.0
-set plate  [expr {$filter_size / 2.0 + 0.93}]
-set vss_rail [expr {$cap_y - $plate - 1.5}]
-hwire metal4 [expr {-$vss_x}] $vss_x $vss_rail 2.0
-foreach {side orient net} {-1 0 if_p 1 h if_n} {
+set plate     [expr {$filter_size / 2.0 + 0.93}]
+set cap_x     [expr {$trunk_x + $trunk_w / 2.0 + 1.6 + $plate}]
+set cap_y     [expr {$res_bottom - 2.5 - $plate}]
+set vss_rail  [expr {$cap_y - $plate - 2.0}]
+hwire metal4 $vss_x [expr {$cap_x + $plate + 1.0}] $vss_rail 2.0
+foreach {side orient net} {-1 h if_p 1 0 if_n} {
     set x [expr {$side * $cap_x}]
     place filter $x $cap_y $orient
-
-    # bottom plate from its own metal 4 strip near the axis
-    set xb [expr {$x - $side * ($plate - 0.26)}]
-    vwire metal4 $xb [expr {$cap_y - 10.0}] $vss_rail 0.4
-    if {$side == -1} {
-        vwire metal4 $mode_vss_x $lower [expr {$cap_y + 5.0}] 0.4
-    }
-
-    # top plate from the output trunk
+    set xb [expr {$x + $side * ($plate - 0.26)}]
+    vwire metal4 $xb [expr {$cap_y - $filter_size / 2.0 + 1.0}] $vss_rail 0.4
     set xt [expr {$side * $trunk_x}]
-    set line [dict get $if_line $net]
-    via3 $xt $line 0.8 0.4
-    vwire metal4 $xt $line [expr {$cap_y + 2.0}] 1.2
+    vwire metal3 $xt [dict get $if_line $net] $cap_y $trunk_w
+    via3 $xt $cap_y 0.8 0.8
+    hwire metal4 $xt [expr {$x - $side * ($plate - 3.0)}] $cap_y 1.2
 }
+foreach side {-1 1} {
+    set xt [expr {$side * $trunk_x}]
+    vwire metal3 $xt [dict get $if_turn [expr {$side < 0 ? "if_p" : "if_n"}]] \
+        [dict get $if_line [expr {$side < 0 ? "if_p" : "if_n"}]] $trunk_w
+}
+
+# ----------------------------------------------------------------------------
+# Replica drain and its filter
+# ----------------------------------------------------------------------------
+# rd runs on metal 2 from the replica unit down the right-hand side to the
+# string's tail, the replica's PMOS, its held-on trim switch and the filter.
+
+hwire metal2 [expr {$replica_x - 0.3}] [expr {$rd_x + 0.3}] [dict get $band_y if_p] 0.8
+vwire metal2 $rd_x $rd_line [dict get $band_y if_p] 0.6
+
+resistor replica_filter $replica_filter_w $replica_filter_l
+device replica_cap sky130_fd_pr__cap_mim_m3_1 [list w $replica_cap_size l $replica_cap_size]
+
+set cap_plate  [expr {$replica_cap_size / 2.0 + 0.93}]
+set rcap_x     [expr {$rd_x - $cap_plate - 1.6}]
+set rcap_y     $md_y
+set rdf_y      [expr {$rcap_y + $cap_plate + 1.2}]
+set rf_x       [expr {$rd_x + 2.2}]
+set rf_y       [expr {$rdf_y + [res_end $replica_filter_l]}]
+place replica_filter $rf_x $rf_y
+place replica_cap $rcap_x $rcap_y
+
+set top [expr {$rf_y + [res_end $replica_filter_l]}]
+via1 $rf_x $top 0.26 0.6
+hwire metal2 [expr {$rd_x - 0.4}] [expr {$rf_x + 0.2}] $top 0.6
+stack13 $rf_x $rdf_y 0.5 0.5
+hwire metal4 [expr {$rcap_x - 1.0}] [expr {$rf_x + 0.3}] $rdf_y 0.6
+vwire metal4 [expr {$rcap_x - 1.0}] $rcap_y [expr {$rdf_y + 0.3}] 0.6
+pin rdf metal4 [expr {$rcap_x - 1.0}] $rdf_y
+set xb [expr {$rcap_x + $cap_plate - 0.26}]
+hwire metal4 [expr {$xb - 0.2}] $vdd_x $rcap_y 1.0
+
+# ----------------------------------------------------------------------------
+# Supply network
+# ----------------------------------------------------------------------------
+# The vdd plane carries the PMOS sources, the R_CM heads and the replica
+# head from one sheet, and the vdd label sits on it between the heads.
+
+set plane_left [expr {-$source_x - $source_half}]
+set plane_bottom [expr {$rcm_top - 1.0}]
+rect metal4 $plane_left $plane_bottom [expr {$vdd_x + $supply_w / 2.0}] \
+    [expr {[dict get $vdd_rail -1] + 1.0}]
+pin vdd metal4 -6.0 $rcm_top
+
+set top_edge [expr {[lindex [dict get $vss_far 1] 1] + 0.2}]
+vwire metal4 $vss_x $vss_rail $top_edge $supply_w
+vwire metal4 $vdd_x $rcap_y [expr {[dict get $vdd_rail 1] + 1.0}] $supply_w
+pin vss metal4 $vss_x [expr {([lindex [dict get $vss_far -1] 0] + [lindex [dict get $vss_far -1] 1]) / 2.0}]
+
+# spurs to the mode inverter and the replica's held-on trim switch
+vwire metal4 $mode_supply_x $mode_up $plane_bottom 0.6
+hwire metal4 $vss_x $mode_supply_x $mode_down 0.6
+vwire metal4 $replica_trim_x [expr {$trim_ring_top + 0.3}] $plane_bottom 0.6
+
+# substrate rings to vss
+set x [expr {$ring_left}]
+set y [expr {-$ring_half_y}]
+ring_tap $x $y 0.17 0.17
+stack13 $x $y 0.5 0.5
+hwire metal4 $vss_x $x $y 0.6
+set x [expr {-$rcm_ring_x}]
+ring_tap $x $rcm_y
+stack13 $x $rcm_y 0.5 0.5
+hwire metal4 $vss_x $x $rcm_y 0.6
+set x [expr {-$rd_ring_x + 0.2}]
+ring_tap $x [expr {$rd_y + $rd_ring_y}] 0.17 0.17
+ring_tap $x [expr {$rcm_y - $rcm_ring_y}] 0.17 0.17
+vwire metal1 $x [expr {$rd_y + $rd_ring_y}] [expr {$rcm_y - $rcm_ring_y}] 0.3
+set x 2.4
+set y [expr {$md_y + $rd_switch_w / 2.0 + 0.785}]
+ring_tap $x $y 0.17 0.17
+ring_tap $x [expr {$rd_y - $rd_ring_y}] 0.17 0.17
+vwire metal1 $x $y [expr {$rd_y - $rd_ring_y}] 0.3
+set x [expr {-$column_half - 1.0}]
+ring_tap $x $trim_ring_bottom 0.17 0.17
+vwire metal1 $x $trim_ring_bottom $res_bottom 0.3
+via1 $x $res_bottom
+
+# output labels
+pin if_p metal3 [expr {-$trunk_x}] [expr {$cap_y + $plate + 1.0}]
+pin if_n metal3 $trunk_x [expr {$cap_y + $plate + 1.0}]
 
 # ----------------------------------------------------------------------------
 # Output
