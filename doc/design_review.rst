@@ -3,12 +3,15 @@ Design review of the plan
 ==============================
 
 The plan was reviewed twice before it was built, and once more before the
-core was drawn. Each finding below gives the failing case as the review
-stated it, its severity, the fix taken in the circuit or benches, and the
-test or run that covers it. Findings R1 to R10 come from the first review,
-S1 to S3 from the second and N1 to N5 from the review of the drawn-core
-phase. Where a simulation has checked a finding, the result is given with
-its bench and corner.
+core was drawn. After the specification was met, the landed IP was read
+again as a whole, and the plan of the work beyond the specification was
+reviewed before that work started. Each finding below gives the failing
+case as the review stated it, its severity, the fix taken in the circuit or
+benches, and the test or run that covers it. Findings R1 to R10 come from
+the first review, S1 to S3 from the second, N1 to N5 from the review of the
+drawn-core phase, L1 to L8 from the review of the landed IP and P1 to P5
+from the review of the plan beyond the specification. Where a simulation
+has checked a finding, the result is given with its bench and corner.
 
 1. Findings of the first review
 ===============================

@@ -504,3 +504,35 @@ after the LO chain changes below (power bench, extracted core).
    down from 119 fF, and the rest comes with the full-length strips that
    the layout rules require, so the switch PMOS strength in the netlists
    is the lever.
+
+9.5 No switch PMOS width meets both source-node levels at ss, 85 C
+   With the LO buffer sized for 0.15 V of LO merged in, the start-up bench
+   on the extracted core still printed no figure at ss_cold or at ss,
+   85 C and 1.62 V. Separate timers for each level showed which one was
+   missed. The runs below are ngspice runs of the start-up netlist that
+   signoff wrote, with only the widths edited as listed (the replica PMOS
+   switch scaled with the core's), and the short LO-level deck at ss_cold
+   edited the same way. They were not committed.
+
+   ======================  ==============  ====================  ===========
+   Switch PMOS, total      ss_cold         ss, 85 C, 1.62 V      lo_level
+   ======================  ==============  ====================  ===========
+   14 um (as drawn)        high missed     high missed           0.23 dB
+   16 um                   2.00 us         high missed           0.30 dB
+   18 um                   1.21 us         low missed            1.67 dB
+   18 um, inverter 2 P 18  2.02 us         high missed           0.36 dB
+   20 um                   2.12 us         low missed            6.24 dB
+   20 um, inverter 2 P 20  not settled     high missed           43.8 dB
+   ======================  ==============  ====================  ===========
+
+   Fewer load PMOS units (32 per side) or a 48 um switch NMOS, each with
+   the 14 um PMOS, still missed the high level at both temperatures.
+   Cause: the resized core carries about 3.2 mA through the same 36 um
+   switch NMOS, about 90 mV at ss and 85 C before any ripple, against the
+   check's 0.1 V, while the 99 fF of extracted source-node wiring needs
+   a stronger PMOS to pass VDD/2 in the half period. The stronger PMOS
+   loads drv, which the LO buffer then drives short of the rails at a
+   small LO and slowly at 85 C. Not fixed: the switch NMOS, the LO
+   buffer's second inverter and the source-node wiring must be sized
+   together, and the resized core does not land until the start-up row is
+   met at every corner on the extracted core.
