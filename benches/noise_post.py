@@ -34,6 +34,14 @@ COMMUTATION_PERIODS = 12
 COMMUTATION_SAMPLES = 400
 HELD_LEVEL = "held_diff"
 
+# A running current that stays between the two held levels has at most the
+# square window's first harmonic, so a measured factor above 1 means that
+# the held levels do not bound it (at a dead gate bias both are leakage of
+# a few tens of pA). The signal path then takes the square window, the
+# largest gain that any window between those levels can give, and the
+# measured factor is still printed.
+FACTOR_BOUND = 1.0
+
 # conduction window of one core device, duty 1/2
 WHITE_WEIGHT = 1 / 2
 FLICKER_WEIGHT = 1 / 4
@@ -610,7 +618,8 @@ def estimate(run_dir):
 
     # signal path through the measured window
     held = {state["pair"]: state["held"] for state in states}
-    factor = commutation(run_dir / COMMUTATION_FILE, held["a"], held["b"])
+    measured = commutation(run_dir / COMMUTATION_FILE, held["a"], held["b"])
+    factor = min(measured, FACTOR_BOUND)
 
     # RF group and IF group as state averages, each core device once
     gain = mean(state["gain"] for state in states)
@@ -623,6 +632,10 @@ def estimate(run_dir):
     core_flicker = core_flicker_output(sum(state["output"]["core_flicker"] for state in states))
     if_part = mean(state["output"]["if"] for state in states)
     total = sum(rf_parts.values()) + core_white + core_flicker + if_part
+    square_rf = sum(
+        rf_output(mean(state["gate"][name] for state in states), gain, 1.0) for name in states[0]["gate"]
+    )
+    square_total = square_rf + core_white + core_flicker + if_part
 
     contributors = {f"RF {name}": value for name, value in rf_parts.items()}
     contributors["core white"] = core_white
@@ -632,7 +645,9 @@ def estimate(run_dir):
 
     figures = {
         "nf_high_db": noise_figure_db(total, signal_output(source, gain, factor)),
-        "commutation": factor,
+        "nf_square_window_db": noise_figure_db(square_total, signal_output(source, gain, 1.0)),
+        "commutation": measured,
+        "commutation_used": factor,
         "gate_gain": gain,
         "source_check_ratio": worst_ratio,
         "rf_group_pct": 100 * sum(rf_parts.values()) / total,

@@ -48,18 +48,22 @@ XMB2_6 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=
 XMB2_7 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=2.61 as=5.22 pd=18.3 ps=36.6
 
 * source switch A
-* NMOS 36 / 0.15: 21 ohm, 43 mV at the 2.1 mA of both devices at tt,
-* which the replica switch copies. It was not widened with the current.
-* The LO buffer drives its gate, and at ss, 85 C and 1.62 V a 60 or 72 um
-* switch slowed drv until the source node no longer rose past VDD/2; at
-* 48 um the noise estimate fell only 0.02 dB.
-* PMOS 14 / 0.35: lifts the node past VDD/2 within the half period at ss,
-* 85 C and 1.62 V, where 12 um reached 0.78 V with the 18 um fingers.
-XSNA src_a drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3
-XSPA src_a drv_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2
+* NMOS 42 / 0.15 in six fingers: about 20 ohm at tt, and at ss, 85 C and
+* 1.62 V it still takes the node under 0.1 V with the 3.2 mA of both
+* devices, which 36 um missed once the PMOS below was strong enough for
+* the high level. Wider loads drv, which the LO buffer must still take
+* to both rails at ss, 85 C.
+* PMOS 28 / 0.15, the standard device in four fingers: at L = 0.15 it
+* gives about twice the current of the lvt device (whose shortest L is
+* 0.35) for each fF of gate at 85 C and 1.7 times at -40 C. It lifts the
+* node and its 99 fF of drawn wiring past VDD/2 within the half period at
+* ss_cold and at ss, 85 C and 1.62 V, where 14 um of lvt missed the level
+* at both and 16 to 20 um of lvt loaded drv until the low level was missed.
+XSNA src_a drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.15 nf=6 ad=6.93 as=8.96 pd=44.0 ps=58.6
+XSPA src_a drv_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.62 as=6.65 pd=29.3 ps=43.9
 
 * source switch B
-XSNB src_b drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3
-XSPB src_b drv_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2
+XSNB src_b drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.15 nf=6 ad=6.93 as=8.96 pd=44.0 ps=58.6
+XSPB src_b drv_n vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.62 as=6.65 pd=29.3 ps=43.9
 
 .ends core

@@ -34,19 +34,22 @@ XRKS rks vss vss    sky130_fd_pr__res_high_po w=0.69 l=32
 XRA  rd vb rsa vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=5.22 as=5.22 pd=36.6 ps=36.6
 XRB  rd vb rsb vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=5.22 as=5.22 pd=36.6 ps=36.6
 
-* replica switches, 1/16 of the core's
+* replica switches, about 1/16 of the core's
 * The core switch carries both devices of its pair and this one a single
 * eighth device, so the switch and the source-node wire load scale by 1/16.
-* NMOS 2.37 rather than 2.25, because a single-finger switch has twice the
-* scaled drain junction of the core's six fingers and slows the replica's
-* source edge. The core drop moves about 20 mV for each 0.1 um here.
-* PMOS 0.96 rather than 0.875 for the same reason on the rising edge. At
-* 0.875 the drop at code 1000 sat near 0.86 V at ss, 85 C and 1.62 V,
-* outside the start-up check, and at 0.96 it is 0.89 V there.
-XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.37 l=0.15 ad=0.687 as=0.687 pd=5.32 ps=5.32
-XRPA rsa drv_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.278 as=0.278 pd=2.50 ps=2.50
-XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.37 l=0.15 ad=0.687 as=0.687 pd=5.32 ps=5.32
-XRPB rsb drv_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.278 as=0.278 pd=2.50 ps=2.50
+* NMOS 2.765 rather than 2.625, because a single-finger switch has twice
+* the scaled drain junction of the core's six fingers and slows the
+* replica's source edge (the ratio kept from the 36 um core switch, where
+* 2.37 was set). The core drop moves about 20 mV for each 0.1 um here.
+* PMOS 1.49 rather than 1.75: the core's source nodes carry 99 fF of drawn
+* wiring, which slows their rising edge against the replica's, and the
+* replica's PMOS is set to match it on the extracted core, where the
+* untrimmed drop moves about 15 mV for each 0.1 um of it at tt (gain
+* bench: 0.902 V at 1.45, 0.925 V at 1.6 and 0.946 V at 1.75 um).
+XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.765 l=0.15 ad=0.802 as=0.802 pd=6.11 ps=6.11
+XRPA rsa drv_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.49 l=0.15 ad=0.432 as=0.432 pd=3.56 ps=3.56
+XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.765 l=0.15 ad=0.802 as=0.802 pd=6.11 ps=6.11
+XRPB rsb drv_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.49 l=0.15 ad=0.432 as=0.432 pd=3.56 ps=3.56
 
 * drain filter, pole near 140 MHz
 XRF  rd  rdf vss sky130_fd_pr__res_high_po w=0.35 l=20

@@ -11,12 +11,12 @@
 set pair_w          18
 set pair_l          0.25
 set pair_fingers    8
-set switch_n_w      6
+set switch_n_w      7
 set switch_n_l      0.15
 set switch_n_nf     6
 set switch_p_w      7
-set switch_p_l      0.35
-set switch_p_nf     2
+set switch_p_l      0.15
+set switch_p_nf     4
 set source_w        2
 set source_l        1
 set source_nf       10
@@ -40,8 +40,8 @@ set trim_switch_w   {1 1 2 4}
 set filter_size     22
 
 # replica half-branch
-set replica_n_w        2.37
-set replica_p_w        0.96
+set replica_n_w        2.765
+set replica_p_w        1.49
 set replica_rcm_count  8
 set replica_source_nf  5
 set replica_trim_w     1
@@ -455,11 +455,11 @@ pin src_b metal3 0 [expr {[dict get $collector_y src_b] - 1.0}]
 
 device switch_n sky130_fd_pr__nfet_01v8_lvt \
     [list w $switch_n_w l $switch_n_l nf $switch_n_nf]
-device switch_p sky130_fd_pr__pfet_01v8_lvt \
+device switch_p sky130_fd_pr__pfet_01v8 \
     [list w $switch_p_w l $switch_p_l nf $switch_p_nf]
 device replica_n sky130_fd_pr__nfet_01v8_lvt \
     [list w $replica_n_w l $switch_n_l nf 1]
-device replica_p sky130_fd_pr__pfet_01v8_lvt \
+device replica_p sky130_fd_pr__pfet_01v8 \
     [list w $replica_p_w l $switch_p_l nf 1]
 
 set switch_p_x     [expr {$switch_n_nf / 2.0 * [pitch $switch_n_l $switch_n_nf] + \
@@ -586,7 +586,7 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
     # drains to the replica source node
     strip_column $rn_drain $y $sign -1 $replica_n_w 0.26
     via2 $rn_drain $link_y 0.28 0.4
-    via1 $rp_drain $y 0.26 [expr {$replica_p_w - 0.1}]
+    strip_column $rp_drain $y $sign -1 $replica_p_w 0.26
     vwire metal2 $rp_drain $y [expr {$link_y - $sign * 0.2}] 0.28
     via2 $rp_drain $link_y 0.28 0.4
     hwire metal3 [expr {$rn_drain - 0.2}] [expr {$rp_drain + 0.2}] $link_y 0.4
@@ -618,9 +618,12 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
     stack13 $x $tie_y 0.5 0.5
 
     # PMOS source and well to the vdd rail
-    via1 $rp_source $y 0.26 [expr {$replica_p_w - 0.1}]
-    via2 $rp_source $y 0.28 [expr {$replica_p_w - 0.1}]
-    vwire metal3 $rp_source $y $vdd_y 0.4
+    # At L = 0.15 the single finger's strips are too close for via columns
+    # side by side, so drain and source take opposite halves.
+    strip_column $rp_source $y $sign 1 $replica_p_w 0.26
+    set rp_far [expr {$y + $sign * $rp_half / 2.0}]
+    via2 $rp_source $rp_far 0.28 [expr {min($rp_half - 0.4, 0.86)}]
+    vwire metal3 $rp_source $rp_far $vdd_y 0.4
     via3 $rp_source $vdd_y 0.4 0.8
     set x [ring_x $replica_p_x $switch_p_l 1 1]
     ring_tap $x [expr {$y + $sign * 0.3}] 0.17 0.4

@@ -337,7 +337,7 @@ def test_gap_window_gives_sine_of_duty(tmp_path):
     assert values["commutation"] == pytest.approx(math.sin(0.4 * math.pi), abs=2e-3)
 
 
-@pytest.mark.parametrize("factor", [0.5, 0.9, 1.05])
+@pytest.mark.parametrize("factor", [0.5, 0.9, 0.99])
 def test_commutation_scales_the_signal_path(tmp_path, factor):
     # core white noise equal to the square-window signal: F = 2 + 1 / factor^2
     state_a, state_b = State("a"), State("b")
@@ -346,6 +346,30 @@ def test_commutation_scales_the_signal_path(tmp_path, factor):
     values = figures(run_post(tmp_path))
     assert values["commutation"] == pytest.approx(factor, rel=1e-4)
     assert values["nf_high_db"] == pytest.approx(db(2 + 1 / factor**2), abs=0.002)
+
+
+@pytest.mark.parametrize("factor", [1.05, 9e5])
+def test_factor_above_one_takes_the_square_window(tmp_path, factor):
+    # held levels that do not bound the running current (a dead gate bias)
+    # leave the signal path at the square window: F = 2 + 1
+    state_a, state_b = State("a"), State("b")
+    state_b.core["xcore.xcore.xmb2_0"] = (2 * signal(), 0.0)
+    write_bench(tmp_path, state_a, state_b, factor=factor)
+    values = figures(run_post(tmp_path))
+    assert values["commutation"] == pytest.approx(factor, rel=1e-4)
+    assert values["commutation_used"] == 1.0
+    assert values["nf_high_db"] == pytest.approx(db(3), abs=0.002)
+    assert values["nf_square_window_db"] == pytest.approx(db(3), abs=0.002)
+
+
+def test_square_window_figure_ignores_the_factor(tmp_path):
+    # F = 2 + 1 / 0.8^2 with the measured window, 3 with the square one
+    state_a, state_b = State("a"), State("b")
+    state_b.core["xcore.xcore.xmb2_0"] = (2 * signal(), 0.0)
+    write_bench(tmp_path, state_a, state_b, factor=0.8)
+    values = figures(run_post(tmp_path))
+    assert values["nf_high_db"] == pytest.approx(db(2 + 1 / 0.8**2), abs=0.002)
+    assert values["nf_square_window_db"] == pytest.approx(db(3), abs=0.002)
 
 
 def test_source_and_image_keep_their_ratio(tmp_path):
