@@ -62,6 +62,7 @@ MISMATCH_SAMPLES_ff_hot  ?= 30
 MISMATCH_SAMPLES_tt      ?= 100
 MISMATCH_CORES           ?= 2
 MISMATCH_AT_tt           ?= --at temp=27 --at vdd=1.8
+MISMATCH_VIEW            ?=
 MISMATCH_DOC             ?= doc/mismatch.rst
 
 CROSSING_RUNS := build/crossings
@@ -97,28 +98,33 @@ $(CROSSING_RUNS)/%/$(VALUES): | venv $(GDS)
 # and temperature points
 # The tt samples are read at 27 C and 1.8 V only. At the rows' four points
 # the 100 samples would be 400 trim runs, about 18 CPU hours on the
-# extracted core.
+# extracted core. MISMATCH_VIEW=--schematic runs every block on its schematic.
 $(MISMATCH_RUNS)/%/$(VALUES): | venv $(GDS)
 	rm -rf $(MISMATCH_RUNS)/$*
 	mkdir -p $(MISMATCH_RUNS)
-	-signoff sim $(CONFIG) trim --corner $* --samples $(MISMATCH_SAMPLES_$*) $(MISMATCH_AT_$*) \
+	-signoff sim $(CONFIG) trim --corner $* --samples $(MISMATCH_SAMPLES_$*) $(MISMATCH_AT_$*) $(MISMATCH_VIEW) \
 	  -j $(MISMATCH_CORES) --out $(MISMATCH_RUNS)/$* > $(MISMATCH_RUNS)/$*.log 2>&1
 
 # ----------------------------------------------------------------------------
 # Two-tone test
 # ----------------------------------------------------------------------------
-# One low-mode run per tone level at tt, on the drawn core. A level is given
-# in dBm per tone with m for the minus sign (m30 is -30 dBm).
-# make -j2 twotone runs both levels at once. The model's IIP3 at tt is read
-# from the model figures of make sweeps when they exist; MODEL_IIP3=DBM gives
-# it instead. The plot of the two-tone record goes to doc/twotone_im3.png.
+# One low-mode run per tone level at one corner (tt unless TWOTONE_CORNER
+# names ss_cold), on the drawn core. A level is given in dBm per tone with m
+# for the minus sign (m30 is -30 dBm). make -j2 twotone runs both levels at
+# once. The model's IIP3 at the same corner is read from the model figures of
+# make sweeps when they exist; MODEL_IIP3=DBM gives it instead. The record
+# goes to doc/twotone.rst at tt and doc/twotone_CORNER.rst elsewhere, and its
+# plot beside it.
 
 .PHONY: twotone
 
 TWOTONE         := sweeps/twotone.toml
+TWOTONE_CORNER  ?= tt
 TWOTONE_LEVELS  ?= m30 m20
-TWOTONE_RUNS    := build/twotone
-TWOTONE_DOC     ?= doc/twotone.rst
+TWOTONE_RUNS    := build/twotone/$(TWOTONE_CORNER)
+TWOTONE_NAME    := $(if $(filter tt,$(TWOTONE_CORNER)),twotone,twotone_$(TWOTONE_CORNER))
+TWOTONE_DOC     ?= doc/$(TWOTONE_NAME).rst
+TWOTONE_PLOT    := $(subst twotone,twotone_im3,$(TWOTONE_NAME)).png
 MODEL_IIP3      ?=
 TWOTONE_MODEL    = $(if $(MODEL_IIP3),--model-iip3 $(MODEL_IIP3),$(if $(wildcard $(SWEEP_MODEL)),--model $(SWEEP_MODEL)))
 
@@ -126,14 +132,14 @@ twotone: $(foreach level,$(TWOTONE_LEVELS),$(TWOTONE_RUNS)/$(level)/$(VALUES))
 	python3 sweeps/twotone.py $(foreach level,$(TWOTONE_LEVELS),$(TWOTONE_RUNS)/$(level)) \
 	  --doc $(TWOTONE_DOC) $(TWOTONE_MODEL)
 	python3 sweeps/plots.py doc --twotone $(foreach level,$(TWOTONE_LEVELS),$(TWOTONE_RUNS)/$(level)) \
-	  $(TWOTONE_MODEL)
+	  --twotone-plot $(TWOTONE_PLOT) $(TWOTONE_MODEL)
 
 # one run per level
 # A failed run loses its values.csv, so that the next make repeats it.
 $(TWOTONE_RUNS)/%/$(VALUES): | venv $(GDS)
 	rm -rf $(TWOTONE_RUNS)/$*
 	mkdir -p $(TWOTONE_RUNS)
-	signoff sim $(TWOTONE) twotone --corner tt --at pin_dbm=$(subst m,-,$*) \
+	signoff sim $(TWOTONE) twotone --corner $(TWOTONE_CORNER) --at pin_dbm=$(subst m,-,$*) \
 	  --out $(TWOTONE_RUNS)/$* > $(TWOTONE_RUNS)/$*.log 2>&1 \
 	  || { rm -f $@; tail -5 $(TWOTONE_RUNS)/$*.log >&2; exit 1; }
 
@@ -157,6 +163,39 @@ $(GDS): layout/mixer_core.tcl
 
 layout-png: venv layout
 	klayout -zz -r layout/png.py
+
+# ----------------------------------------------------------------------------
+# Resistance record of mixer_core
+# ----------------------------------------------------------------------------
+# The gain and trim benches at each corner, once with mixer_core extracted
+# with resistance and capacitance (sweeps/rc.toml) and once with capacitance
+# only (the sign-off configuration). An rc gain run takes about 25 CPU
+# minutes at tt, so make -j4 rc is the usual call. As with the crossings, a
+# second make redoes only the runs that left no values.csv.
+
+.PHONY: rc
+
+RC         := sweeps/rc.toml
+RC_CORNERS ?= tt ss_cold ff_hot
+RC_RUNS    := build/rc
+RC_DOC     ?= doc/layout.rst
+
+rc: $(foreach extraction,c rc,$(foreach bench,gain trim,$(foreach corner,$(RC_CORNERS),$(RC_RUNS)/$(extraction)/$(bench)/$(corner)/$(VALUES))))
+	python3 sweeps/table.py rc $(RC) $(RC_RUNS) $(RC_DOC) --corners $(RC_CORNERS)
+
+# one run per extraction, bench and corner
+define rc_run
+rm -rf $(RC_RUNS)/$(1)/$(2)
+mkdir -p $(dir $(RC_RUNS)/$(1)/$(2))
+-signoff sim $(3) $(firstword $(subst /, ,$(2))) --corner $(lastword $(subst /, ,$(2))) \
+  $(if $(filter trim/%,$(2)),--samples 0) --out $(RC_RUNS)/$(1)/$(2) > $(RC_RUNS)/$(1)/$(2).log 2>&1
+endef
+
+$(RC_RUNS)/rc/%/$(VALUES): | venv $(GDS)
+	$(call rc_run,rc,$*,$(RC))
+
+$(RC_RUNS)/c/%/$(VALUES): | venv $(GDS)
+	$(call rc_run,c,$*,$(CONFIG))
 
 # ----------------------------------------------------------------------------
 # Sweeps

@@ -118,3 +118,16 @@ ss_cold.
 The extraction gives capacitance only. The gate resistance of the 9 um
 fingers, contacted at both ends, and the resistance of the straps are not
 simulated.
+
+4. Resistance record
+====================
+
+``make rc`` runs the gain and trim benches at tt, ss_cold and ff_hot with
+mixer_core extracted with resistance as well as capacitance
+(sweeps/rc.toml), beside the same benches with capacitance only, and
+writes the differences here. It has not been run on this layout. In the
+review of the landed IP, a gain run of this layout with resistance
+extracted, outside the project's records, read 0.608 V of drop at code
+1000 against 0.899 V with capacitance only at tt, 21.28 dB of high-mode
+gain and a 3.69 dB step, with the switch sources 22 to 27 ohm from the vss
+label, so this layout is not expected to stay within 20 mV and 0.5 dB.

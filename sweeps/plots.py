@@ -160,6 +160,7 @@ def noise_plot(model, path):
 
 def twotone_plot(runs, model_iip3, path):
     """IF fundamental and IM3 against the level per tone, with their lines."""
+    corner = runs[0]["corner"]
     runs = sorted(runs, key=lambda run: run["level"])
     together = twotone.combined(runs)
     levels = np.array([run["level"] for run in runs])
@@ -187,7 +188,7 @@ def twotone_plot(runs, model_iip3, path):
     axes.set_ylim(-120, 20)
     axes.set_xlabel("Available power per tone (dBm)")
     axes.set_ylabel("Differential IF amplitude (dBV)")
-    axes.set_title("Two-tone test, low mode, tt, LO 2.4 GHz\n" + SOURCE, fontsize=10)
+    axes.set_title(f"Two-tone test, low mode, {corner}, LO 2.4 GHz\n" + SOURCE, fontsize=10)
     axes.grid(True, lw=0.3)
     axes.legend(fontsize=8, loc="upper left")
     save(figure, path)
@@ -204,8 +205,10 @@ def main(argv=None):
     parser.add_argument("--model", help="model figures written by model_records.py")
     parser.add_argument("--twotone", nargs="+", metavar="RUN",
                         help="two-tone runs, one signoff sim folder per level")
+    parser.add_argument("--twotone-plot", default="twotone_im3.png",
+                        help="file name of the two-tone plot in the folder")
     parser.add_argument("--model-iip3", type=float, metavar="DBM",
-                        help="the model's IIP3 at tt for the two-tone plot, instead of --model")
+                        help="the model's IIP3 at the runs' corner for the two-tone plot, instead of --model")
     arguments = parser.parse_args(argv)
     if not arguments.results and not arguments.twotone:
         parser.error("give the sweep results, two-tone runs or both")
@@ -224,8 +227,8 @@ def main(argv=None):
             runs = [twotone.read_run(run) for run in arguments.twotone]
             model_iip3 = arguments.model_iip3
             if model_iip3 is None and model:
-                model_iip3 = twotone.model_iip3(model)
-            twotone_plot(runs, model_iip3, folder / "twotone_im3.png")
+                model_iip3 = twotone.model_iip3(model, runs[0]["corner"])
+            twotone_plot(runs, model_iip3, folder / arguments.twotone_plot)
     except (PlotError, twotone.TwotoneError, KeyError, TypeError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,7 @@ from pathlib import Path
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 ROWS = ["tone_port", "fund_low", "fund_high", "im3_low", "im3_high", "floor"]
-WHERE = re.compile(r"^tt pin_dbm=(-?\d+(?:\.\d*)?)$")
+WHERE = re.compile(r"^([a-z][a-z0-9_]*) pin_dbm=(-?\d+(?:\.\d*)?)$")
 NOTES_TITLE = "5. Checks of the method"
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)", re.MULTILINE)
 
@@ -35,7 +35,7 @@ class TwotoneError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_run(folder):
-    """Return the level, the figures in mV and the CPU seconds of one run."""
+    """Return the corner, level, figures in mV and CPU seconds of one run."""
     folder = Path(folder)
     path = folder / "spec" / "values.csv"
     try:
@@ -48,14 +48,16 @@ def read_run(folder):
 
     figures = {}
     levels = set()
+    corners = set()
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(VALUES_HEADER):
             raise TwotoneError(f"{path}:{number}: expected {len(VALUES_HEADER)} fields")
         row, where, text_value, unit = fields[:4]
         match = WHERE.match(where)
         if not match:
-            raise TwotoneError(f"{path}:{number}: {where!r} is not tt at one pin_dbm")
-        levels.add(float(match.group(1)))
+            raise TwotoneError(f"{path}:{number}: {where!r} is not a corner at one pin_dbm")
+        corners.add(match.group(1))
+        levels.add(float(match.group(2)))
         if unit != "mV":
             raise TwotoneError(f"{path}:{number}: unit {unit!r}, expected mV")
         try:
@@ -73,6 +75,8 @@ def read_run(folder):
         raise TwotoneError(f"{path} lacks {', '.join(missing)}")
     if len(levels) != 1:
         raise TwotoneError(f"{path} holds {len(levels)} levels, expected one")
+    if len(corners) != 1:
+        raise TwotoneError(f"{path} holds {len(corners)} corners, expected one")
     level = levels.pop()
     port = PORT_AT_MINUS_40_MV * 10 ** ((level + 40) / 20)
     if abs(figures["tone_port"] / port - 1) > PORT_TOLERANCE:
@@ -85,22 +89,22 @@ def read_run(folder):
     times = ANALYSIS_TIME.findall(logs[0].read_text(errors="replace"))
     if not times:
         raise TwotoneError(f"{logs[0]} has no analysis time, so the run did not finish")
-    return {"folder": str(folder), "level": level, "figures": figures,
-            "seconds": float(times[-1])}
+    return {"folder": str(folder), "corner": corners.pop(), "level": level,
+            "figures": figures, "seconds": float(times[-1])}
 
 
-def model_iip3(model):
-    """The model's low-mode IIP3 at tt from the figures of model_records.py."""
+def model_iip3(model, corner="tt"):
+    """The model's low-mode IIP3 at one corner from the figures of model_records.py."""
     table = model.get("iip3_low_dbm") if isinstance(model, dict) else None
-    value = table.get("tt") if isinstance(table, dict) else None
+    value = table.get(corner) if isinstance(table, dict) else None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise TwotoneError("the model figures hold no finite iip3_low_dbm at tt")
+        raise TwotoneError(f"the model figures hold no finite iip3_low_dbm at {corner}")
     return float(value)
 
 
-def read_model(path):
+def read_model(path, corner="tt"):
     try:
-        return model_iip3(json.loads(Path(path).read_text()))
+        return model_iip3(json.loads(Path(path).read_text()), corner)
     except OSError as error:
         raise TwotoneError(f"cannot read {path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
@@ -183,6 +187,10 @@ def list_table(header, lines, widths):
 
 def document(runs, command, model_iip3=None):
     runs = sorted(runs, key=lambda run: run["level"])
+    corners = {run["corner"] for run in runs}
+    if len(corners) != 1:
+        raise TwotoneError(f"the runs hold {len(corners)} corners, expected one")
+    corner = corners.pop()
     results = [level_result(run) for run in runs]
     together = combined(runs)
     slope = slopes(runs)
@@ -193,7 +201,7 @@ def document(runs, command, model_iip3=None):
 
     parts.append(
         "Two equal tones at 2.4025 and 2.4035 GHz are applied to the whole mixer in low\n"
-        "gain mode (mode pin low) at tt, with trim code 1000 and the LO at 2.4 GHz\n"
+        f"gain mode (mode pin low) at {corner}, with trim code 1000 and the LO at 2.4 GHz\n"
         "(differential sine of 0.3 V peak per side from 50 Ohm per side). The RF\n"
         "source floats as behind a balun, with 25 Ohm per side. Every block is\n"
         "transistors, and mixer_core is its drawn layout, extracted with capacitance\n"
@@ -203,7 +211,7 @@ def document(runs, command, model_iip3=None):
         "over the common period of 2 us, after 300 ns for the bias to settle.\n"
         "The 3 MHz reading, where no odd-order product of the tones falls, gives\n"
         "the floor of the method.\n\n"
-        "Every figure below is from transistors with the extracted core at tt. The\n"
+        f"Every figure below is from transistors with the extracted core at {corner}. The\n"
         "input level is the available power of each tone from 50 Ohm, and IIP3 is\n"
         "given per tone in the same terms.\n\n")
 
@@ -260,20 +268,20 @@ def document(runs, command, model_iip3=None):
         "crossing of a line of slope 1 through the fundamentals and a line of\n"
         "slope 3 through the IM3 products of every level. The reported IIP3 is\n"
         "the lower of the two sides. The following table gives the results.\n\n")
-    lines = [[f"Transistors, extracted core, tt, {run['level']:.1f} dBm",
+    lines = [[f"Transistors, extracted core, {corner}, {run['level']:.1f} dBm",
               f"{result['iip3_low']:.2f} dBm", f"{result['iip3_high']:.2f} dBm",
               f"{result['iip3']:.2f} dBm"] for run, result in zip(runs, results)]
-    lines.append(["Transistors, extracted core, tt, combined",
+    lines.append([f"Transistors, extracted core, {corner}, combined",
                   f"{together['iip3_low']:.2f} dBm", f"{together['iip3_high']:.2f} dBm",
                   f"{together['iip3']:.2f} dBm"])
     if model_iip3 is None:
-        lines.append(["Model, tt", "", "", "not given"])
+        lines.append([f"Model, {corner}", "", "", "not given"])
     else:
-        lines.append(["Model, tt", "", "", f"{model_iip3:.2f} dBm "
+        lines.append([f"Model, {corner}", "", "", f"{model_iip3:.2f} dBm "
                       f"({model_iip3 - together['iip3']:+.2f} dB against the combined figure)"])
     parts.append(list_table(["Source", "From 1.5 MHz", "From 4.5 MHz", "IIP3"],
                             lines, [40, 20, 20, 20]))
-    return "".join(parts), together, faults
+    return "".join(parts), together, faults, corner
 
 
 def kept_notes(path):
@@ -300,15 +308,15 @@ def main(argv=None):
     try:
         if args.model_iip3 is not None and not math.isfinite(args.model_iip3):
             raise TwotoneError("--model-iip3 is not a finite number")
-        if args.model:
-            args.model_iip3 = read_model(args.model)
         runs = [read_run(folder) for folder in args.runs]
-        text, together, faults = document(runs, args.command, args.model_iip3)
+        if args.model:
+            args.model_iip3 = read_model(args.model, runs[0]["corner"])
+        text, together, faults, corner = document(runs, args.command, args.model_iip3)
     except TwotoneError as error:
         print(f"twotone: {error}", file=sys.stderr)
         return 1
     Path(args.doc).write_text(text + kept_notes(args.doc))
-    print(f"IIP3 {together['iip3']:.2f} dBm per tone (transistors, extracted core, tt)")
+    print(f"IIP3 {together['iip3']:.2f} dBm per tone (transistors, extracted core, {corner})")
     if args.model_iip3 is None:
         print("model IIP3 not given")
     else:

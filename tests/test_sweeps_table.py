@@ -281,6 +281,148 @@ def test_mismatch_row_in_crossings_fails(crossing_runs):
         crossings(config, runs)
 
 
+# ----------------------------------------------------------------------------
+# rc against c
+# ----------------------------------------------------------------------------
+
+RC_LIMITS = """
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.8
+temp    = 27
+
+[[corner]]
+name    = "hot"
+process = "ff"
+vdd     = 1.62
+temp    = 85
+
+[[spec]]
+name    = "cm_untrimmed"
+figure  = "trim.cm_drop_untrimmed_v"
+unit    = "V"
+stretch = true
+about   = "Untrimmed"
+
+[[spec]]
+name   = "gain_step"
+figure = "gain.gain_step_db"
+min    = 6
+max    = 10
+unit   = "dB"
+about  = "Step"
+
+[[spec]]
+name   = "gain_high"
+figure = "gain.gain_high_db"
+min    = 14
+unit   = "dB"
+about  = "High-mode gain"
+"""
+
+RC_DOCUMENT = """\
+======
+Layout
+======
+
+1. Floorplan
+============
+
+Text that stays.
+
+2. Resistance record
+====================
+
+The run is not yet made.
+"""
+
+
+def rc_run(runs, extraction, corner, drop, step, gain):
+    write_run(runs / extraction / "trim" / corner, [("cm_untrimmed", corner, drop, "V")], [])
+    write_run(runs / extraction / "gain" / corner,
+              [("gain_step", corner, step, "dB"), ("gain_high", corner, gain, "dB")], [])
+
+
+@pytest.fixture
+def rc_runs(tmp_path):
+    config = tmp_path / "rc.toml"
+    config.write_text(RC_LIMITS)
+    runs = tmp_path / "rc"
+    rc_run(runs, "c", "tt", 0.899, 8.03, 23.68)
+    rc_run(runs, "rc", "tt", 0.608, 3.69, 21.28)
+    rc_run(runs, "c", "hot", 0.902, 8.04, 22.02)
+    rc_run(runs, "rc", "hot", 0.915, 7.70, 21.90)
+    return config, runs
+
+
+def test_rc_differences_are_rc_minus_c(rc_runs):
+    config, runs = rc_runs
+    tt, hot = table.rc_lines(config, runs, ["tt", "hot"])
+    assert tt == ["tt", "899", "608", "-291", "8.03", "3.69", "-4.34",
+                  "23.68", "21.28", "-2.4", "outside for cm_untrimmed and gain_step"]
+    assert hot[1:4] == ["902", "915", "+13"]
+    assert hot[4:7] == ["8.04", "7.7", "-0.34"]
+    assert hot[-1] == "within"
+
+
+def test_rc_limits_catch_either_figure_alone(rc_runs):
+    config, runs = rc_runs
+    rc_run(runs / "more", "c", "tt", 0.900, 8.00, 23.0)
+    rc_run(runs / "more", "rc", "tt", 0.921, 8.00, 23.0)
+    rc_run(runs / "more", "c", "hot", 0.900, 8.00, 23.0)
+    rc_run(runs / "more", "rc", "hot", 0.900, 7.40, 23.0)
+    lines = table.rc_lines(config, runs / "more", ["tt", "hot"])
+    assert [line[-1] for line in lines] == ["outside for cm_untrimmed", "outside for gain_step"]
+
+
+def test_rc_document_keeps_its_head(rc_runs, tmp_path):
+    config, runs = rc_runs
+    document = tmp_path / "layout.rst"
+    document.write_text(RC_DOCUMENT)
+    assert table.main(["rc", str(config), str(runs), str(document), "--corners", "tt", "hot"]) == 0
+    text = document.read_text()
+    assert text.startswith(RC_DOCUMENT.split("The run is not yet made.")[0])
+    assert "     - -291" in text
+
+
+def test_rc_document_without_its_title_fails(rc_runs, tmp_path):
+    config, runs = rc_runs
+    document = tmp_path / "layout.rst"
+    document.write_text(DOCUMENT)
+    assert table.main(["rc", str(config), str(runs), str(document), "--corners", "tt"]) == 1
+    assert document.read_text() == DOCUMENT
+
+
+def test_rc_missing_run_fails(rc_runs):
+    config, runs = rc_runs
+    (runs / "rc" / "trim" / "hot" / "spec" / "values.csv").unlink()
+    with pytest.raises(table.TableError, match="cannot read"):
+        table.rc_lines(config, runs, ["tt", "hot"])
+
+
+def test_rc_run_without_the_figure_fails(rc_runs):
+    config, runs = rc_runs
+    (runs / "c" / "gain" / "tt" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\ngain_high,tt,23.68,dB,schematic\n")
+    with pytest.raises(table.TableError, match="no figure for row gain_step"):
+        table.rc_lines(config, runs, ["tt"])
+
+
+def test_rc_garbled_value_fails(rc_runs):
+    config, runs = rc_runs
+    (runs / "rc" / "gain" / "tt" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\ngain_step,tt,three,dB,schematic\n")
+    with pytest.raises(table.TableError, match="not a number"):
+        table.rc_lines(config, runs, ["tt"])
+
+
+def test_rc_unknown_corner_fails(rc_runs):
+    config, runs = rc_runs
+    with pytest.raises(table.TableError, match="no corner"):
+        table.rc_lines(config, runs, ["cold"])
+
+
 # named sections
 
 def test_named_section_keeps_the_sections_around_it(crossing_runs, tmp_path):

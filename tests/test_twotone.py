@@ -30,8 +30,9 @@ def cubic(level, compression=False):
             "im3_low": im3 * 1000, "im3_high": im3 * 1000, "floor": 1e-3}
 
 
-def write_run(folder, level, figures, log="Total analysis time (seconds) = 341.5\n"):
-    where = f"tt pin_dbm={level:.1f}"
+def write_run(folder, level, figures, log="Total analysis time (seconds) = 341.5\n",
+              corner="tt"):
+    where = f"{corner} pin_dbm={level:.1f}"
     lines = ["row,where,value,unit,netlist"]
     lines += [f"{row},{where},{value!r},mV,schematic" for row, value in figures.items()]
     (folder / "spec").mkdir(parents=True)
@@ -42,8 +43,9 @@ def write_run(folder, level, figures, log="Total analysis time (seconds) = 341.5
     return folder
 
 
-def run_of(level, figures):
-    return {"folder": "run", "level": level, "figures": figures, "seconds": 300.0}
+def run_of(level, figures, corner="tt"):
+    return {"folder": "run", "corner": corner, "level": level, "figures": figures,
+            "seconds": 300.0}
 
 
 # ----------------------------------------------------------------------------
@@ -212,6 +214,36 @@ def test_model_figures_give_the_tt_intercept(tmp_path):
     doc = tmp_path / "twotone.rst"
     assert twotone.main(folders + ["--doc", str(doc), "--model", str(model)]) == 0
     assert "-4.50 dBm (+2.50 dB against the combined figure)" in doc.read_text()
+
+
+def test_model_figures_give_the_ss_cold_intercept_for_ss_cold_runs(tmp_path):
+    folders = [str(write_run(tmp_path / name, level, cubic(level), corner="ss_cold"))
+               for name, level in (("m30", -30), ("m20", -20))]
+    model = tmp_path / "model.json"
+    model.write_text('{"iip3_low_dbm": {"ss_cold": -9.0, "tt": -4.5, "ff_hot": -3.0}}')
+    doc = tmp_path / "twotone.rst"
+    assert twotone.main(folders + ["--doc", str(doc), "--model", str(model)]) == 0
+    text = doc.read_text()
+    assert "-9.00 dBm (-2.00 dB against the combined figure)" in text
+    assert "Transistors, extracted core, ss_cold, combined" in text
+    assert "Model, ss_cold" in text and "Model, tt" not in text
+
+
+def test_runs_at_two_corners_fail(tmp_path):
+    folders = [str(write_run(tmp_path / "m30", -30, cubic(-30), corner="ss_cold")),
+               str(write_run(tmp_path / "m20", -20, cubic(-20)))]
+    assert twotone.main(folders + ["--doc", str(tmp_path / "d.rst")]) == 1
+    assert not (tmp_path / "d.rst").exists()
+
+
+def test_a_run_holding_two_corners_fails(tmp_path):
+    folder = write_run(tmp_path / "m30", -30, cubic(-30))
+    path = folder / "spec" / "values.csv"
+    lines = path.read_text().splitlines()
+    lines[-1] = lines[-1].replace("tt pin_dbm", "ff_hot pin_dbm")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(twotone.TwotoneError, match="2 corners"):
+        twotone.read_run(folder)
 
 
 @pytest.mark.parametrize("text", ['{"iip3_low_dbm": {"ss_cold": 1.0}}', '{"corner": {}}',
