@@ -120,11 +120,16 @@ over 0.6 V is stated, and 0.6 V was not run at the crossings.
 4. Specification
 ================
 
-Every figure in the table below comes from ``signoff run
-signoff/estuary_mixer.toml`` with mixer_core drawn and extracted
-(capacitance only) and rf_input, lo_buffer and bias on the schematic. The
-minimum and maximum are taken over the three sign-off corners, and typical
-is tt. The model rows come from the model bench of the same configuration.
+Every figure in the table below comes from one ``signoff run
+signoff/estuary_mixer.toml`` of this release, with mixer_core drawn and
+extracted (capacitance only) and rf_input, lo_buffer and bias on the
+schematic, except S11 and the noise estimate, which come from one
+``signoff sim`` run of their benches at each corner on the same circuit
+(the README says why). The minimum and maximum are taken over the three
+sign-off corners, and typical is tt. The model rows come from the model
+bench of the same run. The longer mismatch record (section 5) stays within
+0.873 to 0.922 V after trim over 60 samples at ss_cold and ff_hot, on the
+circuit before the LO buffer was resized.
 
 .. list-table::
    :header-rows: 1
@@ -138,22 +143,28 @@ is tt. The model rows come from the model bench of the same configuration.
      - Source
    * - High-mode conversion gain
      - at least 14 dB
-     - 22.02 dB
-     - 23.68 dB
-     - 24.99 dB
+     - 21.93 dB
+     - 23.55 dB
+     - 24.85 dB
      - transistors
    * - Gain step, low to high mode
      - 6 to 10 dB
-     - 7.83 dB
+     - 7.81 dB
      - 8.03 dB
      - 8.04 dB
      - transistors
    * - VDD - VCM after trim, both modes
      - 0.86 to 0.94 V
-     - 0.898 V
-     - 0.899 V
-     - 0.914 V
+     - 0.902 V
+     - 0.905 V
+     - 0.906 V
      - transistors
+   * - VDD - VCM after trim, mismatch samples
+     - 0.86 to 0.94 V
+     - 0.876 V
+     -
+     - 0.919 V
+     - transistors, 8 samples at tt over -40 and 85 C, 1.62 and 1.98 V
    * - Worst S11, 2.405 to 2.480 GHz
      - at most -10 dB
      - -24.4 dB
@@ -162,33 +173,33 @@ is tt. The model rows come from the model bench of the same configuration.
      - transistors
    * - Low-mode IIP3 per tone
      - at least -10 dBm
-     - 0.49 dBm
-     - 1.74 dBm
-     - 2.99 dBm
+     - 0.27 dBm
+     - 1.61 dBm
+     - 2.91 dBm
      - model
    * - SSB noise figure, high mode
      - at most 18 dB
-     - 12.81 dB
-     - 14.47 dB
-     - 15.78 dB
+     - 12.87 dB
+     - 14.34 dB
+     - 15.59 dB
      - estimate from .noise at the switch states
    * - Total power, high and low mode
      - at most 12 mW
-     -
-     - 9.44 mW
-     -
+     - 
+     - 9.64 mW
+     - 
      - transistors, tt only
    * - 2.4025 GHz tone into the 2.5 MHz IF
      - at least 14 dB
-     -
-     - 23.67 dB
-     -
+     - 
+     - 23.54 dB
+     - 
      - transistors, tt only
    * - Model gain minus transistor gain
      - within 1 dB
-     - -0.33 dB
-     - -0.01 dB
-     - 0.09 dB
+     - -0.17 dB
+     - 0.04 dB
+     - 0.12 dB
      - model against transistors
    * - Smallest phase margin
      - at least 45 deg
@@ -198,17 +209,18 @@ is tt. The model rows come from the model bench of the same configuration.
      - transistors
    * - Start-up after a 1 us supply ramp
      - at most 10 us
-     - 1.28 us
-     - 1.28 us
-     - 2.14 us
+     - 1.27 us
+     - 1.32 us
+     - 2.12 us
      - transistors
 
 The high-mode gain exceeds the 18 dB stretch goal at every corner. The
 noise figure misses the 14 dB stretch goal at tt and ff_hot. The low-mode
-IIP3 on transistors, from the two-tone record at tt only, is 0.18 dBm per
-tone, 1.56 dB under the model's (section 7). Of the
-9.44 mW at tt the LO buffer draws 2.87 mW, mixer_core 5.89 mW and the bias
-block 0.67 mW.
+IIP3 on transistors is 0.18 dBm per tone at tt, 1.56 dB under the model's,
+from the two-tone record made before the LO buffer was resized, and
+-1.71 dBm at ss_cold, 1.98 dB under the model's 0.27 dBm (section 7). Of
+the 9.64 mW at tt the LO buffer draws 3.10 mW, mixer_core 5.88 mW and the
+bias block 0.67 mW.
 
 5. Output common mode
 =====================
@@ -227,24 +239,24 @@ corner's own supply and temperature.
      - ss_cold
      - ff_hot
    * - Untrimmed, code 1000
-     - 0.899 V
-     - 0.901 V
-     - 0.901 V
+     - 0.906 V
+     - 0.906 V
+     - 0.903 V
    * - Trimmed, high mode
-     - 0.899 V
-     - 0.914 V
-     - 0.900 V
+     - 0.905 V
+     - 0.906 V
+     - 0.902 V
    * - Trimmed, low mode
-     - 0.898 V
-     - 0.914 V
-     - 0.900 V
+     - 0.905 V
+     - 0.905 V
+     - 0.902 V
 
 Mismatch moves the untrimmed drop and the trim takes it back. In the
 sign-off run 8 samples at tt, each held over -40 and 85 C and 1.62 and
-1.98 V, spread from 0.854 to 0.951 V untrimmed and stay within 0.881 to
-0.917 V trimmed. The longer record ``make mismatch`` (mismatch run record,
+1.98 V, spread from 0.861 to 0.961 V untrimmed and stay within 0.876 to
+0.919 V trimmed. The longer record ``make mismatch`` (mismatch run record,
 section 2) gives the following, all from transistors with the core
-extracted.
+extracted, on the circuit before the LO buffer was resized.
 
 .. list-table::
    :header-rows: 1
@@ -490,8 +502,12 @@ from .noise at the two switch states. The RF group (source, termination,
 inductor loss, core channel noise) is referred to the gates at 2.44 GHz and
 counted in the signal and image bands, with the core's white channel noise
 multiplied by pi^2/8 for folding. The IF group is read at 2.5 MHz, and each
-core device's flicker noise is weighted by 1/4. The shares of the output
-noise are given below (model bench, the same estimate as the noise bench).
+core device's flicker noise is weighted by 1/4. The signal and the RF group
+pass through 2/pi times the commutation factor, which the noise bench
+measures on a copy of mixer_core running behind its own LO buffer for
+30 ns, normalised to the held-switch currents as in section 6. The shares
+of the output noise are given below (model bench, the same estimate as the
+noise bench, from the landed release with the signal taken through 2/pi).
 
 .. list-table::
    :header-rows: 1

@@ -3,12 +3,15 @@ Design review of the plan
 ==============================
 
 The plan was reviewed twice before it was built, and once more before the
-core was drawn. Each finding below gives the failing case as the review
-stated it, its severity, the fix taken in the circuit or benches, and the
-test or run that covers it. Findings R1 to R10 come from the first review,
-S1 to S3 from the second and N1 to N5 from the review of the drawn-core
-phase. Where a simulation has checked a finding, the result is given with
-its bench and corner.
+core was drawn. After the specification was met, the landed IP was read
+again as a whole, and the plan of the work beyond the specification was
+reviewed before that work started. Each finding below gives the failing
+case as the review stated it, its severity, the fix taken in the circuit or
+benches, and the test or run that covers it. Findings R1 to R10 come from
+the first review, S1 to S3 from the second, N1 to N5 from the review of the
+drawn-core phase, L1 to L8 from the review of the landed IP and P1 to P5
+from the review of the plan beyond the specification. Where a simulation
+has checked a finding, the result is given with its bench and corner.
 
 1. Findings of the first review
 ===============================
@@ -233,3 +236,156 @@ blocks on the schematic.
        the first code, not the code windows, takes most of a run.
      - the wall time that .ci/run prints
 
+4. Findings of the review of the landed IP
+==========================================
+
+After the specification was met, the landed IP was read as at a design
+review, and the LO level was run at the slow corners, where it had not been
+run before. The findings and what was done are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - At ss_cold the high-mode gain is -19.8 dB at 0.15 V of LO per side
+       and -18.3 dB at 0.20 V, with drv held at 1.58 to 1.71 V, because
+       inverter 1 cannot swing the mid nodes a PMOS threshold apart and
+       the LO-loss detector parks both pairs on.
+     - Blocks rows 1 to 3 below about 0.25 V of LO at ss
+     - Inverter 1 is widened on its NMOS side (8 / 0.15 with the PMOS at
+       10 / 0.35), the detector is four narrow PMOS a side against
+       2.4 MOhm, two PMOS from drv hold the flag once the chain toggles, and
+       the footer is 30 um (failure note 3.4). The gain at 0.15 V per side
+       is within 0.13 dB at tt, 0.32 dB at ss_cold and 0.11 dB at ff_hot of its 0.3 V value (lo_level bench, core
+       extracted), and within 0.32 dB from 0.15 to 0.6 V and at both
+       band-edge LO frequencies (long sweeps record).
+     - lo_level row at every corner; the LO amplitude and band-edge
+       sweeps of doc/sweeps.rst; the lo_level crossing runs
+   * - L2
+     - With mixer_core extracted with resistance, the drop at code 1000
+       reads 0.608 V against 0.899 V with capacitance only at tt, and the
+       step 3.69 dB, because the switch sources sit 22 to 27 Ohm from the
+       vss label.
+     - Blocks rows 2 and 3 on silicon
+     - Open. The replica still sits in the bias block with its fitted
+       capacitor, and this layout keeps its single-via vss return. The
+       resistance record (``make rc``, sweeps/rc.toml) is in place and was
+       not run on this layout.
+     - the resistance table of doc/layout.rst and its ``make rc`` record;
+       the trim rows and untrimmed figure on the extracted core
+   * - L3
+     - The noise estimate takes the signal through an ideal square window,
+       while the commutation factor is 0.950 at ss_cold, so the estimate
+       is up to 0.45 dB optimistic.
+     - Degrades margin on row 6 and the stretch row
+     - The noise bench measures the commutation factor on a copy of
+       mixer_core running behind its own LO buffer and takes the signal
+       through it (failure note 6.2). With the core extracted it reads
+       1.018, 0.992 and 1.026 at tt, ss_cold and ff_hot, and the estimate moves as given in that note.
+     - nf_high and the stretch row at every corner, with the commutation
+       figure of the noise bench; tests/test_noise_post.py
+   * - L4
+     - Only one side of pair A has end units beside the dummies, both
+       source straps cross only if_n, the trim sink is not drawn in unit
+       devices and the resistors have no dummy ends.
+     - Minor
+     - Open. The layout of this release is unchanged.
+     - LVS of signoff/mixer_core.toml and the layout fault; the mismatch
+       record
+   * - L5
+     - The stability and power benches rebuild the bias loop and the top
+       level, so a wiring slip in the bias subcircuit is caught only
+       through the noise bench.
+     - Minor
+     - None beyond the comments in both decks. A probe that breaks the
+       loop inside the product netlist would put an ideal element in the
+       IP.
+     - nf_high at every corner and the OTA 2 fault
+   * - L6
+     - The README and the datasheet took their figures from different
+       runs, a comment had OTA 1 driving vbp, the trimmed row left out the
+       mismatch range and the start-up run count differed.
+     - Minor
+     - Every transistor figure of the README and the datasheet is taken
+       from one named run, the OTA 1 comment names vg, the trimmed row
+       gives the mismatch record's range and the start-up bench is counted
+       as four runs everywhere.
+     - Reading of the README and datasheet against the named run
+   * - L7
+     - The model's IIP3 is lowest at ss_cold (0.49 dBm) and no transistor
+       two-tone stands beside it there.
+     - Minor
+     - The two-tone record was made at ss_cold as well (two-tone record at
+       ss_cold).
+     - doc/twotone_ss_cold.rst
+   * - L8
+     - CI had 2.3 minutes left under its 30-minute aim, and more
+       extraction and a wake-up run would add to it.
+     - Degrades margin
+     - Each bench's CPU is given in the README. The lo_level row adds three
+       runs of about 70 CPU seconds, and the noise bench grew from 3 to
+       about 12 CPU seconds a run.
+     - the wall time that .ci/run prints
+
+5. Findings of the review of the plan beyond the specification
+==============================================================
+
+The plan of the work beyond the specification was reviewed before it
+started. The five findings were hand calculations, none simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - With the mixer powered down and the source nodes high, the switch
+       NMOS and inverter 2's PMOS leak near 10 uA at ff_hot, and holding
+       drv low through the LO-loss flag fights its 300 kOhm pull-down.
+     - Blocks the off-current row
+     - Not built yet. The power-down mode is still to be designed; its
+       gating will start from a leakage census at ff_hot and hold drv low
+       with a switch of its own.
+     - None yet
+   * - P2
+     - For 0.15 V per side at ss_cold inverter 1 needs a gain near 3 where
+       it has 1.7, and more gain costs current that the noise work would
+       take.
+     - Blocks the LO row or the power budget
+     - Inverter 1 was sized first for 0.15 V at ss_cold and its current
+       frozen at 0.42 mA at tt. The LO buffer draws 3.10 mW against 2.87 mW before at tt.
+     - lo_level row at every corner and power_high
+   * - P3
+     - 14 dB at ff_hot needs about 1.5 times the core's gm, about 12.1 mW
+       at tt, and a smaller R_CM shrinks the trim step unless the sink
+       unit scales.
+     - Blocks the noise target as written
+     - Open. The core of this release is not resized, and the stretch row
+       stays missed at tt and ff_hot.
+     - nf_high, the stretch row, power_high, gain_step and the trim rows
+   * - P4
+     - Moving the replica into mixer_core leaves OTA 2's loop open in
+       every bench wired to the old ports, and the replica's offset moves
+       about 6 mV per fF, below the smallest MIM.
+     - Blocks rows until every bench is rewired
+     - Open. The replica has not moved into mixer_core in this release.
+     - every row at every corner on the extracted core, and the faults
+   * - P5
+     - A separate wake-up run would be over 30 CPU minutes, and an off
+       current from a transient averages displacement currents a hundred
+       times larger.
+     - Blocks the 30-minute aim
+     - Not built yet, with the power-down mode. The wake-up will share the
+       start-up deck and the off current will come from an operating
+       point.
+     - None yet

@@ -33,57 +33,47 @@ lo_p, lo_n --> [lo_buffer] -------------------+
 The datasheet, doc/datasheet.rst, gives every figure with its conditions,
 the model against the transistors, the long sweeps and the layout.
 
-Every figure below comes from `signoff run signoff/estuary_mixer.toml`
-with mixer_core drawn and extracted (capacitance only) and rf_input,
-lo_buffer and bias on the schematic, and each names the bench that made it.
-signoff words such a figure as met on the schematic, because three of the
-four blocks are schematics. The transistor rows are those of the sign-off
-run before the model bench was added, with the same circuit, and the model
-rows come from one `signoff sim signoff/estuary_mixer.toml model` run at
-each corner. The drawn core's own configuration, `signoff run
-signoff/mixer_core.toml`, gave SIGNOFF PASS: zero DRC errors in the
-KLayout deck and Magic's rules, an LVS match, high-mode gain of 22.0 to
-25.0 dB at the three corners and the planted layout fault caught.
+Every figure below comes from one `signoff run signoff/estuary_mixer.toml`
+of this release, with mixer_core drawn and extracted (capacitance only) and
+rf_input, lo_buffer and bias on the schematic, and each names the bench
+that made it. signoff words such a figure as met on the schematic, because
+three of the four blocks are schematics. Two rows come from `signoff sim`
+runs of the same circuit instead: S11, because the s11 post-processing of
+that run found no scikit-rf outside build/venv (the run was started
+without `make`), and the noise estimate, from the noise bench with its
+measured commutation factor (failure note 6.2), which was finished after
+that run. The drawn core's own configuration, `signoff run
+signoff/mixer_core.toml`, is run by CI on the same layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| High-mode conversion gain | at least 14 dB | 23.68 dB | 24.99 dB | 22.02 dB | gain |
-| Gain step, low to high mode | 6 to 10 dB | 8.03 dB | 7.83 dB | 8.04 dB | gain |
-| VDD - VCM after trim, high mode | 0.86 to 0.94 V | 0.899 V | 0.914 V | 0.900 V | trim |
-| VDD - VCM after trim, low mode | 0.86 to 0.94 V | 0.898 V | 0.914 V | 0.900 V | trim |
-| VDD - VCM after trim, 8 mismatch samples at -40 and 85 C, 1.62 and 1.98 V | 0.86 to 0.94 V | 0.881 to 0.917 V | | | trim |
-| VDD - VCM at code 1000, untrimmed | printed | 0.899 V | 0.901 V | 0.901 V | trim |
-| VDD - VCM at code 1000, mismatch samples | printed | 0.854 to 0.951 V | | | trim |
-| Worst S11, 2.405 to 2.480 GHz | at most -10 dB | -23.5 dB | -15.6 dB | -24.4 dB | s11 |
-| Low-mode IIP3 | at least -10 dBm | 1.74 dBm | 0.49 dBm | 2.99 dBm | model |
-| SSB noise figure, high mode (estimate from .noise at the switch states) | at most 18 dB | 14.47 dB | 12.81 dB | 15.78 dB | noise |
-| Total power, high and low mode | at most 12 mW | 9.44 mW | | | power |
-| 2.4025 GHz tone into the 2.5 MHz IF, high mode | at least 14 dB | 23.67 dB | | | iftone |
-| Model gain minus transistor gain | within 1 dB | -0.01 dB | -0.33 dB | +0.09 dB | model |
+| High-mode conversion gain | at least 14 dB | 23.55 dB | 24.85 dB | 21.93 dB | gain |
+| Gain step, low to high mode | 6 to 10 dB | 8.03 dB | 7.81 dB | 8.04 dB | gain |
+| VDD - VCM after trim, high mode | 0.86 to 0.94 V | 0.905 V | 0.906 V | 0.902 V | trim |
+| VDD - VCM after trim, low mode | 0.86 to 0.94 V | 0.905 V | 0.905 V | 0.902 V | trim |
+| VDD - VCM after trim, 8 mismatch samples at -40 and 85 C, 1.62 and 1.98 V | 0.86 to 0.94 V | 0.876 to 0.919 V | | | trim |
+| VDD - VCM at code 1000, untrimmed | printed | 0.906 V | 0.906 V | 0.903 V | trim |
+| VDD - VCM at code 1000, mismatch samples | printed | 0.861 to 0.961 V | | | trim |
+| Worst S11, 2.405 to 2.480 GHz | at most -10 dB | -23.5 dB | -15.6 dB | -24.4 dB | s11 (signoff sim) |
+| Low-mode IIP3 | at least -10 dBm | 1.61 dBm | 0.27 dBm | 2.91 dBm | model |
+| SSB noise figure, high mode (estimate from .noise at the switch states) | at most 18 dB | 14.34 dB | 12.87 dB | 15.59 dB | noise (signoff sim) |
+| Total power, high and low mode | at most 12 mW | 9.64 mW | | | power |
+| 2.4025 GHz tone into the 2.5 MHz IF, high mode | at least 14 dB | 23.54 dB | | | iftone |
+| Model gain minus transistor gain | within 1 dB | +0.04 dB | -0.17 dB | +0.12 dB | model |
 | Smallest phase margin (OTA 1, OTA 2, LO input stage) | at least 45 deg | 70.2 deg | 72.2 deg | 69.8 deg | stability |
-| Start-up after a 1 us supply ramp | at most 10 us | 1.28 us | 2.14 us | 1.33 us | startup |
+| Start-up after a 1 us supply ramp | at most 10 us | 1.32 us | 2.12 us | 1.27 us | startup |
 
 The stretch rows read as follows: the gain exceeds 18 dB at every corner,
-and the noise figure misses 14 dB at tt and ff_hot. Of the 9.44 mW at tt,
-the LO buffer draws 2.87 mW, mixer_core 5.89 mW and the bias block
-0.67 mW (power bench). The LO drive swings from 0.01 to 1.80 V at tt,
-0.00 to 1.59 V at ss_cold and 0.05 to 1.95 V at ff_hot (gain bench).
-Three rows of this project's own hold cases of the plan's review and of
-the crossings: the OTA 2 error stays within 4.7 mV of its reference (limit
-8 mV, stability bench), the noise bench's source reads exactly 290 K at
-every corner (noise bench), and start-up at ss, 1.62 V and 85 C, where the
-LO chain once failed, settles in 1.61 us (limit 10 us, startup bench, run
-of that row alone).
-
-The first LO inverter and the LO-loss detector were resized after that
-run, so that the chain wakes from an LO of 0.15 V peak per side at
-ss_cold (failure note 3.4). A fourth row of the project's own, lo_level,
-holds the high-mode gain with a 0.15 V LO within 0.5 dB of the gain at
-0.3 V. One `signoff sim` run of the lo_level bench at each corner, core
-extracted, gives 0.13 dB at tt, 0.32 dB at ss_cold and 0.11 dB at ff_hot,
-with the gain at 0.3 V now 23.55, 24.85 and 21.93 dB. The power bench
-gives 3.10 mW for the LO buffer and 9.64 mW in total at tt. The table
-above has not been run again with these sizes.
+and the noise estimate misses 14 dB at tt and ff_hot. Of the 9.64 mW at
+tt, the LO buffer draws 3.10 mW, mixer_core 5.88 mW and the bias block
+0.67 mW (power bench). Four rows of this project's own hold cases of the
+plan's reviews and of the crossings: the OTA 2 error stays within 4.7 mV
+of its reference (limit 8 mV, stability bench), the noise bench's source
+reads exactly 290 K at every corner (noise bench), start-up at ss, 1.62 V
+and 85 C, where the LO chain once failed, settles in 1.58 us (limit
+10 us, startup bench), and the high-mode gain with an LO of 0.15 V peak
+per side stays within 0.13 dB at tt, 0.32 dB at ss_cold and 0.11 dB at
+ff_hot of the gain at 0.3 V (limit 0.5 dB, lo_level bench).
 
 The extracted wiring capacitance of the drawn core is given below against
 the plan's parasitic budget, summed from the capacitors of the
@@ -106,7 +96,11 @@ to each other. The replica's source-node capacitor is 1/16 of the extracted
 
 The two-tone test on transistors (doc/twotone.rst, low mode, tt, core
 extracted) gives a low-mode IIP3 of 0.18 dBm per tone, 1.56 dB under the
-model's 1.74 dBm; its IM3 products rise by 29.4 dB for a 10 dB step.
+model's 1.74 dBm; its IM3 products rise by 29.4 dB for a 10 dB step. It ran
+before the LO buffer was resized. At ss_cold, where the model's IIP3 is
+lowest (0.27 dBm in the run above), the same test on this release gives
+-1.71 dBm per tone, 1.98 dB under the model (doc/twotone_ss_cold.rst,
+`make -j2 twotone TWOTONE_CORNER=ss_cold MODEL_IIP3=0.27`).
 
 Two records are kept outside CI, both with the core extracted. At the five
 crossing corners of doc/crossings.rst every row is met; the worst figures
@@ -116,6 +110,8 @@ mismatch run of doc/mismatch.rst, 30 samples at ss_cold and at ff_hot, each
 held over -40 and 85 C and 1.62 and 1.98 V, stay within 0.873 to 0.922 V
 after trim, and their untrimmed drop spreads from 0.851 to 0.974 V. At tt,
 60 samples were run at 27 C and 1.8 V, not the 100 asked, for lack of CPU.
+Both records ran before the LO buffer was resized, except the LO-level
+runs at the crossings, which give 0.03 to 0.23 dB.
 
 ## 2. Set-up
 
@@ -150,9 +146,12 @@ The records too long for CI write their results into doc/: the crossing
 corners (doc/crossings.rst), the mismatch run at the three sign-off
 corners (doc/mismatch.rst), the sweeps of gain against frequency and LO
 level, drop against code, S11 and the model at every corner
-(doc/sweeps.rst), and the two-tone test on transistors (doc/twotone.rst).
+(doc/sweeps.rst), and the two-tone test on transistors at tt and ss_cold
+(doc/twotone.rst, doc/twotone_ss_cold.rst).
 `make plots` draws the datasheet's PNGs from the sweep results, and
-`make twotone` its two-tone plot.
+`make twotone` its two-tone plot. `make rc` runs the gain and trim benches
+with the drawn core extracted with resistance as well (doc/layout.rst); it
+has not been run on this layout.
 
     make -j4 crossings
     make -j2 crossings-lo
@@ -160,6 +159,8 @@ level, drop against code, S11 and the model at every corner
     make -j2 sweeps
     make plots
     make -j2 twotone
+    make -j2 twotone TWOTONE_CORNER=ss_cold
+    make -j4 rc
 
 `make signoff` runs every check at every corner, and `.ci/run` does what
 CI does: it runs `make test`, which builds build/venv first,
@@ -181,7 +182,8 @@ configuration, so that its four runs overlap the 35 trim runs.
 | power | 1 | 1.4 min |
 | lo_level | 3 | 1.2 min |
 | model | 3 | 4 min |
-| s11, noise, stability | 3 each, and 3 noise and 3 s11 runs of the planted faults | under 5 s |
+| noise | 3, and 3 runs of the planted OTA 2 fault | 12 s |
+| s11, stability | 3 each, and 3 s11 runs of the planted termination fault | under 5 s |
 
 
 ## 3. Pins
