@@ -76,7 +76,7 @@ VRHP  copy_run_if_p 0 0.9
 VRHN  copy_run_if_n 0 0.9
 XCOPYLO  copy_lo_p copy_lo_n copy_run_drv_p copy_run_drv_n vdd vss lo_buffer
 XCOPYRUN copy_gate_p copy_gate_n copy_run_drv_p copy_run_drv_n copy_run_if_p copy_run_if_n
-+ copy_gate copy_run_rdf vdd vss vdd vss vss vss vss vdd vss mixer_core
++ vdd vss vdd vss vss vss vss vdd vss mixer_core
 
 * held copy, at the bench's switch state
 VHDP  copy_held_lo_p 0 {vdd*state_a}
@@ -86,7 +86,7 @@ RHDN  copy_held_lo_n copy_held_drv_n 200
 VHHP  copy_held_if_p 0 0.9
 VHHN  copy_held_if_n 0 0.9
 XCOPYHELD copy_gate_p copy_gate_n copy_held_drv_p copy_held_drv_n copy_held_if_p copy_held_if_n
-+ copy_gate copy_held_rdf vdd vss vdd vss vss vss vss vdd vss mixer_core
++ vdd vss vdd vss vss vss vss vdd vss mixer_core
 
 .control
 set num_threads=1
