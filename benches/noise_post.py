@@ -11,11 +11,6 @@ from collections import namedtuple
 from itertools import takewhile
 from pathlib import Path
 
-import numpy as np
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import conversion  # noqa: E402
-
 BOLTZMANN = 1.380649e-23
 REFERENCE_K = 290.0
 SOURCE_OHM = 50.0
@@ -25,20 +20,7 @@ SUM_TOLERANCE = 1e-3
 RF_HZ = 2.44e9
 IF_HZ = 2.5e6
 STATES = ("state_a", "state_b")
-SQUARE_WINDOW = 2 / math.pi
-
-# commutation transient, last twelve LO periods on a uniform grid
-LO_PERIOD = 1 / 2.4e9
-COMMUTATION_FILE = "noise_commutation.txt"
-COMMUTATION_PERIODS = 12
-COMMUTATION_SAMPLES = 400
-HELD_LEVEL = "held_diff"
-
-# accepted commutation factors
-# A factor far above 1 means the held copy carried almost no current (a dead
-# gate bias divides by nearly zero), and one far below 1 a chain that has
-# stopped switching. Either would make the estimate meaningless.
-COMMUTATION_RANGE = (0.3, 1.5)
+COMMUTATION = 2 / math.pi
 
 # conduction window of one core device, duty 1/2
 WHITE_WEIGHT = 1 / 2
@@ -136,30 +118,6 @@ def read_levels(path, wanted):
     if missing:
         raise NoiseDataError(f"{path}: no {', '.join(missing)}")
     return {name: table[name] for name in wanted}
-
-
-def read_waveform(path, column):
-    """Time and one vector of a transient wrdata file."""
-    if not path.is_file():
-        raise NoiseDataError(f"{path}: missing")
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-    except UnicodeDecodeError:
-        raise NoiseDataError(f"{path}: not text") from None
-    if not lines:
-        raise NoiseDataError(f"{path}: empty")
-    names = lines[0].split()
-    if len(names) != 2 or names[1] != column:
-        raise NoiseDataError(f"{path}: expected time and {column}, got {' '.join(names)}")
-    try:
-        rows = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise NoiseDataError(f"{path}: unreadable ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] < 16:
-        raise NoiseDataError(f"{path}: too few or ragged rows")
-    if not np.all(np.isfinite(rows)):
-        raise NoiseDataError(f"{path}: NaN or infinite value")
-    return rows[:, 0], rows[:, 1]
 
 
 def read_densities(path, expected_hz):
@@ -374,16 +332,11 @@ def load_side(device):
 
 
 def core_lookup(netlist):
-    """The core pairs and R_CM of the mixer_core on the bench's gates, by their nets."""
+    """The core pairs and R_CM of the one mixer_core, by their nets."""
     devices = list(expand(netlist, netlist.top))
-    cores = [
-        device for device in devices
-        if device.kind == "cell" and device.model == CORE_CELL and device.nets[:2] == CORE_GATES
-    ]
+    cores = [device for device in devices if device.kind == "cell" and device.model == CORE_CELL]
     if len(cores) != 1:
-        raise NoiseDataError(
-            f"{NETLIST}: {len(cores)} instances of {CORE_CELL} on {' and '.join(CORE_GATES)}, expected one"
-        )
+        raise NoiseDataError(f"{NETLIST}: {len(cores)} instances of {CORE_CELL}, expected one")
 
     # nets as named inside mixer_core, alike on the schematic and extracted
     sides, loads = {}, {}
@@ -519,36 +472,9 @@ def source_ratio(source_density, transfer):
     return source_density / (4 * BOLTZMANN * REFERENCE_K * SOURCE_OHM * abs(transfer) ** 2)
 
 
-def commutation(path, held_on, held_off):
-    """First harmonic of the running copy's current against a square window.
-
-    The held levels are the copy's differential currents with pair A and
-    with pair B held on, at the same gates and IF.
-    """
-    time, current = read_waveform(path, "core_diff")
-    grid = time[-1] - LO_PERIOD * (
-        COMMUTATION_PERIODS - np.arange(COMMUTATION_PERIODS * COMMUTATION_SAMPLES + 1) / COMMUTATION_SAMPLES
-    )
-    if grid[0] < time[0] - 1e-15:
-        raise NoiseDataError(f"{path}: shorter than {COMMUTATION_PERIODS} LO periods")
-    try:
-        factor = conversion.commutation_factor(
-            grid, np.interp(grid, time, current), LO_PERIOD, held_on, held_off
-        )
-    except conversion.ModelError as error:
-        raise NoiseDataError(f"{path}: {error}") from None
-    low, high = COMMUTATION_RANGE
-    if not low <= factor <= high:
-        raise NoiseDataError(
-            f"{path}: commutation factor {factor:.4g} outside {low} to {high}; "
-            f"held levels {held_on:.4g} and {held_off:.4g} A"
-        )
-    return factor
-
-
-def rf_output(gate_density, gain, factor):
+def rf_output(gate_density, gain):
     """Gate density converted to the IF from the signal and the image band."""
-    return 2 * (SQUARE_WINDOW * factor) ** 2 * gain**2 * gate_density
+    return 2 * COMMUTATION**2 * gain**2 * gate_density
 
 
 # A core device conducts through a 0/1 window w(t) of duty 1/2. White noise
@@ -565,9 +491,9 @@ def core_flicker_output(density):
     return FLICKER_WEIGHT * density
 
 
-def signal_output(source_density, gain, factor):
+def signal_output(source_density, gain):
     """The source's own share, in the signal band only."""
-    return (SQUARE_WINDOW * factor) ** 2 * gain**2 * source_density
+    return COMMUTATION**2 * gain**2 * source_density
 
 
 def noise_figure_db(total, signal):
@@ -580,7 +506,7 @@ def noise_figure_db(total, signal):
 
 def read_state(run_dir, state, lookup):
     path = run_dir / f"noise_op_{state}.txt"
-    levels = read_levels(path, (*SOURCE_NODES.values(), *OUTPUT_NODES, HELD_LEVEL))
+    levels = read_levels(path, (*SOURCE_NODES.values(), *OUTPUT_NODES))
     pair = conducting_pair(path, levels)
     drop = levels["v(vdd)"] - (levels["v(if_p)"] + levels["v(if_n)"]) / 2
 
@@ -599,7 +525,6 @@ def read_state(run_dir, state, lookup):
     output, devices = if_groups(path, read_densities(path, IF_HZ), pair, lookup)
     return {
         "pair": pair,
-        "held": levels[HELD_LEVEL],
         "drop": drop,
         "gain": gain,
         "gate": gate,
@@ -621,15 +546,11 @@ def estimate(run_dir):
             f"source density is {worst_ratio:.4f} x 4kTR at 290 K, a source at about {kelvin:.0f} K"
         )
 
-    # signal path through the measured window
-    held = {state["pair"]: state["held"] for state in states}
-    factor = commutation(run_dir / COMMUTATION_FILE, held["a"], held["b"])
-
     # RF group and IF group as state averages, each core device once
     gain = mean(state["gain"] for state in states)
     source = mean(state["gate"]["source"] for state in states)
     rf_parts = {
-        name: rf_output(mean(state["gate"][name] for state in states), gain, factor)
+        name: rf_output(mean(state["gate"][name] for state in states), gain)
         for name in states[0]["gate"]
     }
     core_white = core_white_output(sum(state["output"]["core_white"] for state in states))
@@ -644,8 +565,7 @@ def estimate(run_dir):
         contributors[device] = mean(state["devices"].get(device, 0.0) for state in states)
 
     figures = {
-        "nf_high_db": noise_figure_db(total, signal_output(source, gain, factor)),
-        "commutation": factor,
+        "nf_high_db": noise_figure_db(total, signal_output(source, gain)),
         "gate_gain": gain,
         "source_check_ratio": worst_ratio,
         "rf_group_pct": 100 * sum(rf_parts.values()) / total,

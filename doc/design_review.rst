@@ -284,12 +284,14 @@ run before. The findings and what was done are listed below.
        while the commutation factor is 0.950 at ss_cold, so the estimate
        is up to 0.45 dB optimistic.
      - Degrades margin on row 6 and the stretch row
-     - The noise bench measures the commutation factor on a copy of
-       mixer_core running behind its own LO buffer and takes the signal
-       through it (failure note 6.2). With the core extracted it reads
-       1.018, 0.992 and 1.026 at tt, ss_cold and ff_hot, and the estimate moves as given in that note.
-     - nf_high and the stretch row at every corner, with the commutation
-       figure of the noise bench; tests/test_noise_post.py
+     - Open. A noise bench that measures the factor on a running copy of
+       mixer_core read 14.34, 12.87 and 15.59 dB at tt, ss_cold and ff_hot
+       (factor 1.018, 0.992 and 1.026, core extracted), but with the OTA 2
+       inputs swapped it divided by a held current of about 30 pA and read
+       7.0 dB at tt. Refusing such a factor left the planted fault without
+       a figure, which does not count as caught, so that bench did not
+       land, and the estimate still takes the signal through 2/pi.
+     - nf_high and the stretch row at every corner
    * - L4
      - Only one side of pair A has end units beside the dummies, both
        source straps cross only if_n, the trim sink is not drawn in unit
@@ -329,8 +331,7 @@ run before. The findings and what was done are listed below.
        extraction and a wake-up run would add to it.
      - Degrades margin
      - Each bench's CPU is given in the README. The lo_level row adds three
-       runs of about 70 CPU seconds, and the noise bench grew from 3 to
-       about 12 CPU seconds a run.
+       runs of about 70 CPU seconds.
      - the wall time that .ci/run prints
 
 5. Findings of the review of the plan beyond the specification

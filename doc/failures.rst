@@ -213,42 +213,6 @@ unless the entry says they come from the extracted core.
    res_high_po (0.2 V), and the estimate is 17.50 dB at ff_hot and 16.13 dB
    at tt.
 
-6.2 Signal path through an ideal window
-   The estimate took the signal and the RF group through 2/pi, the first
-   harmonic of an ideal square window, while the switched pairs conduct
-   through a window with a gap and an overlap at each LO edge. The noise
-   bench now runs two copies of mixer_core beside the circuit, with their
-   gates at the held gate bias split by 20 mV and their IF held. One is
-   held at the bench's switch state and the other runs behind its own LO
-   buffer for 30 ns. The first harmonic of the running copy's differential
-   current over the last twelve LO periods, over that of a square window
-   between the held currents, is the commutation factor (noise.commutation).
-   The signal and the RF group pass through it, and the core and IF groups
-   do not. The model bench of the same release reads 1.010, 0.981 and
-   1.020 at tt, ss_cold and ff_hot against 1.018, 0.992 and 1.026 here.
-   The noise bench now takes about 12 s of CPU a run.
-
-   With the OTA 2 inputs swapped (the planted fault), the gate bias is dead
-   and the held copy carries about 30 pA, so the first cut divided by nearly
-   zero, read a factor of 9.0e5 and printed a noise estimate of 7.0 dB at
-   tt. The estimator now refuses a factor outside 0.3 to 1.5, and the fault
-   then leaves the noise row without a figure at every corner.
-
-   The estimate before and after the change is given below, with the core
-   extracted. The first column is the noise bench of the release run
-   (``signoff run signoff/estuary_mixer.toml``), the second one ``signoff
-   sim`` run of the changed bench at each corner. Both have the LO buffer
-   sized for a 0.15 V LO (note 3.4), whose drive moves the commutation
-   above 1 at tt and ff_hot, so the estimate falls there.
-
-   ==========  ==========  ==========  ===========
-   Corner      2/pi        Measured    Commutation
-   ==========  ==========  ==========  ===========
-   tt          14.47 dB    14.34 dB    1.018
-   ss_cold     12.81 dB    12.87 dB    0.992
-   ff_hot      15.78 dB    15.59 dB    1.026
-   ==========  ==========  ==========  ===========
-
 7. Noise margin and resizing
 ============================
 
