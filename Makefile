@@ -125,7 +125,7 @@ TWOTONE_RUNS    := build/twotone/$(TWOTONE_CORNER)
 TWOTONE_NAME    := $(if $(filter tt,$(TWOTONE_CORNER)),twotone,twotone_$(TWOTONE_CORNER))
 TWOTONE_DOC     ?= doc/$(TWOTONE_NAME).rst
 TWOTONE_PLOT    := $(subst twotone,twotone_im3,$(TWOTONE_NAME)).png
-
+MODEL_IIP3      ?=
 TWOTONE_MODEL    = $(if $(MODEL_IIP3),--model-iip3 $(MODEL_IIP3),$(if $(wildcard $(SWEEP_MODEL)),--model $(SWEEP_MODEL)))
 
 twotone: $(foreach level,$(TWOTONE_LEVELS),$(TWOTONE_RUNS)/$(level)/$(VALUES))
