@@ -35,11 +35,12 @@ COMMUTATION_SAMPLES = 400
 HELD_LEVEL = "held_diff"
 
 # A running current that stays between the two held levels has at most the
-# square window's first harmonic, so a measured factor above 1 means that
-# the held levels do not bound it (at a dead gate bias both are leakage of
-# a few tens of pA). The signal path then takes the square window, the
-# largest gain that any window between those levels can give, and the
-# measured factor is still printed.
+# square window's first harmonic. A measured factor above 1 means that the
+# held levels do not bound it: at a dead gate bias both are leakage of a
+# few tens of pA and the ratio means nothing, and with the LO running a
+# pair can carry a few per cent more than held. The signal path then takes
+# the square window, which in the second case understates the gain by that
+# excess, and the measured factor is still printed.
 FACTOR_BOUND = 1.0
 
 # conduction window of one core device, duty 1/2

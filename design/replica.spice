@@ -34,22 +34,22 @@ XRKS rks vss vss    sky130_fd_pr__res_high_po w=0.69 l=32
 XRA  rd vb rsa vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=5.22 as=5.22 pd=36.6 ps=36.6
 XRB  rd vb rsb vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=5.22 as=5.22 pd=36.6 ps=36.6
 
-* replica switches, about 1/16 of the core's
+* replica switches
 * The core switch carries both devices of its pair and this one a single
-* eighth device, so the switch and the source-node wire load scale by 1/16.
-* NMOS 2.765 rather than 2.625, because a single-finger switch has twice
-* the scaled drain junction of the core's six fingers and slows the
-* replica's source edge (the ratio kept from the 36 um core switch, where
-* 2.37 was set). The core drop moves about 20 mV for each 0.1 um here.
-* PMOS 1.49 rather than 1.75: the core's source nodes carry 99 fF of drawn
-* wiring, which slows their rising edge against the replica's, and the
-* replica's PMOS is set to match it on the extracted core, where the
-* untrimmed drop moves about 15 mV for each 0.1 um of it at tt (gain
-* bench: 0.902 V at 1.45, 0.925 V at 1.6 and 0.946 V at 1.75 um).
-XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.765 l=0.15 ad=0.802 as=0.802 pd=6.11 ps=6.11
-XRPA rsa drv_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.49 l=0.15 ad=0.432 as=0.432 pd=3.56 ps=3.56
-XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.765 l=0.15 ad=0.802 as=0.802 pd=6.11 ps=6.11
-XRPB rsb drv_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.49 l=0.15 ad=0.432 as=0.432 pd=3.56 ps=3.56
+* eighth device, so by current the switches would be 1/16 of the core's,
+* NMOS 2.625 and PMOS 1.75. The replica's source node carries about
+* 10 fF of drawn wiring and its single-finger switches twice the scaled
+* drain junction, against the 7 fF that 1/16 of the core's wiring would
+* be, so both switches are wider, by about the ratio of the two loads,
+* to keep the replica's edges as fast as the core's. On the extracted
+* core at tt the untrimmed drop falls about 41 mV for each 0.1 um of NMOS
+* and rises about 12 mV for each 0.1 um of PMOS, and a wider PMOS keeps
+* the drop at ss, 85 C and 1.62 V nearer the one at ss_cold (failure
+* notes, 9.6).
+XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.98 l=0.15 ad=0.864 as=0.864 pd=6.54 ps=6.54
+XRPA rsa drv_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.34 l=0.15 ad=0.679 as=0.679 pd=5.26 ps=5.26
+XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.98 l=0.15 ad=0.864 as=0.864 pd=6.54 ps=6.54
+XRPB rsb drv_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.34 l=0.15 ad=0.679 as=0.679 pd=5.26 ps=5.26
 
 * drain filter, pole near 140 MHz
 XRF  rd  rdf vss sky130_fd_pr__res_high_po w=0.35 l=20

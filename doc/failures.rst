@@ -227,6 +227,16 @@ unless the entry says they come from the extracted core.
    do not. On the same schematic the model bench reads 0.961 at tt against
    0.963 here; its figures of 0.997, 0.950 and 1.013 were taken with the
    landed core extracted. The noise bench now takes 12 s of CPU at tt.
+   With the OTA 2 fault (inputs swapped) the gate bias is dead, both held
+   currents are leakage of about 30 pA, and the factor read about 9e5,
+   which took the signal through a gain that the pairs do not have and
+   left the noise figure at 7 dB. A current that stays between the held
+   levels cannot exceed the square window's first harmonic, so the
+   estimate now bounds the factor at 1 (noise.commutation_used) and prints
+   the measured one (noise.commutation) beside the square-window estimate
+   (noise.nf_square_window_db). A range check in its place, tried first,
+   made the row print no figure with the fault, which the fault check
+   does not count as caught.
 
    The estimate before and after the change is given below (noise bench,
    schematic, device sizes of the landed core, one signoff sim run per
@@ -532,7 +542,69 @@ after the LO chain changes below (power bench, extracted core).
    check's 0.1 V, while the 99 fF of extracted source-node wiring needs
    a stronger PMOS to pass VDD/2 in the half period. The stronger PMOS
    loads drv, which the LO buffer then drives short of the rails at a
-   small LO and slowly at 85 C. Not fixed: the switch NMOS, the LO
-   buffer's second inverter and the source-node wiring must be sized
-   together, and the resized core does not land until the start-up row is
-   met at every corner on the extracted core.
+   small LO and slowly at 85 C.
+
+   Fix: the switch PMOS is the standard pfet_01v8 at L = 0.15 um, which
+   the lvt device (shortest L 0.35 um) cannot be. In an operating point at
+   ss with the node at VDD/2 it gives 85 uA per fF of gate at 85 C against
+   39 for the lvt device, and 65 against 39 at -40 C, so the PMOS gets
+   stronger while drv sees less gate. The same edited netlists gave the
+   last time at which a node missed a level (0 when none was missed after
+   the LO started at 1.2 us):
+
+   ======================  ==============  ====================  ===========
+   Switch, PMOS / NMOS     ss_cold         ss, 85 C, 1.62 V      lo_level
+   ======================  ==============  ====================  ===========
+   standard 20 / 36 um     high, 4.0 us    1.29 us               0.40 dB
+   standard 24 / 36 um     1.21 us         low, 4.0 us           0.31 dB
+   standard 24 / 42 um     1.72 us         1.21 us               0.43 dB
+   standard 28 / 42 um     1.21 us         1.21 us               0.13 dB
+   ======================  ==============  ====================  ===========
+
+   The core now has a 28 / 0.15 standard PMOS in four fingers of 7 um and
+   a 42 / 0.15 NMOS in six, drawn so, with the replica switches resized as
+   note 9.6 gives. With both the PMOS and NMOS gate areas near the old
+   ones, drv carries about the same load.
+
+9.6 Replica switches against the drawn source-node load
+   With the standard switch PMOS, a replica PMOS of 1/16 of it (1.75 um)
+   and the NMOS ratio kept (2.765 um), the start-up bench switched both
+   source nodes at ss_cold and at ss, 85 C and 1.62 V, but ended 26 mV
+   out at ss_cold (0.926 V of drop at code 1000) and the untrimmed drop
+   read 0.938 V at tt (trim bench). A narrower replica PMOS nulled tt
+   (1.49 um, 0.907 V) and left ss, 85 C at 0.830 V, 59 mV under ss_cold.
+   The start-up check holds the untrimmed drop within 20 mV of 0.9 V at
+   every corner, so the drop's spread over temperature is the limit.
+   Cause: the replica's source node carries about 10 fF of drawn wiring
+   and stub, where 1/16 of the core's 104 fF (with the other source node's
+   coupling counted twice) would be about 7 fF, and its single-finger
+   switches have twice the scaled drain junction. Its edges are therefore
+   slower than the core's, and a narrow PMOS made them slower still, most
+   at 85 C, where the PMOS is weakest. Runs (gain bench at tt, start-up
+   bench at ss_cold, mixer_core extracted, one signoff sim run each; the
+   layout only, as the schematic is not the sign-off view of the replica):
+
+   ===============================  ===========  ===========  ============
+   Replica PMOS / NMOS, stub        tt (gain)    ss_cold      ss, 85 C
+   ===============================  ===========  ===========  ============
+   1.49 / 2.765 um, 10.5 um         0.908 V      0.889 V      0.830 V
+   1.75 / 2.765 um, 10.5 um         0.946 V      0.926 V      0.889 V
+   1.75 / 2.765 um, none            0.919 V      0.918 V      0.874 V
+   1.6 / 2.85 um, 10.5 um           0.897 V      0.878 V      0.819 V
+   1.75 / 2.95 um, 10.5 um          0.883 V      0.864 V      0.808 V
+   1.75 / 2.625 um, 10.5 um         1.003 V      0.982 V      0.965 V
+   2.0 / 2.765 um, 10.5 um          0.977 V      0.960 V      0.945 V
+   2.0 / 2.625 um, none             0.996 V      1.007 V      1.001 V
+   2.2 / 2.9 um, none               0.909 V      0.923 V      0.892 V
+   2.34 / 2.98 um, none             0.891 V      0.910 V      0.876 V
+   2.5 / 3.05 um, none              0.876 V      0.902 V      0.867 V
+   2.34 / 2.98 um, 4 um             0.912 V      0.917 V      0.892 V
+   ===============================  ===========  ===========  ============
+
+   A wider PMOS brings ss, 85 C towards ss_cold, a wider NMOS lowers the
+   drop at every corner, and the stub raises it. Both switches were widened
+   together, to about the ratio of the replica's load to the core's, and
+   the stub then sets the drop at tt (layout document, section 7). The
+   replica's feeder wiring, which is most of its excess load, was not
+   shortened.
+

@@ -40,8 +40,8 @@ set trim_switch_w   {1 1 2 4}
 set filter_size     22
 
 # replica half-branch
-set replica_n_w        2.765
-set replica_p_w        1.49
+set replica_n_w        2.98
+set replica_p_w        2.34
 set replica_rcm_count  8
 set replica_source_nf  5
 set replica_trim_w     1
@@ -60,7 +60,7 @@ set ballast_run     8.4
 # Length of the metal 1 stub on each replica source node, plate_w um wide,
 # which sets its load against the core's. It is nulled on the extracted
 # core at tt.
-set stub_length     10.5
+set stub_length     3
 set plate_w         10.0
 
 # ----------------------------------------------------------------------------
