@@ -608,3 +608,48 @@ after the LO chain changes below (power bench, extracted core).
    replica's feeder wiring, which is most of its excess load, was not
    shortened.
 
+9.7 Sign-off of the redrawn core misses power, trimmed mismatch and model gain
+   With the switches of notes 9.5 and 9.6 and the 3 um stub, ``signoff run
+   signoff/estuary_mixer.toml`` (mixer_core extracted, capacitance only)
+   met the start-up rows at every corner (1.30, 2.08 and 1.27 us, and
+   1.57 us at ss, 85 C and 1.62 V), the lo_level row (0.07, 0.34 and
+   0.04 dB), the gain (26.75, 27.87 and 25.16 dB at tt, ss_cold and
+   ff_hot), the step (8.15, 7.89 and 8.14 dB), S11 (-22.8, -16.0 and
+   -25.6 dB) and the noise estimate (13.60, 12.11 and 14.75 dB), and
+   failed three rows of the specification:
+
+   * power: 13.56 mW at tt in both modes, over 12 mW (LO buffer 3.40 mW,
+     mixer_core 9.86 mW, bias 0.31 mW);
+   * trimmed drop over mismatch: 0.855 V at tt, 85 C and 1.62 V (sample 7),
+     under 0.86 V, with the 32 values from 0.855 to 0.936 V;
+   * model gain minus transistor gain: -1.10 dB at ss_cold, outside 1 dB
+     (-0.93 dB at tt and -0.82 dB at ff_hot).
+
+   Power runs of the same power netlist at tt, edited as listed and run
+   with ngspice directly (not committed), split the power:
+
+   ====================================================  =============  ========
+   Edit                                                  mixer_core     Total
+   ====================================================  =============  ========
+   none (standard PMOS 28 um, NMOS 42 um)                9.86 mW        13.56 mW
+   lvt PMOS 14 / 0.35 um and NMOS 36 um, as before       7.93 mW        11.46 mW
+   standard PMOS 28 um, NMOS 36 um                       9.45 mW        13.05 mW
+   standard PMOS 20 um, NMOS 42 um                       9.14 mW        12.72 mW
+   source-node wiring capacitors removed                 8.79 mW        12.50 mW
+   ====================================================  =============  ========
+
+   Cause: the stronger PMOS takes each source node, about 0.3 pF with its
+   junctions and 104 fF of wiring, to the full supply in every half
+   period at tt, where the lvt PMOS left it well short of VDD, and
+   C V VDD f of the extra swing is about 0.8 mW a node; the drawn wiring
+   adds 1.1 mW more. The start-up check needs only VDD/2 at the slow
+   corners. The wider trimmed spread comes from the same change: the
+   untrimmed drop now falls 25 mV from 27 C to 85 C at ss (0.916 to
+   0.890 V), where it fell about 9 mV before, and mismatch adds its
+   spread on top. Not fixed: the source nodes need a swing held near the
+   level that turns the pairs off (or less source-node capacitance, which
+   shared source strips in the pair row would give), and the model's
+   gain must be read again once the switches settle. The resized, redrawn
+   core does not land until these rows are met; the landed IP keeps its
+   earlier core.
+

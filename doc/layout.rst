@@ -32,7 +32,8 @@ top to bottom.
      - Contents
      - Matching
    * - switch B
-     - NMOS 6 x 6 / 0.15 um and PMOS 2 x 7 / 0.35 um, with the replica's
+     - NMOS 6 x 7 / 0.15 um (lvt) and PMOS 4 x 7 / 0.15 um (standard),
+       with the replica's
        switches RNB and RPB at the right-hand end
      - mirror image of switch A about the pair row
    * - src_b collector
@@ -210,27 +211,27 @@ the replica moved into the cell.
      - Budget
      - Met
    * - src_a, src_b
-     - 99.6, 97.0 fF
+     - 105.2, 102.5 fF
      - 62.0, 61.4 fF
      - at most 25 fF, equal within 2 %
-     - no (2.7 % apart)
+     - no (2.6 % apart)
    * - gate_p, gate_n
      - 40.7, 40.8 fF
      - 32.9, 32.3 fF
      - at most 25 fF, equal within 2 %
      - equal, not size
    * - drv_p, drv_n
-     - 13.1, 13.0 fF
+     - 13.9, 13.8 fF
      - 8.0, 8.0 fF
      - at most 15 fF
      - yes
    * - if_p, if_n
-     - 186.6, 187.1 fF
+     - 186.8, 187.3 fF
      - 121.8, 123.7 fF
      - at most 30 fF
      - no
    * - rsa, rsb (replica)
-     - 13.5, 13.6 fF
+     - 11.5, 11.6 fF
      -
      - set by the untrimmed drop
      -
@@ -338,6 +339,16 @@ and the PMOS sources of core and replica sit within 0.05 mV of each
 other. Before the ballast the difference was 12.9 mV at the landed sizes,
 which the drop would have shown multiplied by about 13.
 
+The table above was counted at the second size freeze, with 6 um switch
+NMOS fingers and a 2.37 um replica NMOS. The switches drawn now have 7 um
+fingers and a 2.98 um replica NMOS, and the table was not recounted: with
+the strip and contact terms scaled by finger width (6/7 in the core, 2.37/
+2.98 in the replica) and the ballast, metal 4 and via terms kept, the
+core's path comes to about 2.9 + 4.2 ohm and the replica's to about
+86 + 32 ohm, and at the same currents the replica's sources sit about
+1.4 mV above the core's, over the 0.5 mV aim. The resistance record
+(section 10) is the extracted check of this.
+
 The ballast is metal and the core's series resistance is mostly contacts,
 so their ratio moves with temperature. Magic extracts resistance at one
 temperature, so the resistance record (``make rc``, not run here) sees
@@ -383,9 +394,52 @@ switch PMOS fingers; the second has 40 units, five fingers and 7 um.
    * - second freeze, metal 1 stub of 10.5 um
      - 0.9005 V
      - trim_tt_f2_s10p5
+   * - standard switch PMOS, replica switches 1.49 / 2.765 um, stub 10.5 um
+     - 0.9074 V
+     - build/t2/trim_tt
 
-At the first freeze no stub nulled the drop (failure note 9.3). At the
-second, the 10.5 um metal 1 stub nulls it at tt, and the untrimmed drop
+The switches were then redrawn with the standard PMOS (failure notes 9.5
+and 9.6), and the replica's switches were widened to 2.34 um (PMOS) and
+2.98 um (NMOS), which sets the drop at ss, 85 C and 1.62 V close to
+ss_cold. With those, the start-up bench (mixer_core extracted, one
+``signoff sim`` run per corner) read the untrimmed drop at the end of its
+run as given below, against the 0.88 to 0.92 V that its check allows; the
+3 um stub is the one drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 18 16 18
+
+   * - Stub
+     - tt
+     - ss_cold
+     - ss, 85 C, 1.62 V
+     - ff_hot
+     - Runs under build/
+   * - none
+     -
+     - 0.9101 V
+     - 0.8764 V
+     -
+     - e_2.34_2.98_0_su
+   * - 3 um
+     - 0.9084 V
+     - 0.9161 V
+     - 0.8899 V
+     - 0.9041 V
+     - s3_su_CORNER
+   * - 4 um
+     - 0.9117 V
+     - 0.9172 V
+     - 0.8920 V
+     - 0.9075 V
+     - e_2.34_2.98_4_su, s4_su_CORNER
+
+At 3 um ss_cold sits 3.9 mV inside the window and ss, 85 C 9.9 mV. The
+figures of the sign-off run at the drawn sizes are in section 8 and in the
+README. Before the switches were redrawn: at the first freeze no stub
+nulled the drop (failure note 9.3). At the second, the 10.5 um metal 1
+stub nulled it at tt, and the untrimmed drop
 reads 0.9005 V at tt, 0.8950 V at ss_cold and 0.9150 V at ff_hot (extracted,
 capacitance only). The held drops after trim are 0.8999 V at tt, 0.9079 V
 at ss_cold and 0.9038 V at ff_hot in high mode. The same bench on the
@@ -403,7 +457,9 @@ prints no figure at ss_cold (run startup_ss_cold_f2): I_ref, the replica
 drain and the output common mode settle by 2.12 us, with 0.8945 V of drop
 at the end, but a source node still misses one of its levels in some LO
 period at 4 us. The ss, 85 C and 1.62 V row fails the same way (0.8860 V).
-Failure note 9.4 gives the cause.
+Failure note 9.4 gives the cause, and notes 9.5 and 9.6 the fix: with the
+standard switch PMOS and the replica switches drawn now, both source
+nodes reach both levels at every corner (section 8).
 
 8. Sign-off result
 ==================
@@ -444,3 +500,8 @@ since a metal 3 line moved the drop too little at the first size freeze
 10 fingers, since one row of 40 was wider than the block. The replica's
 drain filter stands at the right-hand edge, and the mode inverter beside
 the R_D switch.
+
+10. Resistance record
+=====================
+
+``make rc`` writes this section from its runs.
