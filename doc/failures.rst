@@ -644,7 +644,7 @@ after the LO chain changes below (power bench, extracted core).
    C V VDD f of the extra swing is about 0.8 mW a node; the drawn wiring
    adds 1.1 mW more. The start-up check needs only VDD/2 at the slow
    corners. The wider trimmed spread comes from the same change: the
-   untrimmed drop now falls 25 mV from 27 C to 85 C at ss (0.916 to
+   untrimmed drop now falls 25 mV from -40 C to 85 C at ss (0.916 to
    0.890 V), where it fell about 9 mV before, and mismatch adds its
    spread on top. Not fixed: the source nodes need a swing held near the
    level that turns the pairs off (or less source-node capacitance, which
