@@ -4,10 +4,13 @@ noise -- small-signal noise at both LO switch states
 * ============================================================================
 
 .include ../design/rf_input.spice
+.include ../design/lo_buffer.spice
 .include ../design/mixer_core.spice
 .include ../design/bias.spice
 
 .param state_a = 1
+.param flo     = 2.4e9
+.param step    = 20m
 
 * supplies
 VDD vdd 0 {vdd}
@@ -49,6 +52,42 @@ RT0   low_in  trim0 1k
 XCLP if_p vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCLN if_n vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
+* ----------------------------------------------------------------------------
+* Commutation copies
+* ----------------------------------------------------------------------------
+* Two more mixer_cores, unconnected to the ports, give the signal path's
+* commutation factor. Both have their gates at the held gate bias split by
+* a small step and their IF held, so the differential output current is the
+* pairs' own. One runs behind its own LO buffer for a short transient, the
+* other is held at the bench's switch state. Their loads and sinks are off
+* and their pins are tied to the rails, so neither adds noise at the ports.
+* The control block sets the gate bias and IF level from the operating point.
+
+VCG   copy_gate 0 0.6
+VCGP  copy_gate_p copy_gate {step/2}
+VCGN  copy_gate copy_gate_n {step/2}
+
+* running copy, LO 0.3 V peak per side from 50 ohm
+VLOP  copy_lo_p_s 0 sin(0  0.3 {flo})
+VLON  copy_lo_n_s 0 sin(0 -0.3 {flo})
+RLOP  copy_lo_p_s copy_lo_p 50
+RLON  copy_lo_n_s copy_lo_n 50
+VRHP  copy_run_if_p 0 0.9
+VRHN  copy_run_if_n 0 0.9
+XCOPYLO  copy_lo_p copy_lo_n copy_run_drv_p copy_run_drv_n vdd vss lo_buffer
+XCOPYRUN copy_gate_p copy_gate_n copy_run_drv_p copy_run_drv_n copy_run_if_p copy_run_if_n
++ vdd vss vdd vss vss vss vss vdd vss mixer_core
+
+* held copy, at the bench's switch state
+VHDP  copy_held_lo_p 0 {vdd*state_a}
+VHDN  copy_held_lo_n 0 {vdd*(1-state_a)}
+RHDP  copy_held_lo_p copy_held_drv_p 200
+RHDN  copy_held_lo_n copy_held_drv_n 200
+VHHP  copy_held_if_p 0 0.9
+VHHN  copy_held_if_n 0 0.9
+XCOPYHELD copy_gate_p copy_gate_n copy_held_drv_p copy_held_drv_n copy_held_if_p copy_held_if_n
++ vdd vss vdd vss vss vss vss vdd vss mixer_core
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -69,7 +108,16 @@ echo "noise: estimate from .noise at the switch states, ngspice has no periodic 
 * gave 317 K at 27 C), so dtemp is set from the corner temperature instead.
 * The estimator checks the result against 4kTR.
 op
-wrdata noise_op_state_a.txt v(vdd) v(if_p) v(if_n) v(xcore.src_a) v(xcore.src_b)
+let gate_bias = v(vb)
+let if_level  = (v(if_p) + v(if_n))/2
+alter vcg  dc = $&gate_bias
+alter vrhp dc = $&if_level
+alter vrhn dc = $&if_level
+alter vhhp dc = $&if_level
+alter vhhn dc = $&if_level
+op
+let held_diff = i(vhhn) - i(vhhp)
+wrdata noise_op_state_a.txt v(vdd) v(if_p) v(if_n) v(xcore.src_a) v(xcore.src_b) held_diff
 let source_offset = 16.85 - @rsrcp[temp]
 alter rsrcp dtemp = source_offset
 alter rsrcn dtemp = source_offset
@@ -102,7 +150,16 @@ alterparam state_a = 0
 reset
 option sparse
 op
-wrdata noise_op_state_b.txt v(vdd) v(if_p) v(if_n) v(xcore.src_a) v(xcore.src_b)
+let gate_bias = v(vb)
+let if_level  = (v(if_p) + v(if_n))/2
+alter vcg  dc = $&gate_bias
+alter vrhp dc = $&if_level
+alter vrhn dc = $&if_level
+alter vhhp dc = $&if_level
+alter vhhn dc = $&if_level
+op
+let held_diff = i(vhhn) - i(vhhp)
+wrdata noise_op_state_b.txt v(vdd) v(if_p) v(if_n) v(xcore.src_a) v(xcore.src_b) held_diff
 let source_offset = 16.85 - @rsrcp[temp]
 alter rsrcp dtemp = source_offset
 alter rsrcn dtemp = source_offset
@@ -121,6 +178,17 @@ noise v(gate_p,gate_n) vap lin 1 2.44e9 2.44e9 1
 wrdata noise_gate_state_b.txt all
 noise v(if_p,if_n) vap lin 1 2.5e6 2.5e6 1
 wrdata noise_if_state_b.txt all
+
+* ----------------------------------------------------------------------------
+* Commutation, running copy
+* ----------------------------------------------------------------------------
+
+* The LO-loss flag and the coupling capacitors settle in the first 25 ns,
+* and the last twelve and a half LO periods are written.
+save i(vrhp) i(vrhn)
+tran 5p 30n 24.79n 5p
+let core_diff = i(vrhn) - i(vrhp)
+wrdata noise_commutation.txt core_diff
 .endc
 
 .end

@@ -11,6 +11,11 @@ from collections import namedtuple
 from itertools import takewhile
 from pathlib import Path
 
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import conversion  # noqa: E402
+
 BOLTZMANN = 1.380649e-23
 REFERENCE_K = 290.0
 SOURCE_OHM = 50.0
@@ -20,7 +25,23 @@ SUM_TOLERANCE = 1e-3
 RF_HZ = 2.44e9
 IF_HZ = 2.5e6
 STATES = ("state_a", "state_b")
-COMMUTATION = 2 / math.pi
+SQUARE_WINDOW = 2 / math.pi
+
+# commutation transient, last twelve LO periods on a uniform grid
+LO_PERIOD = 1 / 2.4e9
+COMMUTATION_FILE = "noise_commutation.txt"
+COMMUTATION_PERIODS = 12
+COMMUTATION_SAMPLES = 400
+HELD_LEVEL = "held_diff"
+
+# A running current that stays between the two held levels has at most the
+# square window's first harmonic. A measured factor above 1 means that the
+# held levels do not bound it: at a dead gate bias both are leakage of a
+# few tens of pA and the ratio means nothing, and with the LO running a
+# pair can carry a few per cent more than held. The signal path then takes
+# the square window, which in the second case understates the gain by that
+# excess, and the measured factor is still printed.
+FACTOR_BOUND = 1.0
 
 # conduction window of one core device, duty 1/2
 WHITE_WEIGHT = 1 / 2
@@ -118,6 +139,30 @@ def read_levels(path, wanted):
     if missing:
         raise NoiseDataError(f"{path}: no {', '.join(missing)}")
     return {name: table[name] for name in wanted}
+
+
+def read_waveform(path, column):
+    """Time and one vector of a transient wrdata file."""
+    if not path.is_file():
+        raise NoiseDataError(f"{path}: missing")
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except UnicodeDecodeError:
+        raise NoiseDataError(f"{path}: not text") from None
+    if not lines:
+        raise NoiseDataError(f"{path}: empty")
+    names = lines[0].split()
+    if len(names) != 2 or names[1] != column:
+        raise NoiseDataError(f"{path}: expected time and {column}, got {' '.join(names)}")
+    try:
+        rows = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise NoiseDataError(f"{path}: unreadable ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] < 16:
+        raise NoiseDataError(f"{path}: too few or ragged rows")
+    if not np.all(np.isfinite(rows)):
+        raise NoiseDataError(f"{path}: NaN or infinite value")
+    return rows[:, 0], rows[:, 1]
 
 
 def read_densities(path, expected_hz):
@@ -332,11 +377,16 @@ def load_side(device):
 
 
 def core_lookup(netlist):
-    """The core pairs and R_CM of the one mixer_core, by their nets."""
+    """The core pairs and R_CM of the mixer_core on the bench's gates, by their nets."""
     devices = list(expand(netlist, netlist.top))
-    cores = [device for device in devices if device.kind == "cell" and device.model == CORE_CELL]
+    cores = [
+        device for device in devices
+        if device.kind == "cell" and device.model == CORE_CELL and device.nets[:2] == CORE_GATES
+    ]
     if len(cores) != 1:
-        raise NoiseDataError(f"{NETLIST}: {len(cores)} instances of {CORE_CELL}, expected one")
+        raise NoiseDataError(
+            f"{NETLIST}: {len(cores)} instances of {CORE_CELL} on {' and '.join(CORE_GATES)}, expected one"
+        )
 
     # nets as named inside mixer_core, alike on the schematic and extracted
     sides, loads = {}, {}
@@ -472,9 +522,29 @@ def source_ratio(source_density, transfer):
     return source_density / (4 * BOLTZMANN * REFERENCE_K * SOURCE_OHM * abs(transfer) ** 2)
 
 
-def rf_output(gate_density, gain):
+def commutation(path, held_on, held_off):
+    """First harmonic of the running copy's current against a square window.
+
+    The held levels are the copy's differential currents with pair A and
+    with pair B held on, at the same gates and IF.
+    """
+    time, current = read_waveform(path, "core_diff")
+    grid = time[-1] - LO_PERIOD * (
+        COMMUTATION_PERIODS - np.arange(COMMUTATION_PERIODS * COMMUTATION_SAMPLES + 1) / COMMUTATION_SAMPLES
+    )
+    if grid[0] < time[0] - 1e-15:
+        raise NoiseDataError(f"{path}: shorter than {COMMUTATION_PERIODS} LO periods")
+    try:
+        return conversion.commutation_factor(
+            grid, np.interp(grid, time, current), LO_PERIOD, held_on, held_off
+        )
+    except conversion.ModelError as error:
+        raise NoiseDataError(f"{path}: {error}") from None
+
+
+def rf_output(gate_density, gain, factor):
     """Gate density converted to the IF from the signal and the image band."""
-    return 2 * COMMUTATION**2 * gain**2 * gate_density
+    return 2 * (SQUARE_WINDOW * factor) ** 2 * gain**2 * gate_density
 
 
 # A core device conducts through a 0/1 window w(t) of duty 1/2. White noise
@@ -491,9 +561,9 @@ def core_flicker_output(density):
     return FLICKER_WEIGHT * density
 
 
-def signal_output(source_density, gain):
+def signal_output(source_density, gain, factor):
     """The source's own share, in the signal band only."""
-    return COMMUTATION**2 * gain**2 * source_density
+    return (SQUARE_WINDOW * factor) ** 2 * gain**2 * source_density
 
 
 def noise_figure_db(total, signal):
@@ -506,7 +576,7 @@ def noise_figure_db(total, signal):
 
 def read_state(run_dir, state, lookup):
     path = run_dir / f"noise_op_{state}.txt"
-    levels = read_levels(path, (*SOURCE_NODES.values(), *OUTPUT_NODES))
+    levels = read_levels(path, (*SOURCE_NODES.values(), *OUTPUT_NODES, HELD_LEVEL))
     pair = conducting_pair(path, levels)
     drop = levels["v(vdd)"] - (levels["v(if_p)"] + levels["v(if_n)"]) / 2
 
@@ -525,6 +595,7 @@ def read_state(run_dir, state, lookup):
     output, devices = if_groups(path, read_densities(path, IF_HZ), pair, lookup)
     return {
         "pair": pair,
+        "held": levels[HELD_LEVEL],
         "drop": drop,
         "gain": gain,
         "gate": gate,
@@ -546,17 +617,26 @@ def estimate(run_dir):
             f"source density is {worst_ratio:.4f} x 4kTR at 290 K, a source at about {kelvin:.0f} K"
         )
 
+    # signal path through the measured window
+    held = {state["pair"]: state["held"] for state in states}
+    measured = commutation(run_dir / COMMUTATION_FILE, held["a"], held["b"])
+    factor = min(measured, FACTOR_BOUND)
+
     # RF group and IF group as state averages, each core device once
     gain = mean(state["gain"] for state in states)
     source = mean(state["gate"]["source"] for state in states)
     rf_parts = {
-        name: rf_output(mean(state["gate"][name] for state in states), gain)
+        name: rf_output(mean(state["gate"][name] for state in states), gain, factor)
         for name in states[0]["gate"]
     }
     core_white = core_white_output(sum(state["output"]["core_white"] for state in states))
     core_flicker = core_flicker_output(sum(state["output"]["core_flicker"] for state in states))
     if_part = mean(state["output"]["if"] for state in states)
     total = sum(rf_parts.values()) + core_white + core_flicker + if_part
+    square_rf = sum(
+        rf_output(mean(state["gate"][name] for state in states), gain, 1.0) for name in states[0]["gate"]
+    )
+    square_total = square_rf + core_white + core_flicker + if_part
 
     contributors = {f"RF {name}": value for name, value in rf_parts.items()}
     contributors["core white"] = core_white
@@ -565,7 +645,10 @@ def estimate(run_dir):
         contributors[device] = mean(state["devices"].get(device, 0.0) for state in states)
 
     figures = {
-        "nf_high_db": noise_figure_db(total, signal_output(source, gain)),
+        "nf_high_db": noise_figure_db(total, signal_output(source, gain, factor)),
+        "nf_square_window_db": noise_figure_db(square_total, signal_output(source, gain, 1.0)),
+        "commutation": measured,
+        "commutation_used": factor,
         "gate_gain": gain,
         "source_check_ratio": worst_ratio,
         "rf_group_pct": 100 * sum(rf_parts.values()) / total,

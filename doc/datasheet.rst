@@ -123,8 +123,9 @@ over 0.6 V is stated, and 0.6 V was not run at the crossings.
 Every figure in the table below comes from one ``signoff run
 signoff/estuary_mixer.toml`` of this release, with mixer_core drawn and
 extracted (capacitance only) and rf_input, lo_buffer and bias on the
-schematic, except S11, which comes from one ``signoff sim`` run of its
-bench at each corner on the same circuit (the README says why). The minimum and maximum are taken over the three
+schematic, except S11 and the noise estimate, which come from one
+``signoff sim`` run of their benches at each corner on the same circuit
+(the README says why). The minimum and maximum are taken over the three
 sign-off corners, and typical is tt. The model rows come from the model
 bench of the same run. The longer mismatch record (section 5) stays within
 0.873 to 0.922 V after trim over 60 samples at ss_cold and ff_hot, on the
@@ -178,7 +179,7 @@ circuit before the LO buffer was resized.
      - model
    * - SSB noise figure, high mode
      - at most 18 dB
-     - 12.81 dB
+     - 12.87 dB
      - 14.47 dB
      - 15.78 dB
      - estimate from .noise at the switch states
@@ -501,8 +502,13 @@ from .noise at the two switch states. The RF group (source, termination,
 inductor loss, core channel noise) is referred to the gates at 2.44 GHz and
 counted in the signal and image bands, with the core's white channel noise
 multiplied by pi^2/8 for folding. The IF group is read at 2.5 MHz, and each
-core device's flicker noise is weighted by 1/4. The shares of the output
-noise are given below (model bench, the same estimate as the noise bench).
+core device's flicker noise is weighted by 1/4. The signal and the RF group
+pass through 2/pi times the commutation factor, which the noise bench
+measures on a copy of mixer_core running behind its own LO buffer for
+30 ns, normalised to the held-switch currents as in section 6 and bounded
+at 1, the square window's (failure note 6.2). The shares of the output
+noise are given below (model bench, the same estimate as the noise bench,
+from the landed release with the signal taken through 2/pi).
 
 .. list-table::
    :header-rows: 1

@@ -284,14 +284,16 @@ run before. The findings and what was done are listed below.
        while the commutation factor is 0.950 at ss_cold, so the estimate
        is up to 0.45 dB optimistic.
      - Degrades margin on row 6 and the stretch row
-     - Open. A noise bench that measures the factor on a running copy of
-       mixer_core read 14.34, 12.87 and 15.59 dB at tt, ss_cold and ff_hot
-       (factor 1.018, 0.992 and 1.026, core extracted), but with the OTA 2
-       inputs swapped it divided by a held current of about 30 pA and read
-       7.0 dB at tt. Refusing such a factor left the planted fault without
-       a figure, which does not count as caught, so that bench did not
-       land, and the estimate still takes the signal through 2/pi.
-     - nf_high and the stretch row at every corner
+     - The noise bench measures the commutation factor on a copy of
+       mixer_core running behind its own LO buffer and takes the signal
+       through it, bounded at the square window's 1 (failure note 6.2).
+       With the core extracted it reads 1.018, 0.992 and 1.026 at tt,
+       ss_cold and ff_hot, so the estimate moves only at ss_cold (12.81 to
+       12.87 dB). With the OTA 2 fault the factor is 9e5 and bounded, and
+       the estimate reads over 100 dB. The stretch row stays missed at tt
+       and ff_hot.
+     - nf_high and the stretch row at every corner, with the commutation
+       figures of the noise bench; the OTA 2 fault; tests/test_noise_post.py
    * - L4
      - Only one side of pair A has end units beside the dummies, both
        source straps cross only if_n, the trim sink is not drawn in unit
@@ -331,7 +333,8 @@ run before. The findings and what was done are listed below.
        extraction and a wake-up run would add to it.
      - Degrades margin
      - Each bench's CPU is given in the README. The lo_level row adds three
-       runs of about 70 CPU seconds.
+       runs of about 70 CPU seconds, and the noise bench grew from 3 to
+       about 12 CPU seconds a run.
      - the wall time that .ci/run prints
 
 5. Findings of the review of the plan beyond the specification

@@ -213,6 +213,50 @@ unless the entry says they come from the extracted core.
    res_high_po (0.2 V), and the estimate is 17.50 dB at ff_hot and 16.13 dB
    at tt.
 
+6.2 Signal path through an ideal window
+   The estimate took the signal and the RF group through 2/pi, the first
+   harmonic of an ideal square window, while the switched pairs conduct
+   through a window with a gap and an overlap at each LO edge. The noise
+   bench now runs two copies of mixer_core beside the circuit, with their
+   gates at the held gate bias split by 20 mV and their IF held. One is
+   held at the bench's switch state and the other runs behind its own LO
+   buffer for 30 ns. The first harmonic of the running copy's differential
+   current over the last twelve LO periods, over that of a square window
+   between the held currents, is the commutation factor (noise.commutation).
+   The signal and the RF group pass through it, and the core and IF groups
+   do not. The model bench of the release reads 1.010, 0.981 and 1.020 at
+   tt, ss_cold and ff_hot against 1.018, 0.992 and 1.026 here. The noise
+   bench now takes about 12 s of CPU a run.
+
+   With the OTA 2 inputs swapped (the planted fault), the gate bias is dead
+   and the held copy carries about 30 pA, so the first cut divided by nearly
+   zero, read a factor of 9.0e5 and printed a noise estimate of 7.0 dB at
+   tt. A range check (0.3 to 1.5) in its place left the noise row without a
+   figure, which the fault check does not count as caught. A current that
+   stays between the two held levels cannot have more than the square
+   window's first harmonic, so the estimate now bounds the factor at 1
+   (noise.commutation_used) and prints the measured one beside the
+   square-window estimate (noise.nf_square_window_db). With the LO buffer
+   sized for a 0.15 V LO (note 3.4) the running pair carries a little more
+   than held at tt and ff_hot, the factor is then above 1, and the bound
+   takes those corners back to the square window. With the fault the
+   bench reads 117.4, 123.1 and 107.5 dB at tt, ss_cold and ff_hot
+   (factor 9.0e5, 4.2e8 and 2.5e4, bounded at 1), over the 18 dB row.
+
+   The estimate before and after the change is given below, with the core
+   extracted. The first column is the noise bench of the release run
+   (``signoff run signoff/estuary_mixer.toml``), the second one ``signoff
+   sim`` run of the bench without the bound, and the third one ``signoff
+   sim`` run of the bench as it stands (build/nz_CORNER).
+
+   ==========  ==========  ==============  ==========  ===========
+   Corner      2/pi        Measured        Bounded     Commutation
+   ==========  ==========  ==============  ==========  ===========
+   tt          14.47 dB    14.34 dB        14.47 dB    1.018
+   ss_cold     12.81 dB    12.87 dB        12.87 dB    0.992
+   ff_hot      15.78 dB    15.59 dB        15.78 dB    1.026
+   ==========  ==========  ==============  ==========  ===========
+
 7. Noise margin and resizing
 ============================
 

@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "noise_post.py"
@@ -18,6 +19,8 @@ RF_HZ = 2.44e9
 IF_HZ = 2.5e6
 
 GAIN = 7.0
+LO_PERIOD = 1 / 2.4e9
+HELD_CURRENT = 2.6e-4
 TRANSFER = complex(0.45, -0.8)
 GATE_PHASOR = complex(0.78, 0.05)
 NMOS = "msky130_fd_pr__nfet_01v8_lvt"
@@ -58,9 +61,9 @@ def source_density(kelvin=290.0, transfer=TRANSFER):
     return 4 * BOLTZMANN * kelvin * 50 * abs(transfer) ** 2
 
 
-def signal(gain=GAIN, transfer=TRANSFER):
+def signal(gain=GAIN, transfer=TRANSFER, factor=1.0):
     """Source share at the IF in the signal band, the noise factor's denominator."""
-    return (2 / math.pi) ** 2 * gain**2 * source_density(transfer=transfer)
+    return (2 / math.pi * factor) ** 2 * gain**2 * source_density(transfer=transfer)
 
 
 def core_leaves(device, white=0.0, flicker=0.0):
@@ -114,6 +117,9 @@ class State:
     def source_nodes(self):
         return (0.03, 1.8) if self.conducting == "a" else (1.8, 0.03)
 
+    def held(self):
+        return HELD_CURRENT if self.conducting == "a" else -HELD_CURRENT
+
 
 def with_totals(leaves):
     """Add each device's own total, as the simulator writes it."""
@@ -154,8 +160,8 @@ def write_state(folder, name, state):
     low_a, low_b = state.source_nodes()
     write_row(
         folder / f"noise_op_{name}.txt",
-        ["vdd", "v(vdd)", "v(if_p)", "v(if_n)", "v(xcore.src_a)", "v(xcore.src_b)"],
-        [1.8, 1.8, 0.9, 0.9, low_a, low_b],
+        ["vdd", "v(vdd)", "v(if_p)", "v(if_n)", "v(xcore.src_a)", "v(xcore.src_b)", "held_diff"],
+        [1.8, 1.8, 0.9, 0.9, low_a, low_b, state.held()],
     )
     write_phasors(
         folder / f"noise_gain_{name}.txt",
@@ -167,9 +173,31 @@ def write_state(folder, name, state):
     write_noise(folder / f"noise_if_{name}.txt", IF_HZ, state.if_leaves())
 
 
-def write_bench(folder, state_a, state_b, view="hierarchical"):
+def square_window(time, duty=0.5, swing=2 * HELD_CURRENT):
+    """Running current between the held levels, on for duty of each period."""
+    phase = (time / LO_PERIOD) % 1
+    on = (phase < duty / 2) | (phase >= 1 - duty / 2)
+    return [swing / 2 if value else -swing / 2 for value in on]
+
+
+def write_commutation(folder, factor=1.0, periods=12.5, points=6000, window=None):
+    """A running current whose first harmonic is factor times a square window's."""
+    start = 24.79e-9
+    time = [start + periods * LO_PERIOD * index / (points - 1) for index in range(points)]
+    if window is None:
+        amplitude = factor * 2 / math.pi * 2 * HELD_CURRENT
+        current = [amplitude * math.cos(2 * math.pi * moment / LO_PERIOD) + 3e-5 for moment in time]
+    else:
+        current = window(time)
+    lines = [" time              core_diff"]
+    lines += [f" {moment:.10e} {value: .10e}" for moment, value in zip(time, current)]
+    (folder / "noise_commutation.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_bench(folder, state_a, state_b, view="hierarchical", factor=1.0):
     write_state(folder, "state_a", state_a)
     write_state(folder, "state_b", state_b)
+    write_commutation(folder, factor)
     shutil.copy(CASES / "noise_bench.sp", folder / "run.sp")
     shutil.copy(CASES / f"noise_cells_{view}.spice", folder / "cells.spice")
 
@@ -290,6 +318,116 @@ def test_gain_is_state_average(tmp_path, first, second):
     values = figures(run_post(tmp_path))
     assert values["gate_gain"] == pytest.approx(7.0, rel=1e-6)
     assert values["nf_high_db"] == pytest.approx(db(12), abs=0.002)
+
+
+# commutation of the signal path
+
+def test_square_window_gives_one(tmp_path):
+    quiet_bench(tmp_path)
+    write_commutation(tmp_path, window=lambda time: square_window(np.asarray(time)))
+    values = figures(run_post(tmp_path))
+    assert values["commutation"] == pytest.approx(1.0, abs=2e-3)
+
+
+def test_gap_window_gives_sine_of_duty(tmp_path):
+    # a conduction gap of 10 % of the period leaves duty 0.4, sin(0.4 pi)
+    quiet_bench(tmp_path)
+    write_commutation(tmp_path, window=lambda time: square_window(np.asarray(time), duty=0.4))
+    values = figures(run_post(tmp_path))
+    assert values["commutation"] == pytest.approx(math.sin(0.4 * math.pi), abs=2e-3)
+
+
+@pytest.mark.parametrize("factor", [0.5, 0.9, 0.99])
+def test_commutation_scales_the_signal_path(tmp_path, factor):
+    # core white noise equal to the square-window signal: F = 2 + 1 / factor^2
+    state_a, state_b = State("a"), State("b")
+    state_b.core["xcore.xcore.xmb2_0"] = (2 * signal(), 0.0)
+    write_bench(tmp_path, state_a, state_b, factor=factor)
+    values = figures(run_post(tmp_path))
+    assert values["commutation"] == pytest.approx(factor, rel=1e-4)
+    assert values["nf_high_db"] == pytest.approx(db(2 + 1 / factor**2), abs=0.002)
+
+
+@pytest.mark.parametrize("factor", [1.05, 9e5])
+def test_factor_above_one_takes_the_square_window(tmp_path, factor):
+    # held levels that do not bound the running current (a dead gate bias)
+    # leave the signal path at the square window: F = 2 + 1
+    state_a, state_b = State("a"), State("b")
+    state_b.core["xcore.xcore.xmb2_0"] = (2 * signal(), 0.0)
+    write_bench(tmp_path, state_a, state_b, factor=factor)
+    values = figures(run_post(tmp_path))
+    assert values["commutation"] == pytest.approx(factor, rel=1e-4)
+    assert values["commutation_used"] == 1.0
+    assert values["nf_high_db"] == pytest.approx(db(3), abs=0.002)
+    assert values["nf_square_window_db"] == pytest.approx(db(3), abs=0.002)
+
+
+def test_square_window_figure_ignores_the_factor(tmp_path):
+    # F = 2 + 1 / 0.8^2 with the measured window, 3 with the square one
+    state_a, state_b = State("a"), State("b")
+    state_b.core["xcore.xcore.xmb2_0"] = (2 * signal(), 0.0)
+    write_bench(tmp_path, state_a, state_b, factor=0.8)
+    values = figures(run_post(tmp_path))
+    assert values["nf_high_db"] == pytest.approx(db(2 + 1 / 0.8**2), abs=0.002)
+    assert values["nf_square_window_db"] == pytest.approx(db(3), abs=0.002)
+
+
+def test_source_and_image_keep_their_ratio(tmp_path):
+    # source noise and signal pass the same window, so F stays 2
+    write_bench(tmp_path, State("a"), State("b"), factor=0.8)
+    values = figures(run_post(tmp_path))
+    assert values["nf_high_db"] == pytest.approx(db(2), abs=0.002)
+
+
+def test_held_levels_follow_the_conducting_pair(tmp_path):
+    # the state files in either order give one factor
+    state_a, state_b = State("b"), State("a")
+    write_bench(tmp_path, state_a, state_b, factor=0.9)
+    assert figures(run_post(tmp_path))["commutation"] == pytest.approx(0.9, rel=1e-4)
+
+
+def test_swapped_held_levels_fail(tmp_path):
+    state_a, state_b = State("a"), State("b")
+    state_a.held = lambda: -HELD_CURRENT
+    state_b.held = lambda: HELD_CURRENT
+    write_bench(tmp_path, state_a, state_b)
+    assert_failed(run_post(tmp_path), "is not above the off level")
+
+
+def test_missing_commutation_fails(tmp_path):
+    quiet_bench(tmp_path)
+    (tmp_path / "noise_commutation.txt").unlink()
+    assert_failed(run_post(tmp_path), "missing")
+
+
+def test_short_commutation_fails(tmp_path):
+    quiet_bench(tmp_path)
+    write_commutation(tmp_path, periods=6)
+    assert_failed(run_post(tmp_path), "shorter than 12 LO periods")
+
+
+def test_garbled_commutation_fails(tmp_path):
+    quiet_bench(tmp_path)
+    path = tmp_path / "noise_commutation.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_failed(run_post(tmp_path), "unreadable")
+
+
+def test_commutation_of_another_vector_fails(tmp_path):
+    quiet_bench(tmp_path)
+    path = tmp_path / "noise_commutation.txt"
+    path.write_text(path.read_text().replace("core_diff", "if_diff", 1))
+    assert_failed(run_post(tmp_path), "expected time and core_diff")
+
+
+def test_missing_held_level_fails(tmp_path):
+    quiet_bench(tmp_path)
+    path = tmp_path / "noise_op_state_b.txt"
+    header, row = path.read_text().splitlines()
+    path.write_text(f"{header.replace('held_diff', 'vb')}\n{row}\n")
+    assert_failed(run_post(tmp_path), "no held_diff")
 
 
 def test_source_within_tolerance_passes(tmp_path):
@@ -516,7 +654,7 @@ def test_missing_netlist_fails(tmp_path, name):
         ("run.sp", "vbp vbn mode\n", "vbp mode\n", "nets for the 15 ports of mixer_core"),
         ("run.sp", "RSRCN src_n bal_n 25", "RSRCN src_n bal_n", "needs 2 nets and a value"),
         ("run.sp", "* switch state", "XTWO gate_p gate_n drv_p drv_n if_p if_n vbp vbn mode\n"
-         "+ trim3 trim2 trim1 trim0 vdd vss mixer_core\n* switch state", "2 instances of mixer_core"),
+         "+ trim3 trim2 trim1 trim0 vdd vss mixer_core\n* switch state", "2 instances of mixer_core on gate_p and gate_n"),
         ("run.sp", ".include cells.spice", ".include cells.spice\n.subckt bias a b\n.ends bias",
          "bias defined twice, differently"),
     ],

@@ -26,6 +26,10 @@ XCORE gate_p gate_n drv_p drv_n if_p if_n vbp vbn mode
 +     trim3 trim2 trim1 trim0 vdd vss mixer_core
 XBIAS vref drv_p drv_n vb vbp vbn vdd vss bias
 
+* commutation copy, off the bench's gates
+XCOPY copy_gate_p copy_gate_n copy_drv_p copy_drv_n copy_if_p copy_if_n copy_vbp copy_vbn copy_mode
++     vss vss vss vss vdd vss mixer_core
+
 * switch state and pins
 VDP lo_p 0 1.8
 VDN lo_n 0 0

@@ -37,10 +37,12 @@ Every figure below comes from one `signoff run signoff/estuary_mixer.toml`
 of this release, with mixer_core drawn and extracted (capacitance only) and
 rf_input, lo_buffer and bias on the schematic, and each names the bench
 that made it. signoff words such a figure as met on the schematic, because
-three of the four blocks are schematics. The S11 row comes from one
-`signoff sim` run of the s11 bench at each corner on the same circuit,
-because the s11 post-processing of that run found no scikit-rf outside
-build/venv (the run was started without `make`). The drawn core's own configuration, `signoff run
+three of the four blocks are schematics. Two rows come from `signoff sim`
+runs of the same circuit instead: S11, because the s11 post-processing of
+that run found no scikit-rf outside build/venv (the run was started
+without `make`), and the noise estimate, from the noise bench with its
+measured commutation factor bounded at 1 (failure note 6.2), which was
+finished after that run. The drawn core's own configuration, `signoff run
 signoff/mixer_core.toml`, is run by CI on the same layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -54,7 +56,7 @@ signoff/mixer_core.toml`, is run by CI on the same layout.
 | VDD - VCM at code 1000, mismatch samples | printed | 0.861 to 0.961 V | | | trim |
 | Worst S11, 2.405 to 2.480 GHz | at most -10 dB | -23.5 dB | -15.6 dB | -24.4 dB | s11 (signoff sim) |
 | Low-mode IIP3 | at least -10 dBm | 1.61 dBm | 0.27 dBm | 2.91 dBm | model |
-| SSB noise figure, high mode (estimate from .noise at the switch states) | at most 18 dB | 14.47 dB | 12.81 dB | 15.78 dB | noise |
+| SSB noise figure, high mode (estimate from .noise at the switch states) | at most 18 dB | 14.47 dB | 12.87 dB | 15.78 dB | noise (signoff sim) |
 | Total power, high and low mode | at most 12 mW | 9.64 mW | | | power |
 | 2.4025 GHz tone into the 2.5 MHz IF, high mode | at least 14 dB | 23.54 dB | | | iftone |
 | Model gain minus transistor gain | within 1 dB | +0.04 dB | -0.17 dB | +0.12 dB | model |
@@ -180,7 +182,8 @@ configuration, so that its four runs overlap the 35 trim runs.
 | power | 1 | 1.4 min |
 | lo_level | 3 | 1.2 min |
 | model | 3 | 4 min |
-| s11, noise, stability | 3 each, and 3 noise and 3 s11 runs of the planted faults | under 5 s |
+| noise | 3, and 3 runs of the planted OTA 2 fault | 12 s |
+| s11, stability | 3 each, and 3 s11 runs of the planted termination fault | under 5 s |
 
 
 ## 3. Pins
