@@ -250,6 +250,16 @@ unless the entry says they come from the extracted core.
    ff_hot      15.76 dB    15.97 dB    0.972
    ==========  ==========  ==========  ===========
 
+   On the landed core, extracted, with the LO buffer sized for a 0.15 V
+   LO (note 3.4), the running pair carries a little more than held at tt
+   and ff_hot, and the factor reads 1.018, 0.992 and 1.026 at tt, ss_cold
+   and ff_hot. The estimate was 14.47, 12.81 and 15.78 dB through 2/pi
+   (release run), 14.34, 12.87 and 15.59 dB with the measured factor, and
+   is 14.47, 12.87 and 15.78 dB with the bound (one ``signoff sim`` run of
+   each bench and corner). With the fault the bounded bench reads 117.4,
+   123.1 and 107.5 dB (factor 9.0e5, 4.2e8 and 2.5e4), over the 18 dB row.
+   The redrawn core's figures are in note 9.7.
+
 6.3 Noise stretch row missed at tt and ff_hot
    With the commutation measured, the landed core read 14.71 dB at tt and
    15.97 dB at ff_hot against the 14 dB stretch row, and the aim was at
@@ -615,8 +625,10 @@ after the LO chain changes below (power bench, extracted core).
    1.57 us at ss, 85 C and 1.62 V), the lo_level row (0.07, 0.34 and
    0.04 dB), the gain (26.75, 27.87 and 25.16 dB at tt, ss_cold and
    ff_hot), the step (8.15, 7.89 and 8.14 dB), S11 (-22.8, -16.0 and
-   -25.6 dB) and the noise estimate (13.60, 12.11 and 14.75 dB), and
-   failed three rows of the specification:
+   -25.6 dB) and the noise estimate (13.60, 12.11 and 14.75 dB, with
+   commutation factors of 0.907, 0.887 and 0.923; 12.92, 11.33 and
+   14.18 dB through the square window), and failed three rows of the
+   specification:
 
    * power: 13.56 mW at tt in both modes, over 12 mW (LO buffer 3.40 mW,
      mixer_core 9.86 mW, bias 0.31 mW);
