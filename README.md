@@ -169,8 +169,10 @@ draws the layout, runs `signoff run` on each configuration in signoff/
 with its DRC and LVS) and prints signoff/pending.
 
 The CPU time of one run of each bench with the core extracted is given
-below (sign-off run on 8 cores). `.ci/run` took 1314 s on 8 cores on a
-clean clone. The start-up bench is listed first in the
+below (sign-off run on 8 cores). `.ci/run` took 1540 s on 8 cores on a
+clean clone of this release with an empty HOME, while three other
+simulations shared the cores, and 1059 s alone for the previous release.
+The start-up bench is listed first in the
 configuration, so that its four runs overlap the 35 trim runs.
 
 | Bench | Runs in CI | CPU per run |
