@@ -504,4 +504,12 @@ the R_D switch.
 10. Resistance record
 =====================
 
-``make rc`` writes this section from its runs.
+``make -j6 rc`` was started on the core at the sizes of failure note 9.7
+and stopped before it ended: the three gain runs with resistance
+extracted (sweeps/rc.toml) had used about 64 CPU minutes each, and the
+three trim runs about 56 CPU minutes each in their code search, without
+a figure. Only the capacitance-only half finished, with the sign-off
+run's figures (untrimmed drop 0.908, 0.916 and 0.901 V and step 8.15,
+7.89 and 8.14 dB at tt, ss_cold and ff_hot). No figure with resistance
+exists for this layout, and the hand table of section 6 stands unchecked.
+When ``make rc`` ends it writes this section from its runs.
