@@ -31,25 +31,24 @@ XRK  rk vbn rks vss sky130_fd_pr__nfet_01v8 w=2 l=1    ad=0.58 as=0.58 pd=4.58 p
 XRKS rks vss vss    sky130_fd_pr__res_high_po w=0.69 l=32
 
 * one eighth of one device of pair A and of pair B, one 18 / 0.25 finger
-XRA  rd vb rsa vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=5.22 as=5.22 pd=36.6 ps=36.6
-XRB  rd vb rsb vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 ad=5.22 as=5.22 pd=36.6 ps=36.6
+XRA  rd vb rsa vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XRB  rd vb rsb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * replica switches
 * The core switch carries both devices of its pair and this one a single
 * eighth device, so by current the switches would be 1/16 of the core's,
-* NMOS 2.625 and PMOS 1.75. The replica's source node carries about
-* 10 fF of drawn wiring and its single-finger switches twice the scaled
-* drain junction, against the 7 fF that 1/16 of the core's wiring would
-* be, so both switches are wider, by about the ratio of the two loads,
-* to keep the replica's edges as fast as the core's. On the extracted
-* core at tt the untrimmed drop falls about 41 mV for each 0.1 um of NMOS
-* and rises about 12 mV for each 0.1 um of PMOS, and a wider PMOS keeps
-* the drop at ss, 85 C and 1.62 V nearer the one at ss_cold (failure
-* notes, 9.6).
-XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.98 l=0.15 ad=0.864 as=0.864 pd=6.54 ps=6.54
-XRPA rsa drv_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.34 l=0.15 ad=0.679 as=0.679 pd=5.26 ps=5.26
-XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.98 l=0.15 ad=0.864 as=0.864 pd=6.54 ps=6.54
-XRPB rsb drv_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.34 l=0.15 ad=0.679 as=0.679 pd=5.26 ps=5.26
+* NMOS 2.25 and PMOS 1.25. The replica's source node carries about
+* 10 fF of drawn wiring and stub and its single-finger switches twice the
+* scaled drain junction, against the 5 fF that 1/16 of the core's wiring
+* would be, so both switches are wider, to keep the replica's edges as
+* fast as the core's. On the extracted core at tt the untrimmed drop falls
+* about 33 mV for each 0.1 um of NMOS and rises about 5 mV for each
+* 0.1 um of PMOS, and a wider PMOS keeps the drop at ss, 85 C and 1.62 V
+* nearer the one at ss_cold (failure notes, 9.6 and 9.8).
+XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.15 ad=0.763 as=0.763 pd=5.84 ps=5.84
+XRPA rsa drv_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.15 ad=0.763 as=0.763 pd=5.84 ps=5.84
+XRPB rsb drv_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
 * drain filter, pole near 140 MHz
 XRF  rd  rdf vss sky130_fd_pr__res_high_po w=0.35 l=20

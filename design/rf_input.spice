@@ -15,10 +15,10 @@ LSN rf_n ls_n 2.61n
 RSN ls_n gate_n 4.0
 
 * shunt capacitors
-* 21.5 x 21.5, about 0.94 pF, retuned for the gate load of the 18 um core
+* 22.8 x 22.8, about 1.05 pF, retuned for the gate load of the 12 um core
 * fingers; ss_cold has the worst S11 and is best near this size
-XCSP gate_p vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-XCSN gate_n vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+XCSP gate_p vss sky130_fd_pr__cap_mim_m3_1 w=22.8 l=22.8
+XCSN gate_n vss sky130_fd_pr__cap_mim_m3_1 w=22.8 l=22.8
 
 * termination, 100 ohm per side to the centre tap
 * two 5.73 / 2.25 in parallel: 100 ohm at tt; 5.73 um is the widest drawn

@@ -8,13 +8,13 @@
 # Widths are per finger, where the netlists give totals. Each PMOS source
 # is drawn as source_rows devices of source_nf fingers, source_rows even.
 
-set pair_w          18
+set pair_w          12
 set pair_l          0.25
 set pair_fingers    8
-set switch_n_w      7
+set switch_n_w      6
 set switch_n_l      0.15
 set switch_n_nf     6
-set switch_p_w      7
+set switch_p_w      5
 set switch_p_l      0.15
 set switch_p_nf     4
 set source_w        2
@@ -40,8 +40,8 @@ set trim_switch_w   {1 1 2 4}
 set filter_size     22
 
 # replica half-branch
-set replica_n_w        2.98
-set replica_p_w        2.34
+set replica_n_w        2.63
+set replica_p_w        1.9
 set replica_rcm_count  8
 set replica_source_nf  5
 set replica_trim_w     1
@@ -60,7 +60,7 @@ set ballast_run     8.4
 # Length of the metal 1 stub on each replica source node, plate_w um wide,
 # which sets its load against the core's. It is nulled on the extracted
 # core at tt.
-set stub_length     3
+set stub_length     5.2
 set plate_w         10.0
 
 # ----------------------------------------------------------------------------
