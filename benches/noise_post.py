@@ -88,14 +88,19 @@ Lookup = namedtuple("Lookup", "owners pairs loads")
 # Reading the bench files
 # ----------------------------------------------------------------------------
 
-def read_row(path):
-    """Column names and the single data row of one wrdata file."""
+def read_lines(path):
+    """The non-blank lines of one wrdata file."""
     if not path.is_file():
         raise NoiseDataError(f"{path}: missing")
     try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
+        return [line for line in path.read_text().splitlines() if line.strip()]
     except UnicodeDecodeError:
         raise NoiseDataError(f"{path}: not text") from None
+
+
+def read_row(path):
+    """Column names and the single data row of one wrdata file."""
+    lines = read_lines(path)
     if len(lines) != 2:
         raise NoiseDataError(f"{path}: expected a header and one data row, got {len(lines)} lines")
     names = lines[0].split()
@@ -143,12 +148,7 @@ def read_levels(path, wanted):
 
 def read_waveform(path, column):
     """Time and one vector of a transient wrdata file."""
-    if not path.is_file():
-        raise NoiseDataError(f"{path}: missing")
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-    except UnicodeDecodeError:
-        raise NoiseDataError(f"{path}: not text") from None
+    lines = read_lines(path)
     if not lines:
         raise NoiseDataError(f"{path}: empty")
     names = lines[0].split()

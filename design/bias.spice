@@ -145,11 +145,22 @@ XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.37 l=0.15 ad=0.687 as=0.6
 XRPB rsb drv_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.218 as=0.218 pd=2.08 ps=2.08
 
 * replica source-node wire load
-* 1/16 of the 62 fF that extraction gives src_a and src_b. At 1.9 fF, 1/16
-* of the schematic estimate, the extracted core sat 12 mV below the replica
-* at tt; at 3.9 fF the untrimmed offset is -1 mV at tt and +1 mV at ff_hot.
-CWRA rsa vss 3.9f
-CWRB rsb vss 3.9f
+* 1/16 of the 62 fF that extraction gives src_a and src_b, as five of the
+* kit's smallest metal 1 / metal 2 finger capacitors per node, 0.83 fF each
+* with the substrate term, 4.1 fF in all. At 1.9 fF, 1/16 of the schematic
+* estimate, the extracted core sat 12 mV below the replica at tt; at
+* 3.9 fF the untrimmed offset was -1 mV at tt and +1 mV at ff_hot, and it
+* moves about 6.5 mV per fF.
+XWRA1 rsa vss vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+XWRA2 rsa vss vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+XWRA3 rsa vss vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+XWRA4 rsa vss vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+XWRA5 rsa vss vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+XWRB1 rsb vss vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+XWRB2 rsb vss vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+XWRB3 rsb vss vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+XWRB4 rsb vss vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+XWRB5 rsb vss vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 
 * drain filter, pole near 140 MHz
 XRF  rd  rdf vss sky130_fd_pr__res_high_po w=0.35 l=20

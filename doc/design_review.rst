@@ -216,11 +216,13 @@ blocks on the schematic.
        about 6 mV of the start-up check's 20 mV, and extraction moves the
        source-node load.
      - Likely blocks start-up at ff_hot
-     - Held and fixed. The replica's own source-node capacitor is 3.9 fF,
-       1/16 of the 62 fF that extraction gives src_a and src_b. At 1.9 fF
-       the extracted core sat 12 mV below the replica at tt; at 3.9 fF the
-       output common mode at code 1000 is within 1.3 mV of VDD - 0.9 V at
-       tt and ff_hot (gain bench, extracted). The check itself stays.
+     - Held and fixed. The replica's own source-node load is 1/16 of the
+       62 fF that extraction gives src_a and src_b. At 1.9 fF the extracted
+       core sat 12 mV below the replica at tt; at 3.9 fF (an ideal
+       capacitor, since replaced by five of the kit's 0.83 fF finger
+       capacitors, 4.1 fF) the output common mode at code 1000 is within
+       1.3 mV of VDD - 0.9 V at tt and ff_hot (gain bench, extracted). The
+       check itself stays.
      - startup at every corner on the extracted core; the untrimmed
        figure of the trim bench
    * - N5

@@ -322,6 +322,12 @@ after the LO chain changes below (power bench, extracted core).
    1.9 fF, 1/16 of the estimate, the extracted core sat 12 mV below the
    replica at tt and 13 mV below at ff_hot (gain bench, low mode). At
    3.9 fF, 1/16 of the extracted load, the offsets are -1.3 and +1.2 mV.
+   That capacitor was ideal. It is now five of the kit's smallest finger
+   capacitors per node (sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield,
+   0.83 fF each with its substrate term, 4.1 fF), and the trim bench
+   (``signoff sim ... trim --samples 0``, runs vpp_CORNER) reads an
+   untrimmed drop of 0.9067, 0.9074 and 0.8991 V at tt, ss_cold and
+   ff_hot, against 0.906, 0.906 and 0.903 V with the ideal capacitor.
 
 
 8. Model

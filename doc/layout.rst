@@ -110,7 +110,8 @@ itself, and about 78 fF of wiring from the pairs down to the load and the
 filter. The source nodes carry the pairs' own metal 1 and local
 interconnect strips at 0.54 um pitch, with 14 fF to each output and 11 fF
 to the other source node; halving the metal 2 bands removed only 8 fF. The
-larger source-node load is copied into the replica at 1/16 (3.9 fF in
+larger source-node load is copied into the replica at 1/16 (five of the
+kit's 0.83 fF metal 1 / metal 2 finger capacitors per node, 4.1 fF, in
 design/bias.spice), which nulls the untrimmed offset at tt, and the larger
 gate load lowers the L-match's resonance, which leaves S11 at -15.6 dB at
 ss_cold.
