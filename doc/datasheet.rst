@@ -155,15 +155,15 @@ circuit before the LO buffer was resized.
      - transistors
    * - VDD - VCM after trim, both modes
      - 0.86 to 0.94 V
-     - 0.902 V
-     - 0.905 V
+     - 0.898 V
      - 0.906 V
+     - 0.907 V
      - transistors
    * - VDD - VCM after trim, mismatch samples
      - 0.86 to 0.94 V
      - 0.876 V
      -
-     - 0.919 V
+     - 0.920 V
      - transistors, 8 samples at tt over -40 and 85 C, 1.62 and 1.98 V
    * - Worst S11, 2.405 to 2.480 GHz
      - at most -10 dB
@@ -226,7 +226,8 @@ bias block 0.67 mW.
 =====================
 
 The drop VDD - VCM at the mid-scale code 1000 and after the trim search is
-given below (trim bench of the sign-off run). The search keeps the code
+given below (trim bench of the sign-off in ``.ci/run`` of this release,
+after the replica's source-node load became the kit's finger capacitors). The search keeps the code
 whose drop is nearest 0.9 V at 27 C and 1.8 V, and that code is held at the
 corner's own supply and temperature.
 
@@ -239,22 +240,22 @@ corner's own supply and temperature.
      - ss_cold
      - ff_hot
    * - Untrimmed, code 1000
-     - 0.906 V
-     - 0.906 V
-     - 0.903 V
+     - 0.907 V
+     - 0.907 V
+     - 0.899 V
    * - Trimmed, high mode
-     - 0.905 V
      - 0.906 V
-     - 0.902 V
+     - 0.907 V
+     - 0.898 V
    * - Trimmed, low mode
-     - 0.905 V
-     - 0.905 V
-     - 0.902 V
+     - 0.906 V
+     - 0.906 V
+     - 0.898 V
 
 Mismatch moves the untrimmed drop and the trim takes it back. In the
 sign-off run 8 samples at tt, each held over -40 and 85 C and 1.62 and
-1.98 V, spread from 0.861 to 0.961 V untrimmed and stay within 0.876 to
-0.919 V trimmed. The longer record ``make mismatch`` (mismatch run record,
+1.98 V, spread from 0.862 to 0.962 V untrimmed and stay within 0.876 to
+0.920 V trimmed. The longer record ``make mismatch`` (mismatch run record,
 section 2) gives the following, all from transistors with the core
 extracted, on the circuit before the LO buffer was resized.
 

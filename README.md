@@ -42,18 +42,21 @@ runs of the same circuit instead: S11, because the s11 post-processing of
 that run found no scikit-rf outside build/venv (the run was started
 without `make`), and the noise estimate, from the noise bench with its
 measured commutation factor bounded at 1 (failure note 6.2), which was
-finished after that run. The drawn core's own configuration, `signoff run
+finished after that run. The trim rows come from the sign-off of `.ci/run`
+on a clean clone of this release, run after the replica's source-node
+load became the kit's finger capacitors (failure note 7.4); every other
+row of that run agrees with the figures below to the digits given. The drawn core's own configuration, `signoff run
 signoff/mixer_core.toml`, is run by CI on the same layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | High-mode conversion gain | at least 14 dB | 23.55 dB | 24.85 dB | 21.93 dB | gain |
 | Gain step, low to high mode | 6 to 10 dB | 8.03 dB | 7.81 dB | 8.04 dB | gain |
-| VDD - VCM after trim, high mode | 0.86 to 0.94 V | 0.905 V | 0.906 V | 0.902 V | trim |
-| VDD - VCM after trim, low mode | 0.86 to 0.94 V | 0.905 V | 0.905 V | 0.902 V | trim |
-| VDD - VCM after trim, 8 mismatch samples at -40 and 85 C, 1.62 and 1.98 V | 0.86 to 0.94 V | 0.876 to 0.919 V | | | trim |
-| VDD - VCM at code 1000, untrimmed | printed | 0.906 V | 0.906 V | 0.903 V | trim |
-| VDD - VCM at code 1000, mismatch samples | printed | 0.861 to 0.961 V | | | trim |
+| VDD - VCM after trim, high mode | 0.86 to 0.94 V | 0.906 V | 0.907 V | 0.898 V | trim (CI run) |
+| VDD - VCM after trim, low mode | 0.86 to 0.94 V | 0.906 V | 0.906 V | 0.898 V | trim (CI run) |
+| VDD - VCM after trim, 8 mismatch samples at -40 and 85 C, 1.62 and 1.98 V | 0.86 to 0.94 V | 0.876 to 0.920 V | | | trim (CI run) |
+| VDD - VCM at code 1000, untrimmed | printed | 0.907 V | 0.907 V | 0.899 V | trim (CI run) |
+| VDD - VCM at code 1000, mismatch samples | printed | 0.862 to 0.962 V | | | trim (CI run) |
 | Worst S11, 2.405 to 2.480 GHz | at most -10 dB | -23.5 dB | -15.6 dB | -24.4 dB | s11 (signoff sim) |
 | Low-mode IIP3 | at least -10 dBm | 1.61 dBm | 0.27 dBm | 2.91 dBm | model |
 | SSB noise figure, high mode (estimate from .noise at the switch states) | at most 18 dB | 14.47 dB | 12.87 dB | 15.78 dB | noise (signoff sim) |
@@ -70,7 +73,7 @@ tt, the LO buffer draws 3.10 mW, mixer_core 5.88 mW and the bias block
 plan's reviews and of the crossings: the OTA 2 error stays within 4.7 mV
 of its reference (limit 8 mV, stability bench), the noise bench's source
 reads exactly 290 K at every corner (noise bench), start-up at ss, 1.62 V
-and 85 C, where the LO chain once failed, settles in 1.58 us (limit
+and 85 C, where the LO chain once failed, settles in 1.57 us (limit
 10 us, startup bench), and the high-mode gain with an LO of 0.15 V peak
 per side stays within 0.13 dB at tt, 0.32 dB at ss_cold and 0.11 dB at
 ff_hot of the gain at 0.3 V (limit 0.5 dB, lo_level bench).
@@ -169,9 +172,8 @@ draws the layout, runs `signoff run` on each configuration in signoff/
 with its DRC and LVS) and prints signoff/pending.
 
 The CPU time of one run of each bench with the core extracted is given
-below (sign-off run on 8 cores). `.ci/run` took 1540 s on 8 cores on a
-clean clone of this release with an empty HOME, while three other
-simulations shared the cores, and 1059 s alone for the previous release.
+below (sign-off run on 8 cores). `.ci/run` took 1321 s on 8 cores on a
+clean clone of this release with an empty HOME.
 The start-up bench is listed first in the
 configuration, so that its four runs overlap the 35 trim runs.
 
