@@ -667,7 +667,63 @@ after the LO chain changes below (power bench, extracted core).
    spread on top. Not fixed: the source nodes need a swing held near the
    level that turns the pairs off (or less source-node capacitance, which
    shared source strips in the pair row would give), and the model's
-   gain must be read again once the switches settle. The resized, redrawn
-   core does not land until these rows are met; the landed IP keeps its
-   earlier core.
+   gain must be read again once the switches settle. Note 9.8 gives the
+   fix.
 
+
+9.8 Pair fingers of 12 um for the power row
+   The power runs of note 9.7 were repeated on the same power netlist with
+   the pair fingers and the switches edited together (ngspice run
+   directly, not committed; the wiring is still that of the 18 um row):
+
+   =========================================  =============  ========
+   Edit                                       mixer_core     Total
+   =========================================  =============  ========
+   pair fingers 12 um                         9.08 mW        12.82 mW
+   pair fingers 9 um                          8.62 mW        12.37 mW
+   12 um, switch PMOS 20 um, NMOS 42 um       8.69 mW        12.29 mW
+   12 um, switch PMOS 24 um, NMOS 36 um       8.56 mW        12.12 mW
+   12 um, switch PMOS 20 um, NMOS 36 um       8.34 mW        11.83 mW
+   =========================================  =============  ========
+
+   In the start-up netlist at ss_cold, edited the same way, the 18 um row
+   with a 20 um PMOS took the source nodes only to 0.78 V, under the
+   check's VDD/2 of 0.81 V, while the 12 um row reached 0.97 V at ss_cold
+   and 1.13 V at ss, 85 C and 1.62 V with a low level of 0.086 V there.
+   Cause: the source-node charge per LO period grows with the pair's gate
+   and junction area, and at 18 um the switch PMOS drew 2.77 mA of the
+   core's 5.48 mA at tt. The power deck, moved to ss and read after its
+   300 ns, showed the source nodes near 1.5 V, far above the start-up
+   bench's levels, so only the start-up bench was used for the levels.
+
+   An NMOS follower driven from the other phase in place of the switch
+   PMOS stops each source node near VDD - Vt and read 10.59 mW in all, but
+   the switches must stay CMOS inverters, so it was not used.
+
+   Fix: 8 fingers of 12 / 0.25 um per device, a 20 um standard switch
+   PMOS and a 36 um switch NMOS, drawn so. The source-node wiring fell
+   from 105 to 81 fF, and the L-match shunt MIMs went to 22.8 um for the
+   smaller gate load. The power bench on the extracted core reads
+   11.72 mW at tt (LO buffer 3.17 mW, mixer_core 8.24 mW, bias
+   0.31 mW; ``signoff sim ... power --corner tt``), inside the 12 mW of
+   the specification and over the 11 mW aimed for. The noise estimate
+   rose to 13.96 dB at tt.
+
+   The replica switches were then scanned on the extracted netlists, with
+   only their widths edited (gain bench at tt, start-up bench at ss_cold
+   and at ss, 85 C and 1.62 V, drop at code 1000, 3 um stub):
+
+   ==========================  ===========  ===========  ===========
+   Replica NMOS / PMOS         tt           ss_cold      ss, 85 C
+   ==========================  ===========  ===========  ===========
+   2.65 / 1.8 um (as drawn)    0.882 V      0.888 V      0.879 V
+   2.61 / 1.8 um               0.895 V      0.902 V      0.896 V
+   2.65 / 1.95 um              0.889 V      0.903 V      0.899 V
+   2.63 / 1.9 um               0.894 V      0.905 V      0.901 V
+   ==========================  ===========  ===========  ===========
+
+   2.63 / 1.9 um was drawn. The stub then moved the untrimmed drop of the
+   trim bench at tt by about 2.9 mV per um (0.893 V at 3 um, 0.926 V at
+   14 um), and 5.2 um nulls it: 0.901, 0.905 and 0.890 V at tt, ss_cold
+   and ff_hot (``signoff sim ... trim --samples 0``). The drop now falls
+   about 4 mV from -40 C to 85 C at ss, against 25 mV with the 18 um row.
