@@ -8,7 +8,7 @@ estuary-mixer datasheet
 Estuary-mixer is a double-balanced switched-transconductor downconversion
 mixer for the 2.4 GHz ZigBee receiver of a low-power radio chip, on SKY130
 with 1.8 V devices only. It converts 2.405 to 2.480 GHz to a 2.5 MHz low IF
-with 23.7 dB of conversion gain at typical, has two gain modes 8 dB apart,
+with 25.4 dB of conversion gain at typical, has two gain modes 8 dB apart,
 and holds its output common mode 0.9 V below VDD with a 4-bit production
 trim.
 
@@ -19,22 +19,23 @@ and the crossed drains commutate the IF current. Source switching needs no
 stacked switching quad, so the output keeps its swing at 1.62 V. A PMOS
 current source in parallel with a poly resistor loads each output, and a
 switched differential resistor sets the low-gain mode. A replica loop
-around a one-eighth copy of the switched half-circuit sets the gate bias,
-so every current tracks the load resistor and the drop VDD - VCM is a
-resistor ratio times the 0.45 V reference.
+around a one-eighth copy of the switched half-circuit, drawn beside the
+pairs, sets the gate bias, so every current tracks the load resistor and
+the drop VDD - VCM is a resistor ratio times the 0.45 V reference.
 
 ::
 
   rf_p, rf_n --> [rf_input] -- gate_p, gate_n --> [mixer_core] --> if_p, if_n
                   L-match      (centre tap vb)      core: pairs A, B, switches
                   200 R term                        load: R_CM, PMOS, R_D, trim sink
-                      ^                                 ^          ^
-                      vb                          drv_p, drv_n   vbp, vbn, mode, trim
-                      |                                 |          |
-  vref --> [bias] ----+--- vbp, vbn -------------------------------+
-            OTA 1, Rrep, switched replica, OTA 2 <-- drv_p, drv_n
-                                                ^
-  lo_p, lo_n --> [lo_buffer] -------------------+
+                      ^                             replica: switched half-branch
+                      vb                                ^        |  ^
+                      |                          drv_p, drv_n   rdf vbp, vbn, mode, trim
+                      |                                 |        |  |
+  vref --> [bias] ----+--- vbp, vbn --------------------|--------|--+
+            OTA 1, Rrep, OTA 2 <------------------------|--------+
+                                                        |
+  lo_p, lo_n --> [lo_buffer] ---------------------------+
 
 2. Pins
 =======
@@ -123,13 +124,10 @@ over 0.6 V is stated, and 0.6 V was not run at the crossings.
 Every figure in the table below comes from one ``signoff run
 signoff/estuary_mixer.toml`` of this release, with mixer_core drawn and
 extracted (capacitance only) and rf_input, lo_buffer and bias on the
-schematic, except S11 and the noise estimate, which come from one
-``signoff sim`` run of their benches at each corner on the same circuit
-(the README says why). The minimum and maximum are taken over the three
-sign-off corners, and typical is tt. The model rows come from the model
-bench of the same run. The longer mismatch record (section 5) stays within
-0.873 to 0.922 V after trim over 60 samples at ss_cold and ff_hot, on the
-circuit before the LO buffer was resized.
+schematic, except S11, which comes from one ``signoff sim`` run of its
+bench at each corner on the same circuit (the README says why). The
+minimum and maximum are taken over the three sign-off corners, and typical
+is tt. The model rows come from the model bench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -143,91 +141,87 @@ circuit before the LO buffer was resized.
      - Source
    * - High-mode conversion gain
      - at least 14 dB
-     - 21.93 dB
-     - 23.55 dB
-     - 24.85 dB
+     - 23.77 dB
+     - 25.37 dB
+     - 26.51 dB
      - transistors
    * - Gain step, low to high mode
      - 6 to 10 dB
-     - 7.81 dB
-     - 8.03 dB
-     - 8.04 dB
+     - 8.02 dB
+     - 8.27 dB
+     - 8.26 dB
      - transistors
    * - VDD - VCM after trim, both modes
      - 0.86 to 0.94 V
-     - 0.898 V
+     - 0.893 V
+     - 0.901 V
      - 0.906 V
-     - 0.907 V
      - transistors
    * - VDD - VCM after trim, mismatch samples
      - 0.86 to 0.94 V
-     - 0.876 V
+     - 0.873 V
      -
-     - 0.920 V
+     - 0.921 V
      - transistors, 8 samples at tt over -40 and 85 C, 1.62 and 1.98 V
    * - Worst S11, 2.405 to 2.480 GHz
      - at most -10 dB
-     - -24.4 dB
-     - -23.5 dB
-     - -15.6 dB
+     - -24.8 dB
+     - -23.6 dB
+     - -16.0 dB
      - transistors
    * - Low-mode IIP3 per tone
      - at least -10 dBm
-     - 0.27 dBm
-     - 1.61 dBm
-     - 2.91 dBm
+     - -0.31 dBm
+     - 1.13 dBm
+     - 2.42 dBm
      - model
    * - SSB noise figure, high mode
      - at most 18 dB
-     - 12.87 dB
-     - 14.47 dB
-     - 15.78 dB
+     - 12.44 dB
+     - 13.96 dB
+     - 15.16 dB
      - estimate from .noise at the switch states
    * - Total power, high and low mode
      - at most 12 mW
      - 
-     - 9.64 mW
+     - 11.78 mW
      - 
      - transistors, tt only
    * - 2.4025 GHz tone into the 2.5 MHz IF
      - at least 14 dB
      - 
-     - 23.54 dB
+     - 25.36 dB
      - 
      - transistors, tt only
    * - Model gain minus transistor gain
      - within 1 dB
-     - -0.17 dB
-     - 0.04 dB
-     - 0.12 dB
+     - -0.71 dB
+     - -0.60 dB
+     - -0.50 dB
      - model against transistors
    * - Smallest phase margin
      - at least 45 deg
-     - 69.8 deg
-     - 70.2 deg
-     - 72.2 deg
+     - 65.6 deg
+     - 66.2 deg
+     - 68.8 deg
      - transistors
    * - Start-up after a 1 us supply ramp
      - at most 10 us
-     - 1.27 us
+     - 1.29 us
      - 1.32 us
-     - 2.12 us
+     - 2.13 us
      - transistors
 
 The high-mode gain exceeds the 18 dB stretch goal at every corner. The
-noise figure misses the 14 dB stretch goal at tt and ff_hot. The low-mode
-IIP3 on transistors is 0.18 dBm per tone at tt, 1.56 dB under the model's,
-from the two-tone record made before the LO buffer was resized, and
--1.71 dBm at ss_cold, 1.98 dB under the model's 0.27 dBm (section 7). Of
-the 9.64 mW at tt the LO buffer draws 3.10 mW, mixer_core 5.88 mW and the
-bias block 0.67 mW.
+noise figure meets the 14 dB stretch goal at tt and ss_cold and misses it
+at ff_hot. TWOTONE_SENTENCE Of the 11.78 mW at tt the LO buffer draws
+3.17 mW, mixer_core 8.30 mW and the bias block 0.31 mW.
 
 5. Output common mode
 =====================
 
 The drop VDD - VCM at the mid-scale code 1000 and after the trim search is
-given below (trim bench of the sign-off in ``.ci/run`` of this release,
-after the replica's source-node load became the kit's finger capacitors). The search keeps the code
+given below (trim bench of the sign-off run of section 4). The search keeps the code
 whose drop is nearest 0.9 V at 27 C and 1.8 V, and that code is held at the
 corner's own supply and temperature.
 
@@ -240,22 +234,22 @@ corner's own supply and temperature.
      - ss_cold
      - ff_hot
    * - Untrimmed, code 1000
-     - 0.907 V
-     - 0.907 V
-     - 0.899 V
+     - 0.901 V
+     - 0.905 V
+     - 0.890 V
    * - Trimmed, high mode
+     - 0.901 V
+     - 0.893 V
      - 0.906 V
-     - 0.907 V
-     - 0.898 V
    * - Trimmed, low mode
-     - 0.906 V
-     - 0.906 V
-     - 0.898 V
+     - 0.901 V
+     - 0.893 V
+     - 0.905 V
 
 Mismatch moves the untrimmed drop and the trim takes it back. In the
 sign-off run 8 samples at tt, each held over -40 and 85 C and 1.62 and
-1.98 V, spread from 0.862 to 0.962 V untrimmed and stay within 0.876 to
-0.920 V trimmed. The longer record ``make mismatch`` (mismatch run record,
+1.98 V, spread from 0.849 to 0.937 V untrimmed and stay within 0.873 to
+0.921 V trimmed, 13 mV inside the window at its nearest. The longer record ``make mismatch`` (mismatch run record,
 section 2) gives the following, all from transistors with the core
 extracted, on the circuit before the LO buffer was resized.
 
@@ -319,48 +313,53 @@ corner, core extracted).
      - ss_cold
      - ff_hot
    * - Step-up
-     - 1.821
-     - 1.862
-     - 1.737
+     - 1.822
+     - 1.865
+     - 1.736
    * - gm Zout, high mode
-     - 13.20
-     - 15.21
-     - 11.39
+     - 15.78
+     - 17.68
+     - 13.73
    * - gm Zout, low mode
-     - 5.36
-     - 6.42
-     - 4.57
+     - 6.30
+     - 7.34
+     - 5.42
    * - Commutation factor
-     - 0.997
-     - 0.950
-     - 1.013
+     - 0.946
+     - 0.929
+     - 0.959
    * - Model gain, high mode
-     - 23.66 dB
-     - 24.67 dB
-     - 22.11 dB
+     - 24.77 dB
+     - 25.80 dB
+     - 23.26 dB
    * - Transistor gain, high mode
-     - 23.68 dB
-     - 24.99 dB
-     - 22.02 dB
+     - 25.37 dB
+     - 26.51 dB
+     - 23.77 dB
    * - Model minus transistors
-     - -0.01 dB
-     - -0.33 dB
-     - +0.09 dB
+     - -0.60 dB
+     - -0.71 dB
+     - -0.50 dB
    * - Model gain step
-     - 7.83 dB
-     - 7.49 dB
-     - 7.94 dB
+     - 7.98 dB
+     - 7.64 dB
+     - 8.06 dB
    * - Transistor gain step
-     - 8.03 dB
-     - 7.83 dB
-     - 8.04 dB
+     - 8.27 dB
+     - 8.02 dB
+     - 8.26 dB
 
-The commutation factor exceeds 1 at ff_hot, because with the LO running
-the conducting pair carries about 10 % more current than with its switch
-held, and the factor is normalised to the held currents. With the output
-left to settle at the held operating point, the pair pulled the IF about
-0.3 V lower at ss_cold, and the model read 2.15 dB low there (failure notes,
-section 8).
+The model reads 0.5 to 0.7 dB under the transistors, and further in low
+mode, where its step is 0.2 to 0.4 dB smaller. Two effects that the held
+deck leaves out were measured at tt on the same extracted netlist (runs
+not committed): the source nodes kick the gates through the L-match, which
+raised the gate bias by 10 mV and the commutation factor from 0.905 to
+0.916 with the gates fed through rf_input, and with the LO running the
+differential output resistance in high mode read 1786 ohm against 1710 ohm
+held. Both are larger with wider pair fingers, and the model keeps its
+held-switch terms. With the output left to settle at the held operating
+point, the pair pulled the IF about 0.3 V lower at ss_cold, and the model
+read 2.15 dB low there (failure notes, section 8).
 
 The low-mode IIP3 of the model comes from gm and gm3 of a DC sweep of each
 conducting pair, with the switch held on, the gates at the running gate
@@ -378,13 +377,13 @@ the step-up at 2.403 GHz. The load's own non-linearity is not included.
      - ss_cold
      - ff_hot
    * - Gate intercept, differential peak
-     - 0.704 V
-     - 0.622 V
-     - 0.775 V
+     - 0.656 V
+     - 0.569 V
+     - 0.726 V
    * - Low-mode IIP3 per tone
-     - 1.74 dBm
-     - 0.49 dBm
-     - 2.99 dBm
+     - 1.13 dBm
+     - -0.31 dBm
+     - 2.42 dBm
 
 7. Linearity on transistors
 ===========================
@@ -508,8 +507,8 @@ pass through 2/pi times the commutation factor, which the noise bench
 measures on a copy of mixer_core running behind its own LO buffer for
 30 ns, normalised to the held-switch currents as in section 6 and bounded
 at 1, the square window's (failure note 6.2). The shares of the output
-noise are given below (model bench, the same estimate as the noise bench,
-from the landed release with the signal taken through 2/pi).
+noise are given below (model bench of the sign-off run, the same estimate
+as the noise bench).
 
 .. list-table::
    :header-rows: 1
@@ -520,25 +519,31 @@ from the landed release with the signal taken through 2/pi).
      - ss_cold
      - ff_hot
    * - Core white channel noise, folded
-     - 69.9 %
-     - 66.3 %
-     - 71.5 %
+     - 68.1 %
+     - 64.4 %
+     - 69.8 %
    * - RF group (source, termination, inductor loss)
-     - 15.5 %
-     - 19.2 %
-     - 13.6 %
+     - 17.5 %
+     - 20.9 %
+     - 15.7 %
    * - IF group (load, sink, bias)
-     - 12.1 %
-     - 12.1 %
-     - 12.4 %
+     - 12.3 %
+     - 12.6 %
+     - 12.2 %
    * - Core flicker noise
-     - 2.4 %
-     - 2.4 %
-     - 2.5 %
+     - 2.1 %
+     - 2.0 %
+     - 2.3 %
+   * - Commutation factor (noise bench)
+     - 0.947
+     - 0.934
+     - 0.958
    * - SSB noise figure
-     - 14.47 dB
-     - 12.81 dB
-     - 15.78 dB
+     - 13.96 dB
+     - 12.44 dB
+     - 15.16 dB
+
+NOISE_PLOT_SENTENCE
 
 .. image:: noise_contributors.png
 
@@ -546,9 +551,10 @@ from the landed release with the signal taken through 2/pi).
 ==========
 
 mixer_core is drawn by one Magic Tcl script from the kit's device
-generators (layout description, section 1). Its area is 9359 um2. The
-extracted wiring capacitance against the plan's parasitic budget is given
-below.
+generators (layout description, section 1). It holds the pairs and their
+switches, the load and trim sink, and the switched replica beside the pair
+row. Its area is 22888 um2. The extracted wiring capacitance against the
+plan's parasitic budget is given below.
 
 .. list-table::
    :header-rows: 1
@@ -558,45 +564,31 @@ below.
      - Extracted
      - Budget
    * - src_a, src_b
-     - 62.0, 61.4 fF
+     - 80.9, 79.0 fF
      - at most 25 fF, equal within 2 %
    * - gate_p, gate_n
-     - 32.9, 32.3 fF
+     - 35.6, 35.6 fF
      - at most 25 fF, equal within 2 %
    * - drv_p, drv_n
-     - 8.0, 8.0 fF
+     - 13.2, 13.2 fF
      - at most 15 fF
    * - if_p, if_n
-     - 121.8, 123.7 fF
+     - 171.3, 171.8 fF
      - at most 30 fF
 
 The source nodes, gates and outputs exceed their budgets, and every figure
-of this datasheet includes them. Each output carries 43 fF that Magic
-extracts between the plates of its filter MIM.
+of this datasheet includes them. The two source nodes differ by 2.4 %.
+Each output carries 43 fF that Magic extracts between the plates of its
+filter MIM. The extraction is capacitance only, and the resistance of the
+paths that core and replica do not share is counted by hand in the layout
+description, section 6.
 
 .. image:: mixer_core_layout.png
 
 11. Sign-off status
 ===================
 
-Both configurations were run with ``signoff run --release``, which allows
-no open item, on a clean clone of the project at the commit that added the
-two-tone record on transistors, with an empty HOME. Both ended SIGNOFF PASS.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Configuration
-     - Result
-   * - signoff/mixer_core.toml
-     - SIGNOFF PASS. Zero DRC errors in the KLayout deck and Magic's rules,
-       an LVS match, high-mode gain of 22.0 to 25.0 dB on the extracted
-       core, and the planted layout fault (the drains of one pair device on
-       the wrong output) caught by LVS. Area 9358.8 um2.
-   * - signoff/estuary_mixer.toml
-     - SIGNOFF PASS. Every one of the 18 specification and project rows
-       met at every corner, and both planted circuit faults caught.
+SIGNOFF_STATUS_TEXT
 
 The planted faults are patches in tests/faults/ that the check applies to
 a copy of the project, one row each, as given below.
@@ -610,17 +602,17 @@ a copy of the project, one row each, as given below.
      - What it moves
    * - OTA 2 inputs swapped, so the replica loop has positive feedback
      - nf_high
-     - vb is lost and the noise estimate reads over 100 dB
+     - vb is lost and the noise estimate reads 106 to 128 dB
    * - Termination resistors drawn at ten times their length
      - s11
-     - S11 rises to -4.7 dB at tt, and the model's step-up rises from 1.82
-       to 2.88, which lowers its IIP3 by 4.0 dB
+     - the termination no longer matches the port, so S11 rises over
+       -10 dB, and the model's step-up and IIP3 move with it
    * - Drains of one pair device on the wrong output, in the layout
      - lvs
      - the extracted core no longer matches its schematic
 
 The stretch rows gate nothing. The high-mode gain exceeds 18 dB at every
-corner, and the noise estimate misses 14 dB at tt (14.47 dB) and ff_hot
-(15.78 dB). The extraction is capacitance only, so gate and strap
-resistance are not simulated. The mismatch set at tt holds 60 samples at
-one point, not 100 at four.
+corner, and the noise estimate meets 14 dB at tt (13.96 dB) and ss_cold
+(12.44 dB) and misses it at ff_hot (15.16 dB). The extraction is
+capacitance only, so gate and strap resistance are not simulated in
+sign-off.

@@ -263,10 +263,10 @@ run before. The findings and what was done are listed below.
      - Inverter 1 is widened on its NMOS side (8 / 0.15 with the PMOS at
        10 / 0.35), the detector is four narrow PMOS a side against
        2.4 MOhm, two PMOS from drv hold the flag once the chain toggles, and
-       the footer is 30 um (failure note 3.4). The gain at 0.15 V per side
-       is within 0.13 dB at tt, 0.32 dB at ss_cold and 0.11 dB at ff_hot of its 0.3 V value (lo_level bench, core
-       extracted), and within 0.32 dB from 0.15 to 0.6 V and at both
-       band-edge LO frequencies (long sweeps record).
+       the footer is 30 um (failure note 3.4). On the redrawn core the gain
+       at 0.15 V per side is within 0.09 dB at tt, 0.14 dB at ss_cold and
+       0.04 dB at ff_hot of its 0.3 V value (lo_level bench, core
+       extracted). L1_SWEEP_SENTENCE
      - lo_level row at every corner; the LO amplitude and band-edge
        sweeps of doc/sweeps.rst; the lo_level crossing runs
    * - L2
@@ -275,10 +275,13 @@ run before. The findings and what was done are listed below.
        step 3.69 dB, because the switch sources sit 22 to 27 Ohm from the
        vss label.
      - Blocks rows 2 and 3 on silicon
-     - Open. The replica still sits in the bias block with its fitted
-       capacitor, and this layout keeps its single-via vss return. The
-       resistance record (``make rc``, sweeps/rc.toml) is in place and was
-       not run on this layout.
+     - The replica moved into mixer_core, drawn beside the pair row from
+       the same finger, with each replica switch tied to its core switch's
+       strap at one point through a metal 1 ballast, every finger strapped
+       in metal 1 with full contact rows and the supplies on wide metal
+       with via arrays (layout description, sections 3 and 6). The hand
+       table puts the core and replica sources within about 0.9 mV at the
+       sizes where it was counted, over the 0.5 mV aim. RC_SENTENCE
      - the resistance table of doc/layout.rst and its ``make rc`` record;
        the trim rows and untrimmed figure on the extracted core
    * - L3
@@ -289,11 +292,11 @@ run before. The findings and what was done are listed below.
      - The noise bench measures the commutation factor on a copy of
        mixer_core running behind its own LO buffer and takes the signal
        through it, bounded at the square window's 1 (failure note 6.2).
-       With the core extracted it reads 1.018, 0.992 and 1.026 at tt,
-       ss_cold and ff_hot, so the estimate moves only at ss_cold (12.81 to
-       12.87 dB). With the OTA 2 fault the factor is 9e5 and bounded, and
-       the estimate reads over 100 dB. The stretch row stays missed at tt
-       and ff_hot.
+       On the redrawn core it reads 0.947, 0.934 and 0.958 at tt, ss_cold
+       and ff_hot, and the estimate is 13.96, 12.44 and 15.16 dB against
+       13.57, 11.98 and 14.85 dB through the square window. With the OTA 2
+       fault the estimate reads 106 to 128 dB. The stretch row is met at tt
+       and ss_cold and missed at ff_hot (failure notes 6.3 and 9.8).
      - nf_high and the stretch row at every corner, with the commutation
        figures of the noise bench; the OTA 2 fault; tests/test_noise_post.py
    * - L4
@@ -301,9 +304,14 @@ run before. The findings and what was done are listed below.
        source straps cross only if_n, the trim sink is not drawn in unit
        devices and the resistors have no dummy ends.
      - Minor
-     - Open. The layout of this release is unchanged.
-     - LVS of signoff/mixer_core.toml and the layout fault; the mismatch
-       record
+     - The pair row has two dummy units at each end and the units run
+       A1 B1 B2 A2 A2 B2 B1 A1 twice, so both sides of each pair see the
+       same neighbours; a vss shield runs between the source-node
+       collectors and the output bands; the trim sink is drawn in unit
+       devices interleaved by bit; every resistor row has dummy ends
+       (layout description, section 1).
+     - LVS of signoff/mixer_core.toml and the layout fault; the trimmed
+       mismatch row; the mismatch record at ff_hot
    * - L5
      - The stability and power benches rebuild the bias loop and the top
        level, so a wiring slip in the bias subcircuit is caught only
@@ -369,22 +377,33 @@ started. The five findings were hand calculations, none simulated.
        take.
      - Blocks the LO row or the power budget
      - Inverter 1 was sized first for 0.15 V at ss_cold and its current
-       frozen at 0.42 mA at tt. The LO buffer draws 3.10 mW against 2.87 mW before at tt.
+       frozen at 0.42 mA at tt. The LO buffer draws 3.17 mW at tt on the
+       redrawn core.
      - lo_level row at every corner and power_high
    * - P3
      - 14 dB at ff_hot needs about 1.5 times the core's gm, about 12.1 mW
        at tt, and a smaller R_CM shrinks the trim step unless the sink
        unit scales.
      - Blocks the noise target as written
-     - Open. The core of this release is not resized, and the stretch row
-       stays missed at tt and ff_hot.
+     - The current went to the core's gm and the load PMOS units, with
+       R_CM and the sink unit unchanged, so the trim step keeps its size
+       (14 mV at tt), and R_D was shortened to hold the step at 8 dB. With
+       18 um fingers the power reached 13.56 mW on the drawn core, so the
+       fingers are 12 um: 11.78 mW at tt, a noise estimate of 13.96 dB at
+       tt and 15.16 dB at ff_hot, over the 14.5 dB aimed for there (failure
+       notes 6.3, 9.7 and 9.8).
      - nf_high, the stretch row, power_high, gain_step and the trim rows
    * - P4
      - Moving the replica into mixer_core leaves OTA 2's loop open in
        every bench wired to the old ports, and the replica's offset moves
        about 6 mV per fF, below the smallest MIM.
      - Blocks rows until every bench is rewired
-     - Open. The replica has not moved into mixer_core in this release.
+     - Every bench that reaches the replica or instantiates mixer_core
+       wires vb and rdf, so OTA 2's loop is closed in each, and each was
+       run on the extracted core. The replica's source-node load is drawn
+       geometry set by a metal 1 stub, which moves the drop about 2.9 mV
+       per um (layout description, section 7); the schematic carries no
+       stub and is not the sign-off view of mixer_core.
      - every row at every corner on the extracted core, and the faults
    * - P5
      - A separate wake-up run would be over 30 CPU minutes, and an off

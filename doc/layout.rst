@@ -211,34 +211,35 @@ the replica moved into the cell.
      - Budget
      - Met
    * - src_a, src_b
-     - 105.2, 102.5 fF
+     - 80.9, 79.0 fF
      - 62.0, 61.4 fF
      - at most 25 fF, equal within 2 %
-     - no (2.6 % apart)
+     - no (2.4 % apart)
    * - gate_p, gate_n
-     - 40.7, 40.8 fF
+     - 35.6, 35.6 fF
      - 32.9, 32.3 fF
      - at most 25 fF, equal within 2 %
      - equal, not size
    * - drv_p, drv_n
-     - 13.9, 13.8 fF
+     - 13.2, 13.2 fF
      - 8.0, 8.0 fF
      - at most 15 fF
      - yes
    * - if_p, if_n
-     - 186.8, 187.3 fF
+     - 171.3, 171.8 fF
      - 121.8, 123.7 fF
      - at most 30 fF
      - no
    * - rsa, rsb (replica)
-     - 11.5, 11.6 fF
+     - 10.1, 10.2 fF
      -
      - set by the untrimmed drop
      -
 
-The landed layout had 9 um fingers, and the core drawn now has 18 um fingers,
-whose strips couple 22 fF to each output and whose gates carry more
-wiring. The per-unit straps and the 3 um collectors were chosen for low
+The landed layout had 9 um fingers, and the core drawn now has 12 um
+fingers. With 18 um fingers the source nodes carried 105 and 103 fF and
+the outputs 187 fF, since each strip couples to the outputs along its
+length (failure note 9.8). The per-unit straps and the 3 um collectors were chosen for low
 resistance, and the source bridges replaced full-length source bands,
 which had put 119 fF on each source node. The drive nets carry the lines
 to the replica switches, and the outputs the longer run from the left end
@@ -340,18 +341,14 @@ other. Before the ballast the difference was 12.9 mV at the landed sizes,
 which the drop would have shown multiplied by about 13.
 
 The table above was counted at the second size freeze, with 6 um switch
-NMOS fingers and a 2.37 um replica NMOS. The switches drawn now have 7 um
-fingers and a 2.98 um replica NMOS, and the table was not recounted: with
-the strip and contact terms scaled by finger width (6/7 in the core, 2.37/
-2.98 in the replica) and the ballast, metal 4 and via terms kept, the
-core's path comes to about 2.9 + 4.2 ohm and the replica's to about
-86 + 32 ohm, and at the same currents the replica's sources sit about
-1.4 mV above the core's, over the 0.5 mV aim. The resistance record
-(section 10) is the extracted check of this.
+NMOS fingers and a 2.37 um replica NMOS. The switches drawn now have 6 um
+NMOS fingers again and a 2.63 um replica NMOS, the pair fingers are 12 um
+and the source nodes carry less charge, and the table was not recounted
+for them. The resistance record (section 10) is the extracted check.
 
 The ballast is metal and the core's series resistance is mostly contacts,
 so their ratio moves with temperature. Magic extracts resistance at one
-temperature, so the resistance record (``make rc``, not run here) sees
+temperature, so the resistance record (``make rc``) sees
 the nulling at every corner, and silicon will not exactly.
 
 7. Nulling the untrimmed drop
@@ -435,9 +432,39 @@ run as given below, against the 0.88 to 0.92 V that its check allows; the
      - 0.9075 V
      - e_2.34_2.98_4_su, s4_su_CORNER
 
-At 3 um ss_cold sits 3.9 mV inside the window and ss, 85 C 9.9 mV. The
-figures of the sign-off run at the drawn sizes are in section 8 and in the
-README. Before the switches were redrawn: at the first freeze no stub
+At 3 um ss_cold sits 3.9 mV inside the window and ss, 85 C 9.9 mV. That
+core missed the power row, and the pair fingers were then narrowed to
+12 um with a 20 um switch PMOS and a 36 um switch NMOS (failure note 9.8).
+The replica switches were scanned again (2.63 um NMOS and 1.9 um PMOS were
+drawn), and the stub was set once more by the trim bench (``signoff sim
+signoff/estuary_mixer.toml trim --corner CORNER --samples 0``, untrimmed
+drop at code 1000), as given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Stub
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 3 um
+     - 0.8933 V
+     -
+     -
+   * - 14 um
+     - 0.9257 V
+     -
+     - 0.9156 V
+   * - 5.2 um (drawn)
+     - 0.9014 V
+     - 0.9045 V
+     - 0.8899 V
+
+The stub moves the drop by about 2.9 mV per um at these sizes, where it
+moved 0.4 to 0.75 mV per um with the 18 um fingers. The figures of the
+sign-off run at the drawn sizes are in section 8 and in the README.
+Before the switches were redrawn: at the first freeze no stub
 nulled the drop (failure note 9.3). At the second, the 10.5 um metal 1
 stub nulled it at tt, and the untrimmed drop
 reads 0.9005 V at tt, 0.8950 V at ss_cold and 0.9150 V at ff_hot (extracted,
@@ -464,9 +491,9 @@ nodes reach both levels at every corner (section 8).
 8. Sign-off result
 ==================
 
-``signoff run signoff/mixer_core.toml`` ended SIGNOFF PASS at the second
-size freeze: zero DRC errors, an LVS match, extraction, and the layout
-fault caught by LVS. The high-mode gain of the whole mixer with this cell
+``signoff run signoff/mixer_core.toml`` ended SIGNOFF PASS at the drawn
+sizes: zero DRC errors, an LVS match, extraction, and the layout fault
+caught by LVS. The high-mode gain of the whole mixer with this cell
 extracted (capacitance only) is given below.
 
 .. list-table::
@@ -478,11 +505,9 @@ extracted (capacitance only) is given below.
      - ss_cold
      - ff_hot
    * - High-mode gain, at least 14 dB
-     - 26.65 dB
-     - 27.83 dB
-     - 25.01 dB
-
-The resistance record (``make rc``) was not run here.
+     - 25.37 dB
+     - 26.51 dB
+     - 23.77 dB
 
 9. Departures from the plan
 ===========================

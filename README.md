@@ -37,84 +37,59 @@ Every figure below comes from one `signoff run signoff/estuary_mixer.toml`
 of this release, with mixer_core drawn and extracted (capacitance only) and
 rf_input, lo_buffer and bias on the schematic, and each names the bench
 that made it. signoff words such a figure as met on the schematic, because
-three of the four blocks are schematics. Two rows come from `signoff sim`
-runs of the same circuit instead: S11, because the s11 post-processing of
-that run found no scikit-rf outside build/venv (the run was started
-without `make`), and the noise estimate, from the noise bench with its
-measured commutation factor bounded at 1 (failure note 6.2), which was
-finished after that run. The trim rows come from the sign-off of `.ci/run`
-on a clean clone of this release, run after the replica's source-node
-load became the kit's finger capacitors (failure note 7.4); every other
-row of that run agrees with the figures below to the digits given. The drawn core's own configuration, `signoff run
-signoff/mixer_core.toml`, is run by CI on the same layout.
+three of the four blocks are schematics. S11 comes from one `signoff sim`
+run per corner of the same circuit instead, because the s11
+post-processing of that run found no scikit-rf outside build/venv (the run
+was started without `make`). The drawn core's own configuration,
+`signoff run signoff/mixer_core.toml`, passed on the same layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| High-mode conversion gain | at least 14 dB | 23.55 dB | 24.85 dB | 21.93 dB | gain |
-| Gain step, low to high mode | 6 to 10 dB | 8.03 dB | 7.81 dB | 8.04 dB | gain |
-| VDD - VCM after trim, high mode | 0.86 to 0.94 V | 0.906 V | 0.907 V | 0.898 V | trim (CI run) |
-| VDD - VCM after trim, low mode | 0.86 to 0.94 V | 0.906 V | 0.906 V | 0.898 V | trim (CI run) |
-| VDD - VCM after trim, 8 mismatch samples at -40 and 85 C, 1.62 and 1.98 V | 0.86 to 0.94 V | 0.876 to 0.920 V | | | trim (CI run) |
-| VDD - VCM at code 1000, untrimmed | printed | 0.907 V | 0.907 V | 0.899 V | trim (CI run) |
-| VDD - VCM at code 1000, mismatch samples | printed | 0.862 to 0.962 V | | | trim (CI run) |
-| Worst S11, 2.405 to 2.480 GHz | at most -10 dB | -23.5 dB | -15.6 dB | -24.4 dB | s11 (signoff sim) |
-| Low-mode IIP3 | at least -10 dBm | 1.61 dBm | 0.27 dBm | 2.91 dBm | model |
-| SSB noise figure, high mode (estimate from .noise at the switch states) | at most 18 dB | 14.47 dB | 12.87 dB | 15.78 dB | noise (signoff sim) |
-| Total power, high and low mode | at most 12 mW | 9.64 mW | | | power |
-| 2.4025 GHz tone into the 2.5 MHz IF, high mode | at least 14 dB | 23.54 dB | | | iftone |
-| Model gain minus transistor gain | within 1 dB | +0.04 dB | -0.17 dB | +0.12 dB | model |
-| Smallest phase margin (OTA 1, OTA 2, LO input stage) | at least 45 deg | 70.2 deg | 72.2 deg | 69.8 deg | stability |
-| Start-up after a 1 us supply ramp | at most 10 us | 1.32 us | 2.12 us | 1.27 us | startup |
+| High-mode conversion gain | at least 14 dB | 25.37 dB | 26.51 dB | 23.77 dB | gain |
+| Gain step, low to high mode | 6 to 10 dB | 8.27 dB | 8.02 dB | 8.26 dB | gain |
+| VDD - VCM after trim, high mode | 0.86 to 0.94 V | 0.901 V | 0.893 V | 0.906 V | trim |
+| VDD - VCM after trim, low mode | 0.86 to 0.94 V | 0.901 V | 0.893 V | 0.905 V | trim |
+| VDD - VCM after trim, 8 mismatch samples at -40 and 85 C, 1.62 and 1.98 V | 0.86 to 0.94 V | 0.873 to 0.921 V | | | trim |
+| VDD - VCM at code 1000, untrimmed | printed | 0.901 V | 0.905 V | 0.890 V | trim |
+| VDD - VCM at code 1000, mismatch samples | printed | 0.849 to 0.937 V | | | trim |
+| Worst S11, 2.405 to 2.480 GHz | at most -10 dB | -23.6 dB | -16.0 dB | -24.8 dB | s11 (signoff sim) |
+| Low-mode IIP3 | at least -10 dBm | 1.13 dBm | -0.31 dBm | 2.42 dBm | model |
+| SSB noise figure, high mode (estimate from .noise at the switch states) | at most 18 dB | 13.96 dB | 12.44 dB | 15.16 dB | noise |
+| Total power, high and low mode | at most 12 mW | 11.78 mW | | | power |
+| 2.4025 GHz tone into the 2.5 MHz IF, high mode | at least 14 dB | 25.36 dB | | | iftone |
+| Model gain minus transistor gain | within 1 dB | -0.60 dB | -0.71 dB | -0.50 dB | model |
+| Smallest phase margin (OTA 1, OTA 2, LO input stage) | at least 45 deg | 66.2 deg | 68.8 deg | 65.6 deg | stability |
+| Start-up after a 1 us supply ramp | at most 10 us | 1.32 us | 2.13 us | 1.29 us | startup |
 
 The stretch rows read as follows: the gain exceeds 18 dB at every corner,
-and the noise estimate misses 14 dB at tt and ff_hot. Of the 9.64 mW at
-tt, the LO buffer draws 3.10 mW, mixer_core 5.88 mW and the bias block
-0.67 mW (power bench). Four rows of this project's own hold cases of the
-plan's reviews and of the crossings: the OTA 2 error stays within 4.7 mV
-of its reference (limit 8 mV, stability bench), the noise bench's source
-reads exactly 290 K at every corner (noise bench), start-up at ss, 1.62 V
-and 85 C, where the LO chain once failed, settles in 1.57 us (limit
-10 us, startup bench), and the high-mode gain with an LO of 0.15 V peak
-per side stays within 0.13 dB at tt, 0.32 dB at ss_cold and 0.11 dB at
-ff_hot of the gain at 0.3 V (limit 0.5 dB, lo_level bench).
+and the noise estimate meets 14 dB at tt and ss_cold and misses it at
+ff_hot. Of the 11.78 mW at tt, the LO buffer draws 3.17 mW, mixer_core
+8.30 mW and the bias block 0.31 mW (power bench). Four rows of this
+project's own hold cases of the plan's reviews and of the crossings: the
+OTA 2 error stays within 4.7 mV of its reference (limit 8 mV, stability
+bench), the noise bench's source reads exactly 290 K at every corner
+(noise bench), start-up at ss, 1.62 V and 85 C, where the LO chain once
+failed, settles in 1.58 us (limit 10 us, startup bench), and the
+high-mode gain with an LO of 0.15 V peak per side stays within 0.09 dB at
+tt, 0.14 dB at ss_cold and 0.04 dB at ff_hot of the gain at 0.3 V (limit
+0.5 dB, lo_level bench).
 
-The extracted wiring capacitance of the drawn core is given below against
-the plan's parasitic budget, summed from the capacitors of the
-`signoff extract` netlist (doc/layout.rst describes the drawing). The source nodes and outputs exceed their
-targets, and the figures above include them.
+The replica half-branch that sets the gate bias is drawn inside mixer_core
+beside the pair row, from the same finger, so its source-node load is
+drawn geometry. Its offset is nulled by a metal 1 stub on each replica
+source node (doc/layout.rst). The extracted wiring capacitance of the
+drawn core is given below against the plan's parasitic budget, summed from
+the capacitors of the `signoff extract` netlist. The source nodes and
+outputs exceed their targets, and the figures above include them.
 
 | Net | Extracted | Budget |
 |---|---|---|
-| src_a, src_b | 62.0, 61.4 fF | at most 25 fF, equal within 2 % |
-| gate_p, gate_n | 32.9, 32.3 fF | at most 25 fF, equal within 2 % |
-| drv_p, drv_n | 8.0, 8.0 fF | at most 15 fF |
-| if_p, if_n | 121.8, 123.7 fF | at most 30 fF |
+| src_a, src_b | 80.9, 79.0 fF | at most 25 fF, equal within 2 % |
+| gate_p, gate_n | 35.6, 35.6 fF | at most 25 fF, equal within 2 % |
+| drv_p, drv_n | 13.2, 13.2 fF | at most 15 fF |
+| if_p, if_n | 171.3, 171.8 fF | at most 30 fF |
 
-Each output includes 43 fF that Magic extracts between the plates of the
-22 x 22 um filter MIM, beside about 78 fF of wiring from the pairs to the
-load and filter. The source nodes carry the pairs' own metal 1 and local
-interconnect strips at 0.54 um pitch, and their coupling to the outputs and
-to each other. The replica's source-node capacitor is 1/16 of the extracted
-62 fF (review finding N4).
-
-The two-tone test on transistors (doc/twotone.rst, low mode, tt, core
-extracted) gives a low-mode IIP3 of 0.18 dBm per tone, 1.56 dB under the
-model's 1.74 dBm; its IM3 products rise by 29.4 dB for a 10 dB step. It ran
-before the LO buffer was resized. At ss_cold, where the model's IIP3 is
-lowest (0.27 dBm in the run above), the same test on this release gives
--1.71 dBm per tone, 1.98 dB under the model (doc/twotone_ss_cold.rst,
-`make -j2 twotone TWOTONE_CORNER=ss_cold MODEL_IIP3=0.27`).
-
-Two records are kept outside CI, both with the core extracted. At the five
-crossing corners of doc/crossings.rst every row is met; the worst figures
-are 22.68 dB of gain and a 15.94 dB noise estimate at ss, 85 C and 1.62 V,
-and -15.48 dB of S11 at ff, -40 C and 1.98 V with high passives. In the
-mismatch run of doc/mismatch.rst, 30 samples at ss_cold and at ff_hot, each
-held over -40 and 85 C and 1.62 and 1.98 V, stay within 0.873 to 0.922 V
-after trim, and their untrimmed drop spreads from 0.851 to 0.974 V. At tt,
-60 samples were run at 27 C and 1.8 V, not the 100 asked, for lack of CPU.
-Both records ran before the LO buffer was resized, except the LO-level
-runs at the crossings, which give 0.03 to 0.23 dB.
+RECORDS_PARAGRAPH
 
 ## 2. Set-up
 
