@@ -345,6 +345,14 @@ unless the entry says they come from the extracted core.
    85 C and 1.62 V is 15.43 dB (commutation 0.846), over the 14.5 dB that
    the plan sets at the crossings; the other crossings were not run.
 
+   The drawn core of step 8 then missed the power row (note 9.7), and its
+   pair fingers went back to 12 um (note 9.8). On the extracted core the
+   estimate reads 13.96 dB at tt, 12.44 dB at ss_cold and 15.16 dB at
+   ff_hot (sign-off run), so the stretch row is met at tt and ss_cold and
+   stays missed at ff_hot, 0.66 dB over the 14.5 dB aimed for there. More
+   gm at the same drop costs source-node charge, which the 12 mW row no
+   longer leaves room for.
+
 7. Noise margin and resizing
 ============================
 

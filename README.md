@@ -147,21 +147,22 @@ draws the layout, runs `signoff run` on each configuration in signoff/
 with its DRC and LVS) and prints signoff/pending.
 
 The CPU time of one run of each bench with the core extracted is given
-below (sign-off run on 8 cores). `.ci/run` took 1321 s on 8 cores on a
+below, read from ngspice's elapsed time or the run folder's file times in
+the sign-off run of section 1, on 8 cores. `.ci/run` took 1321 s on 8 cores on a
 clean clone of this release with an empty HOME.
 The start-up bench is listed first in the
 configuration, so that its four runs overlap the 35 trim runs.
 
 | Bench | Runs in CI | CPU per run |
 |---|---|---|
-| startup | 4 | 12 min |
-| trim | 35 | 2.8 min |
-| gain | 3, and 3 in mixer_core.toml | 1.8 min |
-| iftone | 1 | 2.2 min |
-| power | 1 | 1.4 min |
-| lo_level | 3 | 1.2 min |
-| model | 3 | 4 min |
-| noise | 3, and 3 runs of the planted OTA 2 fault | 12 s |
+| startup | 4 | 10.5 min |
+| trim | 35 | 2.3 min |
+| gain | 3, and 3 in mixer_core.toml | 1.5 min |
+| iftone | 1 | 1.6 min |
+| power | 1 | 0.8 min |
+| lo_level | 3 | 1.6 min |
+| model | 3 | 3.1 min |
+| noise | 3, and 3 runs of the planted OTA 2 fault | 42 s |
 | s11, stability | 3 each, and 3 s11 runs of the planted termination fault | under 5 s |
 
 
