@@ -735,3 +735,11 @@ after the LO chain changes below (power bench, extracted core).
    14 um), and 5.2 um nulls it: 0.901, 0.905 and 0.890 V at tt, ss_cold
    and ff_hot (``signoff sim ... trim --samples 0``). The drop now falls
    about 4 mV from -40 C to 85 C at ss, against 25 mV with the 18 um row.
+
+   With these sizes ``signoff run signoff/estuary_mixer.toml`` met every
+   row that note 9.7 lists as missed: power 11.78 mW at tt, the trimmed
+   drop over the 8 mismatch samples 0.873 to 0.921 V (13 mV inside the
+   window), and the model gain 0.50 to 0.71 dB under the transistors.
+   S11 gave no figure in that run, because its post-processing found no
+   scikit-rf outside build/venv, and one ``signoff sim`` run per corner
+   read -23.6, -16.0 and -24.8 dB at tt, ss_cold and ff_hot.
