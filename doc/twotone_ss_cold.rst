@@ -33,10 +33,10 @@ and are listed in the following table.
      - ngspice analysis time
    * - -30.0 dBm
      - build/twotone/ss_cold/m30
-     - 5.7 min
+     - 8.1 min
    * - -20.0 dBm
      - build/twotone/ss_cold/m20
-     - 5.7 min
+     - 8.4 min
 
 2. Tones in and IF out
 =======================
@@ -58,20 +58,20 @@ the differential IF amplitudes.
      - Gain
    * - -30.0 dBm
      - 10.000 mV
-     - 70.71 mV (-23.01 dBV)
-     - 70.65 mV (-23.02 dBV)
-     - 0.1071 mV (-79.41 dBV)
-     - 0.1066 mV (-79.45 dBV)
-     - 0.0002384 mV (-132.45 dBV)
-     - 16.99 dB
+     - 83.58 mV (-21.56 dBV)
+     - 83.51 mV (-21.56 dBV)
+     - 0.1402 mV (-77.07 dBV)
+     - 0.1398 mV (-77.09 dBV)
+     - 0.0001334 mV (-137.49 dBV)
+     - 18.44 dB
    * - -20.0 dBm
      - 31.623 mV
-     - 215.1 mV (-13.35 dBV)
-     - 214.9 mV (-13.36 dBV)
-     - 3.114 mV (-50.13 dBV)
-     - 3.104 mV (-50.16 dBV)
-     - 0.0005535 mV (-125.14 dBV)
-     - 16.65 dB
+     - 253.1 mV (-11.93 dBV)
+     - 252.9 mV (-11.94 dBV)
+     - 4.069 mV (-47.81 dBV)
+     - 4.06 mV (-47.83 dBV)
+     - 0.0004772 mV (-126.43 dBV)
+     - 18.06 dB
 
 3. Slopes
 ==========
@@ -88,20 +88,20 @@ slope of 1 and a true third-order product with a slope of 3.
      - Rise
      - Slope
    * - 2.5 MHz
-     - 9.66 dB
-     - 0.97
+     - 9.62 dB
+     - 0.96
    * - 3.5 MHz
-     - 9.66 dB
-     - 0.97
+     - 9.62 dB
+     - 0.96
    * - 1.5 MHz (IM3)
-     - 29.27 dB
+     - 29.26 dB
      - 2.93
    * - 4.5 MHz (IM3)
-     - 29.29 dB
+     - 29.26 dB
      - 2.93
    * - 3 MHz (floor)
-     - 7.31 dB
-     - 0.73
+     - 11.07 dB
+     - 1.11
 
 Every reading rose with the slope expected of a small-signal test.
 
@@ -123,18 +123,18 @@ the lower of the two sides. The following table gives the results.
      - From 4.5 MHz
      - IIP3
    * - Transistors, extracted core, ss_cold, -30.0 dBm
-     - -1.80 dBm
-     - -1.78 dBm
-     - -1.80 dBm
+     - -2.25 dBm
+     - -2.23 dBm
+     - -2.25 dBm
    * - Transistors, extracted core, ss_cold, -20.0 dBm
-     - -1.61 dBm
-     - -1.60 dBm
-     - -1.61 dBm
+     - -2.06 dBm
+     - -2.05 dBm
+     - -2.06 dBm
    * - Transistors, extracted core, ss_cold, combined
-     - -1.71 dBm
-     - -1.69 dBm
-     - -1.71 dBm
+     - -2.16 dBm
+     - -2.14 dBm
+     - -2.16 dBm
    * - Model, ss_cold
      -
      -
-     - 0.27 dBm (+1.98 dB against the combined figure)
+     - -0.31 dBm (+1.85 dB against the combined figure)
