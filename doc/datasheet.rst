@@ -111,12 +111,11 @@ ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
 
 The LO range is the range that was run. In the LO sweep of ``make sweeps``
 (long sweeps record, section 2, transistors, core extracted) the high-mode
-gain stays within 0.32 dB of its value at 0.3 V from 0.15 to 0.6 V peak per
-side at tt, ss_cold and ff_hot, and within 0.31 dB at 0.15 V with the LO at
+gain stays within 0.18 dB of its value at 0.3 V from 0.15 to 0.6 V peak per
+side at tt, ss_cold and ff_hot, and within 0.12 dB at 0.15 V with the LO at
 2.4025 and 2.4775 GHz. The lo_level row holds 0.15 V against 0.3 V at every
-corner, and one ``make crossings-lo`` run read 0.03 to 0.23 dB at the five
-crossings (crossing corners record, section 5). No level under 0.15 V or
-over 0.6 V is stated, and 0.6 V was not run at the crossings.
+corner, and LO_CROSSINGS_SENTENCE No level under 0.15 V or over 0.6 V is
+stated, and 0.6 V was not run at the crossings.
 
 4. Specification
 ================
@@ -214,7 +213,8 @@ is tt. The model rows come from the model bench of the same run.
 
 The high-mode gain exceeds the 18 dB stretch goal at every corner. The
 noise figure meets the 14 dB stretch goal at tt and ss_cold and misses it
-at ff_hot. TWOTONE_SENTENCE Of the 11.78 mW at tt the LO buffer draws
+at ff_hot. The low-mode IIP3 on transistors is -2.16 dBm per tone at ss_cold, 1.85 dB
+under the model's -0.31 dBm (section 7). Of the 11.78 mW at tt the LO buffer draws
 3.17 mW, mixer_core 8.30 mW and the bias block 0.31 mW.
 
 5. Output common mode
@@ -279,8 +279,7 @@ The tt set holds 60 samples, not 100, for lack of CPU time.
 The drop against every code is shown below at 27 C and 1.8 V, from the trim
 search on transistors and from the model (``make sweeps``). The model moves
 the mid-scale drop of its own transistor run by the common-mode impedance
-times each code's sink current. Its step is 15.0 mV at tt against 15.4 mV
-on transistors.
+times each code's sink current.
 
 .. image:: drop_vs_code.png
 
@@ -388,10 +387,15 @@ the step-up at 2.403 GHz. The load's own non-linearity is not included.
 7. Linearity on transistors
 ===========================
 
-``make twotone`` drives the whole mixer in low mode at tt with two tones at
+``make twotone`` drives the whole mixer in low mode with two tones at
 2.4025 and 2.4035 GHz, the LO at 2.4 GHz, and reads the IF over one whole
-2 us common period (two-tone record, transistors, core extracted). The
-readings are given below.
+2 us common period (two-tone record, transistors, core extracted). At
+ss_cold, where the model's IIP3 is lowest, the record was made on the core
+of this release (two-tone record at ss_cold): -2.16 dBm per tone, with the
+IM3 products rising 29.3 dB over a 10 dB step, 1.85 dB under the model's
+-0.31 dBm from the sign-off run. The tt record below was made on the
+landed core with 9 um pair fingers, before the LO buffer was resized, and
+was not run again on this core.
 
 .. list-table::
    :header-rows: 1
@@ -446,17 +450,14 @@ them. Both figures are over 10 dB above the specification's -10 dBm.
 8. Frequency response
 =====================
 
-The conversion gain across the band is flat within 0.05 dB at tt
+The conversion gain across the band is flat within 0.04 dB at tt
 (``make sweeps``, tone runs with the LO 2.5 MHz below the RF, transistors,
 core extracted).
 
 .. image:: gain_vs_frequency.png
 
 High-mode gain against the LO amplitude is given below (same record, RF
-2.4025 GHz, LO running at its level from the start). These runs were made
-after the first LO inverter and the LO-loss detector were resized (failure
-note 3.4), like the frequency sweep above. The figures of sections 4 to 7
-come from the release run before that change.
+2.4025 GHz, LO running at its level from the start).
 
 .. list-table::
    :header-rows: 1
@@ -469,28 +470,28 @@ come from the release run before that change.
      - 0.45 V
      - 0.60 V
    * - tt
-     - 23.67 dB
-     - 23.63 dB
-     - 23.54 dB
-     - 23.47 dB
-     - 23.44 dB
+     - 25.45 dB
+     - 25.43 dB
+     - 25.36 dB
+     - 25.31 dB
+     - 25.29 dB
    * - ss_cold
-     - 25.16 dB
-     - 25.09 dB
-     - 24.84 dB
-     - 24.73 dB
-     - 24.71 dB
+     - 26.63 dB
+     - 26.68 dB
+     - 26.51 dB
+     - 26.42 dB
+     - 26.41 dB
    * - ff_hot
-     - 21.82 dB
-     - 21.91 dB
-     - 21.93 dB
-     - 21.92 dB
-     - 21.91 dB
+     - 23.73 dB
+     - 23.77 dB
+     - 23.76 dB
+     - 23.74 dB
+     - 23.73 dB
 
 S11 across the band at the three corners is shown below, the worse of the
 two switch states at each frequency (``make sweeps``, s11 runs, transistors,
-core extracted). The worst points are -23.5 dB at tt, -15.6 dB at ss_cold
-and -24.4 dB at ff_hot.
+core extracted). The worst points are -23.6 dB at tt, -16.0 dB at ss_cold
+and -24.8 dB at ff_hot.
 
 .. image:: s11.png
 
@@ -542,8 +543,6 @@ as the noise bench).
      - 13.96 dB
      - 12.44 dB
      - 15.16 dB
-
-NOISE_PLOT_SENTENCE
 
 .. image:: noise_contributors.png
 

@@ -266,7 +266,9 @@ run before. The findings and what was done are listed below.
        the footer is 30 um (failure note 3.4). On the redrawn core the gain
        at 0.15 V per side is within 0.09 dB at tt, 0.14 dB at ss_cold and
        0.04 dB at ff_hot of its 0.3 V value (lo_level bench, core
-       extracted). L1_SWEEP_SENTENCE
+       extracted). In the long sweeps on the same core it stays
+       within 0.18 dB from 0.15 to 0.6 V and within 0.12 dB at both
+       band-edge LO frequencies (long sweeps record).
      - lo_level row at every corner; the LO amplitude and band-edge
        sweeps of doc/sweeps.rst; the lo_level crossing runs
    * - L2
