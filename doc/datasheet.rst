@@ -114,7 +114,8 @@ The LO range is the range that was run. In the LO sweep of ``make sweeps``
 gain stays within 0.18 dB of its value at 0.3 V from 0.15 to 0.6 V peak per
 side at tt, ss_cold and ff_hot, and within 0.12 dB at 0.15 V with the LO at
 2.4025 and 2.4775 GHz. The lo_level row holds 0.15 V against 0.3 V at every
-corner, and LO_CROSSINGS_SENTENCE No level under 0.15 V or over 0.6 V is
+corner, and one ``make crossings-lo`` run on this core read 0.01 to
+0.15 dB at the five crossings (crossing corners record, section 5). No level under 0.15 V or over 0.6 V is
 stated, and 0.6 V was not run at the crossings.
 
 4. Specification
