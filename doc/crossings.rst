@@ -204,261 +204,261 @@ the log of its run.
      - Run
    * - gain_high
      - ss_cold_typ_rc
-     - 24.27 dB
+     - 25.80 dB
      - at least 14 dB
      - met on the schematic
      - build/crossings/gain/ss_cold_typ_rc
    * - gain_high
      - ff_hot_low_vdd
-     - 22.68 dB
+     - 24.39 dB
      - at least 14 dB
      - met on the schematic
      - build/crossings/gain/ff_hot_low_vdd
    * - gain_high
      - ss_hot_low_vdd
-     - 22.70 dB
+     - 24.52 dB
      - at least 14 dB
      - met on the schematic
      - build/crossings/gain/ss_hot_low_vdd
    * - gain_high
      - ss_cold_low_rc
-     - 23.44 dB
+     - 25.08 dB
      - at least 14 dB
      - met on the schematic
      - build/crossings/gain/ss_cold_low_rc
    * - gain_high
      - ff_cold_high_rc
-     - 25.15 dB
+     - 26.73 dB
      - at least 14 dB
      - met on the schematic
      - build/crossings/gain/ff_cold_high_rc
    * - gain_step
      - ss_cold_typ_rc
-     - 7.848 dB
+     - 8.049 dB
      - at least 6, at most 10 dB
      - met on the schematic
      - build/crossings/gain/ss_cold_typ_rc
    * - gain_step
      - ff_hot_low_vdd
-     - 7.846 dB
+     - 8.060 dB
      - at least 6, at most 10 dB
      - met on the schematic
      - build/crossings/gain/ff_hot_low_vdd
    * - gain_step
      - ss_hot_low_vdd
-     - 8.026 dB
+     - 8.321 dB
      - at least 6, at most 10 dB
      - met on the schematic
      - build/crossings/gain/ss_hot_low_vdd
    * - gain_step
      - ss_cold_low_rc
-     - 7.946 dB
+     - 8.167 dB
      - at least 6, at most 10 dB
      - met on the schematic
      - build/crossings/gain/ss_cold_low_rc
    * - gain_step
      - ff_cold_high_rc
-     - 7.787 dB
+     - 7.961 dB
      - at least 6, at most 10 dB
      - met on the schematic
      - build/crossings/gain/ff_cold_high_rc
    * - cm_high
      - ss_cold_typ_rc
-     - 0.9156 V
+     - 0.9042 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ss_cold_typ_rc
    * - cm_high
      - ff_hot_low_vdd
-     - 0.8888 V
+     - 0.8737 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ff_hot_low_vdd
    * - cm_high
      - ss_hot_low_vdd
-     - 0.9000 V
+     - 0.9004 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ss_hot_low_vdd
    * - cm_high
      - ss_cold_low_rc
-     - 0.8991 V
+     - 0.9061 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ss_cold_low_rc
    * - cm_high
      - ff_cold_high_rc
-     - 0.9117 V
+     - 0.9103 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ff_cold_high_rc
    * - cm_low
      - ss_cold_typ_rc
-     - 0.9152 V
+     - 0.9038 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ss_cold_typ_rc
    * - cm_low
      - ff_hot_low_vdd
-     - 0.8884 V
+     - 0.8733 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ff_hot_low_vdd
    * - cm_low
      - ss_hot_low_vdd
-     - 0.8995 V
+     - 0.9003 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ss_hot_low_vdd
    * - cm_low
      - ss_cold_low_rc
-     - 0.8991 V
+     - 0.9056 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ss_cold_low_rc
    * - cm_low
      - ff_cold_high_rc
-     - 0.9110 V
+     - 0.9095 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ff_cold_high_rc
    * - s11
      - ss_cold_typ_rc
-     - -23.48 dB
+     - -23.64 dB
      - at most -10 dB
      - met on the schematic
      - build/crossings/s11/ss_cold_typ_rc
    * - s11
      - ff_hot_low_vdd
-     - -22.86 dB
+     - -22.96 dB
      - at most -10 dB
      - met on the schematic
      - build/crossings/s11/ff_hot_low_vdd
    * - s11
      - ss_hot_low_vdd
-     - -23.34 dB
+     - -23.66 dB
      - at most -10 dB
      - met on the schematic
      - build/crossings/s11/ss_hot_low_vdd
    * - s11
      - ss_cold_low_rc
-     - -22.57 dB
+     - -22.65 dB
      - at most -10 dB
      - met on the schematic
      - build/crossings/s11/ss_cold_low_rc
    * - s11
      - ff_cold_high_rc
-     - -15.48 dB
+     - -15.74 dB
      - at most -10 dB
      - met on the schematic
      - build/crossings/s11/ff_cold_high_rc
    * - nf_high
      - ss_cold_typ_rc
-     - 12.85 dB
+     - 12.53 dB
      - at most 18 dB
      - met on the schematic
      - build/crossings/noise/ss_cold_typ_rc
    * - nf_high
      - ff_hot_low_vdd
-     - 15.73 dB
+     - 15.37 dB
      - at most 18 dB
      - met on the schematic
      - build/crossings/noise/ff_hot_low_vdd
    * - nf_high
      - ss_hot_low_vdd
-     - 15.94 dB
+     - 16.09 dB
      - at most 18 dB
      - met on the schematic
      - build/crossings/noise/ss_hot_low_vdd
    * - nf_high
      - ss_cold_low_rc
-     - 13.01 dB
+     - 12.52 dB
      - at most 18 dB
      - met on the schematic
      - build/crossings/noise/ss_cold_low_rc
    * - nf_high
      - ff_cold_high_rc
-     - 12.45 dB
+     - 11.71 dB
      - at most 18 dB
      - met on the schematic
      - build/crossings/noise/ff_cold_high_rc
    * - phase_margin
      - ss_cold_typ_rc
-     - 72.34 deg
+     - 68.99 deg
      - at least 45 deg
      - met on the schematic
      - build/crossings/stability/ss_cold_typ_rc
    * - phase_margin
      - ff_hot_low_vdd
-     - 73.07 deg
+     - 69.52 deg
      - at least 45 deg
      - met on the schematic
      - build/crossings/stability/ff_hot_low_vdd
    * - phase_margin
      - ss_hot_low_vdd
-     - 74.02 deg
+     - 70.54 deg
      - at least 45 deg
      - met on the schematic
      - build/crossings/stability/ss_hot_low_vdd
    * - phase_margin
      - ss_cold_low_rc
-     - 70.54 deg
+     - 66.91 deg
      - at least 45 deg
      - met on the schematic
      - build/crossings/stability/ss_cold_low_rc
    * - phase_margin
      - ff_cold_high_rc
-     - 65.93 deg
+     - 61.77 deg
      - at least 45 deg
      - met on the schematic
      - build/crossings/stability/ff_cold_high_rc
    * - ota2_error
      - ss_cold_typ_rc
-     - 1.239 mV
+     - 1.251 mV
      - at most 8 mV
      - met on the schematic
      - build/crossings/stability/ss_cold_typ_rc
    * - ota2_error
      - ff_hot_low_vdd
-     - 5.204 mV
+     - 5.172 mV
      - at most 8 mV
      - met on the schematic
      - build/crossings/stability/ff_hot_low_vdd
    * - ota2_error
      - ss_hot_low_vdd
-     - 2.875 mV
+     - 2.869 mV
      - at most 8 mV
      - met on the schematic
      - build/crossings/stability/ss_hot_low_vdd
    * - ota2_error
      - ss_cold_low_rc
-     - 1.397 mV
+     - 1.399 mV
      - at most 8 mV
      - met on the schematic
      - build/crossings/stability/ss_cold_low_rc
    * - ota2_error
      - ff_cold_high_rc
-     - 2.650 mV
+     - 2.642 mV
      - at most 8 mV
      - met on the schematic
      - build/crossings/stability/ff_cold_high_rc
    * - startup
      - ss_cold_typ_rc
-     - 1.949 us
+     - 1.950 us
      - at most 10 us
      - met on the schematic
      - build/crossings/startup/ss_cold_typ_rc
    * - startup
      - ff_hot_low_vdd
-     - 1.324 us
+     - no figure
      - at most 10 us
-     - met on the schematic
+     - not measured
      - build/crossings/startup/ff_hot_low_vdd
    * - startup
      - ss_hot_low_vdd
-     - 1.484 us
+     - no figure
      - at most 10 us
-     - met on the schematic
+     - not measured
      - build/crossings/startup/ss_hot_low_vdd
    * - startup
      - ss_cold_low_rc
@@ -468,7 +468,7 @@ the log of its run.
      - build/crossings/startup/ss_cold_low_rc
    * - startup
      - ff_cold_high_rc
-     - 1.353 us
+     - 1.351 us
      - at most 10 us
      - met on the schematic
      - build/crossings/startup/ff_cold_high_rc
@@ -499,31 +499,31 @@ the log of its run.
      - Run
    * - lo_level
      - ss_cold_typ_rc
-     - 0.2213 dB
+     - 0.006635 dB
      - at most 0.5 dB
      - met on the schematic
      - build/crossings/lo_level/ss_cold_typ_rc
    * - lo_level
      - ff_hot_low_vdd
-     - 0.03156 dB
+     - 0.02190 dB
      - at most 0.5 dB
      - met on the schematic
      - build/crossings/lo_level/ff_hot_low_vdd
    * - lo_level
      - ss_hot_low_vdd
-     - 0.1189 dB
+     - 0.01313 dB
      - at most 0.5 dB
      - met on the schematic
      - build/crossings/lo_level/ss_hot_low_vdd
    * - lo_level
      - ss_cold_low_rc
-     - 0.2318 dB
+     - 0.1502 dB
      - at most 0.5 dB
      - met on the schematic
      - build/crossings/lo_level/ss_cold_low_rc
    * - lo_level
      - ff_cold_high_rc
-     - 0.07296 dB
+     - 0.06640 dB
      - at most 0.5 dB
      - met on the schematic
      - build/crossings/lo_level/ff_cold_high_rc

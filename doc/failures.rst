@@ -743,3 +743,31 @@ after the LO chain changes below (power bench, extracted core).
    S11 gave no figure in that run, because its post-processing found no
    scikit-rf outside build/venv, and one ``signoff sim`` run per corner
    read -23.6, -16.0 and -24.8 dB at tt, ss_cold and ff_hot.
+
+9.9 Start-up unsettled at two crossings with the 12 um core
+   ``make crossings`` on the drawn 12 um core met every row at every
+   crossing except the start-up row at two, which printed no figure:
+
+   * ss_hot_low_vdd (ss, 1.62 V, 85 C, typical passives): both source
+     nodes reach 1.23 V in every LO period but fall only to 0.103 V, over
+     the check's 0.1 V, with drv peaking at 1.51 V. An edited copy of the
+     run's netlist, with the source nodes and drv written out, gave these
+     levels (not committed). The start-up row of the sign-off, at the same
+     process, supply and temperature with the passives high, settles, and
+     its low level read 0.086 V in the edited run of note 9.8, most likely
+     because the higher R_CM carries less current through the switch NMOS.
+   * ff_hot_low_vdd (ff, 1.62 V, 85 C, typical passives): every node switches,
+     but the drop at code 1000 ends at 0.874 V, 26 mV from 0.9 V against
+     the check's 20 mV. At ff_hot (1.98 V, low passives) it reads
+     0.890 V, and no run parted the supply from the passives. The trimmed
+     rows at the same crossing read 0.874 V, inside their 0.86 V edge.
+
+   Cause: the 36 um switch NMOS, chosen for the power row (note 9.8),
+   leaves 14 mV of low-level margin at the sign-off corners and none with
+   typical passives, and the untrimmed drop spreads over 31 mV from
+   ss_cold to this crossing, most of the start-up check's 40 mV window.
+   Not fixed: a wider switch NMOS with a narrower PMOS
+   (the high level has 160 mV of margin at ss_cold) should hold the power and
+   restores the low level, and the replica must then be nulled again and
+   checked at the low supply as well. Both crossings stand in
+   signoff/pending until they settle.
