@@ -13,19 +13,21 @@ schematic, as in the sign-off configuration, and hold the specification's
 limits unchanged. signoff words the status of such a figure as met on the
 schematic, because three of the four blocks are schematics.
 
-Every row was met at every crossing in the run of section 4. The worst
-figures were a high-mode gain of 22.68 dB and a noise estimate of
-15.94 dB at ss_hot_low_vdd, S11 of -15.48 dB and a phase margin of
-65.9 degrees at ff_cold_high_rc, and a trimmed drop of 0.888 to 0.916 V.
+The runs of sections 4 and 5 were made on the core of this release (12 um
+pair fingers, replica inside mixer_core). Every row was met at every
+crossing except the start-up row at ss_hot_low_vdd and ff_hot_low_vdd,
+which printed no figure. At ss_hot_low_vdd the source nodes fall only to
+0.103 V, over the check's 0.1 V, and at ff_hot_low_vdd the drop at code
+1000 ends 26 mV from 0.9 V, over the check's 20 mV (failure note 9.9).
+Both stand in signoff/pending. The worst of the other figures were a
+high-mode gain of 24.39 dB at ff_hot_low_vdd, a noise estimate of
+16.09 dB at ss_hot_low_vdd, S11 of -15.74 dB and a phase margin of
+61.8 degrees at ff_cold_high_rc, and a trimmed drop of 0.873 to 0.910 V.
 An earlier run of this set, before the second LO inverter was widened,
 found start-up at ss_hot_low_vdd unsettled, because the source nodes
 missed their high level (failure note 7.3). That case is kept in the
 sign-off configuration as the row startup_ss_hot, at the ss_cold corner
-held at 85 C.
-
-The runs of section 4 were made before the first LO inverter and the
-LO-loss detector were resized (failure note 3.4), and the lo_level runs of
-section 5 after it.
+held at 85 C, with high passives.
 
 1. Crossings
 ============
