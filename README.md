@@ -89,7 +89,19 @@ outputs exceed their targets, and the figures above include them.
 | drv_p, drv_n | 13.2, 13.2 fF | at most 15 fF |
 | if_p, if_n | 171.3, 171.8 fF | at most 30 fF |
 
-RECORDS_PARAGRAPH
+The records kept outside CI ran on this release, with the core
+extracted, except the two-tone record at tt and the mismatch sets at
+ss_cold and tt, which ran on the landed core with 9 um pair fingers. In
+the long sweeps (doc/sweeps.rst) the high-mode gain stays within 0.18 dB
+of its 0.3 V value from 0.15 to 0.6 V of LO per side at tt, ss_cold and
+ff_hot, and within 0.12 dB at 0.15 V with the LO at 2.4025 and
+2.4775 GHz. The two-tone test at ss_cold (doc/twotone_ss_cold.rst, low
+mode) gives an IIP3 of -2.16 dBm per tone, 1.85 dB under the model's
+-0.31 dBm. At the five crossing corners of doc/crossings.rst every row is
+met except start-up at ss, 1.62 V, 85 C and at ff, 1.62 V, 85 C (both
+with typical passives), which stand in signoff/pending (failure note
+9.9); the LO level row reads 0.01 to 0.15 dB there. MISMATCH_SENTENCE
+RC_SENTENCE
 
 ## 2. Set-up
 
@@ -128,8 +140,7 @@ level, drop against code, S11 and the model at every corner
 (doc/twotone.rst, doc/twotone_ss_cold.rst).
 `make plots` draws the datasheet's PNGs from the sweep results, and
 `make twotone` its two-tone plot. `make rc` runs the gain and trim benches
-with the drawn core extracted with resistance as well (doc/layout.rst); it
-has not been run on this layout.
+with the drawn core extracted with resistance as well (doc/layout.rst).
 
     make -j4 crossings
     make -j2 crossings-lo
