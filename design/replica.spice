@@ -30,7 +30,7 @@ XRSW rk vdd rd  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XRK  rk vbn rks vss sky130_fd_pr__nfet_01v8 w=2 l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRKS rks vss vss    sky130_fd_pr__res_high_po w=0.69 l=32
 
-* one eighth of one device of pair A and of pair B, one 18 / 0.25 finger
+* one eighth of one device of pair A and of pair B, one 12 / 0.25 finger
 XRA  rd vb rsa vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=3.48 pd=24.6 ps=24.6
 XRB  rd vb rsb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=3.48 pd=24.6 ps=24.6
 

@@ -9,8 +9,8 @@ bias. It is drawn by layout/mixer_core.tcl, which places the kit's Magic
 device generators by coordinates and joins them with straight wires. Every
 device size is a variable at the head of the script. ``make layout`` writes
 build/gds/mixer_core.gds, and ``make layout-png`` draws
-doc/mixer_core_layout.png from it. The cell measures 111 by 212 um
-(signoff reports 23,554 um2).
+doc/mixer_core_layout.png from it. The cell measures 111 by 206 um
+(signoff reports 22,888 um2).
 
 .. image:: mixer_core_layout.png
    :width: 300
@@ -32,7 +32,7 @@ top to bottom.
      - Contents
      - Matching
    * - switch B
-     - NMOS 6 x 7 / 0.15 um (lvt) and PMOS 4 x 7 / 0.15 um (standard),
+     - NMOS 6 x 6 / 0.15 um (lvt) and PMOS 4 x 5 / 0.15 um (standard),
        with the replica's
        switches RNB and RPB at the right-hand end
      - mirror image of switch A about the pair row
@@ -44,7 +44,7 @@ top to bottom.
        joined at the left end
      - each finger's gate is contacted at both ends
    * - pair row
-     - two dummy units, 16 units of two 18 / 0.25 um fingers around a
+     - two dummy units, 16 units of two 12 / 0.25 um fingers around a
        shared drain, two dummy units, the replica unit and one dummy
      - units in the order A1 B1 B2 A2 A2 B2 B1 A1 twice, so MA1, MA2, MB1
        and MB2 share one centroid and both sides of each pair see the same
