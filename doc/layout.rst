@@ -529,12 +529,46 @@ the R_D switch.
 10. Resistance record
 =====================
 
-``make -j6 rc`` was started on the core at the sizes of failure note 9.7
-and stopped before it ended: the three gain runs with resistance
-extracted (sweeps/rc.toml) had used about 64 CPU minutes each, and the
-three trim runs about 56 CPU minutes each in their code search, without
-a figure. Only the capacitance-only half finished, with the sign-off
-run's figures (untrimmed drop 0.908, 0.916 and 0.901 V and step 8.15,
-7.89 and 8.14 dB at tt, ss_cold and ff_hot). No figure with resistance
-exists for this layout, and the hand table of section 6 stands unchecked.
-When ``make rc`` ends it writes this section from its runs.
+``make -j2 rc RC_CORNERS=tt`` was run on the drawn 12 um core, at tt only,
+because a gain run with resistance extracted took 79 minutes of ngspice
+time (sweeps/rc.toml) and the other corners would not have ended in the
+CPU at hand. The capacitance-only runs are the sign-off configuration's.
+The figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure at tt
+     - Capacitance only
+     - With resistance
+     - Difference
+   * - High-mode gain (gain bench)
+     - 25.37 dB
+     - 24.71 dB
+     - -0.66 dB
+   * - Gain step (gain bench)
+     - 8.27 dB
+     - 8.13 dB
+     - -0.14 dB, within 0.5 dB
+   * - Drop at code 1000 (gain bench, cm_drop_v)
+     - 0.9013 V
+     - 0.9256 V
+     - +24.3 mV, over 20 mV
+   * - Drop at code 1000 (trim bench, untrimmed)
+     - 0.9014 V
+     - RC_TRIM_FIGURE
+     -
+
+The step is within its 0.5 dB. The drop with resistance sits 24.3 mV
+above the capacitance-only figure, 4.3 mV over the 20 mV aimed for, where
+the landed layout with the replica outside the cell read 290 mV under it.
+Referred to the sources by the loop's gain of about 13, that is about
+1.9 mV between the replica's and the core's sources, or about 5.5 ohm at
+the replica switch's 0.344 mA. The metal 1 ballast in the replica's vss ties was set on the
+resistance network of the 18 um core with 7 um switch fingers, and the
+switches drawn now have 6 um fingers and a 2.63 um replica NMOS, so the
+ballast is now too long. Shortening it by about 5.5 ohm, a seventh of
+its 39 ohm, should bring the two paths together, and the stub must then be nulled
+again. That was not done, and the record stands in signoff/pending
+(rc_record_drop_tt). ss_cold and ff_hot were not run.
