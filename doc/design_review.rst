@@ -283,7 +283,11 @@ run before. The findings and what was done are listed below.
        in metal 1 with full contact rows and the supplies on wide metal
        with via arrays (layout description, sections 3 and 6). The hand
        table puts the core and replica sources within about 0.9 mV at the
-       sizes where it was counted, over the 0.5 mV aim. RC_SENTENCE
+       sizes where it was counted, over the 0.5 mV aim. The resistance
+       record at tt keeps the step within 0.14 dB and moves the drop by
+       +24.3 mV against 20 mV (was -290 mV), so the ballast needs
+       shortening; it stands in signoff/pending, and ss_cold and ff_hot
+       were not run (layout description, section 10).
      - the resistance table of doc/layout.rst and its ``make rc`` record;
        the trim rows and untrimmed figure on the extracted core
    * - L3

@@ -101,7 +101,10 @@ mode) gives an IIP3 of -2.16 dBm per tone, 1.85 dB under the model's
 met except start-up at ss, 1.62 V, 85 C and at ff, 1.62 V, 85 C (both
 with typical passives), which stand in signoff/pending (failure note
 9.9); the LO level row reads 0.01 to 0.15 dB there. MISMATCH_SENTENCE
-RC_SENTENCE
+The resistance record (`make rc`, layout description, section 10) ran
+at tt only: with resistance extracted the gain step moves by 0.14 dB and
+the drop at code 1000 by +24.3 mV, over the 20 mV aimed for, which stands
+in signoff/pending.
 
 ## 2. Set-up
 
