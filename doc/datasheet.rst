@@ -588,7 +588,28 @@ description, section 6.
 11. Sign-off status
 ===================
 
-SIGNOFF_STATUS_TEXT
+Both configurations were run with ``signoff run`` on the circuit of this
+release, as given below. CI_STATUS_SENTENCE
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Configuration
+     - Result
+   * - signoff/mixer_core.toml
+     - SIGNOFF PASS. Zero DRC errors in the KLayout deck and Magic's rules,
+       an LVS match, high-mode gain of 23.77 to 26.51 dB on the extracted
+       core, and the planted layout fault (the drains of one pair device on
+       the wrong output) caught by LVS. Area 22888 um2.
+   * - signoff/estuary_mixer.toml
+     - Every specification and project row met at every corner except
+       S11, which gave no figure because the run was started without
+       build/venv on the PATH and its post-processing found no
+       scikit-rf. The s11 bench, run once per corner by ``signoff sim``
+       with build/venv on the PATH, met the row at every corner. The
+       OTA 2 fault was caught, and the termination fault could not be
+       judged in that run for the same reason.
 
 The planted faults are patches in tests/faults/ that the check applies to
 a copy of the project, one row each, as given below.
