@@ -14,8 +14,8 @@ code 1000.
 The record was first made on the circuit of the specification's landing,
 with the replica in the bias block and mixer_core drawn and extracted
 (section 3). After the replica moved into mixer_core and the core was
-resized for noise, the corner where the worst sample sat, ff_hot, was run
-again (section 4).
+redrawn with 12 um pair fingers, the corner where the worst sample sat,
+ff_hot, was run again on the extracted core of this release (section 4).
 
 1. Samples and points
 =====================
@@ -99,29 +99,29 @@ run side by side, the last one only writing the table.
 The untrimmed drop of the earlier set spreads from 0.851 to 0.974 V, which
 the trim brings back within 0.873 to 0.922 V.
 
-The ff_hot set of section 4 ran after the replica moved into mixer_core
-and the core was resized for noise (18 um pair fingers, 40 load PMOS units
-per side), with the LO buffer sized for 0.15 V of LO. It ran with every
-block on its schematic, because the drawn core was being redrawn to the
-new sizes at the time, and was made with
+The ff_hot set of section 4 ran on the core of this release (12 um pair
+fingers, 20 / 36 um switches, replica inside mixer_core with its 5.2 um
+stub), with mixer_core extracted, and was made with
 
 ::
 
-    make build/mismatch/ff_hot/spec/values.csv MISMATCH_CORES=3 MISMATCH_VIEW=--schematic
-    make mismatch MISMATCH_CORNERS=ff_hot
+    make mismatch MISMATCH_CORNERS=ff_hot MISMATCH_CORES=3 MISMATCH_DOC=build/mismatch_ff_hot.rst
+    python3 sweeps/table.py mismatch signoff/estuary_mixer.toml build/mismatch doc/mismatch.rst --corners ff_hot
 
-Its 121 trim runs took about 47 minutes of wall time on 3 cores. The
-schematic of mixer_core carries no wiring and no replica stub, and its
-untrimmed drop at tt sits within a few mV of the extracted core's after
-nulling, which the trim search removes in any case. The source-switch PMOS
-was widened after this run (failure notes), and the set was not run again
-on that circuit or on the extracted core.
+where the table step of the first command stopped because that file did
+not exist, and the second wrote section 4. Its 121 trim runs took about
+100 minutes of wall time on 3 cores beside other records.
 
-Every sample was met at every point. The trimmed drop spans 0.8697 to
-0.9315 V in high mode and 0.8695 to 0.9309 V in low mode. The highest,
-0.9315 V, belongs to sample 17 at -40 C and 1.98 V, 8.5 mV inside the
-0.94 V edge, and the lowest is 9.5 mV inside the 0.86 V edge, so the
-margin is now 8.5 mV against the 13 mV of the earlier set.
+Every sample was met at every point. The trimmed drop spans 0.8679 to
+0.9256 V in high mode and 0.8676 to 0.9250 V in low mode. The lowest,
+0.8676 V, belongs to sample 16 at 85 C and 1.62 V, 7.6 mV inside the
+0.86 V edge, and the highest is 14.5 mV inside the 0.94 V edge, so the
+margin is 7.6 mV against the 13 mV of the earlier set. The untrimmed drop
+spreads from 0.837 to 0.961 V. The low end sits at the low supply and
+85 C, where the untrimmed drop of the crossing ff_hot_low_vdd also falls
+(failure note 9.9). An earlier ff_hot set on the schematic of the 18 um
+core, before the switch PMOS was widened, read 0.8695 to 0.9315 V after
+trim.
 
 3. Earlier set on the landed circuit
 ====================================
@@ -187,7 +187,7 @@ so is each status.
      - Run
    * - ff_hot
      - 30 at 4 points
-     - 0.9315 V at ff_hot temp=-40 vdd=1.98 sample 17, met on the schematic
-     - 0.93088 V at ff_hot temp=-40 vdd=1.98 sample 17, met on the schematic
-     - 0.84847 to 0.95795 V, measured on the schematic (stretch)
+     - 0.86788 V at ff_hot temp=85 vdd=1.62 sample 16, met on the schematic
+     - 0.86755 V at ff_hot temp=85 vdd=1.62 sample 16, met on the schematic
+     - 0.83677 to 0.96061 V, measured on the schematic (stretch)
      - build/mismatch/ff_hot
