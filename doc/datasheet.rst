@@ -250,9 +250,11 @@ corner's own supply and temperature.
 Mismatch moves the untrimmed drop and the trim takes it back. In the
 sign-off run 8 samples at tt, each held over -40 and 85 C and 1.62 and
 1.98 V, spread from 0.849 to 0.937 V untrimmed and stay within 0.873 to
-0.921 V trimmed, 13 mV inside the window at its nearest. The longer record ``make mismatch`` (mismatch run record,
-section 2) gives the following, all from transistors with the core
-extracted, on the circuit before the LO buffer was resized.
+0.921 V trimmed, 13 mV inside the window at its nearest. The longer record
+``make mismatch`` (mismatch run record) gives the following, all from
+transistors with the core extracted. The ff_hot set ran on the core of
+this release, and the ss_cold and tt sets on the landed core with 9 um
+pair fingers and the replica in the bias block.
 
 .. list-table::
    :header-rows: 1
@@ -267,8 +269,8 @@ extracted, on the circuit before the LO buffer was resized.
      - 0.877 to 0.922 V
      - 30
    * - ff_hot, four supply and temperature points
-     - 0.858 to 0.974 V
-     - 0.873 to 0.919 V
+     - 0.837 to 0.961 V
+     - 0.868 to 0.926 V
      - 30
    * - tt, 27 C and 1.8 V
      - 0.851 to 0.957 V

@@ -557,10 +557,13 @@ The figures are given below.
      - +24.3 mV, over 20 mV
    * - Drop at code 1000 (trim bench, untrimmed)
      - 0.9014 V
-     - RC_TRIM_FIGURE
+     - no figure, stopped
      -
 
-The step is within its 0.5 dB. The drop with resistance sits 24.3 mV
+The trim run with resistance was stopped after 101 minutes of wall time,
+still in its code search and without a figure, so the drop with
+resistance comes from the gain bench alone. The step is within its
+0.5 dB. The drop with resistance sits 24.3 mV
 above the capacitance-only figure, 4.3 mV over the 20 mV aimed for, where
 the landed layout with the replica outside the cell read 290 mV under it.
 Referred to the sources by the loop's gain of about 13, that is about

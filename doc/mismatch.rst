@@ -115,7 +115,7 @@ not exist, and the second wrote section 4. Its 121 trim runs took about
 Every sample was met at every point. The trimmed drop spans 0.8679 to
 0.9256 V in high mode and 0.8676 to 0.9250 V in low mode. The lowest,
 0.8676 V, belongs to sample 16 at 85 C and 1.62 V, 7.6 mV inside the
-0.86 V edge, and the highest is 14.5 mV inside the 0.94 V edge, so the
+0.86 V edge, and the highest is 14.4 mV inside the 0.94 V edge, so the
 margin is 7.6 mV against the 13 mV of the earlier set. The untrimmed drop
 spreads from 0.837 to 0.961 V. The low end sits at the low supply and
 85 C, where the untrimmed drop of the crossing ff_hot_low_vdd also falls

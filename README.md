@@ -100,7 +100,11 @@ mode) gives an IIP3 of -2.16 dBm per tone, 1.85 dB under the model's
 -0.31 dBm. At the five crossing corners of doc/crossings.rst every row is
 met except start-up at ss, 1.62 V, 85 C and at ff, 1.62 V, 85 C (both
 with typical passives), which stand in signoff/pending (failure note
-9.9); the LO level row reads 0.01 to 0.15 dB there. MISMATCH_SENTENCE
+9.9); the LO level row reads 0.01 to 0.15 dB there. In the
+mismatch record at ff_hot (doc/mismatch.rst, 30 samples, each held over
+-40 and 85 C and 1.62 and 1.98 V) every sample stays within 0.868 to
+0.926 V after trim, 7.6 mV inside the window at its nearest (sample 16 at
+85 C and 1.62 V), and the untrimmed drop spreads from 0.837 to 0.961 V.
 The resistance record (`make rc`, layout description, section 10) ran
 at tt only: with resistance extracted the gain step moves by 0.14 dB and
 the drop at code 1000 by +24.3 mV, over the 20 mV aimed for, which stands
