@@ -591,7 +591,7 @@ description, section 6.
 ===================
 
 Both configurations were run with ``signoff run`` on the circuit of this
-release, as given below. CI_STATUS_SENTENCE
+release, as given below.
 
 .. list-table::
    :header-rows: 1
