@@ -591,7 +591,10 @@ description, section 6.
 ===================
 
 Both configurations were run with ``signoff run`` on the circuit of this
-release, as given below.
+release, as given below. ``.ci/run`` on a clean clone with an empty HOME,
+which puts build/venv on the PATH, then ended SIGNOFF PASS on both, with
+every figure of the estuary_mixer run repeated to the digit, S11 read at
+-23.6, -16.0 and -24.8 dB, and both circuit faults caught.
 
 .. list-table::
    :header-rows: 1

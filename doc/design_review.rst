@@ -232,7 +232,7 @@ blocks on the schematic.
      - Degrades margin on the 30-minute aim
      - Measured on the extracted core and given in the README. The
        start-up bench is listed first, so that its runs overlap the trim
-       runs, and sets its own limit of 45 minutes. .ci/run took 1314 s on
+       runs, and sets its own limit of 45 minutes. .ci/run took 1563 s on
        8 cores on a clean clone. The trim search still
        steps through all 16 codes, because the 300 ns of settling before
        the first code, not the code windows, takes most of a run.
@@ -350,7 +350,8 @@ run before. The findings and what was done are listed below.
      - Degrades margin
      - Each bench's CPU is given in the README. The lo_level row adds three
        runs of about 70 CPU seconds, and the noise bench grew from 3 to
-       about 12 CPU seconds a run.
+       about 12 CPU seconds a run. On the redrawn core .ci/run took 1563 s
+       on 8 cores, 4 minutes under the aim.
      - the wall time that .ci/run prints
 
 5. Findings of the review of the plan beyond the specification

@@ -40,8 +40,10 @@ that made it. signoff words such a figure as met on the schematic, because
 three of the four blocks are schematics. S11 comes from one `signoff sim`
 run per corner of the same circuit instead, because the s11
 post-processing of that run found no scikit-rf outside build/venv (the run
-was started without `make`). The drawn core's own configuration,
-`signoff run signoff/mixer_core.toml`, passed on the same layout.
+was started without `make`). The sign-off of `.ci/run` on a clean clone
+of this release, with build/venv on the PATH, gave the same figures to
+every digit, S11 included, and both configurations ended SIGNOFF PASS
+there.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -166,8 +168,8 @@ with its DRC and LVS) and prints signoff/pending.
 
 The CPU time of one run of each bench with the core extracted is given
 below, read from ngspice's elapsed time or the run folder's file times in
-the sign-off run of section 1, on 8 cores. `.ci/run` took 1321 s on 8 cores on a
-clean clone of this release with an empty HOME.
+the sign-off run of section 1, on 8 cores. `.ci/run` took 1563 s on 8
+cores on a clean clone of this release with an empty HOME.
 The start-up bench is listed first in the
 configuration, so that its four runs overlap the 35 trim runs.
 
