@@ -134,6 +134,8 @@ twotone: $(foreach level,$(TWOTONE_LEVELS),$(TWOTONE_RUNS)/$(level)/$(VALUES))
 	python3 sweeps/plots.py doc --twotone $(foreach level,$(TWOTONE_LEVELS),$(TWOTONE_RUNS)/$(level)) \
 	  --twotone-plot $(TWOTONE_PLOT) $(TWOTONE_MODEL)
 
+# one run per level
+# A failed run loses its values.csv, so that the next make repeats it.
 $(TWOTONE_RUNS)/%/$(VALUES): | venv $(GDS)
 	rm -rf $(TWOTONE_RUNS)/$*
 	mkdir -p $(TWOTONE_RUNS)

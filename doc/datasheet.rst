@@ -353,15 +353,18 @@ corner, core extracted).
 
 The model reads 0.5 to 0.7 dB under the transistors, and further in low
 mode, where its step is 0.2 to 0.4 dB smaller. Two effects that the held
-deck leaves out were measured at tt on the same extracted netlist (runs
-not committed): the source nodes kick the gates through the L-match, which
-raised the gate bias by 10 mV and the commutation factor from 0.905 to
-0.916 with the gates fed through rf_input, and with the LO running the
-differential output resistance in high mode read 1786 ohm against 1710 ohm
-held. Both are larger with wider pair fingers, and the model keeps its
-held-switch terms. With the output left to settle at the held operating
-point, the pair pulled the IF about 0.3 V lower at ss_cold, and the model
-read 2.15 dB low there (failure notes, section 8).
+deck leaves out were measured at tt on the extracted netlist of the
+earlier 18 um core, which read 0.93 dB under the transistors (edited
+copies of its model decks, not committed, and not repeated on this core).
+The source nodes kick the gates through the L-match, which raised the
+gate bias by 10 mV and the commutation factor from 0.905 to 0.916 with
+the gates fed through rf_input, and with the LO running the differential
+output resistance in high mode read 1786 ohm against 1710 ohm held. With
+the 12 um fingers the gap fell from 0.82 to 1.10 dB to 0.50 to 0.71 dB,
+and the model keeps its held-switch terms. With the output left to
+settle at the held operating point, the pair pulled the IF about 0.3 V
+lower at ss_cold, and the model read 2.15 dB low there (failure notes,
+section 8).
 
 The low-mode IIP3 of the model comes from gm and gm3 of a DC sweep of each
 conducting pair, with the switch held on, the gates at the running gate
