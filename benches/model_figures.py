@@ -120,8 +120,8 @@ ICMN  0 if_n   dc 0 ac 0
 
 XRF   rf_p rf_n gate_p gate_n vb 0 rf_input
 * the replica in mixer_core and OTA 2 close their loop on vb_bias
-XCORE gate_p gate_n drv_p drv_n if_p if_n vb_bias rdf vbp vbn mode trim3 trim2 trim1 trim0 vdd 0 mixer_core
-XBIAS vref rdf vb_bias vbp vbn vdd 0 bias
+XCORE gate_p gate_n drv_p drv_n if_p if_n vb_bias rdf vsh vbp vbn mode trim3 trim2 trim1 trim0 vdd 0 mixer_core
+XBIAS vref rdf vb_bias vsh vbp vbn vdd 0 bias
 XCLP  if_p 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCLN  if_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
@@ -184,8 +184,8 @@ VHP   if_p     0 {vcm:.6f}
 VHN   if_n     0 {vcm:.6f}
 
 * the replica in mixer_core and OTA 2 close their loop on vb_bias
-XCORE gate_p gate_n drv_p drv_n if_p if_n vb_bias rdf vbp vbn mode trim3 trim2 trim1 trim0 vdd 0 mixer_core
-XBIAS vref rdf vb_bias vbp vbn vdd 0 bias
+XCORE gate_p gate_n drv_p drv_n if_p if_n vb_bias rdf vsh vbp vbn mode trim3 trim2 trim1 trim0 vdd 0 mixer_core
+XBIAS vref rdf vb_bias vsh vbp vbn vdd 0 bias
 
 .control
 set num_threads=1
@@ -263,8 +263,8 @@ XCB3  vb_bias 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB4  vb_bias 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 XLO   lo_p lo_n drv_p drv_n vdd 0 lo_buffer
-XCORE gate_p gate_n drv_p drv_n if_p if_n vb_bias rdf vbp vbn mode trim3 trim2 trim1 trim0 vdd 0 mixer_core
-XBIAS vref rdf vb_bias vbp vbn vdd 0 bias
+XCORE gate_p gate_n drv_p drv_n if_p if_n vb_bias rdf vsh vbp vbn mode trim3 trim2 trim1 trim0 vdd 0 mixer_core
+XBIAS vref rdf vb_bias vsh vbp vbn vdd 0 bias
 
 .control
 set num_threads=1

@@ -26,8 +26,8 @@ CBN bal_n rf_n 100n
 
 * device under test
 XRF   rf_p rf_n gate_p gate_n vb vss rf_input
-XCORE gate_p gate_n drv_p drv_n if_p if_n vb rdf vbp vbn mode trim3 trim2 trim1 trim0 vdd vss mixer_core
-XBIAS vref rdf vb vbp vbn vdd vss bias
+XCORE gate_p gate_n drv_p drv_n if_p if_n vb rdf vsh vbp vbn mode trim3 trim2 trim1 trim0 vdd vss mixer_core
+XBIAS vref rdf vb vsh vbp vbn vdd vss bias
 
 * LO held at one switch state
 * 200 ohm stands for the LO buffer's output resistance.
@@ -76,7 +76,7 @@ VRHP  copy_run_if_p 0 0.9
 VRHN  copy_run_if_n 0 0.9
 XCOPYLO  copy_lo_p copy_lo_n copy_run_drv_p copy_run_drv_n vdd vss lo_buffer
 XCOPYRUN copy_gate_p copy_gate_n copy_run_drv_p copy_run_drv_n copy_run_if_p copy_run_if_n
-+ copy_gate copy_run_rdf vdd vss vdd vss vss vss vss vdd vss mixer_core
++ copy_gate copy_run_rdf vsh vdd vss vdd vss vss vss vss vdd vss mixer_core
 
 * held copy, at the bench's switch state
 VHDP  copy_held_lo_p 0 {vdd*state_a}
@@ -86,7 +86,7 @@ RHDN  copy_held_lo_n copy_held_drv_n 200
 VHHP  copy_held_if_p 0 0.9
 VHHN  copy_held_if_n 0 0.9
 XCOPYHELD copy_gate_p copy_gate_n copy_held_drv_p copy_held_drv_n copy_held_if_p copy_held_if_n
-+ copy_gate copy_held_rdf vdd vss vdd vss vss vss vss vdd vss mixer_core
++ copy_gate copy_held_rdf vsh vdd vss vdd vss vss vss vss vdd vss mixer_core
 
 .control
 set num_threads=1

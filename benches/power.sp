@@ -24,6 +24,11 @@ VILO  vdd vdd_lo   0
 VICO  vdd vdd_core 0
 VIBI  vdd vdd_bias 0
 
+* The switch PMOS draw their charge through the rail in bias, so the rail's
+* share is the current into mixer_core's vsh, taken from vdd by the pass
+* device.
+VISH  vsh vsh_core 0
+
 * static pins
 VREF  vref_s  0 0.45
 RREF  vref_s  vref 1k
@@ -48,8 +53,8 @@ RRFN  rf_s rf_n 25
 * blocks
 Xrf   rf_p rf_n gate_p gate_n vb 0 rf_input
 Xlo   lo_p lo_n drv_p drv_n vdd_lo 0 lo_buffer
-Xcore gate_p gate_n drv_p drv_n if_p if_n vb rdf vbp vbn mode trim3 trim2 trim1 trim0 vdd_core 0 mixer_core
-Xbias vref rdf vb vbp vbn vdd_bias 0 bias
+Xcore gate_p gate_n drv_p drv_n if_p if_n vb rdf vsh_core vbp vbn mode trim3 trim2 trim1 trim0 vdd_core 0 mixer_core
+Xbias vref rdf vb vsh vbp vbn vdd_bias 0 bias
 
 * next-stage load
 XCLP  if_p 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -61,16 +66,18 @@ XCLN  if_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .meas tran bias_high avg i(VIBI) from={tsettle+1*twin-tavg} to={tsettle+1*twin}
 .meas tran lo_low    avg i(VILO) from={tsettle+2*twin-tavg} to={tsettle+2*twin}
 .meas tran core_low  avg i(VICO) from={tsettle+2*twin-tavg} to={tsettle+2*twin}
+.meas tran rail_high avg i(VISH) from={tsettle+1*twin-tavg} to={tsettle+1*twin}
 .meas tran bias_low  avg i(VIBI) from={tsettle+2*twin-tavg} to={tsettle+2*twin}
 .meas tran power_lo_buffer_mw  param='vdd*lo_high*1e3'
 .meas tran power_mixer_core_mw param='vdd*core_high*1e3'
 .meas tran power_bias_mw       param='vdd*bias_high*1e3'
+.meas tran power_rail_mw       param='vdd*rail_high*1e3'
 .meas tran power_high_mw param='vdd*(lo_high + core_high + bias_high)*1e3'
 .meas tran power_low_mw  param='vdd*(lo_low + core_low + bias_low)*1e3'
 
 .tran 10p {tsettle+2*twin}
 
-.save vdd_lo vdd_core vdd_bias i(VILO) i(VICO) i(VIBI)
+.save vdd_lo vdd_core vdd_bias i(VILO) i(VICO) i(VIBI) i(VISH)
 
 .control
 set num_threads=1

@@ -26,8 +26,8 @@ VIN sense_n rf_n 0
 
 * device under test
 XRF   rf_p rf_n gate_p gate_n vb vss rf_input
-XCORE gate_p gate_n drv_p drv_n if_p if_n vb rdf vbp vbn mode trim3 trim2 trim1 trim0 vdd vss mixer_core
-XBIAS vref rdf vb vbp vbn vdd vss bias
+XCORE gate_p gate_n drv_p drv_n if_p if_n vb rdf vsh vbp vbn mode trim3 trim2 trim1 trim0 vdd vss mixer_core
+XBIAS vref rdf vb vsh vbp vbn vdd vss bias
 
 * LO held at one switch state
 * 200 ohm stands for the LO buffer's output resistance.

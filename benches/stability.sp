@@ -41,6 +41,7 @@ RDN dns drv_n 50
 X1 vref rep  o1 pb vdd 0 bias_ota1
 X2 rdf  cref o2 pb vdd 0 bias_ota2
 XC vg   rep  pb vbp vbn cref vdd 0 bias_current
+XR vb   vsh  vbp vbn vdd 0 bias_rail
 
 VI1 vg  o1 dc 0 ac 0
 II1 0   o1 dc 0 ac 0
@@ -51,7 +52,7 @@ II2 0   o2 dc 0 ac 0
 * Mixer core with the replica, and loads
 * ----------------------------------------------------------------------------
 
-XM gate_p gate_n drv_p drv_n if_p if_n vb rdf vbp vbn mode trim3 trim2 trim1 trim0 vdd 0 mixer_core
+XM gate_p gate_n drv_p drv_n if_p if_n vb rdf vsh vbp vbn mode trim3 trim2 trim1 trim0 vdd 0 mixer_core
 XCLP if_p 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCLN if_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 

@@ -106,6 +106,57 @@ XSNN snn vss vss     sky130_fd_pr__res_high_po   w=2.85 l=36.6
 .ends bias_current
 
 * ----------------------------------------------------------------------------
+* Source-node rail
+* ----------------------------------------------------------------------------
+
+* vsh feeds the switch PMOS of the core and replica, so each source node
+* stops near vsh instead of VDD. The reference is a PMOS follower of the
+* switch device's own type on vb, so vsh tracks both the pairs' gate bias
+* and the switch PMOS threshold. Where the reference passes VDD (slow and
+* cold) the pass device saturates and vsh sits just under VDD.
+.subckt bias_rail vb vsh vbp vbn vdd vss
+
+* reference, vb plus one switch-PMOS gate-source drop
+XRI  shref vbp vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRF  shref vb  vss   shref sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* error amplifier, lvt NMOS pair, vsh on the mirror-diode side
+XEA  mir   vsh   tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XEB  pg    shref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XEMA mir   mir   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEMB pg    mir   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XET  tail  vbn   vss  bias_sink
+
+* pass device
+XP   vsh   pg    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=4.06 pd=25.7 ps=30.1
+
+* Miller capacitor, pass gate to vsh
+XCC  pg    vsh   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* minimum load, three sink units
+XBL1 vsh vbn vss bias_sink
+XBL2 vsh vbn vss bias_sink
+XBL3 vsh vbn vss bias_sink
+
+* decoupling, 8 x 2.2 pF
+XCD1 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD2 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD3 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD4 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD5 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD6 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD7 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD8 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+.ends bias_rail
+
+* sink unit of the load, 12.5 uA from vbn
+.subckt bias_sink drain vbn vss
+XK drain vbn source vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS source vss vss sky130_fd_pr__res_high_po w=0.69 l=32
+.ends bias_sink
+
+* ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
 
@@ -113,8 +164,9 @@ XSNN snn vss vss     sky130_fd_pr__res_high_po   w=2.85 l=36.6
 * current, so rdf goes to the non-inverting (mirror-diode) side of OTA 2.
 * rep goes to the inverting side of OTA 1, because the pass device is a
 * follower.
-.subckt bias vref rdf vb vbp vbn vdd vss
+.subckt bias vref rdf vb vsh vbp vbn vdd vss
 X1 vref rep vg pb vdd vss bias_ota1
 X2 rdf cref vb  pb vdd vss bias_ota2
 XC vg rep pb vbp vbn cref vdd vss bias_current
+XR vb vsh vbp vbn vdd vss bias_rail
 .ends bias

@@ -2,7 +2,7 @@
 * core.spice -- switched NMOS transconductor pairs
 * ============================================================================
 
-.subckt core gate_p gate_n drv_p drv_n if_p if_n src_a src_b vdd vss
+.subckt core gate_p gate_n drv_p drv_n if_p if_n src_a src_b vsh vdd vss
 
 * pair A, on while drv_p is high
 * 8 fingers of 12 / 0.25 per device: gm 15.5 mS at tt with the switch
@@ -59,10 +59,10 @@ XMB2_7 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=
 * node and its 81 fF of drawn wiring to about 1 V at ss_cold and
 * 1.1 V at ss, 85 C and 1.62 V within the half period, over VDD/2.
 XSNA src_a drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.94 as=7.68 pd=37.7 ps=50.3
-XSPA src_a drv_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.30 as=4.75 pd=20.9 ps=31.4
+XSPA src_a drv_p vsh vsh sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.30 as=4.75 pd=20.9 ps=31.4
 
 * source switch B
 XSNB src_b drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.94 as=7.68 pd=37.7 ps=50.3
-XSPB src_b drv_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.30 as=4.75 pd=20.9 ps=31.4
+XSPB src_b drv_n vsh vsh sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.30 as=4.75 pd=20.9 ps=31.4
 
 .ends core

@@ -11,7 +11,7 @@
 
 Xrf   rf_p rf_n gate_p gate_n vb vss rf_input
 Xlo   lo_p lo_n drv_p drv_n vdd vss lo_buffer
-Xcore gate_p gate_n drv_p drv_n if_p if_n vb rdf vbp vbn mode trim3 trim2 trim1 trim0 vdd vss mixer_core
-Xbias vref rdf vb vbp vbn vdd vss bias
+Xcore gate_p gate_n drv_p drv_n if_p if_n vb rdf vsh vbp vbn mode trim3 trim2 trim1 trim0 vdd vss mixer_core
+Xbias vref rdf vb vsh vbp vbn vdd vss bias
 
 .ends estuary_mixer

@@ -10,7 +10,7 @@
 * loads them against the core's source nodes, and a metal 1 ballast in
 * each switch's vss tie, which keeps the replica's series resistance at
 * sixteen times the core's; neither appears here.
-.subckt replica drv_p drv_n vb vbp vbn rdf vdd vss
+.subckt replica drv_p drv_n vb vbp vbn rdf vsh vdd vss
 
 * R_CM x 8
 XRL1 vdd rl1 vss sky130_fd_pr__res_high_po w=1.41 l=5.6
@@ -46,9 +46,9 @@ XRB  rd vb rsb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=3.48 pd=24
 * 0.1 um of PMOS, and a wider PMOS keeps the drop at ss, 85 C and 1.62 V
 * nearer the one at ss_cold (failure notes, 9.6 and 9.8).
 XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.15 ad=0.763 as=0.763 pd=5.84 ps=5.84
-XRPA rsa drv_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XRPA rsa drv_p vsh vsh sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.15 ad=0.763 as=0.763 pd=5.84 ps=5.84
-XRPB rsb drv_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XRPB rsb drv_n vsh vsh sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
 * drain filter, pole near 140 MHz
 XRF  rd  rdf vss sky130_fd_pr__res_high_po w=0.35 l=20
