@@ -130,6 +130,9 @@ benches that probe them.
    * - rdf
      - metal 4
      - top plate lead of the replica's filter capacitor
+   * - vsh
+     - metal 4
+     - trunk joining the two switch-row rails, right of the pair row
    * - vbp
      - metal 2
      - gate line above the PMOS sources

@@ -663,10 +663,12 @@ foreach {net sign band} {rsb 1 src_b rsa -1 src_a} {
 # ----------------------------------------------------------------------------
 # vss runs down the left edge and vdd down the right, both on metal 4.
 # Each vss strap leaves for the trunk from its left half, so the replica
-# tie at its centre carries no core current.
+# tie at its centre carries no core current. The rails beyond the switch
+# rows carry vsh and meet on a trunk of their own.
 
 set vss_x    -40.0
 set vdd_x    [expr {$replica_x + 45.0}]
+set vsh_x    [expr {$replica_x + 30.0}]
 set supply_w 3.0
 set rd_x     [expr {$replica_x + 40.0}]
 
@@ -676,8 +678,10 @@ dict for {sign edges} $vss_far {
     rect metal4 $vss_x [expr {$y + $sign * 0.3}] -0.8 [expr {$far_edge - $sign * 0.2}]
     via_rect via3 [expr {$n_left - 0.35}] [expr {$y + $sign * 0.4}] \
         -0.9 [expr {$far_edge - $sign * 0.3}]
-    hwire metal4 [expr {$switch_p_x - 1.4}] $vdd_x [dict get $vdd_rail $sign] 2.0
+    hwire metal4 [expr {$switch_p_x - 1.4}] [expr {$vsh_x + 1.0}] [dict get $vdd_rail $sign] 2.0
 }
+vwire metal4 $vsh_x [dict get $vdd_rail -1] [dict get $vdd_rail 1] 2.0
+pin vsh metal4 $vsh_x 0
 
 # ----------------------------------------------------------------------------
 # Output trunks into the load
@@ -1261,13 +1265,13 @@ hwire metal4 [expr {$xb - 0.2}] $vdd_x $rcap_y 1.0
 
 set plane_left [expr {-$source_x - $source_half}]
 set plane_bottom [expr {$rcm_top - 1.0}]
-rect metal4 $plane_left $plane_bottom [expr {$vdd_x + $supply_w / 2.0}] \
-    [expr {[dict get $vdd_rail -1] + 1.0}]
+set plane_top [expr {[dict get $vdd_rail -1] - 1.5}]
+rect metal4 $plane_left $plane_bottom [expr {$vdd_x + $supply_w / 2.0}] $plane_top
 pin vdd metal4 -6.0 $rcm_top
 
 set top_edge [expr {[lindex [dict get $vss_far 1] 1] + 0.2}]
 vwire metal4 $vss_x $vss_rail $top_edge $supply_w
-vwire metal4 $vdd_x $rcap_y [expr {[dict get $vdd_rail 1] + 1.0}] $supply_w
+vwire metal4 $vdd_x $rcap_y $plane_top $supply_w
 pin vss metal4 $vss_x [expr {([lindex [dict get $vss_far -1] 0] + [lindex [dict get $vss_far -1] 1]) / 2.0}]
 
 # spurs to the mode inverter and the replica's held-on trim switch
