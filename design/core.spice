@@ -11,43 +11,44 @@
 * is charged to near VDD once per LO period. Each device is
 * written as its fingers, as the layout extracts, so the replica's single
 * finger sees the same model; the kit scales its corner threshold shift
-* with an instance's whole width. The layout pairs fingers in units of two
-* around a shared drain, so each finger has half a drain strip and a whole
-* source strip, exactly as the replica finger has on its source side.
-XMA1_0 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMA1_1 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMA1_2 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMA1_3 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMA1_4 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMA1_5 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMA1_6 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMA1_7 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMA2_0 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMA2_1 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMA2_2 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMA2_3 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMA2_4 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMA2_5 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMA2_6 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMA2_7 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
+* with an instance's whole width. The fingers are interdigitated in one
+* diffusion, so each has half a shared source strip and half a shared
+* drain strip; the two MA1 fingers at the row ends have a whole drain
+* strip each.
+XMA1_0 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=1.74 pd=24.6 ps=12.3
+XMA1_1 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMA1_2 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMA1_3 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMA1_4 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMA1_5 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMA1_6 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMA1_7 if_p gate_p src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=1.74 pd=24.6 ps=12.3
+XMA2_0 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMA2_1 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMA2_2 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMA2_3 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMA2_4 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMA2_5 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMA2_6 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMA2_7 if_n gate_n src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
 
 * pair B, on while drv_n is high, drains crossed
-XMB1_0 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMB1_1 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMB1_2 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMB1_3 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMB1_4 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMB1_5 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMB1_6 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMB1_7 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMB2_0 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMB2_1 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMB2_2 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMB2_3 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMB2_4 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMB2_5 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMB2_6 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XMB2_7 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
+XMB1_0 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMB1_1 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMB1_2 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMB1_3 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMB1_4 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMB1_5 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMB1_6 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMB1_7 if_p gate_n src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMB2_0 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMB2_1 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMB2_2 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMB2_3 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMB2_4 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMB2_5 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMB2_6 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XMB2_7 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
 
 * source switch A
 * NMOS 36 / 0.15 in six fingers: at ss, 85 C and 1.62 V it holds the node

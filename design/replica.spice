@@ -31,8 +31,13 @@ XRK  rk vbn rks vss sky130_fd_pr__nfet_01v8 w=2 l=1    ad=0.58 as=0.58 pd=4.58 p
 XRKS rks vss vss    sky130_fd_pr__res_high_po w=0.69 l=32
 
 * one eighth of one device of pair A and of pair B, one 12 / 0.25 finger
-XRA  rd vb rsa vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XRB  rd vb rsb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* The two fingers share the rd strip, and each shares its source strip
+* with a dummy finger held off, so every finger has half a source strip
+* and half a drain strip, as a core finger has.
+XRA  rd vb rsa vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XRB  rd vb rsb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XRDA rsa vss vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
+XRDB rsb vss vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
 
 * replica switches
 * The core switch carries both devices of its pair and this one a single

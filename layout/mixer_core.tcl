@@ -246,135 +246,149 @@ units internal
 snap internal
 
 # ----------------------------------------------------------------------------
-# Row 2: pairs A and B and the replica unit
+# Row 2: pairs A and B and the replica group
 # ----------------------------------------------------------------------------
-# Units of two fingers around a shared drain, two dummy units at each end.
-# The replica unit is the same cell, one finger on each replica source
-# node, beyond the right-hand dummies. Gates are contacted at both ends, so
-# the generator's interleaved contacts are turned off.
+# One diffusion of interdigitated fingers, so every source strip is shared
+# by two fingers of one pair and every drain strip by two fingers on one
+# output. Each group of eight fingers holds two of each device about its
+# own centre. Gates are contacted at both ends, so the generator's
+# interleaved contacts are turned off.
 
-device pair_unit sky130_fd_pr__nfet_01v8_lvt \
+set core_fingers  [expr {4 * $pair_fingers}]
+set strip_period  {if_p src_a if_n src_b if_p src_b if_n src_a}
+set gate_period   {gate_p gate_n gate_p gate_n gate_n gate_p gate_n gate_p}
+
+device pair_row sky130_fd_pr__nfet_01v8_lvt \
+    [list w $pair_w l $pair_l nf $core_fingers guard 0 min_allc 0]
+device pair_dummy sky130_fd_pr__nfet_01v8_lvt \
     [list w $pair_w l $pair_l nf 2 guard 0 min_allc 0]
-
-set pattern     {A1 B1 B2 A2 A2 B2 B1 A1}
-set core_order  {}
-for {set i 0} {$i < $pair_fingers / 4} {incr i} {
-    set core_order [concat $core_order $pattern]
-}
-set unit_order  [concat {dummy dummy} $core_order {dummy dummy replica dummy}]
-set core_units  [expr {[llength $core_order] + 4}]
-set unit_pitch  2.2
-set unit_gate   {A1 gate_p A2 gate_n B1 gate_n B2 gate_p replica vb}
-set unit_drain  {A1 if_p A2 if_n B1 if_p B2 if_n}
-set unit_source {A1 src_a A2 src_a B1 src_b B2 src_b}
+device replica_row sky130_fd_pr__nfet_01v8_lvt \
+    [list w $pair_w l $pair_l nf 4 guard 0 min_allc 0]
 
 set half_w   [expr {$pair_w / 2.0}]
 set pad_y    [expr {$half_w + 0.275}]
 set strip_dx [pitch $pair_l 2]
 
-# bands over the fingers: each unit's sources meet on a short bridge of
-# its own at the outer ends of the strips, so no source metal crosses
-# another unit, and the output bands run the whole row between vss shields
-set source_h 2.0
-set source_c [expr {$half_w - 0.1 - $source_h / 2.0}]
-set band_y   [dict create src_b $source_c shield_b 1.8 if_p 0.8 \
-                  if_n -0.8 shield_a -1.8 src_a [expr {-$source_c}]]
-set band_h   [dict create src_b $source_h shield_b 0.4 if_p 0.8 if_n 0.8 \
-                  shield_a 0.4 src_a $source_h]
-set gate_y   [dict create top [dict create gate_p [expr {$half_w + 1.9}] \
-                  gate_n [expr {$half_w + 3.4}]] \
-                  bottom [dict create gate_n [expr {-$half_w - 1.9}] \
-                  gate_p [expr {-$half_w - 3.4}]]]
-
-proc unit_x {index} {
-    global unit_pitch core_units
-    return [expr {($index - ($core_units - 1) / 2.0) * $unit_pitch}]
+# half width of a diffusion of nf fingers, and the gap between diffusions
+proc diff_half {nf} {
+    global pair_l
+    return [expr {$nf / 2.0 * [pitch $pair_l $nf] + 0.145}]
 }
+set diff_gap 0.3
 
-set units       [llength $unit_order]
-set left_unit   [unit_x 0]
-set right_unit  [unit_x [expr {$units - 1}]]
-set core_edge   [expr {[unit_x [expr {$core_units - 3}]] + $strip_dx + 0.4}]
-set ring_left   [expr {$left_unit - $strip_dx - 0.57}]
-set ring_right  [expr {$right_unit + $strip_dx + 0.57}]
+set core_half   [diff_half $core_fingers]
+set dummy_x     [expr {$core_half + $diff_gap + [diff_half 2]}]
+set replica_x   [expr {$dummy_x + [diff_half 2] + $diff_gap + [diff_half 4]}]
+set core_edge   [expr {[strip_x 0 $pair_l $core_fingers $core_fingers] + 0.4}]
+set ring_left   [expr {-$dummy_x - $strip_dx - 0.57}]
+set ring_right  [expr {$replica_x + 2 * $strip_dx + 0.57}]
 set ring_half_y [expr {$half_w + 0.785}]
-set replica_x   [unit_x [expr {$units - 2}]]
 
 ring [expr {($ring_left + $ring_right) / 2.0}] 0 \
     [expr {$ring_right - $ring_left}] [expr {2 * $ring_half_y}]
+place pair_row 0 0
+place pair_dummy [expr {-$dummy_x}] 0
+place pair_dummy $dummy_x 0
+place replica_row $replica_x 0
 
-set strap_w     1.0
-set strap_x     {src_a {} src_b {}}
+# bands over the fingers, outputs between two vss shields
+set band_y   [dict create shield_b 1.8 if_p 0.8 if_n -0.8 shield_a -1.8]
+set band_h   [dict create shield_b 0.4 if_p 0.8 if_n 0.8 shield_a 0.4]
+set gate_y   [dict create top [dict create gate_p [expr {$half_w + 1.0}] \
+                  gate_n [expr {$half_w + 2.0}]] \
+                  bottom [dict create gate_n [expr {-$half_w - 1.0}] \
+                  gate_p [expr {-$half_w - 2.0}]]]
 
-for {set index 0} {$index < $units} {incr index} {
-    set device [lindex $unit_order $index]
-    set x [unit_x $index]
-    place pair_unit $x 0
+# Each source strip leaves at its outer end, src_b at the top and src_a at
+# the bottom, through a via stack onto a metal 3 riser of its own.
+set riser_w     0.4
+set riser_foot  [expr {$half_w - 0.55}]
+set source_side {src_a -1 src_b 1 rsa -1 rsb 1}
+set riser_x     {src_a {} src_b {}}
 
-    # gate pads joined at each end
-    foreach end {1 -1} {
-        set y [expr {$end * $pad_y}]
-        rect metal1 [expr {$x - 0.415}] [expr {$y - 0.115}] \
-            [expr {$x + 0.415}] [expr {$y + 0.115}]
+proc source_stack {x sign} {
+    global riser_foot
+    set y [expr {$sign * $riser_foot}]
+    via1 $x $y 0.26 0.8
+    via2 $x $y 0.4 0.8
+}
+
+# core strips
+for {set j 0} {$j <= $core_fingers} {incr j} {
+    set net [lindex $strip_period [expr {$j % 8}]]
+    set x [strip_x 0 $pair_l $core_fingers $j]
+    if {[string match if_* $net]} {
+        via1 $x [dict get $band_y $net] 0.26 0.6
+    } else {
+        source_stack $x [dict get $source_side $net]
+        dict lappend riser_x $net $x
     }
+}
 
-    # dummies: gate and strips on vss through the shields
-    if {$device == "dummy"} {
-        foreach end {1 -1} {
-            rect metal1 [expr {$x - 0.655}] [expr {$end * ($half_w - 0.1)}] \
-                [expr {$x + 0.655}] [expr {$end * ($pad_y + 0.115)}]
-        }
-        if {$index == $units - 1} {
-            ring_tap $ring_right 0
-            rect metal1 [expr {$ring_right + 0.1}] -0.3 [expr {$x + 0.655}] 0.3
-        } else {
-            foreach j {-1 0 1} {
-                foreach shield {shield_a shield_b} {
-                    via1 [expr {$x + $j * $strip_dx}] [dict get $band_y $shield]
-                }
-            }
-        }
-        continue
-    }
-
-    # gate straps above and below the row
-    set gate [dict get $unit_gate $device]
+# core gates, each finger to its own bus at both ends
+for {set i 0} {$i < $core_fingers} {incr i} {
+    set gate [lindex $gate_period [expr {$i % 8}]]
+    set x [finger_x 0 $pair_l $core_fingers $i]
     foreach end {top bottom} {
         set sign [expr {$end == "top" ? 1 : -1}]
-        if {$device == "replica"} {
-            set bus [dict get [dict get $gate_y $end] gate_p]
-        } else {
-            set bus [dict get [dict get $gate_y $end] $gate]
-        }
-        vwire metal1 $x [expr {$sign * ($pad_y - 0.115)}] \
-            [expr {$bus + $sign * 0.18}] 0.3
+        set bus [dict get [dict get $gate_y $end] $gate]
+        vwire metal1 $x [expr {$sign * ($pad_y - 0.115)}] [expr {$bus + $sign * 0.18}] 0.26
         via1 $x $bus
     }
+}
 
-    if {$device == "replica"} {
-        via1 $x [dict get $band_y if_p] 0.26 0.6
-        foreach {side net band} {-1 rsa src_a 1 rsb src_b} {
-            set xs [expr {$x + $side * $strip_dx}]
-            set y [dict get $band_y $band]
-            via1 $xs $y 0.26 [expr {[dict get $band_h $band] - 0.1}]
-            via2 $xs $y 0.4 [expr {[dict get $band_h $band] - 0.2}]
+# end dummies: gates and strips on vss through the shields
+foreach side {-1 1} {
+    set x [expr {$side * $dummy_x}]
+    foreach end {1 -1} {
+        rect metal1 [expr {$x - 0.655}] [expr {$end * ($half_w - 0.1)}] \
+            [expr {$x + 0.655}] [expr {$end * ($pad_y + 0.115)}]
+    }
+    foreach j {-1 0 1} {
+        foreach shield {shield_a shield_b} {
+            via1 [expr {$x + $j * $strip_dx}] [dict get $band_y $shield]
         }
-        continue
     }
+}
 
-    # drain onto its output band, both sources onto a bridge of the
-    # unit's own and a metal 3 strap from the unit's centre
-    set drain [dict get $unit_drain $device]
-    set source [dict get $unit_source $device]
-    via1 $x [dict get $band_y $drain] 0.26 0.6
-    set y [dict get $band_y $source]
-    set h [dict get $band_h $source]
-    foreach side {-1 1} {
-        via1 [expr {$x + $side * $strip_dx}] $y 0.26 [expr {$h - 0.1}]
+# Replica group: vss, rsa, rd, rsb, vss. The outer fingers are dummies
+# with their gates on vss, so each replica finger has half a source strip
+# and half a drain strip, exactly as a core finger has.
+set x $replica_x
+foreach {j net} {0 vss 1 rsa 2 rd 3 rsb 4 vss} {
+    set xs [strip_x $x $pair_l 4 $j]
+    switch $net {
+        vss {
+            foreach shield {shield_a shield_b} {
+                via1 $xs [dict get $band_y $shield]
+            }
+        }
+        rd {
+            via1 $xs [dict get $band_y if_p] 0.26 0.6
+        }
+        default {
+            source_stack $xs [dict get $source_side $net]
+        }
     }
-    hwire metal2 [expr {$x - $strip_dx - 0.13}] [expr {$x + $strip_dx + 0.13}] $y $h
-    via2 $x $y 0.8 [expr {$h - 0.2}]
-    dict lappend strap_x $source $x
+}
+foreach end {1 -1} {
+    set y [expr {$end * $pad_y}]
+    rect metal1 [expr {$x - 0.415}] [expr {$y - 0.115}] [expr {$x + 0.415}] [expr {$y + 0.115}]
+    foreach side {-1 1} {
+        set outer [expr {$x + $side * 1.195}]
+        set inner [expr {$x + $side * 0.965}]
+        rect metal1 $outer [expr {$end * ($half_w - 0.1)}] $inner [expr {$y + $end * 0.115}]
+        rect metal1 $outer [expr {$y - 0.115}] [expr {$x + $side * 0.665}] [expr {$y + 0.115}]
+    }
+}
+
+# shields across the row, the dummies and the replica group
+foreach net {shield_a shield_b} {
+    set y [dict get $band_y $net]
+    hwire metal2 [expr {$ring_left - 0.2}] [expr {$replica_x + 2 * $strip_dx + 0.2}] \
+        $y [dict get $band_h $net]
+    ring_tap $ring_left $y 0.17 0.17
+    via1 $ring_left $y
 }
 
 # output bands, carried out past the left end of the ring
@@ -383,13 +397,6 @@ foreach net {if_p if_n} {
     set x [dict get $if_exit $net]
     hwire metal2 [expr {$x - 0.5}] $core_edge [dict get $band_y $net] [dict get $band_h $net]
     via2 $x [dict get $band_y $net] 0.8 0.6
-}
-set shield_right [expr {[unit_x [expr {$core_units - 1}]] + $strip_dx + 0.2}]
-foreach net {shield_a shield_b} {
-    set y [dict get $band_y $net]
-    hwire metal2 [expr {$ring_left - 0.2}] $shield_right $y [dict get $band_h $net]
-    ring_tap $ring_left $y 0.17 0.17
-    via1 $ring_left $y
 }
 
 # gate buses, each net once inner and once outer, joined at the left end
@@ -412,7 +419,10 @@ pin gate_n metal2 0 [dict get [dict get $gate_y top] gate_n]
 
 # replica gate bus
 foreach end {top bottom} {
+    set sign [expr {$end == "top" ? 1 : -1}]
     set y [dict get [dict get $gate_y $end] gate_p]
+    vwire metal1 $replica_x [expr {$sign * ($pad_y - 0.115)}] [expr {$y + $sign * 0.18}] 0.3
+    via1 $replica_x $y
     hwire metal2 [expr {$replica_x - 0.5}] [expr {$ring_right + 1.5}] $y 0.6
 }
 set x [expr {$ring_right + 1.2}]
@@ -424,34 +434,14 @@ via2 $x $bottom
 pin vb metal3 $x 3.0
 
 # ----------------------------------------------------------------------------
-# Collectors and source straps
-# ----------------------------------------------------------------------------
-# Each unit drops its own strap to a wide metal 3 collector, src_b above
-# the row and src_a below, so no source strap crosses an output band.
-
-set collector_gap   4.5
-set collector_h     3.0
-set collector_half  [expr {[lindex [lsort -real [dict get $strap_x src_a]] end] + 1.0}]
-set collector_y     {}
-
-foreach {net sign} {src_b 1 src_a -1} {
-    set inner [expr {$sign * ($half_w + $collector_gap)}]
-    set outer [expr {$sign * ($half_w + $collector_gap + $collector_h)}]
-    dict set collector_y $net $outer
-    rect metal3 [expr {-$collector_half}] $inner $collector_half $outer
-    foreach x [dict get $strap_x $net] {
-        vwire metal3 $x [dict get $band_y $net] $inner $strap_w
-    }
-}
-pin src_a metal3 0 [expr {[dict get $collector_y src_a] + 1.0}]
-pin src_b metal3 0 [expr {[dict get $collector_y src_b] - 1.0}]
-
-# ----------------------------------------------------------------------------
 # Row 3: source switch inverters, B above the row and A below
 # ----------------------------------------------------------------------------
-# Drains in the half nearest the row, sources in the far half, each strip
-# with a full-length via column onto a metal 2 finger. The far ends meet
-# on the vss strap, which is tapped at its centre for the replica.
+# Each switch stands over the middle of the row, so its collector is one
+# metal 3 bar across the risers that runs on over the near halves of its
+# devices. Drains are in the half nearest the row and sources in the far
+# half, each strip with a full-length via column onto a metal 2 finger.
+# The far ends meet on the vss strap, which is tapped at its centre for
+# the replica.
 
 device switch_n sky130_fd_pr__nfet_01v8_lvt \
     [list w $switch_n_w l $switch_n_l nf $switch_n_nf]
@@ -462,14 +452,22 @@ device replica_n sky130_fd_pr__nfet_01v8_lvt \
 device replica_p sky130_fd_pr__pfet_01v8 \
     [list w $replica_p_w l $switch_p_l nf 1]
 
-set switch_p_x     [expr {$switch_n_nf / 2.0 * [pitch $switch_n_l $switch_n_nf] + \
+set switch_gap     [expr {$switch_n_nf / 2.0 * [pitch $switch_n_l $switch_n_nf] + \
                        $switch_p_nf / 2.0 * [pitch $switch_p_l $switch_p_nf] + 3.3}]
+set switch_n_x     [expr {-$switch_gap / 2.0}]
+set switch_p_x     [expr {$switch_gap / 2.0}]
 set replica_n_x    [expr {$replica_x - 1.6}]
 set replica_p_x    [expr {$replica_x + 1.6}]
+set collector_gap  2.8
+set collector_h    1.0
+set collector_half [expr {[lindex [lsort -real [dict get $riser_x src_a]] end] + 0.5}]
+set switch_y       [expr {$half_w + $collector_gap + $switch_n_w / 2.0 + 1.3}]
+set plate_half     6.6
+set finger_w       0.4
 
 # One strip's via column and metal 2 finger; half is 1 for the far half
 # and -1 for the near half, seen from the row.
-proc strip_column {x y sign half w {finger_w 0.76}} {
+proc strip_column {x y sign half w {finger_w 0.4}} {
     set inner [expr {$y + $sign * $half * 0.15}]
     set outer [expr {$y + $sign * $half * ($w / 2.0 - 0.15)}]
     via1 $x [expr {($inner + $outer) / 2.0}] 0.26 [expr {abs($outer - $inner)}]
@@ -477,55 +475,65 @@ proc strip_column {x y sign half w {finger_w 0.76}} {
 }
 
 set vss_strap {}
+set collector_y {}
 
 foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
-    set y [expr {$sign * ($half_w + $collector_gap + $collector_h + $switch_n_w / 2.0 + 1.6)}]
+    set y [expr {$sign * $switch_y}]
     set n_half [expr {$switch_n_w / 2.0}]
     set p_half [expr {$switch_p_w / 2.0}]
     set near [expr {$y - $sign * ($n_half + 0.9)}]
     set far [expr {$y + $sign * ($n_half + 0.9)}]
     set far_edge [expr {$y + $sign * ($n_half + 2.2)}]
-    place switch_n 0 $y
+    place switch_n $switch_n_x $y
     place switch_p $switch_p_x $y
+
+    # risers and the collector bar
+    set inner [expr {$sign * ($half_w + $collector_gap)}]
+    set outer [expr {$sign * ($half_w + $collector_gap + $collector_h)}]
+    dict set collector_y $net [expr {($inner + $outer) / 2.0}]
+    rect metal3 [expr {-$collector_half}] $inner $collector_half $outer
+    foreach x [dict get $riser_x $net] {
+        vwire metal3 $x [expr {$sign * ($riser_foot - 0.4)}] $inner $riser_w
+    }
 
     # NMOS drains to the collector, sources to the vss strap
     for {set j 0} {$j <= $switch_n_nf} {incr j} {
-        set x [strip_x 0 $switch_n_l $switch_n_nf $j]
+        set x [strip_x $switch_n_x $switch_n_l $switch_n_nf $j]
         if {$j % 2} {
             strip_column $x $y $sign -1 $switch_n_w
-            rect metal2 [expr {$x - 0.38}] [expr {$y - $sign * 0.15}] [expr {$x + 0.38}] $near
-            via2 $x [expr {$y - $sign * ($n_half + 0.3) / 2.0}] 0.68 [expr {$n_half - 0.3}]
+            rect metal2 [expr {$x - $finger_w / 2.0}] [expr {$y - $sign * 0.15}] [expr {$x + $finger_w / 2.0}] $near
+            via2 $x [expr {$y - $sign * ($n_half + 0.3) / 2.0}] 0.28 [expr {$n_half - 0.3}]
         } else {
             strip_column $x $y $sign 1 $switch_n_w
-            rect metal2 [expr {$x - 0.38}] [expr {$y + $sign * 0.15}] [expr {$x + 0.38}] $far_edge
-            via2 $x [expr {$y + $sign * ($n_half + 0.3) / 2.0}] 0.68 [expr {$n_half - 0.3}]
+            rect metal2 [expr {$x - $finger_w / 2.0}] [expr {$y + $sign * 0.15}] [expr {$x + $finger_w / 2.0}] $far_edge
+            via2 $x [expr {$y + $sign * ($n_half + 0.3) / 2.0}] 0.28 [expr {$n_half - 0.3}]
         }
     }
-    set n_left [strip_x 0 $switch_n_l $switch_n_nf 0]
-    set n_right [strip_x 0 $switch_n_l $switch_n_nf $switch_n_nf]
-    rect metal2 [expr {$n_left - 0.38}] $far [expr {$n_right + 0.38}] $far_edge
+    set n_left [strip_x $switch_n_x $switch_n_l $switch_n_nf 0]
+    set n_right [strip_x $switch_n_x $switch_n_l $switch_n_nf $switch_n_nf]
+    rect metal2 [expr {$n_left - $finger_w / 2.0}] $far [expr {$n_right + $finger_w / 2.0}] $far_edge
 
-    # PMOS drains to the collector, sources to the vdd strap
+    # PMOS drains to the collector, sources to the vsh strap
     for {set j 0} {$j <= $switch_p_nf} {incr j} {
         set x [strip_x $switch_p_x $switch_p_l $switch_p_nf $j]
         if {$j % 2} {
             strip_column $x $y $sign -1 $switch_p_w
-            via2 $x [expr {$y - $sign * ($p_half + 0.3) / 2.0}] 0.68 [expr {$p_half - 0.3}]
+            via2 $x [expr {$y - $sign * ($p_half + 0.3) / 2.0}] 0.28 [expr {$p_half - 0.3}]
         } else {
             strip_column $x $y $sign 1 $switch_p_w
-            rect metal2 [expr {$x - 0.38}] [expr {$y + $sign * 0.15}] [expr {$x + 0.38}] $far_edge
-            via2 $x [expr {$y + $sign * ($p_half + 0.3) / 2.0}] 0.68 [expr {$p_half - 0.3}]
+            rect metal2 [expr {$x - $finger_w / 2.0}] [expr {$y + $sign * 0.15}] [expr {$x + $finger_w / 2.0}] $far_edge
+            via2 $x [expr {$y + $sign * ($p_half + 0.3) / 2.0}] 0.28 [expr {$p_half - 0.3}]
         }
     }
     set p_left [strip_x $switch_p_x $switch_p_l $switch_p_nf 0]
     set p_right [strip_x $switch_p_x $switch_p_l $switch_p_nf $switch_p_nf]
-    rect metal2 [expr {$p_left - 0.38}] $far [expr {$p_right + 0.38}] $far_edge
+    rect metal2 [expr {$p_left - $finger_w / 2.0}] $far [expr {$p_right + $finger_w / 2.0}] $far_edge
 
-    # collector over both near halves
-    rect metal3 [expr {-$collector_half}] [dict get $collector_y $net] \
-        [expr {$p_right + 0.5}] [expr {$y - $sign * 0.25}]
+    # Collector over both near halves. It spans the inner risers whole, so
+    # no riser lands beside its corner within the wide-metal halo.
+    rect metal3 [expr {-$plate_half}] $outer $plate_half [expr {$y - $sign * 0.25}]
 
-    # vss and vdd straps over the far halves
+    # vss and vsh straps over the far halves
     rect metal3 [expr {$n_left - 0.5}] [expr {$y + $sign * 0.25}] \
         [expr {$n_right + 0.5}] $far_edge
     rect metal3 [expr {$p_left - 0.5}] [expr {$y + $sign * 0.25}] \
@@ -533,7 +541,7 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
     dict set vss_strap $sign [list $n_left $n_right $far_edge]
 
     # substrate and well rings onto their straps
-    set x [ring_x 0 $switch_n_l $switch_n_nf -1]
+    set x [ring_x $switch_n_x $switch_n_l $switch_n_nf -1]
     ring_tap $x [expr {$y + $sign * 1.5}]
     via1 $x [expr {$y + $sign * 1.5}] 0.26 0.5
     rect metal2 [expr {$x - 0.13}] [expr {$y + $sign * 1.2}] $n_left $far
@@ -547,29 +555,29 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
     set p_pad [expr {$p_half + 0.32}]
     set gate_x [expr {($n_right + $p_left) / 2.0}]
     foreach end {1 -1} {
-        gate_bar 0 $y $switch_n_l $switch_n_nf [expr {$end * $n_pad}]
+        gate_bar $switch_n_x $y $switch_n_l $switch_n_nf [expr {$end * $n_pad}]
         gate_bar $switch_p_x $y $switch_p_l $switch_p_nf [expr {$end * $p_pad}]
-        hwire metal1 [finger_x 0 $switch_n_l $switch_n_nf [expr {$switch_n_nf - 1}]] \
+        hwire metal1 [finger_x $switch_n_x $switch_n_l $switch_n_nf [expr {$switch_n_nf - 1}]] \
             [expr {$gate_x + 0.15}] [expr {$y + $end * $n_pad}] 0.23
         hwire metal1 [expr {$gate_x - 0.15}] [finger_x $switch_p_x $switch_p_l $switch_p_nf 0] \
             [expr {$y + $end * $p_pad}] 0.23
     }
 
-    # vss tie, drive line and vdd rail beyond the straps
+    # vss tie, drive line and vsh rail beyond the straps
     set tie_y [expr {$far_edge + $sign * 1.3}]
     set drive_line [expr {$far_edge + $sign * 2.7}]
-    set vdd_y [expr {$far_edge + $sign * 4.6}]
+    set vsh_y [expr {$far_edge + $sign * 4.6}]
     set pad [expr {max($n_pad, $p_pad) + 0.115}]
     vwire metal1 $gate_x [expr {$y - $sign * $pad}] [expr {$drive_line + $sign * 0.2}] 0.3
     via1 $gate_x $drive_line
     pin $drive metal1 $gate_x $y
-    vwire metal3 0 $far_edge [expr {$tie_y + $sign * 0.5}] 0.8
-    via3 0 $tie_y 0.8 0.8
+    vwire metal3 $switch_n_x $far_edge [expr {$tie_y + $sign * 0.5}] 0.8
+    via3 $switch_n_x $tie_y 0.8 0.8
     hwire metal2 $gate_x [expr {$replica_p_x + 0.3}] $drive_line 0.4
-    vwire metal3 [expr {($p_left + $p_right) / 2.0}] $far_edge [expr {$vdd_y - $sign * 0.5}] \
+    vwire metal3 [expr {($p_left + $p_right) / 2.0}] $far_edge [expr {$vsh_y - $sign * 0.5}] \
         [expr {$p_right - $p_left + 1.0}]
-    via3 [expr {($p_left + $p_right) / 2.0}] $vdd_y [expr {$p_right - $p_left + 0.8}] 1.6
-    dict set vdd_rail $sign $vdd_y
+    via3 [expr {($p_left + $p_right) / 2.0}] $vsh_y [expr {$p_right - $p_left + 0.8}] 1.6
+    dict set vsh_rail $sign $vsh_y
     dict set vss_far $sign [list $y $far_edge]
 
     # replica switches
@@ -611,24 +619,24 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
     set end_y [expr {$ballast_y + $sign * 0.5 * ($ballast_runs - 1)}]
     stack13 $end_x $end_y 0.5 0.5
     vwire metal4 $end_x $tie_y $end_y 0.8
-    hwire metal4 -0.4 [expr {$end_x + 0.4}] $tie_y 0.8
+    hwire metal4 [expr {$switch_n_x - 0.4}] [expr {$end_x + 0.4}] $tie_y 0.8
     set x [ring_x $replica_n_x $switch_n_l 1 -1]
     ring_tap $x [expr {$y + $sign * 0.6}]
     vwire metal1 $x [expr {$y + $sign * 0.3}] [expr {$tie_y + $sign * 0.3}] 0.3
     stack13 $x $tie_y 0.5 0.5
 
-    # PMOS source and well to the vdd rail
+    # PMOS source and well to the vsh rail
     # At L = 0.15 the single finger's strips are too close for via columns
     # side by side, so drain and source take opposite halves.
     strip_column $rp_source $y $sign 1 $replica_p_w 0.26
     set rp_far [expr {$y + $sign * $rp_half / 2.0}]
     via2 $rp_source $rp_far 0.28 [expr {min($rp_half - 0.4, 0.86)}]
-    vwire metal3 $rp_source $rp_far $vdd_y 0.4
-    via3 $rp_source $vdd_y 0.4 0.8
+    vwire metal3 $rp_source $rp_far $vsh_y 0.4
+    via3 $rp_source $vsh_y 0.4 0.8
     set x [ring_x $replica_p_x $switch_p_l 1 1]
     ring_tap $x [expr {$y + $sign * 0.3}] 0.17 0.4
-    vwire metal1 $x $y [expr {$vdd_y - $sign * 0.3}] 0.3
-    stack13 $x $vdd_y 0.4 0.8
+    vwire metal1 $x $y [expr {$vsh_y - $sign * 0.3}] 0.3
+    stack13 $x $vsh_y 0.4 0.8
 
     # gates from their far pads to the drive line
     foreach {xc half pad} [list $replica_n_x $rn_half 0.275 $replica_p_x $rp_half 0.32] {
@@ -638,17 +646,19 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
         via1 $xc $drive_line
     }
 }
+pin src_a metal3 0 [dict get $collector_y src_a]
+pin src_b metal3 0 [dict get $collector_y src_b]
 
-# replica source straps from the pair row, with their stubs
-# Each strap carries a feeder at the height of the collectors out to a
-# metal 1 stub beside the pair row, over bare substrate.
+# replica risers, with their stubs
+# Each riser carries a feeder out to a metal 1 stub beside the pair row,
+# over bare substrate, just beyond the collector bars.
 set stub_y [expr {$half_w + $collector_gap + $collector_h / 2.0}]
 set stub_x [expr {$ring_right + 3.0}]
-foreach {net sign band} {rsb 1 src_b rsa -1 src_a} {
-    set x [expr {$replica_x + $sign * $strip_dx}]
-    set y [expr {$sign * ($half_w + $collector_gap + $collector_h + $switch_n_w / 2.0 + 1.6)}]
-    vwire metal3 $x [dict get $band_y $band] [expr {$y - $sign * 0.8}] 0.5
-    hwire metal3 [expr {$x - 0.25}] [expr {$stub_x + 0.5}] [expr {$sign * $stub_y}] 0.5
+foreach {net sign} {rsb 1 rsa -1} {
+    set x [strip_x $replica_x $pair_l 4 [expr {$net == "rsa" ? 1 : 3}]]
+    set y [expr {$sign * $switch_y}]
+    vwire metal3 $x [expr {$sign * ($riser_foot - 0.4)}] [expr {$y - $sign * 0.8}] $riser_w
+    hwire metal3 [expr {$x - 0.2}] [expr {$stub_x + 0.5}] [expr {$sign * $stub_y}] 0.5
     stack13 [expr {$stub_x + 0.25}] [expr {$sign * $stub_y}] 0.5 0.5
     set inner [expr {$sign * 2.6}]
     set outer [expr {$sign * (2.6 + $plate_w)}]
@@ -675,12 +685,13 @@ set rd_x     [expr {$replica_x + 40.0}]
 dict for {sign edges} $vss_far {
     lassign $edges y far_edge
     set n_left [lindex [dict get $vss_strap $sign] 0]
-    rect metal4 $vss_x [expr {$y + $sign * 0.3}] -0.8 [expr {$far_edge - $sign * 0.2}]
+    rect metal4 $vss_x [expr {$y + $sign * 0.3}] [expr {$switch_n_x - 0.8}] \
+        [expr {$far_edge - $sign * 0.2}]
     via_rect via3 [expr {$n_left - 0.35}] [expr {$y + $sign * 0.4}] \
-        -0.9 [expr {$far_edge - $sign * 0.3}]
-    hwire metal4 [expr {$switch_p_x - 1.4}] [expr {$vsh_x + 1.0}] [dict get $vdd_rail $sign] 2.0
+        [expr {$switch_n_x - 0.9}] [expr {$far_edge - $sign * 0.3}]
+    hwire metal4 [expr {$switch_p_x - 1.4}] [expr {$vsh_x + 1.0}] [dict get $vsh_rail $sign] 2.0
 }
-vwire metal4 $vsh_x [dict get $vdd_rail -1] [dict get $vdd_rail 1] 2.0
+vwire metal4 $vsh_x [dict get $vsh_rail -1] [dict get $vsh_rail 1] 2.0
 pin vsh metal4 $vsh_x 0
 
 # ----------------------------------------------------------------------------
@@ -692,7 +703,7 @@ pin vsh metal4 $vsh_x 0
 
 set trunk_x     1.5
 set trunk_w     1.2
-set load_top    [expr {[dict get $vdd_rail -1] - 2.6}]
+set load_top    [expr {[dict get $vsh_rail -1] - 2.6}]
 set if_turn     [dict create if_p $load_top if_n [expr {$load_top + 1.2}]]
 
 foreach {net side} {if_p -1 if_n 1} {
@@ -1265,7 +1276,7 @@ hwire metal4 [expr {$xb - 0.2}] $vdd_x $rcap_y 1.0
 
 set plane_left [expr {-$source_x - $source_half}]
 set plane_bottom [expr {$rcm_top - 1.0}]
-set plane_top [expr {[dict get $vdd_rail -1] - 1.5}]
+set plane_top [expr {[dict get $vsh_rail -1] - 1.5}]
 rect metal4 $plane_left $plane_bottom [expr {$vdd_x + $supply_w / 2.0}] $plane_top
 pin vdd metal4 -6.0 $rcm_top
 
@@ -1281,7 +1292,7 @@ vwire metal4 $replica_trim_x [expr {$trim_ring_top + 0.3}] $plane_bottom 0.6
 
 # substrate rings to vss
 set x [expr {$ring_left}]
-set y [expr {-$ring_half_y}]
+set y -4.0
 ring_tap $x $y 0.17 0.17
 stack13 $x $y 0.5 0.5
 hwire metal4 $vss_x $x $y 0.6
