@@ -7,9 +7,10 @@
 * the schematic, which has none of it, is not the sign-off view of this
 * cell.
 * The layout adds a metal 1 stub of known length on rsa and rsb, which
-* loads them against the core's source nodes, and a metal 1 ballast in
-* each switch's vss tie, which keeps the replica's series resistance at
-* sixteen times the core's; neither appears here.
+* loads them against the core's source nodes, and a contact chain on n
+* diffusion in each switch's vss tie, which keeps the replica's series
+* resistance at sixteen times the core's, contact for contact and metal
+* for metal; neither appears here.
 .subckt replica drv_p drv_n vb vbp vbn rdf vsh vdd vss
 
 * R_CM x 8

@@ -49,13 +49,17 @@ set replica_filter_w   0.35
 set replica_filter_l   20
 set replica_cap_size   5
 
-# Metal 1 ballast in each replica switch's vss tie, ballast_runs runs of
-# ballast_run um at 0.14 um. The core switch shares each inner strip
-# between two fingers, so its contact and strip resistance per unit of
-# current is higher than the replica's single finger with full contact
-# rows. The ballast restores sixteen times the core's series resistance.
-set ballast_runs    5
-set ballast_run     8.4
+# Contact chain in each replica switch's vss tie: n diffusion between two
+# rows of chain_licons licons, each row under chain_mcons mcons, entered
+# and left through chain_via1 via 1 cuts, then chain_via23 cuts of via 2
+# and of via 3 up to the tie line. With the replica's own strips it makes
+# sixteen times the core switch path in licons, mcons, vias and metal.
+set chain_licons    {7 8}
+set chain_mcons     {6 5}
+set chain_via1      2
+set chain_via23     3
+set chain_m2_w      0.4
+set tie_w           1.4
 
 # Length of the metal 1 stub on each replica source node, plate_w um wide,
 # which sets its load against the core's. It is nulled on the extracted
@@ -456,8 +460,6 @@ set switch_gap     [expr {$switch_n_nf / 2.0 * [pitch $switch_n_l $switch_n_nf] 
                        $switch_p_nf / 2.0 * [pitch $switch_p_l $switch_p_nf] + 3.3}]
 set switch_n_x     [expr {-$switch_gap / 2.0}]
 set switch_p_x     [expr {$switch_gap / 2.0}]
-set replica_n_x    [expr {$replica_x - 1.6}]
-set replica_p_x    [expr {$replica_x + 1.6}]
 set collector_gap  2.8
 set collector_h    1.0
 set collector_half [expr {[lindex [lsort -real [dict get $riser_x src_a]] end] + 0.5}]
@@ -474,11 +476,51 @@ proc strip_column {x y sign half w {finger_w 0.4}} {
     rect metal2 [expr {$x - $finger_w / 2.0}] $inner [expr {$x + $finger_w / 2.0}] $outer
 }
 
+# Two facing rows of contacts on one n diffusion, entered on the left of
+# row 1 at y and left on the right of row 2, one row pitch further out.
+# Returns the x of the exit via.
+proc contact_chain {x y sign} {
+    global chain_licons chain_mcons chain_via1
+    set pitch 0.37
+    set right $x
+    set diff_r $x
+    foreach row {0 1} {
+        set yr [expr {$y + $sign * $row * $pitch}]
+        set licon_l [expr {[lindex $chain_licons $row] * 0.34 - 0.17}]
+        box_at $x [expr {$yr - 0.085}] [expr {$x + $licon_l}] [expr {$yr + 0.085}]
+        paint ndc
+        rect li [expr {$x - 0.08}] [expr {$yr - 0.085}] [expr {$x + $licon_l + 0.08}] [expr {$yr + 0.085}]
+        set diff_r [expr {max($diff_r, $x + $licon_l + 0.06)}]
+
+        # mcons spread over the row, so no licon is far from one along li
+        set count [lindex $chain_mcons $row]
+        set step [expr {($licon_l - 0.17) / ($count - 1)}]
+        for {set k 0} {$k < $count} {incr k} {
+            mcon [expr {$x + 0.085 + $k * $step}] $yr
+        }
+        hwire metal1 [expr {$x - 0.06}] [expr {$x + $licon_l + 0.06}] $yr 0.23
+        set right [expr {max($right, $x + $licon_l)}]
+    }
+    set far [expr {$y + $sign * $pitch}]
+    rect ndiff [expr {$x - 0.06}] [expr {$y - $sign * 0.145}] $diff_r [expr {$far + $sign * 0.145}]
+    set via_l [expr {$chain_via1 * 0.32 - 0.06}]
+    set entry [expr {$x - 0.3 - $via_l / 2.0}]
+    hwire metal1 $entry $x $y 0.23
+    via1 $entry $y $via_l 0.26
+    set exit [expr {$right + 0.3 + $via_l / 2.0}]
+    hwire metal1 $x $exit $far 0.23
+    via1 $exit $far $via_l 0.26
+    return $exit
+}
+
 set vss_strap {}
 set collector_y {}
 
 foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
     set y [expr {$sign * $switch_y}]
+    set riser [strip_x $replica_x $pair_l 4 [expr {$sign > 0 ? 3 : 1}]]
+    set replica_n_x [expr {$riser - 1.5}]
+    set replica_p_x [expr {$riser + 1.7}]
     set n_half [expr {$switch_n_w / 2.0}]
     set p_half [expr {$switch_p_w / 2.0}]
     set near [expr {$y - $sign * ($n_half + 0.9)}]
@@ -599,27 +641,22 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
     via2 $rp_drain $link_y 0.28 0.4
     hwire metal3 [expr {$rn_drain - 0.2}] [expr {$rp_drain + 0.2}] $link_y 0.4
 
-    # NMOS source through the ballast to the tie, one point on the vss strap
+    # NMOS source through the contact chain to the tie, one point on the
+    # vss strap
     strip_column $rn_source $y $sign 1 $replica_n_w 0.26
-    set ballast_x [expr {$replica_p_x + 2.6}]
-    set ballast_y [expr {$far_edge + $sign * 0.5}]
-    vwire metal2 $rn_source $y [expr {$ballast_y + $sign * 0.15}] 0.3
-    hwire metal2 $rn_source [expr {$ballast_x + 0.15}] $ballast_y 0.3
-    via1 $ballast_x $ballast_y
-    set right [expr {$ballast_x + $ballast_run}]
-    for {set i 0} {$i < $ballast_runs} {incr i} {
-        set yi [expr {$ballast_y + $sign * 0.5 * $i}]
-        hwire metal1 $ballast_x $right $yi 0.14
-        if {$i < $ballast_runs - 1} {
-            set xi [expr {$i % 2 ? $ballast_x : $right}]
-            vwire metal1 $xi [expr {$yi - $sign * 0.07}] [expr {$yi + $sign * 0.57}] 0.14
-        }
-    }
-    set end_x [expr {($ballast_runs % 2) ? $right : $ballast_x}]
-    set end_y [expr {$ballast_y + $sign * 0.5 * ($ballast_runs - 1)}]
-    stack13 $end_x $end_y 0.5 0.5
-    vwire metal4 $end_x $tie_y $end_y 0.8
-    hwire metal4 [expr {$switch_n_x - 0.4}] [expr {$end_x + 0.4}] $tie_y 0.8
+    set chain_y [expr {$far_edge + $sign * 0.5}]
+    set chain_x [expr {$replica_p_x + 2.5}]
+    vwire metal2 $rn_source $y [expr {$chain_y + $sign * $chain_m2_w / 2.0}] $chain_m2_w
+    hwire metal2 $rn_source [expr {$chain_x - 0.3}] $chain_y $chain_m2_w
+    set end_x [contact_chain $chain_x $chain_y $sign]
+    set exit_y [expr {$chain_y + $sign * 0.37}]
+    set cut [expr {$chain_via23 * 0.4 - 0.2}]
+    set stack_x [expr {$end_x - 0.3 + ($cut + 0.12) / 2.0}]
+    rect metal2 [expr {$end_x - 0.3}] [expr {$exit_y - $sign * 0.18}] \
+        [expr {max($end_x + 0.3, $stack_x + ($cut + 0.12) / 2.0)}] [expr {$tie_y + $sign * 0.14}]
+    via2 $stack_x $tie_y [expr {$cut + 0.08}] 0.28
+    via3 $stack_x $tie_y [expr {$cut + 0.12}] 0.32
+    hwire metal4 [expr {$switch_n_x - 0.4}] [expr {$stack_x + ($cut + 0.12) / 2.0}] $tie_y $tie_w
     set x [ring_x $replica_n_x $switch_n_l 1 -1]
     ring_tap $x [expr {$y + $sign * 0.6}]
     vwire metal1 $x [expr {$y + $sign * 0.3}] [expr {$tie_y + $sign * 0.3}] 0.3
