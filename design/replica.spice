@@ -50,10 +50,12 @@ XRDB rsb vss vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=
 * fast as the core's. On the extracted core at tt the untrimmed drop falls
 * about 33 mV for each 0.1 um of NMOS and rises about 5 mV for each
 * 0.1 um of PMOS, and a wider PMOS keeps the drop at ss, 85 C and 1.62 V
-* nearer the one at ss_cold (failure notes, 9.6 and 9.8).
-XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.15 ad=0.763 as=0.763 pd=5.84 ps=5.84
+* nearer the one at ss_cold (failure notes, 9.6 and 9.8). With the
+* switch PMOS on vsh and the interdigitated pair row the NMOS moves it
+* about 25 mV per 0.1 um, and 2.55 um nulls it (failure note 9.10).
+XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.55 l=0.15 ad=0.740 as=0.740 pd=5.68 ps=5.68
 XRPA rsa drv_p vsh vsh sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
-XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.15 ad=0.763 as=0.763 pd=5.84 ps=5.84
+XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.55 l=0.15 ad=0.740 as=0.740 pd=5.68 ps=5.68
 XRPB rsb drv_n vsh vsh sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
 * drain filter, pole near 140 MHz

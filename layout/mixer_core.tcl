@@ -40,7 +40,7 @@ set trim_switch_w   {1 1 2 4}
 set filter_size     22
 
 # replica half-branch
-set replica_n_w        2.63
+set replica_n_w        2.55
 set replica_p_w        1.9
 set replica_rcm_count  8
 set replica_source_nf  5
@@ -54,17 +54,17 @@ set replica_cap_size   5
 # and left through chain_via1 via 1 cuts, then chain_via23 cuts of via 2
 # and of via 3 up to the tie line. With the replica's own strips it makes
 # sixteen times the core switch path in licons, mcons, vias and metal.
-set chain_licons    {7 8}
-set chain_mcons     {6 5}
+set chain_licons    {6 6}
+set chain_mcons     {5 5}
 set chain_via1      2
 set chain_via23     3
-set chain_m2_w      0.4
+set chain_m2_w      0.6
 set tie_w           1.4
 
 # Length of the metal 1 stub on each replica source node, plate_w um wide,
 # which sets its load against the core's. It is nulled on the extracted
 # core at tt.
-set stub_length     5.2
+set stub_length     2
 set plate_w         10.0
 
 # ----------------------------------------------------------------------------
@@ -646,7 +646,7 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
     strip_column $rn_source $y $sign 1 $replica_n_w 0.26
     set chain_y [expr {$far_edge + $sign * 0.5}]
     set chain_x [expr {$replica_p_x + 2.5}]
-    vwire metal2 $rn_source $y [expr {$chain_y + $sign * $chain_m2_w / 2.0}] $chain_m2_w
+    vwire metal2 $rn_source $y [expr {$chain_y + $sign * $chain_m2_w / 2.0}] 0.4
     hwire metal2 $rn_source [expr {$chain_x - 0.3}] $chain_y $chain_m2_w
     set end_x [contact_chain $chain_x $chain_y $sign]
     set exit_y [expr {$chain_y + $sign * 0.37}]
