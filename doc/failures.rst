@@ -771,3 +771,42 @@ after the LO chain changes below (power bench, extracted core).
    restores the low level, and the replica must then be nulled again and
    checked at the low supply as well. Both crossings stand in
    signoff/pending until they settle.
+
+9.10 Source-node wiring over its budget with shared strips
+   The pair row was redrawn as one diffusion with every source strip
+   shared by two fingers, and the switches were centred over it on short
+   collectors. The source nodes' wiring fell from 80.9 and 79.0 fF to
+   53.6 and 53.4 fF (``signoff extract``), still over the plan's 25 fF.
+   Cause: each finger's source strip lies beside a drain strip and its own
+   gate over the whole 12 um, with local interconnect and a metal 1 strap
+   on both, so the strips couple each node to the outputs by 28.0 fF and
+   to the gates by about 8 fF whatever the arrangement, and the switches'
+   own strips add about 10 fF. The routing drawn is about 8 fF. Not
+   fixed: the budget counted routing only, and less needs less pair width
+   or strips without the full metal 1 straps that the layout rules ask.
+
+9.11 Less source-node capacitance, no less power
+   With the source nodes 27 % lighter, the power bench at tt read 9.56 mW
+   against 9.52 mW on the earlier geometry (runs power_tt_final and
+   power_tt_vsh0 under build/runs, mixer_core extracted). Cause: on vsh
+   at 1.34 V the switch PMOS is still charging its node at the end of the
+   half period, so the charge per period is set by its drive, and the
+   lighter node rose to 0.95 V instead of 0.75 V on about the same
+   charge. A copy of the same power netlist with the switch PMOS of core
+   and replica narrowed to 15 and 1.43 um read 9.22 mW with the nodes at
+   0.83 V (not committed, run lev_row1_p15). Not fixed in the layout: the
+   switch PMOS width or vsh must be set for the lighter node, and the
+   start-up and LO-level rows checked again.
+
+9.12 The replica stub lost its leverage on the rail
+   With the switch PMOS on vsh, the metal 1 stub moved the untrimmed drop
+   by only 0.19 to 0.22 mV per um at tt (trim bench, mixer_core
+   extracted, runs trim_tt_chain_s5p2, trim_tt_s12 and trim_tt_n255_s2),
+   where it moved 2.9 mV per um with the PMOS on vdd, and the drop sat
+   19 mV low at 0.881 V. About 100 um of stub would have been needed.
+   Cause: the rail's PMOS sets the replica's charge per period as it sets
+   the core's, so more capacitance on the replica's node lowers its swing
+   without moving its average much. Fix: the replica NMOS narrowed from
+   2.63 to 2.55 um (about 25 mV per 0.1 um), with a 2 um stub as the fine
+   trim. The drop reads 0.8997 V at tt, 0.8872 V at ss_cold and 0.8812 V
+   at ff_hot.
