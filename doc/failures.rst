@@ -781,7 +781,7 @@ after the LO chain changes below (power bench, extracted core).
    gate over the whole 12 um, with local interconnect and a metal 1 strap
    on both, so the strips couple each node to the outputs by 28.0 fF and
    to the gates by about 8 fF whatever the arrangement, and the switches'
-   own strips add about 10 fF. The routing drawn is about 8 fF. Not
+   own strips add about 10 fF. The routing drawn is about 7 fF. Not
    fixed: the budget counted routing only, and less needs less pair width
    or strips without the full metal 1 straps that the layout rules ask.
 
@@ -791,9 +791,10 @@ after the LO chain changes below (power bench, extracted core).
    power_tt_vsh0 under build/runs, mixer_core extracted). Cause: on vsh
    at 1.34 V the switch PMOS is still charging its node at the end of the
    half period, so the charge per period is set by its drive, and the
-   lighter node rose to 0.95 V instead of 0.75 V on about the same
-   charge. A copy of the same power netlist with the switch PMOS of core
-   and replica narrowed to 15 and 1.43 um read 9.22 mW with the nodes at
+   lighter node rose to 0.96 V instead of 0.75 V on about the same
+   charge. A copy of the power netlist of this row before the replica was
+   nulled again (9.51 mW, run power_tt_row1), with the switch PMOS of core
+   and replica narrowed to 15 and 1.43 um, read 9.22 mW with the nodes at
    0.83 V (not committed, run lev_row1_p15). Not fixed in the layout: the
    switch PMOS width or vsh must be set for the lighter node, and the
    start-up and LO-level rows checked again.

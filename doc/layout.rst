@@ -304,7 +304,7 @@ and 28.0 fF extracted. The strips' fringe to the gates adds 8.0 fF, and
 the switches' own strips 10.4 fF to vss, vsh and drv. With every finger
 keeping its full contact rows and metal 1 strap, about 43 fF of the
 wiring is therefore fixed by the devices, and the routing drawn (risers,
-collector bar and plate, shields) adds about 8 fF. The 25 fF budget was
+collector bar and plate, shields) adds about 7 fF. The 25 fF budget was
 set for the routing and cannot be met with this row (failure note 9.10).
 
 The whole load of a source node is split below for src_a, by hand from
@@ -317,8 +317,8 @@ switch PMOS against their well at vsh. Junctions are given at zero bias
 and as their charge over the node's swing divided by the swing. The swing
 at tt was read in the power bench's own netlist with the source-node
 levels added to its measures: 0.05 to 0.75 V on the earlier geometry
-(run lev_vsh0) and 0.05 to 0.95 V on this one (run lev_row1). src_b
-differs only in its wiring.
+(run lev_vsh0) and 0.05 to 0.96 V on this one (run lev_final), both rerun
+with the run folder's own .spiceinit. src_b differs only in its wiring.
 
 .. list-table::
    :header-rows: 1
@@ -409,19 +409,20 @@ vsh drawn and after on the drawn core.
    * - vsh rail alone
      - 1.652 mW
      - 1.618 mW
-   * - vsh, source-node swing
+   * - vsh, source-node swing (lev_vsh0, lev_final)
      - 1.337 V, 0.05 to 0.75 V
-     - 1.343 V, 0.05 to 0.95 V
+     - 1.343 V, 0.05 to 0.96 V
 
 The rail delivers nearly the same charge as before. The switch PMOS, on a
 rail of 1.34 V, is still charging its node at the end of the half period,
-so with less capacitance each node rises further (0.95 V against 0.75 V)
+so with less capacitance each node rises further (0.96 V against 0.75 V)
 on about the same charge. mixer_core draws 0.07 mW more because the
-replica now holds the drop 19 mV higher (section 7). The same power
-netlist with the switch PMOS of core and replica narrowed by a quarter
-(15 um and 1.43 um), not committed, read 9.22 mW with the nodes reaching
-0.83 V (run lev_row1_p15), so the capacitance cut becomes a saving once
-the switch PMOS or vsh is set for it (failure note 9.11).
+replica now holds the drop 19 mV higher (section 7). The power netlist
+of this row before the replica was nulled again (run power_tt_row1,
+9.507 mW) was copied with the switch PMOS of core and replica narrowed by
+a quarter (15 um and 1.43 um), not committed, and read 9.217 mW with the
+nodes reaching 0.83 V (run lev_row1_p15), so the capacitance cut becomes
+a saving once the switch PMOS or vsh is set for it (failure note 9.11).
 
 6. Resistance of the core and replica paths
 ===========================================
@@ -582,7 +583,7 @@ The n diffusion is the one kind the replica holds in excess, because the
 chain's licons need 12.6 ohm of diffusion between their rows, for which
 the core path has no counterpart. The currents are those of a switch's conduction window at tt:
 3.2 mA of device current and 0.9 mA to discharge its source node (the rail
-current of run lev_row1, 0.90 mA for two nodes, over half a period),
+current of run power_tt_final, 0.90 mA for two nodes, over half a period),
 4.1 mA in all for a core switch and 0.256 mA for a replica switch. The
 paths at the three temperatures of the corners are given below.
 
