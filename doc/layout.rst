@@ -741,10 +741,13 @@ metal 1 ballast, is recorded in failure notes 9.3, 9.6 and 9.8.
 8. Sign-off result
 ==================
 
-``signoff run signoff/mixer_core.toml`` ended SIGNOFF PASS at the drawn
-sizes: zero DRC errors, an LVS match, extraction, and the layout fault
-caught by LVS. The high-mode gain of the whole mixer with this cell
-extracted (capacitance only) is given below.
+``signoff run signoff/mixer_core.toml`` ended SIGNOFF PASS on the drawn
+core: zero DRC errors in both decks, an LVS match, extraction, and the
+planted layout fault caught by LVS (if_p short of the MB1 fingers). The
+gain bench of that run, with this cell extracted (capacitance only), the
+other blocks on their schematics and the switch PMOS on vsh, gave the
+figures below. The earlier core, with its switch PMOS on vdd, read 25.37,
+26.51 and 23.77 dB.
 
 .. list-table::
    :header-rows: 1
@@ -755,9 +758,17 @@ extracted (capacitance only) is given below.
      - ss_cold
      - ff_hot
    * - High-mode gain, at least 14 dB
-     - 25.37 dB
-     - 26.51 dB
-     - 23.77 dB
+     - 24.86 dB
+     - 25.89 dB
+     - 23.10 dB
+   * - Gain step (printed)
+     - 8.22 dB
+     - 7.95 dB
+     - 8.21 dB
+   * - Drop at code 1000 (printed)
+     - 0.9008 V
+     - 0.8882 V
+     - 0.8826 V
 
 9. Departures from the plan
 ===========================
