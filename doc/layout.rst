@@ -224,9 +224,10 @@ it.
        line
 
 With the replica's own strips the chain makes the replica's return path
-sixteen times the core switch's, kind for kind, in licons, in mcons and
-vias and in metal, since the replica switch carries a sixteenth of the
-core switch's current. Section 6 gives the counts. The chain replaces the
+sixteen times the core switch's in licons, in mcons and vias and in
+metal, each kind within 7 % by hand, since the replica switch carries a
+sixteenth of the core switch's current. Only n diffusion, which the
+chain's rows need between them, is in excess. Section 6 gives the counts. The chain replaces the
 metal 1 ballast of the earlier layout, whose resistance followed metal's
 temperature coefficient while the core's path is mostly contacts.
 
@@ -434,9 +435,9 @@ replica's sources reaches the drop multiplied by about 13, and the plan
 holds it under 0.5 mV.
 
 The sheet and contact resistances at 27 C are the kit's, from the extract
-section (typical style) of its Magic technology file, libs.tech/magic/
-sky130A.tech under $PDK_ROOT/sky130A, which Magic's resistance extraction
-also uses. The first-order temperature coefficients come from the kit's
+section (typical style) of its Magic technology file
+(libs.tech/magic/sky130A.tech under $PDK_ROOT/sky130A), which Magic's
+resistance extraction also uses. The first-order temperature coefficients come from the kit's
 ngspice resistor models, by the parameter named. Both are listed below.
 
 .. list-table::
