@@ -61,9 +61,9 @@ set chain_via23     3
 set chain_m2_w      0.6
 set tie_w           1.4
 
-# Length of the metal 1 stub on each replica source node, plate_w um wide,
-# which sets its load against the core's. It is nulled on the extracted
-# core at tt.
+# Length of the metal 1 stub on each replica source node, plate_w um wide.
+# With the switch PMOS on vsh it moves the untrimmed drop by only about
+# 0.2 mV per um, so replica_n_w sets the drop and the stub trims it.
 set stub_length     2
 set plate_w         10.0
 
