@@ -782,8 +782,9 @@ after the LO chain changes below (power bench, extracted core).
    on both, so the strips couple each node to the outputs by 28.0 fF and
    to the gates by about 8 fF whatever the arrangement, and the switches'
    own strips add about 10 fF. The routing drawn is about 7 fF. Not
-   fixed: the budget counted routing only, and less needs less pair width
-   or strips without the full metal 1 straps that the layout rules ask.
+   fixed: the budget leaves no room for the strips' own coupling, and
+   less needs less pair width or strips without the full metal 1 straps
+   that the layout rules ask.
 
 9.11 Less source-node capacitance, no less power
    With the source nodes 27 % lighter, the power bench at tt read 9.56 mW

@@ -305,8 +305,9 @@ and 28.0 fF extracted. The strips' fringe to the gates adds 8.0 fF, and
 the switches' own strips 10.4 fF to vss, vsh and drv. With every finger
 keeping its full contact rows and metal 1 strap, about 43 fF of the
 wiring is therefore fixed by the devices, and the routing drawn (risers,
-collector bar and plate, shields) adds about 7 fF. The 25 fF budget was
-set for the routing and cannot be met with this row (failure note 9.10).
+collector bar and plate, shields) adds about 7 fF. The 25 fF budget
+leaves no room for the strips' own coupling and cannot be met with this
+row (failure note 9.10).
 
 The whole load of a source node is split below for src_a, by hand from
 the strips drawn and from the extracted netlist (the area, perimeter and
@@ -635,8 +636,8 @@ replica's side of the source node to 0.3 ohm, and part on the replica's
 switch source and contact chain, where the hand count is 11 ohm higher.
 The chain was sized on the network, as the earlier ballast was, which puts
 the hand count 3.5 mV over at 27 C. The resistance record (section 10)
-will show which of the two holds. Neither sees the temperature, so the
-drift above rests on the hand count alone.
+will show which of the two holds. The network is extracted at one
+temperature, so the drift above rests on the hand count alone.
 
 The R_CM heads and the load were not redrawn. Their metal paths from the
 vdd plane differ by 0.29 mV, which enters the drop directly and is
