@@ -11,6 +11,9 @@ noise -- small-signal noise at both LO switch states
 .param state_a = 1
 .param flo     = 2.4e9
 .param step    = 20m
+.param hold    = 0
+.param hold_a  = 0
+.param hold_b  = 0
 
 * supplies
 VDD vdd 0 {vdd}
@@ -36,6 +39,19 @@ VDN lo_n 0 {vdd*(1-state_a)}
 RDP lo_p drv_p 200
 RDN lo_n drv_n 200
 
+* off source held at the running copy's high level
+* With the LO running, each source node stops short of vsh, and a node that
+* stops near cut-off leaves its pair conducting in weak inversion. Held at
+* DC the off node would sit at vsh and that pair would be silent, so each
+* state holds the off pair's source, through these bench sources, at the
+* high level that the running copy's transient reaches. They sink the
+* switch PMOS current, which is written with the operating point. hold is
+* 0 during the transient, which leaves both nodes free.
+VHOLDA hold_a_in 0 {hold_a}
+VHOLDB hold_b_in 0 {hold_b}
+RHOLDA hold_a_in xcore.src_a {hold*(1 - state_a) > 0.5 ? 10m : 1e12}
+RHOLDB hold_b_in xcore.src_b {hold*state_a > 0.5 ? 10m : 1e12}
+
 * reference, high gain mode, trim code 1000
 VREF  vref_in 0 0.45
 VMODE mode_in 0 {vdd}
@@ -58,10 +74,12 @@ XCLN if_n vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * Two more mixer_cores, unconnected to the ports, give the signal path's
 * commutation factor. Both have their gates at the held gate bias split by
 * a small step and their IF held, so the differential output current is the
-* pairs' own. One runs behind its own LO buffer for a short transient, the
-* other is held at the bench's switch state. Their loads and sinks are off
-* and their pins are tied to the rails, so neither adds noise at the ports.
-* The control block sets the gate bias and IF level from the operating point.
+* pairs' own. One runs behind its own LO buffer for a 200 ns transient, the
+* other is held at the bench's switch state. The held copy's off source
+* stays at vsh, so the square window that it sets is that of a pair fully
+* off. Their loads and sinks are off and their pins are tied to the rails,
+* so neither adds noise at the ports. The control block sets the gate bias
+* and IF level from the operating point.
 
 VCG   copy_gate 0 0.6
 VCGP  copy_gate_p copy_gate {step/2}
@@ -100,8 +118,48 @@ option sparse
 echo "noise: estimate from .noise at the switch states, ngspice has no periodic noise analysis"
 
 * ----------------------------------------------------------------------------
+* Commutation, running copy
+* ----------------------------------------------------------------------------
+
+* operating point with both source nodes free
+op
+let gate_bias = v(vb)
+let if_level  = (v(if_p) + v(if_n))/2
+alter vcg  dc = $&gate_bias
+alter vrhp dc = $&if_level
+alter vrhn dc = $&if_level
+alter vhhp dc = $&if_level
+alter vhhn dc = $&if_level
+
+* The copy's switching is a load step on vsh, whose regulator takes 100 to
+* 150 ns to recover, and the source nodes' high level follows it. The run
+* is 200 ns long and only its last twelve and a half LO periods are
+* written. The estimator fails if their peaks still move.
+save i(vrhp) i(vrhn) xcopyrun.src_a xcopyrun.src_b vsh
+tran 5p 200n 194.79n 5p
+let core_diff = i(vrhn) - i(vrhp)
+wrdata noise_commutation.txt core_diff
+wrdata noise_source_levels.txt xcopyrun.src_a xcopyrun.src_b
+let high_a = vecmax(v(xcopyrun.src_a))
+let high_b = vecmax(v(xcopyrun.src_b))
+let vsh_min = vecmin(v(vsh))
+let vsh_max = vecmax(v(vsh))
+echo "noise: running copy's source nodes reach $&high_a and $&high_b V, vsh $&vsh_min to $&vsh_max V"
+delete all
+
+* the states below hold the off source at these levels
+alterparam hold   = 1
+alterparam hold_a = $&high_a
+alterparam hold_b = $&high_b
+
+* ----------------------------------------------------------------------------
 * State A, drv_p high, pair A conducts
 * ----------------------------------------------------------------------------
+
+* reset rebuilds the circuit from the deck, so the solver and the source
+* offset are set again
+reset
+option sparse
 
 * source resistors at 290 K
 * ngspice takes a resistor's instance temp as an offset in .noise (temp=16.85
@@ -117,7 +175,8 @@ alter vhhp dc = $&if_level
 alter vhhn dc = $&if_level
 op
 let held_diff = i(vhhn) - i(vhhp)
-wrdata noise_op_state_a.txt v(vdd) v(if_p) v(if_n) v(xcore.src_a) v(xcore.src_b) held_diff
+let hold_current = i(vholdb)
+wrdata noise_op_state_a.txt v(vdd) v(if_p) v(if_n) v(xcore.src_a) v(xcore.src_b) v(vsh) held_diff hold_current
 let source_offset = 16.85 - @rsrcp[temp]
 alter rsrcp dtemp = source_offset
 alter rsrcn dtemp = source_offset
@@ -144,8 +203,6 @@ wrdata noise_if_state_a.txt all
 * State B, drv_n high, pair B conducts
 * ----------------------------------------------------------------------------
 
-* reset rebuilds the circuit from the deck, so the solver and the source
-* offset are set again
 alterparam state_a = 0
 reset
 option sparse
@@ -159,7 +216,8 @@ alter vhhp dc = $&if_level
 alter vhhn dc = $&if_level
 op
 let held_diff = i(vhhn) - i(vhhp)
-wrdata noise_op_state_b.txt v(vdd) v(if_p) v(if_n) v(xcore.src_a) v(xcore.src_b) held_diff
+let hold_current = i(vholda)
+wrdata noise_op_state_b.txt v(vdd) v(if_p) v(if_n) v(xcore.src_a) v(xcore.src_b) v(vsh) held_diff hold_current
 let source_offset = 16.85 - @rsrcp[temp]
 alter rsrcp dtemp = source_offset
 alter rsrcn dtemp = source_offset
@@ -178,17 +236,6 @@ noise v(gate_p,gate_n) vap lin 1 2.44e9 2.44e9 1
 wrdata noise_gate_state_b.txt all
 noise v(if_p,if_n) vap lin 1 2.5e6 2.5e6 1
 wrdata noise_if_state_b.txt all
-
-* ----------------------------------------------------------------------------
-* Commutation, running copy
-* ----------------------------------------------------------------------------
-
-* The LO-loss flag and the coupling capacitors settle in the first 25 ns,
-* and the last twelve and a half LO periods are written.
-save i(vrhp) i(vrhn)
-tran 5p 30n 24.79n 5p
-let core_diff = i(vrhn) - i(vrhp)
-wrdata noise_commutation.txt core_diff
 .endc
 
 .end

@@ -34,6 +34,13 @@ COMMUTATION_PERIODS = 12
 COMMUTATION_SAMPLES = 400
 HELD_LEVEL = "held_diff"
 
+# running copy's source nodes, whose high level the off state is held at
+LEVELS_FILE = "noise_source_levels.txt"
+RUNNING_NODES = {"a": "xcopyrun.src_a", "b": "xcopyrun.src_b"}
+LEVEL_SPREAD = 1e-3
+HOLD_TOLERANCE = 2e-3
+SWITCH_LOW = 0.1
+
 # A running current that stays between the two held levels has at most the
 # square window's first harmonic. A measured factor above 1 means that the
 # held levels do not bound it: at a dead gate bias both are leakage of a
@@ -146,23 +153,29 @@ def read_levels(path, wanted):
     return {name: table[name] for name in wanted}
 
 
-def read_waveform(path, column):
-    """Time and one vector of a transient wrdata file."""
+def read_columns(path, columns):
+    """Time and some vectors of a transient wrdata file, in that order."""
     lines = read_lines(path)
     if not lines:
         raise NoiseDataError(f"{path}: empty")
     names = lines[0].split()
-    if len(names) != 2 or names[1] != column:
-        raise NoiseDataError(f"{path}: expected time and {column}, got {' '.join(names)}")
+    if names != ["time", *columns]:
+        raise NoiseDataError(f"{path}: expected time and {' and '.join(columns)}, got {' '.join(names)}")
     try:
-        rows = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+        rows = [[float(field) for field in line.split()] for line in lines[1:]]
     except ValueError as error:
         raise NoiseDataError(f"{path}: unreadable ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] < 16:
+    if len(rows) < 16 or any(len(row) != len(names) for row in rows):
         raise NoiseDataError(f"{path}: too few or ragged rows")
+    rows = np.array(rows)
     if not np.all(np.isfinite(rows)):
         raise NoiseDataError(f"{path}: NaN or infinite value")
-    return rows[:, 0], rows[:, 1]
+    return rows[:, 0], *(rows[:, index] for index in range(1, len(names)))
+
+
+def read_waveform(path, column):
+    """Time and one vector of a transient wrdata file."""
+    return read_columns(path, (column,))
 
 
 def read_densities(path, expected_hz):
@@ -470,36 +483,84 @@ def gate_groups(path, leaves, lookup):
     return groups
 
 
-def if_groups(path, leaves, pair_on, lookup):
-    """IF densities: the conducting pair split white and flicker, the IF group."""
-    groups = {"core_white": 0.0, "core_flicker": 0.0, "if": 0.0}
+def if_groups(path, leaves, lookup):
+    """IF densities: every core device split white and flicker, the IF group."""
+    core = {}
+    if_part = 0.0
     contributors = {}
-    found = set()
     for leaf, device, value in owned(path, leaves, lookup):
-        pair = lookup.pairs.get(device)
         if rf_group_of(device):
             # commutated to the LO harmonics, never to the IF
             continue
-        if pair is None:
-            groups["if"] += value
+        if device in lookup.pairs:
+            white, flicker = core.get(device, (0.0, 0.0))
+            core[device] = (white, flicker + value) if is_flicker(leaf) else (white + value, flicker)
+        else:
+            if_part += value
             contributors[device] = contributors.get(device, 0.0) + value
-        elif pair == pair_on:
-            groups["core_flicker" if is_flicker(leaf) else "core_white"] += value
-            found.add(device)
-    missing = [device for device, pair in lookup.pairs.items() if pair == pair_on and device not in found]
+    missing = [device for device in lookup.pairs if device not in core]
     missing += [device for device in lookup.loads if device not in contributors]
     if missing:
         raise NoiseDataError(f"{path}: IF noise incomplete, no {listed(missing)}")
-    return groups, contributors
+    return core, if_part, contributors
+
+
+def running_levels(path):
+    """High level of each of the running copy's source nodes.
+
+    The level is the highest sample written, as the bench holds it. The
+    node's averages over each of the last twelve LO periods must agree
+    within LEVEL_SPREAD, or vsh is still recovering from the load step
+    when the copy starts switching. Averages are used because a node's peak
+    falls between samples, by up to a few mV, in a pattern that repeats
+    every third LO period at 5 ps steps.
+    """
+    time, *nodes = read_columns(path, tuple(RUNNING_NODES.values()))
+    grid = time[-1] - LO_PERIOD * (
+        COMMUTATION_PERIODS - np.arange(COMMUTATION_PERIODS * COMMUTATION_SAMPLES) / COMMUTATION_SAMPLES
+    )
+    if grid[0] < time[0] - 1e-15:
+        raise NoiseDataError(f"{path}: shorter than {COMMUTATION_PERIODS} LO periods")
+    levels = {}
+    for (pair, name), values in zip(RUNNING_NODES.items(), nodes):
+        averages = np.interp(grid, time, values).reshape(COMMUTATION_PERIODS, COMMUTATION_SAMPLES).mean(axis=1)
+        spread = averages.max() - averages.min()
+        if spread > LEVEL_SPREAD:
+            raise NoiseDataError(
+                f"{path}: {name} period averages spread over {1e3 * spread:.1f} mV in "
+                f"{COMMUTATION_PERIODS} LO periods, more than {1e3 * LEVEL_SPREAD:.0f} mV"
+            )
+        levels[pair] = values.max()
+    return levels
+
+
+def check_hold(state, levels):
+    """The off source must sit at the running copy's high level of that node."""
+    off = "b" if state["pair"] == "a" else "a"
+    found = state["sources"][off]
+    if abs(found - levels[off]) > HOLD_TOLERANCE:
+        raise NoiseDataError(
+            f"{state['name']}: off source node {off} at {found:.4f} V, "
+            f"the running copy's high level is {levels[off]:.4f} V"
+        )
 
 
 def conducting_pair(path, levels):
-    """The pair whose source node the switch holds low."""
-    low_a = levels[SOURCE_NODES["a"]]
-    low_b = levels[SOURCE_NODES["b"]]
-    if abs(low_a - low_b) < 0.5:
-        raise NoiseDataError(f"{path}: source nodes at {low_a:.3f} and {low_b:.3f} V, no switch state")
-    return "a" if low_a < low_b else "b"
+    """The pair whose source node the switch holds low.
+
+    The other node sits at the running copy's high level, which can be
+    anywhere from vss to vsh, so the two need only be told apart.
+    """
+    level_a = levels[SOURCE_NODES["a"]]
+    level_b = levels[SOURCE_NODES["b"]]
+    if abs(level_a - level_b) <= HOLD_TOLERANCE:
+        raise NoiseDataError(f"{path}: source nodes at {level_a:.4f} and {level_b:.4f} V, no switch state")
+    pair = "a" if level_a < level_b else "b"
+    if min(level_a, level_b) > SWITCH_LOW:
+        raise NoiseDataError(
+            f"{path}: lower source node at {min(level_a, level_b):.3f} V, over {SWITCH_LOW} V, no switch state"
+        )
+    return pair
 
 
 # ----------------------------------------------------------------------------
@@ -552,6 +613,10 @@ def rf_output(gate_density, gain, factor):
 # from. That equals the state average S/2 referred to the gates by A^2, times
 # pi^2/8, times two bands of (2/pi)^2 A^2. Flicker at the IF only sees the
 # mean of w, so it keeps (1/2)^2 = 1/4, not the 1/2 of a state average.
+# A pair whose source stops at the high level still conducts a little
+# through 1 - w, whose white noise keeps 1/2 in the same way. Its flicker
+# comes from the same traps as when the pair is on, so the two states'
+# amplitudes add before the 1/4 is taken.
 
 def core_white_output(density):
     return WHITE_WEIGHT * density
@@ -559,6 +624,24 @@ def core_white_output(density):
 
 def core_flicker_output(density):
     return FLICKER_WEIGHT * density
+
+
+def core_windows(states, lookup):
+    """Core output densities: the on states, and what the off states add."""
+    by_pair = {state["pair"]: state for state in states}
+    white_on = white_off = flicker_on = flicker_both = 0.0
+    for device, pair in lookup.pairs.items():
+        on_white, on_flicker = by_pair[pair]["core"][device]
+        off_white, off_flicker = by_pair["b" if pair == "a" else "a"]["core"][device]
+        white_on += on_white
+        white_off += off_white
+        flicker_on += on_flicker
+        flicker_both += (math.sqrt(on_flicker) + math.sqrt(off_flicker)) ** 2
+    return (
+        core_white_output(white_on),
+        core_flicker_output(flicker_on),
+        core_white_output(white_off) + core_flicker_output(flicker_both - flicker_on),
+    )
 
 
 def signal_output(source_density, gain, factor):
@@ -592,15 +675,18 @@ def read_state(run_dir, state, lookup):
     ratio = source_ratio(gate["source"], port["gate_diff"] / port["emf"])
 
     path = run_dir / f"noise_if_{state}.txt"
-    output, devices = if_groups(path, read_densities(path, IF_HZ), pair, lookup)
+    core, if_part, devices = if_groups(path, read_densities(path, IF_HZ), lookup)
     return {
+        "name": state,
         "pair": pair,
+        "sources": {pair: levels[node] for pair, node in SOURCE_NODES.items()},
         "held": levels[HELD_LEVEL],
         "drop": drop,
         "gain": gain,
         "gate": gate,
         "ratio": ratio,
-        "output": output,
+        "core": core,
+        "if": if_part,
         "devices": devices,
     }
 
@@ -617,6 +703,11 @@ def estimate(run_dir):
             f"source density is {worst_ratio:.4f} x 4kTR at 290 K, a source at about {kelvin:.0f} K"
         )
 
+    # off sources at the running copy's high level
+    off_levels = running_levels(run_dir / LEVELS_FILE)
+    for state in states:
+        check_hold(state, off_levels)
+
     # signal path through the measured window
     held = {state["pair"]: state["held"] for state in states}
     measured = commutation(run_dir / COMMUTATION_FILE, held["a"], held["b"])
@@ -629,18 +720,18 @@ def estimate(run_dir):
         name: rf_output(mean(state["gate"][name] for state in states), gain, factor)
         for name in states[0]["gate"]
     }
-    core_white = core_white_output(sum(state["output"]["core_white"] for state in states))
-    core_flicker = core_flicker_output(sum(state["output"]["core_flicker"] for state in states))
-    if_part = mean(state["output"]["if"] for state in states)
-    total = sum(rf_parts.values()) + core_white + core_flicker + if_part
+    core_white, core_flicker, core_off = core_windows(states, lookup)
+    if_part = mean(state["if"] for state in states)
+    total = sum(rf_parts.values()) + core_white + core_flicker + core_off + if_part
     square_rf = sum(
         rf_output(mean(state["gate"][name] for state in states), gain, 1.0) for name in states[0]["gate"]
     )
-    square_total = square_rf + core_white + core_flicker + if_part
+    square_total = square_rf + core_white + core_flicker + core_off + if_part
 
     contributors = {f"RF {name}": value for name, value in rf_parts.items()}
     contributors["core white"] = core_white
     contributors["core flicker"] = core_flicker
+    contributors["core off"] = core_off
     for device in set().union(*(state["devices"] for state in states)):
         contributors[device] = mean(state["devices"].get(device, 0.0) for state in states)
 
@@ -654,8 +745,10 @@ def estimate(run_dir):
         "rf_group_pct": 100 * sum(rf_parts.values()) / total,
         "core_white_pct": 100 * core_white / total,
         "core_flicker_pct": 100 * core_flicker / total,
+        "core_off_pct": 100 * core_off / total,
         "if_group_pct": 100 * if_part / total,
         "cm_drop_v": mean(state["drop"] for state in states),
+        "off_source_v": min(off_levels.values()),
     }
     return figures, {name: 100 * value / total for name, value in contributors.items()}
 

@@ -65,22 +65,41 @@ CBN1  bn_mid  0 1p
 RBN2  bn_mid  bias_n 5k
 CBN2  bias_n  0 1p
 
+* gate bias and source-node rail, same two sections
+BVB   vb_raw  0 v = v(xdut.vb)
+RVB1  vb_raw  vb_mid 5k
+CVB1  vb_mid  0 1p
+RVB2  vb_mid  vb_avg 5k
+CVB2  vb_avg  0 1p
+BSH   sh_raw  0 v = v(xdut.vsh)
+RSH1  sh_raw  sh_mid 5k
+CSH1  sh_mid  0 1p
+RSH2  sh_mid  vsh_avg 5k
+CSH2  vsh_avg 0 1p
+
+* high level of the source nodes
+* 0.1 V over the gate bias keeps the pairs cut off with the 58 mV per side
+* of the largest two-tone RF on the gates. The higher of vb and its average
+* is taken, so that neither the LO-rate residue on vb nor the filter's lag
+* after the vb step at LO start lowers the level.
+BHL   high_level 0 v = max(v(xdut.vb), v(vb_avg)) + 0.1
+
 * switching timers
 * Each timer charges at 1 V/ns and is cleared while its source node is
-* fully low (under 0.1 V) or fully high (over vdd/2), so it reads the time
-* in ns since that level was last reached, up to 5 ns. A node that misses a
-* level in any LO period lets its timer pass 0.5 ns.
+* fully low (under 0.1 V) or fully high (over high_level), so it reads the
+* time in ns since that level was last reached, up to 5 ns. A node that
+* misses a level in any LO period lets its timer pass 0.5 ns.
 BLA   0 low_a  i = 1m*(1 - u(0.1 - v(xdut.xcore.src_a)))*u(5 - v(low_a)) - u(0.1 - v(xdut.xcore.src_a))*v(low_a)/10
 CLA   low_a  0 1p
-BHA   0 high_a i = 1m*(1 - u(v(xdut.xcore.src_a) - v(vdd)/2))*u(5 - v(high_a)) - u(v(xdut.xcore.src_a) - v(vdd)/2)*v(high_a)/10
+BHA   0 high_a i = 1m*(1 - u(v(xdut.xcore.src_a) - v(high_level)))*u(5 - v(high_a)) - u(v(xdut.xcore.src_a) - v(high_level))*v(high_a)/10
 CHA   high_a 0 1p
 BLB   0 low_b  i = 1m*(1 - u(0.1 - v(xdut.xcore.src_b)))*u(5 - v(low_b)) - u(0.1 - v(xdut.xcore.src_b))*v(low_b)/10
 CLB   low_b  0 1p
-BHB   0 high_b i = 1m*(1 - u(v(xdut.xcore.src_b) - v(vdd)/2))*u(5 - v(high_b)) - u(v(xdut.xcore.src_b) - v(vdd)/2)*v(high_b)/10
+BHB   0 high_b i = 1m*(1 - u(v(xdut.xcore.src_b) - v(high_level)))*u(5 - v(high_b)) - u(v(xdut.xcore.src_b) - v(high_level))*v(high_b)/10
 CHB   high_b 0 1p
 
 .tran 10p {tend}
-.save lo_on vdd vref cm xdut.vb bias_p bias_n low_a high_a low_b high_b xdut.xbias.rep xdut.rdf
+.save lo_on vdd vref cm xdut.vb bias_p bias_n low_a high_a low_b high_b xdut.xbias.rep xdut.rdf vsh_avg xdut.vsh high_level xdut.xcore.src_a xdut.xcore.src_b
 
 * ----------------------------------------------------------------------------
 * Settling time
@@ -89,26 +108,29 @@ CHB   high_b 0 1p
 * The figure is the last time at which any node is off its intended
 * operating point: I_ref within 2 % of vref/Rrep (rep within 2 % of vref),
 * replica drain and output common mode within 20 mV of VDD - 0.9 V, each
-* inverter-1 bias within 10 mV of its final value, and, once the LO is on,
-* both source nodes reaching both levels in every LO period. A run that
-* ends unsettled prints no figure, so the row fails.
+* inverter-1 bias and vsh within 10 mV of its final value, and, once the LO
+* is on, both source nodes reaching both levels in every LO period. A run
+* that ends unsettled prints no figure, so the row fails.
 .control
 set num_threads=1
 run
-linearize lo_on vdd vref cm xdut.vb bias_p bias_n low_a high_a low_b high_b xdut.xbias.rep xdut.rdf
+linearize lo_on vdd vref cm xdut.vb bias_p bias_n low_a high_a low_b high_b xdut.xbias.rep xdut.rdf vsh_avg xdut.vsh high_level xdut.xcore.src_a xdut.xcore.src_b
 let last = length(time) - 1
 let target = vdd - 0.9
 let bad_ref = abs(v(xdut.xbias.rep) - v(vref)) gt 0.02*v(vref)
 let bad_rep = abs(v(xdut.rdf) - target) gt 0.02
 let bad_cm = abs(cm - target) gt 0.02
 let bad_lo = (abs(bias_p - bias_p[last]) gt 0.01) + (abs(bias_n - bias_n[last]) gt 0.01)
-let bad_sw = v(lo_on)*((low_a gt 0.5) + (high_a gt 0.5) + (low_b gt 0.5) + (high_b gt 0.5))
-let bad = bad_ref + bad_rep + bad_cm + bad_lo + bad_sw
+let bad_vsh = abs(vsh_avg - vsh_avg[last]) gt 0.01
+let bad_low = v(lo_on)*((low_a gt 0.5) + (low_b gt 0.5))
+let bad_high = v(lo_on)*((high_a gt 0.5) + (high_b gt 0.5))
+let bad_sw = bad_low + bad_high
+let bad = bad_ref + bad_rep + bad_cm + bad_lo + bad_vsh + bad_sw
 let bad = bad + (v(lo_on) lt 0.5)
 
 * last sample at which anything is off, for each check and for all
 let samples = vector(length(time))
-foreach check bad_ref bad_rep bad_cm bad_lo bad_sw
+foreach check bad_ref bad_rep bad_cm bad_lo bad_vsh bad_sw bad_low bad_high
   let lastoff = time[vecmax(({$check} gt 0)*samples)]*1e6
   echo "startup: $check last off at $&lastoff us"
 end
@@ -124,6 +146,21 @@ end
 let drop_end = vdd[last] - cm[last]
 let vb_end = v(xdut.vb)[last]
 echo "startup: drop at the end $&drop_end V, vb $&vb_end V"
+
+* levels over the last 10 ns
+* vsh ripple is peak to peak of the rail itself, the level its average.
+let tail = time ge (time[last] - 10n)
+let off = 1 - tail
+let vsh_v = vsh_avg[last]
+let vsh_ripple_mv = (vecmax(tail*v(xdut.vsh)) - vecmin(v(xdut.vsh) + off*10))*1e3
+let low_a_v = vecmin(v(xdut.xcore.src_a) + off*10)
+let low_b_v = vecmin(v(xdut.xcore.src_b) + off*10)
+let high_a_v = vecmax(tail*v(xdut.xcore.src_a))
+let high_b_v = vecmax(tail*v(xdut.xcore.src_b))
+let high_level_v = vecmax(tail*high_level)
+echo "vsh_v = $&vsh_v"
+echo "vsh_ripple_mv = $&vsh_ripple_mv"
+echo "startup: src_a $&low_a_v to $&high_a_v V, src_b $&low_b_v to $&high_b_v V, against 0.1 and $&high_level_v V"
 .endc
 
 .end

@@ -21,6 +21,8 @@ IF_HZ = 2.5e6
 GAIN = 7.0
 LO_PERIOD = 1 / 2.4e9
 HELD_CURRENT = 2.6e-4
+LOW_LEVEL = 0.03
+HIGH_LEVEL = 1.05
 TRANSFER = complex(0.45, -0.8)
 GATE_PHASOR = complex(0.78, 0.05)
 NMOS = "msky130_fd_pr__nfet_01v8_lvt"
@@ -56,6 +58,12 @@ VIEWS = {
 }
 
 
+OFF_PAIR_COUNTS = pytest.mark.xfail(
+    strict=True,
+    reason="listed miss: the off pair's noise counts since the off state is held at the running copy's high level",
+)
+
+
 def source_density(kelvin=290.0, transfer=TRANSFER):
     """Both 25 ohm source resistors seen at the gates."""
     return 4 * BOLTZMANN * kelvin * 50 * abs(transfer) ** 2
@@ -87,6 +95,7 @@ class State:
         self.inductor = 0.0
         self.core = {devices[finger]: (0.0, 0.0) for finger in CORE_FINGERS}
         self.load = {devices["rcp"]: 0.0, devices["rcn"]: 0.0}
+        self.off_level = HIGH_LEVEL
 
     def gate_leaves(self):
         side = source_density(self.source_kelvin, self.transfer) / 2
@@ -115,7 +124,7 @@ class State:
         return leaves
 
     def source_nodes(self):
-        return (0.03, 1.8) if self.conducting == "a" else (1.8, 0.03)
+        return (LOW_LEVEL, self.off_level) if self.conducting == "a" else (self.off_level, LOW_LEVEL)
 
     def held(self):
         return HELD_CURRENT if self.conducting == "a" else -HELD_CURRENT
@@ -194,10 +203,29 @@ def write_commutation(folder, factor=1.0, periods=12.5, points=6000, window=None
     (folder / "noise_commutation.txt").write_text("\n".join(lines) + "\n")
 
 
+def source_wave(time, high, drift=0.0, phase=0.0):
+    """A source node between LOW_LEVEL and high, flat at both, drifting per period."""
+    cycles = np.asarray(time) / LO_PERIOD + phase
+    ramp = np.clip(2 * np.sin(2 * np.pi * cycles), 0, 1)
+    return LOW_LEVEL + (high + drift * (cycles - cycles[-1]) - LOW_LEVEL) * ramp
+
+
+def write_levels(folder, high_a=HIGH_LEVEL, high_b=HIGH_LEVEL, drift_a=0.0, drift_b=0.0, periods=12.5, points=6000):
+    """The running copy's source nodes, pair B's half a period after pair A's."""
+    start = 24.79e-9
+    time = start + periods * LO_PERIOD * np.arange(points) / (points - 1)
+    node_a = source_wave(time, high_a, drift_a)
+    node_b = source_wave(time, high_b, drift_b, phase=0.5)
+    lines = [" time              xcopyrun.src_a    xcopyrun.src_b"]
+    lines += [f" {moment:.10e} {a: .10e} {b: .10e}" for moment, a, b in zip(time, node_a, node_b)]
+    (folder / "noise_source_levels.txt").write_text("\n".join(lines) + "\n")
+
+
 def write_bench(folder, state_a, state_b, view="hierarchical", factor=1.0):
     write_state(folder, "state_a", state_a)
     write_state(folder, "state_b", state_b)
     write_commutation(folder, factor)
+    write_levels(folder)
     shutil.copy(CASES / "noise_bench.sp", folder / "run.sp")
     shutil.copy(CASES / f"noise_cells_{view}.spice", folder / "cells.spice")
 
@@ -283,6 +311,7 @@ def test_core_device_written_as_fingers(tmp_path):
     assert figures(run_post(tmp_path))["nf_high_db"] == pytest.approx(db(3), abs=0.002)
 
 
+@OFF_PAIR_COUNTS
 @pytest.mark.parametrize("off_scale", [9.0, 1 / 9])
 @pytest.mark.parametrize("pair_a_state", ["state_a", "state_b"])
 def test_core_taken_where_it_conducts(tmp_path, off_scale, pair_a_state):
@@ -437,6 +466,164 @@ def test_source_within_tolerance_passes(tmp_path):
     assert figures(run_post(tmp_path))["source_check_ratio"] == pytest.approx(1.015, abs=1e-4)
 
 
+# off pair at the running copy's high level
+
+@pytest.mark.parametrize("state_name, device", [("state_a", "xcore.xcore.xmb1_0"), ("state_b", "xcore.xcore.xma1_0")])
+def test_off_pair_white_keeps_a_half(tmp_path, state_name, device):
+    # an off device's white noise through 1 - w: F = 2 + 1
+    states = {"state_a": State("a"), "state_b": State("b")}
+    states[state_name].core[device] = (2 * signal(), 0.0)
+    write_bench(tmp_path, states["state_a"], states["state_b"])
+    values = figures(run_post(tmp_path))
+    assert values["nf_high_db"] == pytest.approx(db(3), abs=0.002)
+    assert values["core_off_pct"] == pytest.approx(100 / 3, abs=0.01)
+    assert values["core_white_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("on_flicker, off_flicker", [(4.0, 1.0), (1.0, 4.0)])
+def test_off_flicker_adds_in_amplitude(tmp_path, on_flicker, off_flicker):
+    # (sqrt 4 + sqrt 1)^2 / 4 = 9/4 of the signal, so F = 2 + 9/4
+    state_a, state_b = State("a"), State("b")
+    state_a.core["xcore.xcore.xma1_0"] = (0.0, on_flicker * signal())
+    state_b.core["xcore.xcore.xma1_0"] = (0.0, off_flicker * signal())
+    write_bench(tmp_path, state_a, state_b)
+    values = figures(run_post(tmp_path))
+    assert values["nf_high_db"] == pytest.approx(db(2 + 9 / 4), abs=0.002)
+    assert values["core_flicker_pct"] == pytest.approx(100 * on_flicker / 4 / (2 + 9 / 4), abs=0.01)
+    assert values["core_off_pct"] == pytest.approx(100 * (9 - on_flicker) / 4 / (2 + 9 / 4), abs=0.01)
+
+
+def test_quiet_off_pair_changes_nothing(tmp_path):
+    quiet_bench(tmp_path)
+    values = figures(run_post(tmp_path))
+    assert values["core_off_pct"] == 0
+    assert values["off_source_v"] == pytest.approx(HIGH_LEVEL, abs=1e-9)
+
+
+@pytest.mark.parametrize("high_a, high_b", [(1.05, 0.98), (0.98, 1.05)])
+def test_off_source_is_the_lower_level(tmp_path, high_a, high_b):
+    state_a, state_b = State("a"), State("b")
+    state_a.off_level = high_b
+    state_b.off_level = high_a
+    write_bench(tmp_path, state_a, state_b)
+    write_levels(tmp_path, high_a, high_b)
+    assert figures(run_post(tmp_path))["off_source_v"] == pytest.approx(0.98, abs=1e-9)
+
+
+@pytest.mark.parametrize("state_name", ["state_a", "state_b"])
+@pytest.mark.parametrize("offset", [0.01, -0.01, 0.5])
+def test_off_source_away_from_the_level_fails(tmp_path, state_name, offset):
+    states = {"state_a": State("a"), "state_b": State("b")}
+    states[state_name].off_level = HIGH_LEVEL + offset
+    write_bench(tmp_path, states["state_a"], states["state_b"])
+    assert_failed(run_post(tmp_path), f"{state_name}: off source node")
+
+
+def test_off_source_within_tolerance_passes(tmp_path):
+    state_a, state_b = State("a"), State("b")
+    state_a.off_level = HIGH_LEVEL + 1.5e-3
+    state_b.off_level = HIGH_LEVEL - 1.5e-3
+    write_bench(tmp_path, state_a, state_b)
+    assert figures(run_post(tmp_path))["nf_high_db"] == pytest.approx(db(2), abs=0.002)
+
+
+@pytest.mark.parametrize("node, drift", [("a", 3e-4), ("a", -3e-4), ("b", 3e-4), ("b", -3e-4)])
+def test_unsettled_level_fails(tmp_path, node, drift):
+    # 0.3 mV a period at the top, about 1.4 mV of period average over twelve
+    quiet_bench(tmp_path)
+    write_levels(tmp_path, **{f"drift_{node}": drift})
+    assert_failed(run_post(tmp_path), f"xcopyrun.src_{node} period averages spread over")
+
+
+@pytest.mark.parametrize("drift", [1.5e-4, -1.5e-4])
+def test_slow_drift_passes(tmp_path, drift):
+    quiet_bench(tmp_path)
+    write_levels(tmp_path, drift_a=drift, drift_b=drift)
+    assert figures(run_post(tmp_path))["nf_high_db"] == pytest.approx(db(2), abs=0.002)
+
+
+def test_dead_rail_still_gives_a_figure(tmp_path):
+    # a planted fault can leave the high level a few tens of mV over the low
+    state_a, state_b = State("a"), State("b")
+    state_a.off_level = state_b.off_level = 0.043
+    write_bench(tmp_path, state_a, state_b)
+    write_levels(tmp_path, 0.043, 0.043)
+    values = figures(run_post(tmp_path))
+    assert values["nf_high_db"] == pytest.approx(db(2), abs=0.002)
+    assert values["off_source_v"] == pytest.approx(0.043, abs=1e-9)
+
+
+@pytest.mark.parametrize("state_name", ["state_a", "state_b"])
+def test_equal_source_nodes_fail(tmp_path, state_name):
+    states = {"state_a": State("a"), "state_b": State("b")}
+    states[state_name].off_level = LOW_LEVEL + 1e-3
+    write_bench(tmp_path, states["state_a"], states["state_b"])
+    assert_failed(run_post(tmp_path), "no switch state")
+
+
+@pytest.mark.parametrize("conducting", ["a", "b"])
+def test_source_not_held_low_fails(tmp_path, conducting):
+    quiet_bench(tmp_path)
+    name = "state_a" if conducting == "a" else "state_b"
+    path = tmp_path / f"noise_op_{name}.txt"
+    header, row = path.read_text().splitlines()
+    fields = row.split()
+    column = header.split().index(f"v(xcore.src_{conducting})")
+    fields[column] = "1.5e-01"
+    path.write_text(f"{header}\n {' '.join(fields)}\n")
+    assert_failed(run_post(tmp_path), "lower source node at 0.150 V, over 0.1 V")
+
+
+def test_missing_levels_fail(tmp_path):
+    quiet_bench(tmp_path)
+    (tmp_path / "noise_source_levels.txt").unlink()
+    assert_failed(run_post(tmp_path), "missing")
+
+
+def test_short_levels_fail(tmp_path):
+    quiet_bench(tmp_path)
+    write_levels(tmp_path, periods=6)
+    assert_failed(run_post(tmp_path), "shorter than 12 LO periods")
+
+
+@pytest.mark.parametrize(
+    "old, new, words",
+    [
+        ("e-", "x-", "unreadable"),
+        ("xcopyrun.src_b", "xcopyheld.src_b", "expected time and xcopyrun.src_a and xcopyrun.src_b"),
+        ("xcopyrun.src_a    xcopyrun.src_b", "xcopyrun.src_b    xcopyrun.src_a", "expected time and"),
+    ],
+)
+def test_garbled_levels_fail(tmp_path, old, new, words):
+    quiet_bench(tmp_path)
+    path = tmp_path / "noise_source_levels.txt"
+    lines = path.read_text().splitlines()
+    index = 0 if "src" in old else 40
+    lines[index] = lines[index].replace(old, new, 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_failed(run_post(tmp_path), words)
+
+
+def test_levels_with_nan_fail(tmp_path):
+    quiet_bench(tmp_path)
+    path = tmp_path / "noise_source_levels.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[100].split()
+    fields[2] = "nan"
+    lines[100] = " " + " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert_failed(run_post(tmp_path), "NaN")
+
+
+def test_ragged_levels_fail(tmp_path):
+    quiet_bench(tmp_path)
+    path = tmp_path / "noise_source_levels.txt"
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    assert_failed(run_post(tmp_path), "too few or ragged rows")
+
+
 # one circuit, hierarchical and flat
 
 def view_bench(folder, view, data_view=None):
@@ -461,6 +648,7 @@ def view_bench(folder, view, data_view=None):
     write_bench(folder, *states, view=view)
 
 
+@OFF_PAIR_COUNTS
 @pytest.mark.parametrize("view", ["hierarchical", "flat"])
 def test_both_views_give_one_answer(tmp_path, view):
     # 2 source and image, 1 + 1 core, 2 R_CM, 2 PMOS source, 4 + 1 replica
