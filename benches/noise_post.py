@@ -679,7 +679,7 @@ def read_state(run_dir, state, lookup):
     return {
         "name": state,
         "pair": pair,
-        "sources": {pair: levels[node] for pair, node in SOURCE_NODES.items()},
+        "sources": {side: levels[node] for side, node in SOURCE_NODES.items()},
         "held": levels[HELD_LEVEL],
         "drop": drop,
         "gain": gain,
