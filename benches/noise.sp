@@ -176,7 +176,7 @@ alter vhhn dc = $&if_level
 op
 let held_diff = i(vhhn) - i(vhhp)
 let hold_current = i(vholdb)
-wrdata noise_op_state_a.txt v(vdd) v(if_p) v(if_n) v(xcore.src_a) v(xcore.src_b) v(vsh) held_diff hold_current
+wrdata noise_op_state_a.txt v(vdd) v(if_p) v(if_n) v(drv_p) v(drv_n) v(xcore.src_a) v(xcore.src_b) v(vsh) held_diff hold_current
 let source_offset = 16.85 - @rsrcp[temp]
 alter rsrcp dtemp = source_offset
 alter rsrcn dtemp = source_offset
@@ -217,7 +217,7 @@ alter vhhn dc = $&if_level
 op
 let held_diff = i(vhhn) - i(vhhp)
 let hold_current = i(vholda)
-wrdata noise_op_state_b.txt v(vdd) v(if_p) v(if_n) v(xcore.src_a) v(xcore.src_b) v(vsh) held_diff hold_current
+wrdata noise_op_state_b.txt v(vdd) v(if_p) v(if_n) v(drv_p) v(drv_n) v(xcore.src_a) v(xcore.src_b) v(vsh) held_diff hold_current
 let source_offset = 16.85 - @rsrcp[temp]
 alter rsrcp dtemp = source_offset
 alter rsrcn dtemp = source_offset

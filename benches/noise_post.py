@@ -58,7 +58,9 @@ SOURCE = ("rsrcp", "rsrcn")
 INDUCTOR_LOSS = ("xrf.rsp", "xrf.rsn")
 TERMINATION = "xrf.xrt"
 SOURCE_NODES = {"a": "v(xcore.src_a)", "b": "v(xcore.src_b)"}
-OUTPUT_NODES = ("v(vdd)", "v(if_p)", "v(if_n)")
+DRIVE_NODES = {"a": "v(drv_p)", "b": "v(drv_n)"}
+SUPPLY_NODE = "v(vdd)"
+OUTPUT_NODES = (SUPPLY_NODE, "v(if_p)", "v(if_n)")
 
 # core devices and R_CM by their nets inside mixer_core
 NETLIST = "run.sp"
@@ -546,19 +548,21 @@ def check_hold(state, levels):
 
 
 def conducting_pair(path, levels):
-    """The pair whose source node the switch holds low.
+    """The pair whose switch drv turns on, with its source node held low.
 
-    The other node sits at the running copy's high level, which can be
-    anywhere from vss to vsh, so the two need only be told apart.
+    The pair is taken from drv rather than from the source nodes, because
+    the off node sits at the running copy's high level, which a dead rail
+    leaves within a few mV of the on node.
     """
-    level_a = levels[SOURCE_NODES["a"]]
-    level_b = levels[SOURCE_NODES["b"]]
-    if abs(level_a - level_b) <= HOLD_TOLERANCE:
-        raise NoiseDataError(f"{path}: source nodes at {level_a:.4f} and {level_b:.4f} V, no switch state")
-    pair = "a" if level_a < level_b else "b"
-    if min(level_a, level_b) > SWITCH_LOW:
+    half = levels[SUPPLY_NODE] / 2
+    on = [pair for pair, node in DRIVE_NODES.items() if levels[node] > half]
+    if len(on) != 1:
+        drives = " and ".join(f"{node} at {levels[node]:.3f} V" for node in DRIVE_NODES.values())
+        raise NoiseDataError(f"{path}: {drives}, no switch state")
+    pair = on[0]
+    if levels[SOURCE_NODES[pair]] > SWITCH_LOW:
         raise NoiseDataError(
-            f"{path}: lower source node at {min(level_a, level_b):.3f} V, over {SWITCH_LOW} V, no switch state"
+            f"{path}: source node {pair} at {levels[SOURCE_NODES[pair]]:.3f} V with its switch on, over {SWITCH_LOW} V"
         )
     return pair
 
@@ -659,7 +663,7 @@ def noise_figure_db(total, signal):
 
 def read_state(run_dir, state, lookup):
     path = run_dir / f"noise_op_{state}.txt"
-    levels = read_levels(path, (*SOURCE_NODES.values(), *OUTPUT_NODES, HELD_LEVEL))
+    levels = read_levels(path, (*SOURCE_NODES.values(), *DRIVE_NODES.values(), *OUTPUT_NODES, HELD_LEVEL))
     pair = conducting_pair(path, levels)
     drop = levels["v(vdd)"] - (levels["v(if_p)"] + levels["v(if_n)"]) / 2
 

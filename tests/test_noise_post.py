@@ -126,6 +126,9 @@ class State:
     def source_nodes(self):
         return (LOW_LEVEL, self.off_level) if self.conducting == "a" else (self.off_level, LOW_LEVEL)
 
+    def drives(self):
+        return (1.8, 0.0) if self.conducting == "a" else (0.0, 1.8)
+
     def held(self):
         return HELD_CURRENT if self.conducting == "a" else -HELD_CURRENT
 
@@ -169,8 +172,8 @@ def write_state(folder, name, state):
     low_a, low_b = state.source_nodes()
     write_row(
         folder / f"noise_op_{name}.txt",
-        ["vdd", "v(vdd)", "v(if_p)", "v(if_n)", "v(xcore.src_a)", "v(xcore.src_b)", "held_diff"],
-        [1.8, 1.8, 0.9, 0.9, low_a, low_b, state.held()],
+        ["vdd", "v(vdd)", "v(if_p)", "v(if_n)", "v(drv_p)", "v(drv_n)", "v(xcore.src_a)", "v(xcore.src_b)", "held_diff"],
+        [1.8, 1.8, 0.9, 0.9, *state.drives(), low_a, low_b, state.held()],
     )
     write_phasors(
         folder / f"noise_gain_{name}.txt",
@@ -543,35 +546,56 @@ def test_slow_drift_passes(tmp_path, drift):
 
 
 def test_dead_rail_still_gives_a_figure(tmp_path):
-    # a planted fault can leave the high level a few tens of mV over the low
+    # a dead gate bias left the off source 1.9 mV over the on source
     state_a, state_b = State("a"), State("b")
-    state_a.off_level = state_b.off_level = 0.043
+    state_a.off_level = state_b.off_level = LOW_LEVEL + 1.9e-3
     write_bench(tmp_path, state_a, state_b)
-    write_levels(tmp_path, 0.043, 0.043)
+    write_levels(tmp_path, LOW_LEVEL + 1.9e-3, LOW_LEVEL + 1.9e-3)
     values = figures(run_post(tmp_path))
     assert values["nf_high_db"] == pytest.approx(db(2), abs=0.002)
-    assert values["off_source_v"] == pytest.approx(0.043, abs=1e-9)
+    assert values["off_source_v"] == pytest.approx(LOW_LEVEL + 1.9e-3, abs=1e-9)
+
+
+def edit_op(folder, state_name, column, value):
+    path = folder / f"noise_op_{state_name}.txt"
+    header, row = path.read_text().splitlines()
+    fields = row.split()
+    fields[header.split().index(column)] = f"{value:.10e}"
+    path.write_text(f"{header}\n {' '.join(fields)}\n")
 
 
 @pytest.mark.parametrize("state_name", ["state_a", "state_b"])
-def test_equal_source_nodes_fail(tmp_path, state_name):
-    states = {"state_a": State("a"), "state_b": State("b")}
-    states[state_name].off_level = LOW_LEVEL + 1e-3
-    write_bench(tmp_path, states["state_a"], states["state_b"])
+@pytest.mark.parametrize("level", [0.0, 1.8])
+def test_both_drives_alike_fail(tmp_path, state_name, level):
+    quiet_bench(tmp_path)
+    edit_op(tmp_path, state_name, "v(drv_p)", level)
+    edit_op(tmp_path, state_name, "v(drv_n)", level)
     assert_failed(run_post(tmp_path), "no switch state")
 
 
-@pytest.mark.parametrize("conducting", ["a", "b"])
-def test_source_not_held_low_fails(tmp_path, conducting):
+@pytest.mark.parametrize("state_name, conducting", [("state_a", "a"), ("state_b", "b")])
+def test_source_not_held_low_fails(tmp_path, state_name, conducting):
     quiet_bench(tmp_path)
-    name = "state_a" if conducting == "a" else "state_b"
-    path = tmp_path / f"noise_op_{name}.txt"
+    edit_op(tmp_path, state_name, f"v(xcore.src_{conducting})", 0.15)
+    assert_failed(run_post(tmp_path), f"source node {conducting} at 0.150 V with its switch on, over 0.1 V")
+
+
+@pytest.mark.parametrize("state_name", ["state_a", "state_b"])
+def test_drives_swapped_against_the_sources_fail(tmp_path, state_name):
+    # drv names one pair and the source nodes the other
+    quiet_bench(tmp_path)
+    drive_p = 1.8 if state_name == "state_b" else 0.0
+    edit_op(tmp_path, state_name, "v(drv_p)", drive_p)
+    edit_op(tmp_path, state_name, "v(drv_n)", 1.8 - drive_p)
+    assert_failed(run_post(tmp_path), "with its switch on, over 0.1 V")
+
+
+def test_missing_drive_fails(tmp_path):
+    quiet_bench(tmp_path)
+    path = tmp_path / "noise_op_state_a.txt"
     header, row = path.read_text().splitlines()
-    fields = row.split()
-    column = header.split().index(f"v(xcore.src_{conducting})")
-    fields[column] = "1.5e-01"
-    path.write_text(f"{header}\n {' '.join(fields)}\n")
-    assert_failed(run_post(tmp_path), "lower source node at 0.150 V, over 0.1 V")
+    path.write_text(f"{header.replace('v(drv_n)', 'v(drv)')}\n{row}\n")
+    assert_failed(run_post(tmp_path), "no v(drv_n)")
 
 
 def test_missing_levels_fail(tmp_path):
