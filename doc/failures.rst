@@ -203,6 +203,53 @@ unless the entry says they come from the extracted core.
    VDD - 0.9 V, outside the 20 mV of the start-up check, because of the
    core-to-replica offset of 4.6. The fix of 4.6 brought it inside.
 
+5.4 Source-node high level against VDD/2 with the rail
+   With the switch PMOS on vsh, a node over VDD/2 (0.81 V at 1.62 V) can
+   still sit under vb + 0.1 V (0.87 to 0.89 V at the slow corners), so
+   the check could pass pairs that are not cut off, and nothing judged
+   vsh. The high level is now the higher of vb and its LO-period average
+   plus 0.1 V, which holds the pairs off with the 58 mV per side of the
+   largest two-tone RF on the gates. The low level stays at 0.1 V. vsh,
+   averaged over the LO ripple by the same two 5 ns sections, must come
+   within 10 mV of its final value after the load step when the LO
+   starts, and its level and ripple over the last 10 ns are printed
+   (startup.vsh_v, startup.vsh_ripple_mv) with both source nodes' levels.
+   The low and high levels and vsh have a line each for the last time they
+   were off. On the tt schematic netlist the deck takes 5 min 16 s of CPU
+   against 5 min 12 s before (both run by hand on the same netlist).
+
+5.5 Source nodes under the high level at the slow corners
+   The restated bench on the schematic gave the levels below over the last
+   10 ns of each run (one ``signoff sim`` run each, crossings from the
+   crossing configuration). The needed level is vb + 0.1 V.
+
+   ======================  ========  ========  ========  ========  ==========
+   Run                     vsh       Node low  Node      Needed    vsh within
+                                               high      level     10 mV
+   ======================  ========  ========  ========  ========  ==========
+   tt                      1.345 V   0.046 V   1.064 V   0.839 V   1.34 us
+   ss_cold                 1.295 V   0.039 V   0.523 V   0.885 V   1.68 us
+   ss, 1.62 V, 85 C, high  1.227 V   0.065 V   0.648 V   0.869 V   1.43 us
+   ss_hot_low_vdd          1.229 V   0.075 V   0.670 V   0.892 V   1.35 us
+   ======================  ========  ========  ========  ========  ==========
+
+   The ripple on vsh over the same 10 ns is 1.3 to 2.7 mV peak to peak.
+   At tt every check but the common mode settles by 1.34 us, the last
+   being vsh. At the three slow runs the high level is the last check
+   off, at the end of the run, with the common mode, and the low level is
+   met throughout: at ss_hot_low_vdd it reads 0.075 V against the 0.103 V
+   of note 9.9, since the node now swings only to 0.67 V. Cause: under the
+   switching load vsh falls from about 1.60 V (ss_cold, LO absent, noise
+   bench) to 1.23 to 1.30 V, and the standard switch PMOS, whose threshold
+   is near 0.85 V at ss and -40 C, has too little gate drive from there to
+   lift the node within a half period. At ss_cold the node stops under vb
+   itself (0.78 V). Not fixed here, since the regulator and the switch
+   PMOS are being redesigned. The common mode cannot settle on the
+   schematic at any of these runs (drop 0.853 to 0.870 V at the end),
+   because the schematic lacks the drawn wiring and stub (0.854 V at tt,
+   against 0.901 V extracted), so the schematic runs print no figure and
+   are read from their lines per check.
+
 6. Noise
 ========
 
@@ -352,6 +399,79 @@ unless the entry says they come from the extracted core.
    stays missed at ff_hot, 0.66 dB over the 14.5 dB aimed for there. More
    gm at the same drop costs source-node charge, which the 12 mW row no
    longer leaves room for.
+
+6.4 Commutation transient inside the vsh load step
+   With the switch PMOS on vsh, the running copy's switching is a load
+   step on the rail, and the regulator took 100 to 150 ns to recover
+   (noise bench, schematic). At tt vsh sat at 1.494 V with the copy held
+   and at 1.345 V once it had recovered under the switching load, at
+   ss_cold at 1.599 and 1.294 V. The 30 ns transient measured the
+   commutation factor and the source nodes while vsh was still low, and
+   the nodes' peaks rose from 0.614 to 0.639 V over the last twelve LO
+   periods at tt, against 1.067 V once settled. The transient now runs
+   200 ns and writes its last twelve and a half LO periods. The estimator
+   fails when a running source node's averages over each of the last
+   twelve LO periods spread by more than 1 mV. Averages are compared, not
+   peaks, because at 5 ps steps the sampled peak repeats a 3 mV pattern
+   every third LO period at ff_hot. The spread reads 6.3 mV in the 30 ns
+   run and 0.01, 0.00 and 0.28 mV at tt, ss_cold and ff_hot at 200 ns.
+   A noise run now takes 70 to 78 s on the schematic, against 13 to 14 s.
+
+6.5 An off pair invisible to the estimate
+   The bench held drv at DC through 200 ohm, so the off pair's source sat
+   at vsh and .noise found that pair silent, while with the LO running a
+   source node that stops near cut-off leaves its pair conducting in weak
+   inversion. The estimate also took the core devices in the state where
+   they conduct only. Each state now holds the off source node, through a
+   bench source, at the highest level that the running copy's node reaches
+   in the written periods, and the estimator checks the hold to within
+   2 mV. Every core device counts in both states: the off state's white
+   noise with the weight of 1/2 that the on state has, and its flicker as
+   an amplitude added to the on state's before the weight of 1/4, since
+   both come from the same traps. The off states' share is printed
+   (noise.core_off_pct), with the lower of the two levels
+   (noise.off_source_v). The bench sources sink the switch PMOS current,
+   0.84, 0.51 and 0.42 mA at tt, ss_cold and ff_hot, which pulls vsh to
+   1.361, 1.265 and 1.291 V in the held states, where it feeds no
+   conducting device. Six cases of the estimator's tests took an off pair
+   as never counting (test_core_taken_where_it_conducts and
+   test_both_views_give_one_answer) and stay in as listed misses.
+
+   The estimate before and after notes 6.4 to 6.6 is given below (noise
+   bench, schematic, one ``signoff sim`` run per corner on the same
+   netlists).
+
+   ========  ========  ========  ===========  ===========  ===========
+   Corner    Before    After     Commutation  Commutation  Off source
+                                 before       after        level
+   ========  ========  ========  ===========  ===========  ===========
+   tt        13.79 dB  13.71 dB  0.965        0.976        1.067 V
+   ss_cold   12.16 dB  12.19 dB  0.962        0.959        0.521 V
+   ff_hot    15.17 dB  15.00 dB  0.956        0.977        1.181 V
+   ========  ========  ========  ===========  ===========  ===========
+
+   The off pairs' share reads 0.0000 % at all three corners, so at these
+   levels they add nothing measurable, and the change comes from the
+   commutation factor measured after vsh has recovered (note 6.4). At
+   ss_cold the off source sits at 0.521 V, under vb (0.773 V), which the
+   start-up bench judges (section 5).
+
+6.6 Switch-state check against a low off source
+   The estimator took a state as a switch state only with its source
+   nodes 0.5 V apart, and took the lower node's pair as the conducting
+   one, which held while the off node sat at vsh. Held at the running
+   copy's level, the nodes were 0.485 V apart at ss_cold (0.036 and
+   0.521 V). With the planted OTA 2 fault the dead gate bias leaves vsh at
+   0.87 to 1.18 V and the running source nodes at 0.033 V at ss_cold, 1.9 mV
+   over the on node, so the state could not be told from the source nodes
+   at all, and the fault check counts a missing figure as not caught. The
+   op files now carry drv_p and drv_n, the conducting pair is the one whose
+   drv is over VDD/2, exactly one must be, and its source node must sit
+   under 0.1 V, the start-up bench's low level, while the hold check of
+   note 6.5 places the other. With the fault the estimate reads 126.0,
+   99.1 and 106.0 dB at tt, ss_cold and ff_hot (netlists of the runs of
+   note 6.5 with the fault's edit, run by hand with the run folders'
+   compatibility settings), over the 18 dB row.
 
 7. Noise margin and resizing
 ============================
