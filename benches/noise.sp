@@ -134,7 +134,7 @@ alter vhhn dc = $&if_level
 * The copy's switching is a load step on vsh, whose regulator takes 100 to
 * 150 ns to recover, and the source nodes' high level follows it. The run
 * is 200 ns long and only its last twelve and a half LO periods are
-* written. The estimator fails if their peaks still move.
+* written. The estimator fails if their period averages still move.
 save i(vrhp) i(vrhn) xcopyrun.src_a xcopyrun.src_b vsh
 tran 5p 200n 194.79n 5p
 let core_diff = i(vrhn) - i(vrhp)
@@ -145,6 +145,8 @@ let high_b = vecmax(v(xcopyrun.src_b))
 let vsh_min = vecmin(v(vsh))
 let vsh_max = vecmax(v(vsh))
 echo "noise: running copy's source nodes reach $&high_a and $&high_b V, vsh $&vsh_min to $&vsh_max V"
+
+* the analyses below save every vector again
 delete all
 
 * the states below hold the off source at these levels

@@ -58,6 +58,7 @@ VIEWS = {
 }
 
 
+# cases written while an off pair never counted
 OFF_PAIR_COUNTS = pytest.mark.xfail(
     strict=True,
     reason="listed miss: the off pair's noise counts since the off state is held at the running copy's high level",
