@@ -75,12 +75,62 @@ XCLN  if_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .meas tran power_high_mw param='vdd*(lo_high + core_high + bias_high)*1e3'
 .meas tran power_low_mw  param='vdd*(lo_low + core_low + bias_low)*1e3'
 
-.tran 10p {tsettle+2*twin}
+.save vdd_lo vdd_core vdd_bias i(VILO) i(VICO) i(VIBI) i(VISH) vsh vb xcore.src_a xcore.src_b
 
-.save vdd_lo vdd_core vdd_bias i(VILO) i(VICO) i(VIBI) i(VISH)
+* ----------------------------------------------------------------------------
+* Rail and source-node levels, high-mode window
+* ----------------------------------------------------------------------------
+
+* Each source node must pass vb + 0.1 V and return under 0.1 V in every LO
+* period of the window, so the figures are the worst period of both nodes.
+* A measure that finds nothing keeps its preset, which fails its row.
+.csparam flo = {flo}
+.csparam tend = {tsettle+twin}
+.csparam tavg = {tavg}
+.csparam tstop = {tsettle+2*twin}
 
 .control
 set num_threads=1
+tran 10p $&tstop
+
+let period = 1/flo
+let t0 = tend - tavg
+let vsh_avg = 0
+let vsh_top = 0
+let vsh_bottom = 0
+let vb_avg = 2
+meas tran vsh_avg avg v(vsh) from=$&t0 to=$&tend
+meas tran vsh_top max v(vsh) from=$&t0 to=$&tend
+meas tran vsh_bottom min v(vsh) from=$&t0 to=$&tend
+meas tran vb_avg avg v(vb) from=$&t0 to=$&tend
+
+* worst period of both nodes
+let high = 2
+let low = 0
+let k = 0
+while k < floor(tavg/period + 0.5)
+  let ta = t0 + k*period
+  let tb = ta + period
+  foreach node xcore.src_a xcore.src_b
+    let peak = 0
+    let trough = 2
+    meas tran peak max v($node) from=$&ta to=$&tb
+    meas tran trough min v($node) from=$&ta to=$&tb
+    let high = peak lt high ? peak : high
+    let low = trough gt low ? trough : low
+  end
+  let k = k + 1
+end
+
+let vsh_v = vsh_avg
+let vsh_ripple_mv = (vsh_top - vsh_bottom)*1e3
+let source_high_over_vb_v = high - vb_avg
+let source_low_v = low
+echo "vsh_v = $&vsh_v"
+echo "vsh_ripple_mv = $&vsh_ripple_mv"
+echo "source_high_over_vb_v = $&source_high_over_vb_v"
+echo "source_low_v = $&source_low_v"
+quit
 .endc
 
 .end

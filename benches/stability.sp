@@ -32,21 +32,33 @@ VDN dns 0 {drvn*vdd}
 RDN dns drv_n 50
 
 * ----------------------------------------------------------------------------
-* Bias, rebuilt from its own blocks with a break at each OTA output
+* Bias, rebuilt from its own blocks with a break at each amplifier output
 * ----------------------------------------------------------------------------
 
 * Same wiring as the bias subcircuit, with OTA 2 closed on the replica in
-* mixer_core below. The series source and the shunt current source at each
-* break carry no DC, so the operating point is the closed-loop one.
+* mixer_core below and the rail amplifier broken ahead of its pass device.
+* The series source and the shunt current source at each break carry no DC,
+* so the operating point is the closed-loop one.
 X1 vref rep  o1 pb vdd 0 bias_ota1
 X2 rdf  cref o2 pb vdd 0 bias_ota2
 XC vg   rep  pb vbp vbn cref vdd 0 bias_current
-XR vb   vsh  vbp vbn vdd 0 bias_rail
+XR vb   vsh  o4 vbp vbn vdd 0 bias_rail_amp
+XS pg   vsh  vdd 0 bias_rail_pass
 
 VI1 vg  o1 dc 0 ac 0
 II1 0   o1 dc 0 ac 0
 VI2 vb  o2 dc 0 ac 0
 II2 0   o2 dc 0 ac 0
+VI4 pg  o4 dc 0 ac 0
+II4 0   o4 dc 0 ac 0
+
+* rail load
+* With pair A held on, the switching load of the source nodes stands as
+* its average, which the power bench reads as 0.77 to 0.78 mA at every
+* corner. In the LO-absent state the rail carries only its own reference
+* and minimum load.
+.param iload = 0.78m
+ILOAD vsh 0 {(1-drvn)*iload}
 
 * ----------------------------------------------------------------------------
 * Mixer core with the replica, and loads
@@ -95,15 +107,17 @@ XCDN     lo_drv_n 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * positive feedback at DC, leaves its figure unprinted, so the row fails.
 .control
 set num_threads=1
-save v(o1) v(vg) vi1#branch v(o2) v(vb) vi2#branch v(x_p) v(y_p) vi3#branch v(rdf) v(cref)
+save v(o1) v(vg) vi1#branch v(o2) v(vb) vi2#branch v(x_p) v(y_p) vi3#branch v(o4) v(pg) vi4#branch v(rdf) v(cref) v(xr.q)
 
 * one voltage and one current run per loop, in each switch state
 let ota2_error = unitvec(2)*0
+let rail_error = unitvec(2)*0
 foreach state 0 1
   alterparam drvn = $state
   reset
   op
   let ota2_error[$state] = abs(v(rdf) - v(cref))*1e3
+  let rail_error[$state] = abs(v(xr.q) - v(vb))*1e3
   alter vi1 acmag = 1
   ac dec 20 1 20g
   set pv1_$state = $curplot
@@ -127,9 +141,18 @@ foreach state 0 1
   alter ii3 acmag = 1
   ac dec 20 1 20g
   set pi3_$state = $curplot
+  alter ii3 acmag = 0
+  alter vi4 acmag = 1
+  ac dec 20 1 20g
+  set pv4_$state = $curplot
+  alter vi4 acmag = 0
+  alter ii4 acmag = 1
+  ac dec 20 1 20g
+  set pi4_$state = $curplot
+  alter ii4 acmag = 0
 end
 
-* loop gains: a = pair A on, b = LO absent
+* loop gains: a = pair A on (rail at full load), b = LO absent
 let tv = -{$pv1_0}.v(o1)/{$pv1_0}.v(vg)
 let ib = {$pi1_0}.vi1#branch
 let ti = -(1+ib)/ib
@@ -154,13 +177,21 @@ let tv = -{$pv3_1}.v(x_p)/{$pv3_1}.v(y_p)
 let ib = {$pi3_1}.vi3#branch
 let ti = -(1+ib)/ib
 let t3b = (tv*ti-1)/(tv+ti+2)
+let tv = -{$pv4_0}.v(o4)/{$pv4_0}.v(pg)
+let ib = {$pi4_0}.vi4#branch
+let ti = -(1+ib)/ib
+let t4a = (tv*ti-1)/(tv+ti+2)
+let tv = -{$pv4_1}.v(o4)/{$pv4_1}.v(pg)
+let ib = {$pi4_1}.vi4#branch
+let ti = -(1+ib)/ib
+let t4b = (tv*ti-1)/(tv+ti+2)
 
 * crossings and margins
 * A failed meas keeps the value it had, so each crossing is preset to -1.
 let ok = 1
-let pm = unitvec(6)*0
+let pm = unitvec(8)*0
 let index = 0
-foreach loop t1a t1b t2a t2b t3a t3b
+foreach loop t1a t1b t2a t2b t3a t3b t4a t4b
   let mag_{$loop} = mag({$loop})
   let ph_{$loop} = 180/pi*cph({$loop})
   let dc = real({$loop}[0])
@@ -189,12 +220,18 @@ if ok = 1
   let pm1 = vecmin(pm[0,1])
   let pm2 = vecmin(pm[2,3])
   let pm3 = vecmin(pm[4,5])
+  let pm4 = vecmin(pm[6,7])
   let pmall = vecmin(pm)
   echo "pm_ota1_deg = $&pm1"
   echo "pm_ota2_deg = $&pm2"
   echo "pm_lo_input_deg = $&pm3"
+  echo "pm_rail_deg = $&pm4"
   let ota2_worst = vecmax(ota2_error)
   echo "ota2_error_mv = $&ota2_worst"
+  let rail_load = rail_error[0]
+  let rail_idle = rail_error[1]
+  echo "rail_error_load_mv = $&rail_load"
+  echo "rail_error_idle_mv = $&rail_idle"
   echo "phase_margin_deg = $&pmall"
 end
 .endc

@@ -110,44 +110,73 @@ XSNN snn vss vss     sky130_fd_pr__res_high_po   w=2.85 l=36.6
 * ----------------------------------------------------------------------------
 
 * vsh feeds the switch PMOS of the core and replica, so each source node
-* stops near vsh instead of VDD. The reference is a PMOS follower of the
-* switch device's own type on vb, so vsh tracks both the pairs' gate bias
-* and the switch PMOS threshold. Where the reference passes VDD (slow and
-* cold) the pass device saturates and vsh sits just under VDD.
-.subckt bias_rail vb vsh vbp vbn vdd vss
+* stops short of VDD. A source node rises at nearly constant current through
+* its half period, so its high level follows the switch current rather than
+* vsh itself. The loop therefore sets vsh so that one finger of the switch
+* PMOS, gate at vss and drain held at vb, carries vb / R_Q. That tracks the
+* switch's own threshold and mobility over the corners, and vb. Where the
+* finger cannot reach that current even from VDD, pg falls to the bottom of
+* its range and vsh saturates one pass-device drop under VDD.
+.subckt bias_rail_amp vb vsh out vbp vbn vdd vss
 
-* reference, vb plus one switch-PMOS gate-source drop
-XRI  shref vbp vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRF  shref vb  vss   shref sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* error amplifier, lvt NMOS pair, vsh on the mirror-diode side
-XEA  mir   vsh   tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XEB  pg    shref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XEMA mir   mir   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XEMB pg    mir   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XET  tail  vbn   vss  bias_sink
-
-* pass device
-XP   vsh   pg    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=4.06 pd=25.7 ps=30.1
-
-* Miller capacitor, pass gate to vsh
-XCC  pg    vsh   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* reference, switch-PMOS finger into R_Q
+* R_Q sets the rail level. The poly corner moves it by about 45 mV, lowest
+* with the resistors high, which is where ss_cold has its least margin.
+XQ   q    vss  vsh  vsh sky130_fd_pr__pfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRQ  q    vss  vss      sky130_fd_pr__res_high_po   w=0.35 l=14
 
 * minimum load, three sink units
-XBL1 vsh vbn vss bias_sink
-XBL2 vsh vbn vss bias_sink
-XBL3 vsh vbn vss bias_sink
+XBL1 vsh  vbn  vss bias_sink
+XBL2 vsh  vbn  vss bias_sink
+XBL3 vsh  vbn  vss bias_sink
+
+* tail bias, 15 uA at tt
+XTI  tb   vbp  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
+XTD  tb   tb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=1 nf=4 ad=1.16 as=1.74 pd=9.16  ps=13.74
+XT   tail tb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=1 nf=4 ad=1.16 as=1.74 pd=9.16  ps=13.74
+
+* error amplifier, lvt NMOS pair at the level of vb
+* q goes to the mirror-diode side: a replica current above target lifts q
+* and pg with it, which throttles the pass device. The output reaches
+* down to about 0.2 V, so the pass device can still deliver the full load
+* at ss_cold with vsh 0.18 V under VDD.
+XEA  mir  q    tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=8 ad=2.32 as=2.9  pd=18.32 ps=22.9
+XEB  out  vb   tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=8 ad=2.32 as=2.9  pd=18.32 ps=22.9
+XMA  mir  mir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMB  out  mir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+.ends bias_rail_amp
+
+.subckt bias_rail_pass pg vsh vdd vss
+
+* pass device
+XP   vsh  pg   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+
+* Miller capacitor, 4.4 pF, with a 2.8 k nulling resistor
+* The resistor puts a zero near the output pole at zero load, where the
+* pass device carries only the minimum load. Without it the zero-load
+* margin was 48 deg at tt and ss_cold.
+XRZ  pg   cz   vss sky130_fd_pr__res_high_po w=1.41 l=12
+XCC1 cz   vsh  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCC2 cz   vsh  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * decoupling, 8 x 2.2 pF
-XCD1 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCD2 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCD3 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCD4 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCD5 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCD6 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCD7 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCD8 vsh vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Each source node takes about 0.16 pC a half period at 0.78 mA, which
+* leaves 2 to 6 mV of ripple on vsh.
+XCD1 vsh  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD2 vsh  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD3 vsh  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD4 vsh  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD5 vsh  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD6 vsh  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD7 vsh  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCD8 vsh  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
+.ends bias_rail_pass
+
+.subckt bias_rail vb vsh vbp vbn vdd vss
+XA vb vsh pg vbp vbn vdd vss bias_rail_amp
+XP pg vsh vdd vss bias_rail_pass
 .ends bias_rail
 
 * sink unit of the load, 12.5 uA from vbn
