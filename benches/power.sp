@@ -9,13 +9,15 @@ power -- supply power of each block, both gain modes
 .include ../design/mixer_core.spice
 .include ../design/bias.spice
 
-* timing
+* timing and LO level
 * High mode for one window after settling, then low mode. Each window is
-* averaged over its last tavg, a whole number of LO periods.
+* averaged over its last tavg, a whole number of LO periods. lo_amp is the
+* LO peak per side, 0.15 V for the source-node rows at the small LO.
 .param flo     = 2.4e9
 .param tsettle = 300n
 .param twin    = 30n
 .param tavg    = {48/flo}
+.param lo_amp  = 0.3
 
 * supply with one ammeter per block
 * The blocks are wired as in estuary_mixer, each on its own supply branch.
@@ -40,9 +42,9 @@ RT2   0 trim2 1k
 RT1   0 trim1 1k
 RT0   0 trim0 1k
 
-* LO, 0.3 V peak per side from 50 ohm
-VLOP  lo_p_s 0 sin(0  0.3 {flo})
-VLON  lo_n_s 0 sin(0 -0.3 {flo})
+* LO from 50 ohm per side
+VLOP  lo_p_s 0 sin(0  {lo_amp} {flo})
+VLON  lo_n_s 0 sin(0 {-lo_amp} {flo})
 RLOP  lo_p_s lo_p 50
 RLON  lo_n_s lo_n 50
 
@@ -89,6 +91,9 @@ XCLN  if_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .csparam tavg = {tavg}
 .csparam tstop = {tsettle+2*twin}
 
+* The transient is started here and the block ends with quit, because
+* ngspice -b otherwise runs it a second time and the param measures then
+* read failed.
 .control
 set num_threads=1
 tran 10p $&tstop

@@ -120,10 +120,10 @@ XSNN snn vss vss     sky130_fd_pr__res_high_po   w=2.85 l=36.6
 .subckt bias_rail_amp vb vsh out vbp vbn vdd vss
 
 * reference, switch-PMOS finger into R_Q
-* R_Q sets the rail level. The poly corner moves it by about 45 mV, lowest
-* with the resistors high, which is where ss_cold has its least margin.
-XQ   q    vss  vsh  vsh sky130_fd_pr__pfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRQ  q    vss  vss      sky130_fd_pr__res_high_po   w=0.35 l=14
+* R_Q sets the rail level, and the poly corner moves vsh by about 45 mV,
+* lowest with the resistors high.
+XQ   q    vss  vsh  vsh sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRQ  q    vss  vss      sky130_fd_pr__res_high_po   w=0.35 l=26
 
 * minimum load, three sink units
 XBL1 vsh  vbn  vss bias_sink
@@ -138,8 +138,7 @@ XT   tail tb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=1 nf=4 ad=1.16 as=1.7
 * error amplifier, lvt NMOS pair at the level of vb
 * q goes to the mirror-diode side: a replica current above target lifts q
 * and pg with it, which throttles the pass device. The output reaches
-* down to about 0.2 V, so the pass device can still deliver the full load
-* at ss_cold with vsh 0.18 V under VDD.
+* down to about 0.2 V.
 XEA  mir  q    tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=8 ad=2.32 as=2.9  pd=18.32 ps=22.9
 XEB  out  vb   tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=8 ad=2.32 as=2.9  pd=18.32 ps=22.9
 XMA  mir  mir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -150,18 +149,21 @@ XMB  out  mir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=1    ad=0.58 as=0.58 
 .subckt bias_rail_pass pg vsh vdd vss
 
 * pass device
-XP   vsh  pg   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* At ss, -40 C and 1.62 V with typical resistors vsh sits 0.08 V under VDD
+* at full load, and this device still needs pg at 0.46 V there. A 48 um
+* device left the amplifier at the bottom of its range, with no loop gain.
+XP   vsh  pg   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 
 * Miller capacitor, 4.4 pF, with a 2.8 k nulling resistor
 * The resistor puts a zero near the output pole at zero load, where the
 * pass device carries only the minimum load. Without it the zero-load
-* margin was 48 deg at tt and ss_cold.
+* margin was 48 deg at tt and ss_cold with a 48 um pass device.
 XRZ  pg   cz   vss sky130_fd_pr__res_high_po w=1.41 l=12
 XCC1 cz   vsh  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCC2 cz   vsh  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * decoupling, 8 x 2.2 pF
-* Each source node takes about 0.16 pC a half period at 0.78 mA, which
+* Each source node takes about 0.18 pC a half period at 0.84 mA, which
 * leaves 2 to 6 mV of ripple on vsh.
 XCD1 vsh  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCD2 vsh  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
