@@ -771,3 +771,171 @@ after the LO chain changes below (power bench, extracted core).
    restores the low level, and the replica must then be nulled again and
    checked at the low supply as well. Both crossings stand in
    signoff/pending until they settle.
+
+10. Source-node rail
+====================
+
+The switch PMOS of the core and of the replica take their source and
+n-well from the rail vsh, which the bias block makes, so each source node
+stops short of VDD. A source node rises at nearly constant current
+through its half period, so its high level follows the switch current
+rather than vsh itself. The regulator therefore sets vsh so that one
+0.5 / 0.15 um finger of the switch PMOS, gate at vss and drain held at vb,
+carries vb / R_Q. The finger sees the switch's own threshold, mobility and
+body, and its drain sits where the switch must lift the node, so vsh
+follows the switch over process and temperature. Where the finger cannot
+reach its current even from VDD, the amplifier output falls to the bottom
+of its range and vsh saturates one pass-device drop under VDD.
+
+The stages of bias_rail are listed below.
+
+=====================  =========================================================
+Stage                  Devices
+=====================  =========================================================
+Reference              pfet_01v8 0.5 / 0.15 um into R_Q (res_high_po 0.35 / 26 um)
+Error amplifier        lvt NMOS pair 16 / 1 um at the level of vb, lvt PMOS mirror,
+                       15 uA tail mirrored from vbp
+Pass device            pfet_01v8_lvt 96 / 0.35 um in 16 fingers
+Compensation           4.4 pF Miller MIM from the pass gate to vsh, 2.8 k in series
+Decoupling             8 MIMs of 32 x 32 um, 17.6 pF
+Minimum load           three sink units of the load, 37.5 uA at tt
+=====================  =========================================================
+
+Without an LO both drv rest high, both source nodes sit at 21 to 24 mV
+with both pairs on, and the pass device carries only the reference and
+the minimum load (62 to 70 uA at tt and ff_hot, stability bench operating
+point). The loop then runs at its own zero load. At ff_hot its error
+amplifier sits near the top of its range, and the replica drain
+rests 50 mV over vb.
+
+10.1 Figures
+   The levels and power below come from the power bench on the schematic
+   (``signoff sim signoff/estuary_mixer.toml power --corner C --schematic``,
+   runs rec_power_C, and the same deck through a scratch configuration of
+   the crossing corners). The source-node high level is the lowest
+   period maximum of both nodes in the 20 ns high-mode window less the
+   mean of vb, and the low level the highest period minimum. The ripple is
+   the peak-to-peak of vsh over the same window.
+
+   ===============================  ========  ==========  =========  ========  ========  =========
+   Corner                           vsh       High - vb   Low        Ripple    Rail      Total
+   ===============================  ========  ==========  =========  ========  ========  =========
+   tt                               1.323 V   0.256 V     0.046 V    2.6 mV    1.52 mW   9.24 mW
+   ss_cold                          1.494 V   0.263 V     0.044 V    3.7 mV    1.48 mW   7.09 mW
+   ss_cold, LO 0.15 V               1.514 V   0.231 V     0.069 V    5.3 mV    1.42 mW   6.73 mW
+   ff_hot                           1.182 V   0.246 V     0.045 V    2.7 mV    1.52 mW   12.32 mW
+   ss, 1.62 V, -40 C, typical RC    1.539 V   0.396 V     0.051 V    4.9 mV    1.66 mW   7.75 mW
+   ff, 1.62 V, 85 C, typical RC     1.139 V   0.157 V     0.054 V    2.5 mV    1.12 mW   7.80 mW
+   ss, 1.62 V, 85 C, typical RC     1.395 V   0.242 V     0.080 V    4.5 mV    1.47 mW   7.59 mW
+   ss, 1.8 V, -40 C, low RC         1.620 V   0.659 V     0.052 V    4.5 mV    2.22 mW   10.42 mW
+   ff, 1.98 V, -40 C, high RC       1.246 V   0.165 V     0.016 V    1.7 mV    1.37 mW   10.52 mW
+   ===============================  ========  ==========  =========  ========  ========  =========
+
+   The rail's share is the current into mixer_core's vsh times VDD. At tt
+   the LO buffer draws 2.89 mW, mixer_core 4.35 mW and the bias block
+   1.99 mW, of which 1.52 mW is the rail's share. The rest of the bias
+   block, 0.48 mW, is 0.17 mW more than it drew without the rail, for the
+   rail's reference, amplifier and minimum load. With the first-cut rail
+   the total read 9.27 mW at tt.
+
+   The loop gain of the rail comes from the stability bench, broken
+   between the amplifier output and the pass gate. Full load is a
+   bench-side 0.92 mA on vsh with pair A held on, the largest switching
+   current that the power bench reads; zero load is the LO-absent state.
+   The figures are listed below (``signoff sim ... stability --corner C
+   --schematic``, runs rec_stability_C, and ``signoff sim
+   sweeps/crossings.toml stability``).
+
+   ===============================  ===========  ===========  ===========  ==========
+   Corner                           Zero load    Full load    Crossing     Error
+   ===============================  ===========  ===========  ===========  ==========
+   tt                               69.0 deg     106.7 deg    5.6, 8.3     1.7 mV
+   ss_cold                          74.9 deg     100.5 deg    5.7, 2.9     1.7 mV
+   ff_hot                           79.2 deg     100.2 deg    3.3, 7.1     4.3 mV
+   ss, 1.62 V, -40 C, typical RC    76.1 deg     96.8 deg     6.1, 1.4     4.5 mV
+   ff, 1.62 V, 85 C, typical RC     78.4 deg     102.3 deg    2.8, 5.5     2.5 mV
+   ss, 1.62 V, 85 C, typical RC     70.7 deg     98.6 deg     4.3, 3.6     0.1 mV
+   ss, 1.8 V, -40 C, low RC         73.0 deg     100.3 deg    8.4, 6.5     0.5 mV
+   ff, 1.98 V, -40 C, high RC       70.2 deg     116.9 deg    6.3, 12.7    2.1 mV
+   ===============================  ===========  ===========  ===========  ==========
+
+   The crossing column gives the unity-gain frequency in MHz at zero and
+   at full load, and the error is the replica drain less vb at full load
+   (rail_error_load_mv). The phase_margin row, the smallest margin of all
+   loops, reads 68.2, 70.5 and 67.9 deg at tt, ss_cold and ff_hot.
+
+   The lo_level row reads 0.09, 0.40 and 0.34 dB at tt, ss_cold and
+   ff_hot on the schematic (``signoff sim ... lo_level --schematic``).
+
+10.2 Load step when the LO starts
+   A copy of the start-up deck with vsh and the source nodes saved, run
+   through a scratch configuration on the schematic, shows the rail after
+   the LO starts at 1.2 us. At ff_hot vsh falls from 1.157 to 0.989 V,
+   the source nodes pass vb + 0.1 V from 1.27 us and vsh is within 10 mV
+   of its final 1.183 V from 1.35 us. At tt vsh is within 10 mV from
+   1.39 us. At ss_cold vb itself is still slewing until 2.09 us, and vsh
+   follows it and is within 10 mV from 2.25 us. While vb is low the
+   amplifier has no drive, and vsh rests near 1.0 V.
+
+10.3 The first-cut rail did not regulate at ss_cold
+   With a PMOS follower on vb as the reference and an NMOS pair at the
+   level of vsh, a transient of the whole mixer at ss_cold (scratch deck,
+   schematic) read vsh 1.295 V against a reference of 1.601 V, with the
+   pass gate at 0.58 V and the source nodes at 0.52 V, under vb. The amplifier could pull the pass gate no
+   lower, and the 24 um pass device could not carry the source-node load
+   with 0.33 V across it. The amplifier now has its pair at the level of
+   vb, and its output reaches down to about 0.2 V.
+
+10.4 A divided diode drop tracked temperature too strongly
+   A reference of vb plus 0.6 of the drop of a diode-connected switch PMOS
+   (2 / 0.15 um at 20 uA) left the source-node high level 0.076 V over vb
+   at tt, 0.121 V at ff_hot and 0.025 V under vb at ss_cold and at ss,
+   85 C and 1.62 V. The diode's drop falls with temperature as its
+   threshold does, while the switch, at large overdrive, loses little
+   current. The replica finger at the switch's own operating point
+   replaced it.
+
+10.5 Poly corner and finger width of the replica
+   With a 1 um replica finger into R_Q the high level over vb read
+   0.178 V at tt and 0.069 V at ss_cold with an LO of 0.15 V. R_Q sets the
+   finger's current, so the resistors high lower vsh by about 45 mV (0.059
+   against 0.180 V over vb at ss_cold and at the same corner with typical
+   resistors). A 0.5 um finger tracks the slow corners better, and with
+   the larger pass device of note 10.6 the lowest level is 0.157 V over vb
+   (ff, 1.62 V, 85 C), where tt reads 0.256 V. The spread left is mostly
+   the poly corner.
+
+10.6 Pass device out of range at the slow, cold corners
+   With a 48 um pass device the stability bench at ss, -40 C and 1.62 V
+   with typical resistors found no loop gain at full load: vsh needs to
+   be within 0.1 V of VDD there, and the pass gate sat at 0.19 V, the
+   bottom of the amplifier's range. At 96 um it sits at 0.46 V and the
+   loop gain at DC is about 24 dB. The larger device also lifted the high level
+   at ss_cold with an LO of 0.15 V from 0.158 to 0.231 V over vb.
+
+10.7 Zero-load phase margin of 48 deg
+   At zero load the pass device carries only the minimum load, and its
+   output pole sat near the loop's crossing: 48 deg at tt and ss_cold
+   with a 48 um pass device. A 2.8 k resistor in series with the Miller
+   capacitor adds a zero there, and the zero-load margin is now 69 to
+   79 deg.
+
+10.8 Measures after the transient in the power bench
+   The source-node figures need a loop of measures after the transient, so
+   the analysis moved into the .control block. With run there and a .tran
+   line, ngspice -b ran the transient twice (note 1.3), and with tran alone
+   it still evaluated the param measures a second time after the block and
+   printed failed. The block now ends with quit.
+
+10.9 Open items
+   The drawn mixer_core has no vsh port yet, so every figure above is from
+   the schematic. With an LO of 0.15 V at ff_hot the source-node high level
+   reads only 0.041 V over vb (0.150 V at tt), since the replica does not
+   see the LO level. The lo_level row still holds there (0.34 dB), and the
+   small-LO source row is kept at ss_cold only. The start-up bench
+   still judges the high level against VDD/2, which the nodes no longer
+   reach at ff_hot (about 0.94 V against 0.99 V), and its untrimmed drop
+   check reads the schematic's offset (0.855 V at tt, 0.878 V at ss_cold),
+   so the bench prints no figure on the schematic. The replica shares the
+   rail, and its source node rises to 1.25 V at tt where the core's stops
+   at 0.99 V, so it must be nulled again on the extracted core.
