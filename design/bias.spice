@@ -123,16 +123,15 @@ XSNN snn vss vss     sky130_fd_pr__res_high_po   w=2.85 l=36.6
 * R_Q sets the rail level, and the poly corner moves vsh by about 45 mV,
 * lowest with the resistors high.
 XQ   q    vss  vsh  vsh sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRQ  q    vss  vss      sky130_fd_pr__res_high_po   w=0.35 l=26
+XRQ  q    vss  vss      sky130_fd_pr__res_high_po   w=0.35 l=24
 
-* minimum load, three sink units
+* minimum load, two sink units
 XBL1 vsh  vbn  vss bias_sink
 XBL2 vsh  vbn  vss bias_sink
-XBL3 vsh  vbn  vss bias_sink
 
-* tail bias, 15 uA at tt
-XTI  tb   vbp  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
-XTD  tb   tb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=1 nf=4 ad=1.16 as=1.74 pd=9.16  ps=13.74
+* tail bias, 7.5 uA mirrored 1:2 for 15 uA at tt
+XTI  tb   vbp  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XTD  tb   tb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=4  l=1 nf=2 ad=0.58 as=1.16 pd=4.58  ps=9.16
 XT   tail tb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=1 nf=4 ad=1.16 as=1.74 pd=9.16  ps=13.74
 
 * error amplifier, lvt NMOS pair at the level of vb
@@ -149,10 +148,10 @@ XMB  out  mir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=1    ad=0.58 as=0.58 
 .subckt bias_rail_pass pg vsh vdd vss
 
 * pass device
-* At ss, -40 C and 1.62 V with typical resistors vsh sits 0.08 V under VDD
-* at full load, and this device still needs pg at 0.46 V there. A 48 um
-* device left the amplifier at the bottom of its range, with no loop gain.
-XP   vsh  pg   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+* At ss, -40 C and 1.62 V with typical resistors vsh sits 55 mV under VDD
+* at full load, and this device needs pg at 0.46 V there. A 48 um device
+* left the amplifier at the bottom of its range, with no loop gain.
+XP   vsh  pg   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54
 
 * Miller capacitor, 4.4 pF, with a 2.8 k nulling resistor
 * The resistor puts a zero near the output pole at zero load, where the
@@ -163,7 +162,7 @@ XCC1 cz   vsh  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCC2 cz   vsh  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * decoupling, 8 x 2.2 pF
-* Each source node takes about 0.18 pC a half period at 0.84 mA, which
+* Each source node takes about 0.19 pC a half period at 0.9 mA, which
 * leaves 2 to 6 mV of ripple on vsh.
 XCD1 vsh  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCD2 vsh  vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
