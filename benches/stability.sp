@@ -54,10 +54,10 @@ II4 0   o4 dc 0 ac 0
 
 * rail load
 * With pair A held on, the switching load of the source nodes stands as
-* its average, the largest that the power bench reads (0.77 to 0.92 mA at
+* its average, the largest that the power bench reads (0.82 to 0.98 mA at
 * tt, ss_cold and ff_hot). In the LO-absent state the rail carries only
 * its own reference and minimum load.
-.param iload = 0.92m
+.param iload = 0.98m
 ILOAD vsh 0 {(1-drvn)*iload}
 
 * ----------------------------------------------------------------------------
