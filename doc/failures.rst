@@ -792,71 +792,74 @@ The stages of bias_rail are listed below.
 =====================  =========================================================
 Stage                  Devices
 =====================  =========================================================
-Reference              pfet_01v8 0.5 / 0.15 um into R_Q (res_high_po 0.35 / 26 um)
+Reference              pfet_01v8 0.5 / 0.15 um into R_Q (res_high_po 0.35 / 24 um)
 Error amplifier        lvt NMOS pair 16 / 1 um at the level of vb, lvt PMOS mirror,
-                       15 uA tail mirrored from vbp
-Pass device            pfet_01v8_lvt 96 / 0.35 um in 16 fingers
+                       15 uA tail mirrored 1:2 from a 7.5 uA branch on vbp
+Pass device            pfet_01v8_lvt 144 / 0.35 um in 24 fingers
 Compensation           4.4 pF Miller MIM from the pass gate to vsh, 2.8 k in series
 Decoupling             8 MIMs of 32 x 32 um, 17.6 pF
-Minimum load           three sink units of the load, 37.5 uA at tt
+Minimum load           two sink units of the load, 25 uA at tt
 =====================  =========================================================
 
-Without an LO both drv rest high, both source nodes sit at 21 to 24 mV
+Without an LO both drv rest high, both source nodes sit at 18 to 24 mV
 with both pairs on, and the pass device carries only the reference and
-the minimum load (62 to 70 uA at tt and ff_hot, stability bench operating
-point). The loop then runs at its own zero load. At ff_hot its error
-amplifier sits near the top of its range, and the replica drain
-rests 50 mV over vb.
+the minimum load (48 to 59 uA at tt, ss_cold and ff_hot, stability bench
+operating point). The loop then runs at its own zero load. At ff_hot its
+error amplifier sits near the top of its range, and the replica drain
+rests 70 mV over vb.
 
 10.1 Figures
    The levels and power below come from the power bench on the schematic
    (``signoff sim signoff/estuary_mixer.toml power --corner C --schematic``,
-   runs rec_power_C, and the same deck through a scratch configuration of
-   the crossing corners). The source-node high level is the lowest
-   period maximum of both nodes in the 20 ns high-mode window less the
-   mean of vb, and the low level the highest period minimum. The ripple is
-   the peak-to-peak of vsh over the same window.
+   runs rec_power_C, ``--at temp=85`` for the fifth line, and the same
+   deck through a scratch configuration of the crossing corners). The
+   source-node high level is the lowest period maximum of both nodes in
+   the 20 ns high-mode window less the mean of vb, and the low level the
+   highest period minimum. The ripple is the peak-to-peak of vsh over the
+   same window.
 
    ===============================  ========  ==========  =========  ========  ========  =========
    Corner                           vsh       High - vb   Low        Ripple    Rail      Total
    ===============================  ========  ==========  =========  ========  ========  =========
-   tt                               1.323 V   0.256 V     0.046 V    2.6 mV    1.52 mW   9.24 mW
-   ss_cold                          1.494 V   0.263 V     0.044 V    3.7 mV    1.48 mW   7.09 mW
-   ss_cold, LO 0.15 V               1.514 V   0.231 V     0.069 V    5.3 mV    1.42 mW   6.73 mW
-   ff_hot                           1.182 V   0.246 V     0.045 V    2.7 mV    1.52 mW   12.32 mW
-   ss, 1.62 V, -40 C, typical RC    1.539 V   0.396 V     0.051 V    4.9 mV    1.66 mW   7.75 mW
-   ff, 1.62 V, 85 C, typical RC     1.139 V   0.157 V     0.054 V    2.5 mV    1.12 mW   7.80 mW
-   ss, 1.62 V, 85 C, typical RC     1.395 V   0.242 V     0.080 V    4.5 mV    1.47 mW   7.59 mW
-   ss, 1.8 V, -40 C, low RC         1.620 V   0.659 V     0.052 V    4.5 mV    2.22 mW   10.42 mW
-   ff, 1.98 V, -40 C, high RC       1.246 V   0.165 V     0.016 V    1.7 mV    1.37 mW   10.52 mW
+   tt                               1.350 V   0.330 V     0.046 V    2.8 mV    1.62 mW   9.32 mW
+   ss_cold                          1.521 V   0.346 V     0.044 V    3.9 mV    1.59 mW   7.18 mW
+   ss_cold, LO 0.15 V               1.540 V   0.313 V     0.071 V    5.5 mV    1.52 mW   6.81 mW
+   ff_hot                           1.210 V   0.310 V     0.046 V    2.9 mV    1.62 mW   12.39 mW
+   ss, 1.62 V, 85 C, high RC        1.358 V   0.161 V     0.069 V    4.0 mV    1.36 mW   6.97 mW
+   ss, 1.62 V, -40 C, typical RC    1.563 V   0.473 V     0.051 V    5.0 mV    1.75 mW   7.82 mW
+   ff, 1.62 V, 85 C, typical RC     1.164 V   0.218 V     0.055 V    2.6 mV    1.20 mW   7.86 mW
+   ss, 1.62 V, 85 C, typical RC     1.427 V   0.322 V     0.081 V    4.7 mV    1.58 mW   7.67 mW
+   ss, 1.8 V, -40 C, low RC         1.654 V   0.741 V     0.053 V    5.0 mV    2.33 mW   10.50 mW
+   ff, 1.98 V, -40 C, high RC       1.267 V   0.229 V     0.017 V    1.8 mV    1.46 mW   10.59 mW
    ===============================  ========  ==========  =========  ========  ========  =========
 
    The rail's share is the current into mixer_core's vsh times VDD. At tt
-   the LO buffer draws 2.89 mW, mixer_core 4.35 mW and the bias block
-   1.99 mW, of which 1.52 mW is the rail's share. The rest of the bias
-   block, 0.48 mW, is 0.17 mW more than it drew without the rail, for the
+   the LO buffer draws 2.90 mW, mixer_core 4.35 mW and the bias block
+   2.07 mW, of which 1.62 mW is the rail's share. The rest of the bias
+   block, 0.44 mW, is 0.13 mW more than it drew without the rail, for the
    rail's reference, amplifier and minimum load. With the first-cut rail
-   the total read 9.27 mW at tt.
+   the total read 9.27 mW at tt, with ss_cold failing.
 
    The loop gain of the rail comes from the stability bench, broken
    between the amplifier output and the pass gate. Full load is a
-   bench-side 0.92 mA on vsh with pair A held on, the largest switching
-   current that the power bench reads; zero load is the LO-absent state.
-   The figures are listed below (``signoff sim ... stability --corner C
-   --schematic``, runs rec_stability_C, and ``signoff sim
+   bench-side 0.98 mA on vsh with pair A held on, the largest switching
+   current that the power bench reads (0.82 mA at ff_hot, 0.90 mA at tt,
+   0.98 mA at ss_cold); zero load is the LO-absent state. The figures are
+   listed below (``signoff sim ... stability --corner C --schematic``,
+   runs rec_stability_C, the crossings through ``signoff sim
    sweeps/crossings.toml stability``).
 
    ===============================  ===========  ===========  ===========  ==========
    Corner                           Zero load    Full load    Crossing     Error
    ===============================  ===========  ===========  ===========  ==========
-   tt                               69.0 deg     106.7 deg    5.6, 8.3     1.7 mV
-   ss_cold                          74.9 deg     100.5 deg    5.7, 2.9     1.7 mV
-   ff_hot                           79.2 deg     100.2 deg    3.3, 7.1     4.3 mV
-   ss, 1.62 V, -40 C, typical RC    76.1 deg     96.8 deg     6.1, 1.4     4.5 mV
-   ff, 1.62 V, 85 C, typical RC     78.4 deg     102.3 deg    2.8, 5.5     2.5 mV
-   ss, 1.62 V, 85 C, typical RC     70.7 deg     98.6 deg     4.3, 3.6     0.1 mV
-   ss, 1.8 V, -40 C, low RC         73.0 deg     100.3 deg    8.4, 6.5     0.5 mV
-   ff, 1.98 V, -40 C, high RC       70.2 deg     116.9 deg    6.3, 12.7    2.1 mV
+   tt                               68.2 deg     108.2 deg    5.1, 8.0     2.9 mV
+   ss_cold                          73.8 deg     99.9 deg     5.3, 2.5     0.6 mV
+   ff_hot                           82.7 deg     101.5 deg    2.5, 6.8     7.1 mV
+   ss, 1.62 V, -40 C, typical RC    77.0 deg     98.5 deg     5.4, 0.8     4.8 mV
+   ff, 1.62 V, 85 C, typical RC     81.7 deg     103.6 deg    2.2, 5.4     4.8 mV
+   ss, 1.62 V, 85 C, typical RC     70.7 deg     99.2 deg     3.9, 3.5     1.2 mV
+   ss, 1.8 V, -40 C, low RC         72.4 deg     100.5 deg    7.8, 5.9     1.4 mV
+   ff, 1.98 V, -40 C, high RC       67.7 deg     119.7 deg    5.9, 12.5    3.2 mV
    ===============================  ===========  ===========  ===========  ==========
 
    The crossing column gives the unity-gain frequency in MHz at zero and
@@ -864,27 +867,33 @@ rests 50 mV over vb.
    (rail_error_load_mv). The phase_margin row, the smallest margin of all
    loops, reads 68.2, 70.5 and 67.9 deg at tt, ss_cold and ff_hot.
 
-   The lo_level row reads 0.09, 0.40 and 0.34 dB at tt, ss_cold and
-   ff_hot on the schematic (``signoff sim ... lo_level --schematic``).
+   The lo_level row reads 0.10, 0.38 and 0.32 dB at tt, ss_cold and
+   ff_hot on the schematic (``signoff sim ... lo_level --schematic``, runs
+   rec_lo_level_C). With the source switches on VDD the same runs read
+   0.30 dB at ss_cold and 0.01 dB at ff_hot, and with the first-cut rail
+   0.57 and 0.27 dB.
 
 10.2 Load step when the LO starts
    A copy of the start-up deck with vsh and the source nodes saved, run
    through a scratch configuration on the schematic, shows the rail after
-   the LO starts at 1.2 us. At ff_hot vsh falls from 1.157 to 0.989 V,
-   the source nodes pass vb + 0.1 V from 1.27 us and vsh is within 10 mV
-   of its final 1.183 V from 1.35 us. At tt vsh is within 10 mV from
-   1.39 us. At ss_cold vb itself is still slewing until 2.09 us, and vsh
-   follows it and is within 10 mV from 2.25 us. While vb is low the
-   amplifier has no drive, and vsh rests near 1.0 V.
+   the LO starts at 1.2 us. At ff_hot vsh falls from 1.209 to 1.025 V,
+   the source nodes pass vb + 0.1 V from 1.25 us, and vsh is within 10 mV
+   of its final 1.210 V from 1.35 us. At tt, where vb settles at 1.28 us,
+   vsh falls to 1.110 V, the source nodes pass vb + 0.1 V from 1.29 us,
+   and vsh is within 10 mV of its final 1.350 V from 1.39 us. At ss_cold
+   vb itself is still slewing until 2.09 us, and vsh follows it and is
+   within 10 mV from 2.25 us. While vb is low the amplifier has no drive,
+   and vsh rests between 1.0 and 1.1 V.
 
 10.3 The first-cut rail did not regulate at ss_cold
    With a PMOS follower on vb as the reference and an NMOS pair at the
    level of vsh, a transient of the whole mixer at ss_cold (scratch deck,
    schematic) read vsh 1.295 V against a reference of 1.601 V, with the
-   pass gate at 0.58 V and the source nodes at 0.52 V, under vb. The amplifier could pull the pass gate no
-   lower, and the 24 um pass device could not carry the source-node load
-   with 0.33 V across it. The amplifier now has its pair at the level of
-   vb, and its output reaches down to about 0.2 V.
+   pass gate at 0.58 V and the source nodes at 0.52 V, under vb. The
+   amplifier could pull the pass gate no lower, and the 24 um pass device
+   could not carry the source-node load with 0.33 V across it. The
+   amplifier now has its pair at the level of vb, and its output reaches
+   down to about 0.2 V.
 
 10.4 A divided diode drop tracked temperature too strongly
    A reference of vb plus 0.6 of the drop of a diode-connected switch PMOS
@@ -895,30 +904,34 @@ rests 50 mV over vb.
    current. The replica finger at the switch's own operating point
    replaced it.
 
-10.5 Poly corner and finger width of the replica
-   With a 1 um replica finger into R_Q the high level over vb read
-   0.178 V at tt and 0.069 V at ss_cold with an LO of 0.15 V. R_Q sets the
-   finger's current, so the resistors high lower vsh by about 45 mV (0.059
+10.5 The poly corner sets the rail's spread
+   R_Q sets the finger's current, so with the resistors high vsh falls by
+   about 45 mV and the high level by about 0.12 V (1 um finger, 0.059
    against 0.180 V over vb at ss_cold and at the same corner with typical
-   resistors). A 0.5 um finger tracks the slow corners better, and with
-   the larger pass device of note 10.6 the lowest level is 0.157 V over vb
-   (ff, 1.62 V, 85 C), where tt reads 0.256 V. The spread left is mostly
-   the poly corner.
+   resistors). A 0.5 um finger tracks the slow corners a little better.
+   With R_Q at 26 um the high level at ss, 85 C and 1.62 V with the
+   resistors high, the start-up bench's startup_ss_hot point, read 0.089 V
+   over vb while tt read 0.256 V at 9.24 mW. At 24 um it reads 0.161 V and
+   tt 0.330 V at 9.32 mW.
 
 10.6 Pass device out of range at the slow, cold corners
    With a 48 um pass device the stability bench at ss, -40 C and 1.62 V
-   with typical resistors found no loop gain at full load: vsh needs to
-   be within 0.1 V of VDD there, and the pass gate sat at 0.19 V, the
-   bottom of the amplifier's range. At 96 um it sits at 0.46 V and the
-   loop gain at DC is about 24 dB. The larger device also lifted the high level
-   at ss_cold with an LO of 0.15 V from 0.158 to 0.231 V over vb.
+   with typical resistors found no loop gain at full load, because vsh
+   must come within 0.1 V of VDD there and the pass gate sat at 0.19 V,
+   the bottom of the amplifier's range. At 96 um the loop gain at DC was
+   24 dB with R_Q at 26 um and fell to 0.4 dB at 24 um. At 144 um the
+   pass gate sits at 0.46 V and the loop gain is 19 dB. The larger device
+   also lifted the high level at ss_cold with an LO of 0.15 V from 0.158 to
+   0.231 V over vb at 96 um. Its leakage at ff_hot keeps the replica drain
+   70 mV over vb in the LO-absent state, with two sink units of minimum
+   load.
 
 10.7 Zero-load phase margin of 48 deg
    At zero load the pass device carries only the minimum load, and its
    output pole sat near the loop's crossing: 48 deg at tt and ss_cold
    with a 48 um pass device. A 2.8 k resistor in series with the Miller
-   capacitor adds a zero there, and the zero-load margin is now 69 to
-   79 deg.
+   capacitor adds a zero there, and the zero-load margin is now 68 to
+   83 deg.
 
 10.8 Measures after the transient in the power bench
    The source-node figures need a loop of measures after the transient, so
@@ -929,13 +942,15 @@ rests 50 mV over vb.
 
 10.9 Open items
    The drawn mixer_core has no vsh port yet, so every figure above is from
-   the schematic. With an LO of 0.15 V at ff_hot the source-node high level
-   reads only 0.041 V over vb (0.150 V at tt), since the replica does not
-   see the LO level. The lo_level row still holds there (0.34 dB), and the
-   small-LO source row is kept at ss_cold only. The start-up bench
-   still judges the high level against VDD/2, which the nodes no longer
-   reach at ff_hot (about 0.94 V against 0.99 V), and its untrimmed drop
-   check reads the schematic's offset (0.855 V at tt, 0.878 V at ss_cold),
-   so the bench prints no figure on the schematic. The replica shares the
-   rail, and its source node rises to 1.25 V at tt where the core's stops
-   at 0.99 V, so it must be nulled again on the extracted core.
+   the schematic, where the source nodes carry no wiring. With an LO of
+   0.15 V the high level reads 0.224 V over vb at tt but only 0.102 V at
+   ff_hot, since the replica does not see the LO level; the small-LO
+   source row is kept at ss_cold only, and the lo_level row still holds at
+   ff_hot. The start-up bench still judges the high level against VDD/2,
+   which the nodes barely reach at ff_hot (about 1.00 V against 0.99 V),
+   and the start-up copy there finds periods that miss it. Its untrimmed
+   drop check reads the schematic's offset (0.855 V at tt, 0.878 V at
+   ss_cold), so the bench prints no figure on the schematic. The replica shares the rail, and its source node rises
+   to 1.25 V at tt where the core's stops at 0.99 V (R_Q at 26 um), so it
+   must be nulled again on the extracted core. The total at tt, 9.32 mW,
+   is at the 9.3 mW aimed for on the schematic.
