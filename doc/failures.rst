@@ -952,5 +952,8 @@ rests 70 mV over vb.
    drop check reads the schematic's offset (0.855 V at tt, 0.878 V at
    ss_cold), so the bench prints no figure on the schematic. The replica shares the rail, and its source node rises
    to 1.25 V at tt where the core's stops at 0.99 V (R_Q at 26 um), so it
-   must be nulled again on the extracted core. The total at tt, 9.32 mW,
-   is at the 9.3 mW aimed for on the schematic.
+   must be nulled again on the extracted core. The high-mode gain reads
+   24.78 dB at tt and 22.81 dB at ff_hot, 0.42 and 0.71 dB under the same
+   schematic with the switches on VDD (gain bench), so the commutation
+   factor has to be read again before the rail is frozen. The total at
+   tt, 9.32 mW, is at the 9.3 mW aimed for on the schematic.
