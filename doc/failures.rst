@@ -932,3 +932,189 @@ after the LO chain changes below (power bench, extracted core).
    2.63 to 2.55 um (about 25 mV per 0.1 um), with a 2 um stub as the fine
    trim. The drop reads 0.8997 V at tt, 0.8872 V at ss_cold and 0.8812 V
    at ff_hot.
+
+10. Source-node rail
+====================
+
+The switch PMOS of the core and of the replica take their source and
+n-well from the rail vsh, which the bias block makes, so each source node
+stops short of VDD. A source node rises at nearly constant current
+through its half period, so its high level follows the switch current
+rather than vsh itself. The regulator therefore sets vsh so that one
+0.5 / 0.15 um finger of the switch PMOS, gate at vss and drain held at vb,
+carries vb / R_Q. The finger sees the switch's own threshold, mobility and
+body, and its drain sits where the switch must lift the node, so vsh
+follows the switch over process and temperature. Where the finger cannot
+reach its current even from VDD, the amplifier output falls to the bottom
+of its range and vsh saturates one pass-device drop under VDD.
+
+The stages of bias_rail are listed below.
+
+=====================  =========================================================
+Stage                  Devices
+=====================  =========================================================
+Reference              pfet_01v8 0.5 / 0.15 um into R_Q (res_high_po 0.35 / 24 um)
+Error amplifier        lvt NMOS pair 16 / 1 um at the level of vb, lvt PMOS mirror,
+                       15 uA tail mirrored 1:2 from a 7.5 uA branch on vbp
+Pass device            pfet_01v8_lvt 144 / 0.35 um in 24 fingers
+Compensation           4.4 pF Miller MIM from the pass gate to vsh, 2.8 k in series
+Decoupling             8 MIMs of 32 x 32 um, 17.6 pF
+Minimum load           two sink units of the load, 25 uA at tt
+=====================  =========================================================
+
+Without an LO both drv rest high, both source nodes sit at 18 to 24 mV
+with both pairs on, and the pass device carries only the reference and
+the minimum load (48 to 59 uA at tt, ss_cold and ff_hot, stability bench
+operating point). The loop then runs at its own zero load. At ff_hot its
+error amplifier sits near the top of its range, and the replica drain
+rests 70 mV over vb.
+
+10.1 Figures
+   The levels and power below come from the power bench on the schematic
+   (``signoff sim signoff/estuary_mixer.toml power --corner C --schematic``,
+   runs rec_power_C, ``--at temp=85`` for the fifth line, and the same
+   deck through a scratch configuration of the crossing corners). The
+   source-node high level is the lowest period maximum of both nodes in
+   the 20 ns high-mode window less the mean of vb, and the low level the
+   highest period minimum. The ripple is the peak-to-peak of vsh over the
+   same window.
+
+   ===============================  ========  ==========  =========  ========  ========  =========
+   Corner                           vsh       High - vb   Low        Ripple    Rail      Total
+   ===============================  ========  ==========  =========  ========  ========  =========
+   tt                               1.350 V   0.330 V     0.046 V    2.8 mV    1.62 mW   9.32 mW
+   ss_cold                          1.521 V   0.346 V     0.044 V    3.9 mV    1.59 mW   7.18 mW
+   ss_cold, LO 0.15 V               1.540 V   0.313 V     0.071 V    5.5 mV    1.52 mW   6.81 mW
+   ff_hot                           1.210 V   0.310 V     0.046 V    2.9 mV    1.62 mW   12.39 mW
+   ss, 1.62 V, 85 C, high RC        1.358 V   0.161 V     0.069 V    4.0 mV    1.36 mW   6.97 mW
+   ss, 1.62 V, -40 C, typical RC    1.563 V   0.473 V     0.051 V    5.0 mV    1.75 mW   7.82 mW
+   ff, 1.62 V, 85 C, typical RC     1.164 V   0.218 V     0.055 V    2.6 mV    1.20 mW   7.86 mW
+   ss, 1.62 V, 85 C, typical RC     1.427 V   0.322 V     0.081 V    4.7 mV    1.58 mW   7.67 mW
+   ss, 1.8 V, -40 C, low RC         1.654 V   0.741 V     0.053 V    5.0 mV    2.33 mW   10.50 mW
+   ff, 1.98 V, -40 C, high RC       1.267 V   0.229 V     0.017 V    1.8 mV    1.46 mW   10.59 mW
+   ===============================  ========  ==========  =========  ========  ========  =========
+
+   The rail's share is the current into mixer_core's vsh times VDD. At tt
+   the LO buffer draws 2.90 mW, mixer_core 4.35 mW and the bias block
+   2.07 mW, of which 1.62 mW is the rail's share. The rest of the bias
+   block, 0.44 mW, is 0.13 mW more than it drew without the rail, for the
+   rail's reference, amplifier and minimum load. With the first-cut rail
+   the total read 9.27 mW at tt, with ss_cold failing.
+
+   The loop gain of the rail comes from the stability bench, broken
+   between the amplifier output and the pass gate. Full load is a
+   bench-side 0.98 mA on vsh with pair A held on, the largest switching
+   current that the power bench reads (0.82 mA at ff_hot, 0.90 mA at tt,
+   0.98 mA at ss_cold); zero load is the LO-absent state. The figures are
+   listed below (``signoff sim ... stability --corner C --schematic``,
+   runs rec_stability_C, the crossings through ``signoff sim
+   sweeps/crossings.toml stability``).
+
+   ===============================  ===========  ===========  ===========  ==========
+   Corner                           Zero load    Full load    Crossing     Error
+   ===============================  ===========  ===========  ===========  ==========
+   tt                               68.2 deg     108.2 deg    5.1, 8.0     2.9 mV
+   ss_cold                          73.8 deg     99.9 deg     5.3, 2.5     0.6 mV
+   ff_hot                           82.7 deg     101.5 deg    2.5, 6.8     7.1 mV
+   ss, 1.62 V, -40 C, typical RC    77.0 deg     98.5 deg     5.4, 0.8     4.8 mV
+   ff, 1.62 V, 85 C, typical RC     81.7 deg     103.6 deg    2.2, 5.4     4.8 mV
+   ss, 1.62 V, 85 C, typical RC     70.7 deg     99.2 deg     3.9, 3.5     1.2 mV
+   ss, 1.8 V, -40 C, low RC         72.4 deg     100.5 deg    7.8, 5.9     1.4 mV
+   ff, 1.98 V, -40 C, high RC       67.7 deg     119.7 deg    5.9, 12.5    3.2 mV
+   ===============================  ===========  ===========  ===========  ==========
+
+   The crossing column gives the unity-gain frequency in MHz at zero and
+   at full load, and the error is the replica drain less vb at full load
+   (rail_error_load_mv). The phase_margin row, the smallest margin of all
+   loops, reads 68.2, 70.5 and 67.9 deg at tt, ss_cold and ff_hot.
+
+   The lo_level row reads 0.10, 0.38 and 0.32 dB at tt, ss_cold and
+   ff_hot on the schematic (``signoff sim ... lo_level --schematic``, runs
+   rec_lo_level_C). With the source switches on VDD the same runs read
+   0.30 dB at ss_cold and 0.01 dB at ff_hot, and with the first-cut rail
+   0.57 and 0.27 dB.
+
+10.2 Load step when the LO starts
+   A copy of the start-up deck with vsh and the source nodes saved, run
+   through a scratch configuration on the schematic, shows the rail after
+   the LO starts at 1.2 us. At ff_hot vsh falls from 1.209 to 1.025 V,
+   the source nodes pass vb + 0.1 V from 1.25 us, and vsh is within 10 mV
+   of its final 1.210 V from 1.35 us. At tt, where vb settles at 1.28 us,
+   vsh falls to 1.110 V, the source nodes pass vb + 0.1 V from 1.29 us,
+   and vsh is within 10 mV of its final 1.350 V from 1.39 us. At ss_cold
+   vb itself is still slewing until 2.09 us, and vsh follows it and is
+   within 10 mV from 2.25 us. While vb is low the amplifier has no drive,
+   and vsh rests between 1.0 and 1.1 V.
+
+10.3 The first-cut rail did not regulate at ss_cold
+   With a PMOS follower on vb as the reference and an NMOS pair at the
+   level of vsh, a transient of the whole mixer at ss_cold (scratch deck,
+   schematic) read vsh 1.295 V against a reference of 1.601 V, with the
+   pass gate at 0.58 V and the source nodes at 0.52 V, under vb. The
+   amplifier could pull the pass gate no lower, and the 24 um pass device
+   could not carry the source-node load with 0.33 V across it. The
+   amplifier now has its pair at the level of vb, and its output reaches
+   down to about 0.2 V.
+
+10.4 A divided diode drop tracked temperature too strongly
+   A reference of vb plus 0.6 of the drop of a diode-connected switch PMOS
+   (2 / 0.15 um at 20 uA) left the source-node high level 0.076 V over vb
+   at tt, 0.121 V at ff_hot and 0.025 V under vb at ss_cold and at ss,
+   85 C and 1.62 V. The diode's drop falls with temperature as its
+   threshold does, while the switch, at large overdrive, loses little
+   current. The replica finger at the switch's own operating point
+   replaced it.
+
+10.5 The poly corner sets the rail's spread
+   R_Q sets the finger's current, so with the resistors high vsh falls by
+   about 45 mV and the high level by about 0.12 V (1 um finger, 0.059
+   against 0.180 V over vb at ss_cold and at the same corner with typical
+   resistors). A 0.5 um finger tracks the slow corners a little better.
+   With R_Q at 26 um the high level at ss, 85 C and 1.62 V with the
+   resistors high, the start-up bench's startup_ss_hot point, read 0.089 V
+   over vb while tt read 0.256 V at 9.24 mW. At 24 um it reads 0.161 V and
+   tt 0.330 V at 9.32 mW.
+
+10.6 Pass device out of range at the slow, cold corners
+   With a 48 um pass device the stability bench at ss, -40 C and 1.62 V
+   with typical resistors found no loop gain at full load, because vsh
+   must come within 0.1 V of VDD there and the pass gate sat at 0.19 V,
+   the bottom of the amplifier's range. At 96 um the loop gain at DC was
+   24 dB with R_Q at 26 um and fell to 0.4 dB at 24 um. At 144 um the
+   pass gate sits at 0.46 V and the loop gain is 19 dB. The larger device
+   also lifted the high level at ss_cold with an LO of 0.15 V from 0.158 to
+   0.231 V over vb at 96 um. Its leakage at ff_hot keeps the replica drain
+   70 mV over vb in the LO-absent state, with two sink units of minimum
+   load.
+
+10.7 Zero-load phase margin of 48 deg
+   At zero load the pass device carries only the minimum load, and its
+   output pole sat near the loop's crossing: 48 deg at tt and ss_cold
+   with a 48 um pass device. A 2.8 k resistor in series with the Miller
+   capacitor adds a zero there, and the zero-load margin is now 68 to
+   83 deg.
+
+10.8 Measures after the transient in the power bench
+   The source-node figures need a loop of measures after the transient, so
+   the analysis moved into the .control block. With run there and a .tran
+   line, ngspice -b ran the transient twice (note 1.3), and with tran alone
+   it still evaluated the param measures a second time after the block and
+   printed failed. The block now ends with quit.
+
+10.9 Open items
+   The drawn mixer_core has no vsh port yet, so every figure above is from
+   the schematic, where the source nodes carry no wiring. With an LO of
+   0.15 V the high level reads 0.224 V over vb at tt but only 0.102 V at
+   ff_hot, since the replica does not see the LO level; the small-LO
+   source row is kept at ss_cold only, and the lo_level row still holds at
+   ff_hot. The start-up bench still judges the high level against VDD/2,
+   which the nodes barely reach at ff_hot (about 1.00 V against 0.99 V),
+   and the start-up copy there finds periods that miss it. Its untrimmed
+   drop check reads the schematic's offset (0.855 V at tt, 0.878 V at
+   ss_cold), so the bench prints no figure on the schematic. The replica shares the rail, and its source node rises
+   to 1.25 V at tt where the core's stops at 0.99 V (R_Q at 26 um), so it
+   must be nulled again on the extracted core. The high-mode gain reads
+   24.78 dB at tt and 22.81 dB at ff_hot, 0.42 and 0.71 dB under the same
+   schematic with the switches on VDD (gain bench), so the commutation
+   factor has to be read again before the rail is frozen. The total at
+   tt, 9.32 mW, is at the 9.3 mW aimed for on the schematic.
