@@ -3,15 +3,10 @@
 * ============================================================================
 
 * One eighth of one output half-branch, drawn beside the pair row from the
-* core's own finger. Its source-node load comes from the drawn wiring, so
-* the schematic, which has none of it, is not the sign-off view of this
-* cell.
-* The layout adds a metal 1 stub of known length on rsa and rsb, which
-* loads them against the core's source nodes, and a contact chain on n
-* diffusion in each switch's vss tie, which keeps the replica's series
-* resistance at sixteen times the core's, contact for contact and metal
-* for metal; neither appears here.
-.subckt replica drv_p drv_n vb vbp vbn rdf vsh vdd vss
+* core's own finger. Its two fingers take their sources from the core's
+* own source nodes, so they see exactly the core's switching waveform and
+* return path at every corner, and no switch of their own is needed.
+.subckt replica src_a src_b vb vbp vbn rdf vdd vss
 
 * R_CM x 8
 XRL1 vdd rl1 vss sky130_fd_pr__res_high_po w=1.41 l=5.6
@@ -35,28 +30,10 @@ XRKS rks vss vss    sky130_fd_pr__res_high_po w=0.69 l=32
 * The two fingers share the rd strip, and each shares its source strip
 * with a dummy finger held off, so every finger has half a source strip
 * and half a drain strip, as a core finger has.
-XRA  rd vb rsa vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
-XRB  rd vb rsb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
-XRDA rsa vss vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-XRDB rsb vss vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
-
-* replica switches
-* The core switch carries both devices of its pair and this one a single
-* eighth device, so by current the switches would be 1/16 of the core's,
-* NMOS 2.25 and PMOS 1.25. The replica's source node carries about
-* 10 fF of drawn wiring and stub and its single-finger switches twice the
-* scaled drain junction, against the 5 fF that 1/16 of the core's wiring
-* would be, so both switches are wider, to keep the replica's edges as
-* fast as the core's. On the extracted core at tt the untrimmed drop falls
-* about 33 mV for each 0.1 um of NMOS and rises about 5 mV for each
-* 0.1 um of PMOS, and a wider PMOS keeps the drop at ss, 85 C and 1.62 V
-* nearer the one at ss_cold (failure notes, 9.6 and 9.8). With the
-* switch PMOS on vsh and the interdigitated pair row the NMOS moves it
-* about 25 mV per 0.1 um, and 2.55 um nulls it (failure note 9.10).
-XRNA rsa drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.55 l=0.15 ad=0.740 as=0.740 pd=5.68 ps=5.68
-XRPA rsa drv_p vsh vsh sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
-XRNB rsb drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.55 l=0.15 ad=0.740 as=0.740 pd=5.68 ps=5.68
-XRPB rsb drv_n vsh vsh sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XRA  rd    vb  src_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XRB  rd    vb  src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=1.74 pd=12.3 ps=12.3
+XRDA src_a vss vss   vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
+XRDB src_b vss vss   vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=3.48 pd=12.3 ps=24.6
 
 * drain filter, pole near 140 MHz
 XRF  rd  rdf vss sky130_fd_pr__res_high_po w=0.35 l=20
