@@ -32,6 +32,11 @@ XRF   rf_p rf_n gate_p gate_n vb vss rf_input
 XCORE gate_p gate_n drv_p drv_n if_p if_n vb rdf vsh vbp vbn mode trim3 trim2 trim1 trim0 vdd vss mixer_core
 XBIAS vref rdf vb vsh vbp vbn vdd vss bias
 
+* rail pre-load
+* About the average switching current of one mixer_core on vsh (0.8 to
+* 1 mA over the corners), removed as the running copy starts.
+IPRE  vsh 0 pwl(0 0.85m 10n 0)
+
 * LO held at one switch state
 * 200 ohm stands for the LO buffer's output resistance.
 VDP lo_p 0 {vdd*state_a}
@@ -74,7 +79,7 @@ XCLN if_n vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * Two more mixer_cores, unconnected to the ports, give the signal path's
 * commutation factor. Both have their gates at the held gate bias split by
 * a small step and their IF held, so the differential output current is the
-* pairs' own. One runs behind its own LO buffer for a 200 ns transient, the
+* pairs' own. One runs behind its own LO buffer for a 60 ns transient, the
 * other is held at the bench's switch state. The held copy's off source
 * stays at vsh, so the square window that it sets is that of a pair fully
 * off. Their loads and sinks are off and their pins are tied to the rails,
@@ -132,11 +137,13 @@ alter vhhp dc = $&if_level
 alter vhhn dc = $&if_level
 
 * The copy's switching is a load step on vsh, whose regulator takes 100 to
-* 150 ns to recover, and the source nodes' high level follows it. The run
-* is 200 ns long and only its last twelve and a half LO periods are
-* written. The estimator fails if their period averages still move.
+* 150 ns to recover, and the source nodes' high level follows it. IPRE
+* stands in for that load in the operating point and hands it over to the
+* copy in the first 10 ns, so the run can stop at 60 ns. Only its last
+* twelve and a half LO periods are written, and the estimator fails if
+* their period averages still move.
 save i(vrhp) i(vrhn) xcopyrun.src_a xcopyrun.src_b vsh
-tran 5p 200n 194.79n 5p
+tran 5p 60n 54.79n 5p
 let core_diff = i(vrhn) - i(vrhp)
 wrdata noise_commutation.txt core_diff
 wrdata noise_source_levels.txt xcopyrun.src_a xcopyrun.src_b

@@ -1118,3 +1118,105 @@ rests 70 mV over vb.
    schematic with the switches on VDD (gain bench), so the commutation
    factor has to be read again before the rail is frozen. The total at
    tt, 9.32 mW, is at the 9.3 mW aimed for on the schematic.
+
+11. Source-node charge
+======================
+
+The power row had 0.22 mW left at 11.78 mW (tt, mixer_core extracted),
+and about 4.3 mW of it charged the source nodes to near VDD every LO
+period. Three levers were taken in turn and each was measured on its own.
+The runs of the first two are ngspice runs of the sign-off netlists of
+the 12 um core (PMOS switches on VDD), with only the edits listed, and
+were not committed.
+
+11.1 Capacitance
+   Halving the pair fingers' source junction (shared source strips) took
+   the power bench at tt from 11.78 to 11.54 mW, and cutting the source
+   nodes' wiring to 31 % as well took it to 10.92 mW. The gain moved from
+   25.37 to 25.35 dB, the noise estimate at tt from 13.96 to 13.85 dB and
+   the commutation factor from 0.947 to 0.962. Removing all of the
+   source-node wiring gave 10.94 mW, so the wiring alone was worth about
+   0.8 mW. The drawn row (note 9.10) reached 53.6 fF of wiring per node
+   and 27 % less node capacitance without the channel, and on the rail it
+   saved no power by itself (note 9.11).
+
+11.2 Pair length
+   With the edits of 11.1 in place, shorter pairs (the replica finger and
+   dummies with them) read as follows at tt.
+
+   ======  ===========  ==========  ==========  ============  ===========
+   L       Power        Gain        Step        Noise est.    Core flicker
+   ======  ===========  ==========  ==========  ============  ===========
+   0.25    10.92 mW     25.35 dB    8.22 dB     13.85 dB      2.06 %
+   0.18    10.83 mW     24.34 dB    6.75 dB     13.67 dB      1.50 %
+   0.15    10.76 mW     21.68 dB    5.15 dB     13.45 dB      1.38 %
+   ======  ===========  ==========  ==========  ============  ===========
+
+   Cause: the gate and channel charge that the source node carries is a
+   small part of its swing charge, so 0.1 um of length was worth about
+   0.1 mW, far below the 1.4 mW that the plan estimated, while the shorter
+   pairs' output conductance loads the outputs, so the high-mode load and
+   the step fall (5.15 dB is outside the 6 to 10 dB of the specification's
+   row). The pairs stay at 0.25 um. At 0.15 um the drawn row also breaks
+   the gate contacts at both finger ends (note 9.10).
+
+11.3 Swing
+   With the first two levers above 10 mW, the switch PMOS moved onto the
+   regulated rail vsh (section 10). An ideal rail on the edited netlist of
+   11.1, the PMOS well on the rail, read 8.69 mW plus 1.00 mW of rail
+   charge at 1.2 V (source nodes to 0.70 V, under vb), 9.15 mW at 1.3 V
+   (0.96 V) and 10.92 mW at 1.8 V, so the swing is worth about 1.8 mW once
+   the nodes stop just above vb. On the drawn core with the regulator of
+   section 10 the power bench reads 9.65 mW at tt (run i1/power_tt).
+
+11.4 The replica left the core at the corners on the rail
+   On the drawn core with the rail, the untrimmed drop read 0.902 V at tt
+   but 0.934 V at ss_cold and 0.869 V at ff_hot (trim bench), and the
+   start-up bench printed no figure at ss_cold (0.940 V at the end) and
+   ff_hot (0.870 V), against its 20 mV. Before the rail the spread was
+   15 mV. Scans of the replica switches on copies of the power netlist
+   (drop at code 1000 at tt, ss_cold and ff_hot) showed the spread growing
+   with the drop's offset at tt for every width: 67 mV with the drawn 1.9
+   and 2.55 um, 22 to 108 mV over PMOS widths of 1.0 to 2.7 um and NMOS
+   widths of 2.2 to 3.3 um, and under 10 mV only where the replica's node
+   stayed under vb, which then moved 55 mV at ss, 85 C. Reducing the
+   replica node's wiring to a sixteenth of the core's changed little, and
+   fingers of equal width in core and replica switches changed nothing.
+   Cause: on the rail each node rises at the switch's current, slowly
+   enough that the pairs conduct for part of the rise, and the replica's
+   own switches and node cannot copy that tail at every corner. Fix: the
+   replica fingers take their sources from the core's source nodes, so
+   they see the core's own waveform and return path, and the replica
+   switches, stub and tie are gone. On the same edited netlist the drop
+   read 0.905, 0.909, 0.893 and 0.902 V at tt, ss_cold, ff_hot and ss,
+   85 C, 1.62 V, and the trim bench on the schematic, which has none of
+   the drawn wiring, reads 0.901, 0.908 and 0.890 V at tt, ss_cold and
+   ff_hot (``signoff sim ... trim --samples 0 --schematic``).
+
+11.5 Noise estimate over 14 dB at ff_hot
+   With the rail the noise estimate reads 13.78 dB at tt, 12.34 dB at
+   ss_cold and 15.06 dB at ff_hot (noise bench, mixer_core extracted),
+   against the 14 dB aimed for at every corner, with about 1.3 mW to spend
+   up to 11 mW. Three attempts were run on copies of the sign-off netlists
+   (noise at ff_hot, power and gain at tt), with the edits listed and not
+   committed.
+
+   =============================================  =========  ========  ==========  ===========
+   Edit                                           Noise      Power     Gain, step  Node - vb
+   =============================================  =========  ========  ==========  ===========
+   none                                           15.06 dB   9.65 mW   24.9, 8.2   0.233 V
+   load PMOS units 1.25 times wider               14.84 dB   10.25 mW  25.2, 8.0
+   pair fingers 18 um, switch PMOS 1.4 times      14.50 dB   10.33 mW  26.1, 8.1   0.260 V
+   as above, load PMOS 1.25 times                 14.27 dB   10.94 mW  26.5, 7.9   0.285 V
+   pair fingers 24 um, load PMOS 1.5 times        13.84 dB   10.77 mW  26.9, 7.5   -0.096 V
+   =============================================  =========  ========  ==========  ===========
+
+   Cause: the core's white channel noise is about 70 % of the output noise
+   at ff_hot, and gm grows only slowly with current there. On the rail a
+   wider pair costs no charge by itself, but its node then stops under vb
+   (24 um fingers, last line), and lifting it back needs a wider switch
+   PMOS and more rail current. The best edit within 11 mW reads 14.27 dB.
+   Not built: it needs the pair row redrawn with 18 um fingers, the
+   L-match retuned for the larger gate load and the rows run again, and
+   the stretch row stays missed at ff_hot with the best figure in the
+   pending list.
