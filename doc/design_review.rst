@@ -421,3 +421,129 @@ started. The five findings were hand calculations, none simulated.
        start-up deck and the off current will come from an operating
        point.
      - None yet
+
+6. Findings of the review of the redrawn core
+=============================================
+
+The redrawn core was reviewed after three landings, with runs on the
+sign-off netlists outside the project's records. The findings and what
+was done are listed below. D4 and D5 stay open for the next work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - Each source node swings from 0.06 to 1.69 V at tt while the pairs
+       are cut off above about 0.5 V, so about 4.3 mW of the 11.78 mW
+       charges the nodes and the power row has 0.22 mW left.
+     - Blocks the noise stretch row, power-down and the I/Q pair
+     - Shared source strips in an interdigitated pair row (wiring 53.6
+       and 53.4 fF, over the 25 fF budget), pairs kept at 0.25 um since
+       shorter ones cost the step, and the switch PMOS on the regulated
+       rail vsh. The power reads 9.65 mW at tt (failure notes 9.10,
+       9.11 and 11.1 to 11.3).
+     - power_high, source_high and source_low at every corner, and
+       source_high_small_lo at ss_cold
+   * - D2
+     - The replica's metal 1 ballast matches the core's contact-heavy
+       return path at 27 C only, about 5 ohm and 22 mV of drop apart at
+       85 C, and the resistance record ran at tt only.
+     - Degrades the trimmed common mode on silicon
+     - The replica fingers take their sources from the core's source
+       nodes, so they share the core's switch and vss return and the two
+       source potentials are equal at every temperature by construction
+       (layout description, section 6). The resistance record at tt was
+       run on the drawn core; ss_cold and ff_hot follow with the next
+       work.
+     - resistance table of the layout description and ``make rc`` at tt
+   * - D3
+     - Start-up printed no figure at ss, 1.62 V, 85 C (source low level
+       0.103 V) and at ff, 1.62 V, 85 C (untrimmed drop 26 mV from 0.9 V),
+       both with typical passives.
+     - Degrades margin
+     - The start-up bench's high level is restated from vb (vb + 0.1 V)
+       and a vsh settling check is added; the low level stays 0.1 V. The
+       rail lowers the switching current through the switch NMOS, and the
+       shared-source replica holds the untrimmed drop at the corners.
+     - the crossing start-up runs (doc/crossings.rst)
+   * - D4
+     - The model reads 0.5 to 0.7 dB under the transistors at every
+       corner, one sign everywhere.
+     - Degrades margin on model_gain
+     - Open, for the next work. With the rail the model reads -0.41 dB at
+       tt and -0.59 dB at ss_cold.
+     - model_gain at every corner
+   * - D5
+     - The trimmed drop is 7.6 mV inside its window at its worst mismatch
+       sample at ff_hot.
+     - Degrades margin on row 3
+     - Open, for the next work, with the mismatch record on the core
+       drawn now.
+     - mismatch record at ff_hot
+
+7. Findings of the review of the plan for the source-node swing
+===============================================================
+
+Section 12.7 of the plan was read before the swing was built. The
+findings below were hand calculations, one checked in the waveforms of an
+ideal-rail run, and the plan was changed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The ideal-rail run's 7.62 mW left the source nodes at 0.30 V with
+       both pairs on; a rail that cuts the pairs off saves 1.5 to 2.1 mW
+       at most, since its charge still comes from vdd.
+     - Blocks the 10 mW target from the rail alone
+     - The capacitance was cut first, and the rail is on transistors in
+       bias's supply branch, so its charge counts from vdd. The power bench
+       prints the rail's share (power_rail_mw, 1.62 mW at tt on the drawn
+       core).
+     - power_high with the rail's share printed
+   * - V2
+     - At ss_cold a switch PMOS on a 1.2 V rail has about 0.3 V of gate
+       drive, so the nodes stop near cut-off.
+     - Blocks the start-up high level and the LO row at ss_cold
+     - The switch PMOS wells are tied to vsh, and the regulator holds a
+       finger of the switch PMOS at vb / R_Q, so vsh follows the switch's
+       own threshold and vb and saturates near VDD where it must. The
+       source nodes pass vb + 0.1 V at every corner, and at ss_cold with
+       an LO of 0.15 V per side.
+     - source_high, source_high_small_lo, lo_level, startup
+   * - V3
+     - The noise bench holds drv at DC, so the off pair sits at vsh and is
+       silent, while in the transient a node near cut-off leaves it
+       conducting.
+     - Erodes row 6 and the stretch row
+     - The noise bench holds the off source at the high level of its
+       running copy's transient and counts the off pair. The estimate
+       before and after this change is recorded in failure note 6.4.
+     - nf_high at every corner
+   * - V4
+     - A follower cannot make vsh at 1.62 V.
+     - Blocks the rail at the slow corner
+     - A regulator loop with an lvt PMOS pass device, a Miller capacitor
+       with a nulling resistor and a minimum load; the stability bench
+       breaks it at zero load (LO absent) and at full load (failure note
+       10.1). A planted fault swaps its amplifier's inputs.
+     - phase_margin at every corner, the rail fault
+   * - V5
+     - More device current through the same switch NMOS lifts its low
+       level over the start-up check at ss, 85 C, 1.62 V.
+     - Blocks startup_ss_hot if power goes to gm
+     - The device current did not grow (note 11.5), so the switch NMOS
+       stays 36 um; the low level is a row at every corner.
+     - source_low, startup_ss_hot and the crossing start-up runs
