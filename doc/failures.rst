@@ -415,7 +415,16 @@ unless the entry says they come from the extracted core.
    peaks, because at 5 ps steps the sampled peak repeats a 3 mV pattern
    every third LO period at ff_hot. The spread reads 6.3 mV in the 30 ns
    run and 0.01, 0.00 and 0.28 mV at tt, ss_cold and ff_hot at 200 ns.
-   A noise run now takes 70 to 78 s on the schematic, against 13 to 14 s.
+   A noise run then took 70 to 78 s on the schematic, against 13 to 14 s,
+   and 530 CPU seconds at tt with the core extracted. A bench current
+   source on vsh now carries 0.85 mA, about one mixer_core's switching
+   current, in the operating point and falls to zero over the first 10 ns
+   as the running copy starts, so the rail starts near its loaded level
+   and the transient stops at 60 ns. At tt on the extracted core the
+   estimate reads 13.777 dB against 13.779 dB at 200 ns and the nodes'
+   high level 0.959 V against 0.953 V; without the pre-load a 60 ns run
+   fails the 1 mV check. The operating point of the held states then also
+   sees vsh near its loaded level.
 
 6.5 An off pair invisible to the estimate
    The bench held drv at DC through 200 ohm, so the off pair's source sat
