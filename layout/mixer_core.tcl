@@ -40,32 +40,12 @@ set trim_switch_w   {1 1 2 4}
 set filter_size     22
 
 # replica half-branch
-set replica_n_w        2.55
-set replica_p_w        1.9
 set replica_rcm_count  8
 set replica_source_nf  5
 set replica_trim_w     1
 set replica_filter_w   0.35
 set replica_filter_l   20
 set replica_cap_size   5
-
-# Contact chain in each replica switch's vss tie: n diffusion between two
-# rows of chain_licons licons, each row under chain_mcons mcons, entered
-# and left through chain_via1 via 1 cuts, then chain_via23 cuts of via 2
-# and of via 3 up to the tie line. With the replica's own strips it makes
-# sixteen times the core switch path in licons, mcons, vias and metal.
-set chain_licons    {6 6}
-set chain_mcons     {5 5}
-set chain_via1      2
-set chain_via23     3
-set chain_m2_w      0.6
-set tie_w           1.4
-
-# Length of the metal 1 stub on each replica source node, plate_w um wide.
-# With the switch PMOS on vsh it moves the untrimmed drop by only about
-# 0.2 mV per um, so replica_n_w sets the drop and the stub trims it.
-set stub_length     2
-set plate_w         10.0
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -307,8 +287,9 @@ set gate_y   [dict create top [dict create gate_p [expr {$half_w + 1.0}] \
 # the bottom, through a via stack onto a metal 3 riser of its own.
 set riser_w     0.4
 set riser_foot  [expr {$half_w - 0.55}]
-set source_side {src_a -1 src_b 1 rsa -1 rsb 1}
+set source_side {src_a -1 src_b 1}
 set riser_x     {src_a {} src_b {}}
+set replica_riser {}
 
 proc source_stack {x sign} {
     global riser_foot
@@ -355,11 +336,11 @@ foreach side {-1 1} {
     }
 }
 
-# Replica group: vss, rsa, rd, rsb, vss. The outer fingers are dummies
-# with their gates on vss, so each replica finger has half a source strip
-# and half a drain strip, exactly as a core finger has.
+# Replica group: vss, src_a, rd, src_b, vss. The outer fingers are
+# dummies with their gates on vss, so each replica finger has half a
+# source strip and half a drain strip, exactly as a core finger has.
 set x $replica_x
-foreach {j net} {0 vss 1 rsa 2 rd 3 rsb 4 vss} {
+foreach {j net} {0 vss 1 src_a 2 rd 3 src_b 4 vss} {
     set xs [strip_x $x $pair_l 4 $j]
     switch $net {
         vss {
@@ -372,6 +353,7 @@ foreach {j net} {0 vss 1 rsa 2 rd 3 rsb 4 vss} {
         }
         default {
             source_stack $xs [dict get $source_side $net]
+            dict set replica_riser $net $xs
         }
     }
 }
@@ -444,17 +426,12 @@ pin vb metal3 $x 3.0
 # metal 3 bar across the risers that runs on over the near halves of its
 # devices. Drains are in the half nearest the row and sources in the far
 # half, each strip with a full-length via column onto a metal 2 finger.
-# The far ends meet on the vss strap, which is tapped at its centre for
-# the replica.
+# The far ends meet on the vss and vsh straps.
 
 device switch_n sky130_fd_pr__nfet_01v8_lvt \
     [list w $switch_n_w l $switch_n_l nf $switch_n_nf]
 device switch_p sky130_fd_pr__pfet_01v8 \
     [list w $switch_p_w l $switch_p_l nf $switch_p_nf]
-device replica_n sky130_fd_pr__nfet_01v8_lvt \
-    [list w $replica_n_w l $switch_n_l nf 1]
-device replica_p sky130_fd_pr__pfet_01v8 \
-    [list w $replica_p_w l $switch_p_l nf 1]
 
 set switch_gap     [expr {$switch_n_nf / 2.0 * [pitch $switch_n_l $switch_n_nf] + \
                        $switch_p_nf / 2.0 * [pitch $switch_p_l $switch_p_nf] + 3.3}]
@@ -476,51 +453,11 @@ proc strip_column {x y sign half w {finger_w 0.4}} {
     rect metal2 [expr {$x - $finger_w / 2.0}] $inner [expr {$x + $finger_w / 2.0}] $outer
 }
 
-# Two facing rows of contacts on one n diffusion, entered on the left of
-# row 1 at y and left on the right of row 2, one row pitch further out.
-# Returns the x of the exit via.
-proc contact_chain {x y sign} {
-    global chain_licons chain_mcons chain_via1
-    set pitch 0.37
-    set right $x
-    set diff_r $x
-    foreach row {0 1} {
-        set yr [expr {$y + $sign * $row * $pitch}]
-        set licon_l [expr {[lindex $chain_licons $row] * 0.34 - 0.17}]
-        box_at $x [expr {$yr - 0.085}] [expr {$x + $licon_l}] [expr {$yr + 0.085}]
-        paint ndc
-        rect li [expr {$x - 0.08}] [expr {$yr - 0.085}] [expr {$x + $licon_l + 0.08}] [expr {$yr + 0.085}]
-        set diff_r [expr {max($diff_r, $x + $licon_l + 0.06)}]
-
-        # mcons spread over the row, so no licon is far from one along li
-        set count [lindex $chain_mcons $row]
-        set step [expr {($licon_l - 0.17) / ($count - 1)}]
-        for {set k 0} {$k < $count} {incr k} {
-            mcon [expr {$x + 0.085 + $k * $step}] $yr
-        }
-        hwire metal1 [expr {$x - 0.06}] [expr {$x + $licon_l + 0.06}] $yr 0.23
-        set right [expr {max($right, $x + $licon_l)}]
-    }
-    set far [expr {$y + $sign * $pitch}]
-    rect ndiff [expr {$x - 0.06}] [expr {$y - $sign * 0.145}] $diff_r [expr {$far + $sign * 0.145}]
-    set via_l [expr {$chain_via1 * 0.32 - 0.06}]
-    set entry [expr {$x - 0.3 - $via_l / 2.0}]
-    hwire metal1 $entry $x $y 0.23
-    via1 $entry $y $via_l 0.26
-    set exit [expr {$right + 0.3 + $via_l / 2.0}]
-    hwire metal1 $x $exit $far 0.23
-    via1 $exit $far $via_l 0.26
-    return $exit
-}
-
 set vss_strap {}
 set collector_y {}
 
 foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
     set y [expr {$sign * $switch_y}]
-    set riser [strip_x $replica_x $pair_l 4 [expr {$sign > 0 ? 3 : 1}]]
-    set replica_n_x [expr {$riser - 1.5}]
-    set replica_p_x [expr {$riser + 1.7}]
     set n_half [expr {$switch_n_w / 2.0}]
     set p_half [expr {$switch_p_w / 2.0}]
     set near [expr {$y - $sign * ($n_half + 0.9)}]
@@ -537,6 +474,11 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
     foreach x [dict get $riser_x $net] {
         vwire metal3 $x [expr {$sign * ($riser_foot - 0.4)}] $inner $riser_w
     }
+
+    # replica riser, the bar run on just over it
+    set x [dict get $replica_riser $net]
+    vwire metal3 $x [expr {$sign * ($riser_foot - 0.4)}] $inner $riser_w
+    rect metal3 $collector_half $inner [expr {$x + $riser_w / 2.0}] $outer
 
     # NMOS drains to the collector, sources to the vss strap
     for {set j 0} {$j <= $switch_n_nf} {incr j} {
@@ -605,113 +547,26 @@ foreach {sign drive net} {1 drv_n src_b -1 drv_p src_a} {
             [expr {$y + $end * $p_pad}] 0.23
     }
 
-    # vss tie, drive line and vsh rail beyond the straps
-    set tie_y [expr {$far_edge + $sign * 1.3}]
-    set drive_line [expr {$far_edge + $sign * 2.7}]
+    # drive strap and vsh rail beyond the straps
     set vsh_y [expr {$far_edge + $sign * 4.6}]
     set pad [expr {max($n_pad, $p_pad) + 0.115}]
-    vwire metal1 $gate_x [expr {$y - $sign * $pad}] [expr {$drive_line + $sign * 0.2}] 0.3
-    via1 $gate_x $drive_line
+    vwire metal1 $gate_x [expr {$y - $sign * $pad}] [expr {$y + $sign * $pad}] 0.3
     pin $drive metal1 $gate_x $y
-    vwire metal3 $switch_n_x $far_edge [expr {$tie_y + $sign * 0.5}] 0.8
-    via3 $switch_n_x $tie_y 0.8 0.8
-    hwire metal2 $gate_x [expr {$replica_p_x + 0.3}] $drive_line 0.4
     vwire metal3 [expr {($p_left + $p_right) / 2.0}] $far_edge [expr {$vsh_y - $sign * 0.5}] \
         [expr {$p_right - $p_left + 1.0}]
     via3 [expr {($p_left + $p_right) / 2.0}] $vsh_y [expr {$p_right - $p_left + 0.8}] 1.6
     dict set vsh_rail $sign $vsh_y
     dict set vss_far $sign [list $y $far_edge]
-
-    # replica switches
-    place replica_n $replica_n_x $y
-    place replica_p $replica_p_x $y
-    set rn_half [expr {$replica_n_w / 2.0}]
-    set rp_half [expr {$replica_p_w / 2.0}]
-    set rn_drain [strip_x $replica_n_x $switch_n_l 1 0]
-    set rn_source [strip_x $replica_n_x $switch_n_l 1 1]
-    set rp_source [strip_x $replica_p_x $switch_p_l 1 0]
-    set rp_drain [strip_x $replica_p_x $switch_p_l 1 1]
-    set link_y [expr {$y - $sign * 1.0}]
-
-    # drains to the replica source node
-    strip_column $rn_drain $y $sign -1 $replica_n_w 0.26
-    via2 $rn_drain $link_y 0.28 0.4
-    strip_column $rp_drain $y $sign -1 $replica_p_w 0.26
-    vwire metal2 $rp_drain $y [expr {$link_y - $sign * 0.2}] 0.28
-    via2 $rp_drain $link_y 0.28 0.4
-    hwire metal3 [expr {$rn_drain - 0.2}] [expr {$rp_drain + 0.2}] $link_y 0.4
-
-    # NMOS source through the contact chain to the tie, one point on the
-    # vss strap
-    strip_column $rn_source $y $sign 1 $replica_n_w 0.26
-    set chain_y [expr {$far_edge + $sign * 0.5}]
-    set chain_x [expr {$replica_p_x + 2.5}]
-    vwire metal2 $rn_source $y [expr {$chain_y + $sign * $chain_m2_w / 2.0}] 0.4
-    hwire metal2 $rn_source [expr {$chain_x - 0.3}] $chain_y $chain_m2_w
-    set end_x [contact_chain $chain_x $chain_y $sign]
-    set exit_y [expr {$chain_y + $sign * 0.37}]
-    set cut [expr {$chain_via23 * 0.4 - 0.2}]
-    set stack_x [expr {$end_x - 0.3 + ($cut + 0.12) / 2.0}]
-    rect metal2 [expr {$end_x - 0.3}] [expr {$exit_y - $sign * 0.18}] \
-        [expr {max($end_x + 0.3, $stack_x + ($cut + 0.12) / 2.0)}] [expr {$tie_y + $sign * 0.14}]
-    via2 $stack_x $tie_y [expr {$cut + 0.08}] 0.28
-    via3 $stack_x $tie_y [expr {$cut + 0.12}] 0.32
-    hwire metal4 [expr {$switch_n_x - 0.4}] [expr {$stack_x + ($cut + 0.12) / 2.0}] $tie_y $tie_w
-    set x [ring_x $replica_n_x $switch_n_l 1 -1]
-    ring_tap $x [expr {$y + $sign * 0.6}]
-    vwire metal1 $x [expr {$y + $sign * 0.3}] [expr {$tie_y + $sign * 0.3}] 0.3
-    stack13 $x $tie_y 0.5 0.5
-
-    # PMOS source and well to the vsh rail
-    # At L = 0.15 the single finger's strips are too close for via columns
-    # side by side, so drain and source take opposite halves.
-    strip_column $rp_source $y $sign 1 $replica_p_w 0.26
-    set rp_far [expr {$y + $sign * $rp_half / 2.0}]
-    via2 $rp_source $rp_far 0.28 [expr {min($rp_half - 0.4, 0.86)}]
-    vwire metal3 $rp_source $rp_far $vsh_y 0.4
-    via3 $rp_source $vsh_y 0.4 0.8
-    set x [ring_x $replica_p_x $switch_p_l 1 1]
-    ring_tap $x [expr {$y + $sign * 0.3}] 0.17 0.4
-    vwire metal1 $x $y [expr {$vsh_y - $sign * 0.3}] 0.3
-    stack13 $x $vsh_y 0.4 0.8
-
-    # gates from their far pads to the drive line
-    foreach {xc half pad} [list $replica_n_x $rn_half 0.275 $replica_p_x $rp_half 0.32] {
-        set top [expr {$y + $sign * ($half + $pad)}]
-        hwire metal1 [expr {$xc - 0.3}] [expr {$xc + 0.3}] [expr {$y - $sign * ($half + $pad)}] 0.23
-        vwire metal1 $xc $top [expr {$drive_line + $sign * 0.2}] 0.3
-        via1 $xc $drive_line
-    }
 }
 pin src_a metal3 0 [dict get $collector_y src_a]
 pin src_b metal3 0 [dict get $collector_y src_b]
-
-# replica risers, with their stubs
-# Each riser carries a feeder out to a metal 1 stub beside the pair row,
-# over bare substrate, just beyond the collector bars.
-set stub_y [expr {$half_w + $collector_gap + $collector_h / 2.0}]
-set stub_x [expr {$ring_right + 3.0}]
-foreach {net sign} {rsb 1 rsa -1} {
-    set x [strip_x $replica_x $pair_l 4 [expr {$net == "rsa" ? 1 : 3}]]
-    set y [expr {$sign * $switch_y}]
-    vwire metal3 $x [expr {$sign * ($riser_foot - 0.4)}] [expr {$y - $sign * 0.8}] $riser_w
-    hwire metal3 [expr {$x - 0.2}] [expr {$stub_x + 0.5}] [expr {$sign * $stub_y}] 0.5
-    stack13 [expr {$stub_x + 0.25}] [expr {$sign * $stub_y}] 0.5 0.5
-    set inner [expr {$sign * 2.6}]
-    set outer [expr {$sign * (2.6 + $plate_w)}]
-    vwire metal1 [expr {$stub_x + 0.25}] [expr {$sign * $stub_y}] $outer 0.5
-    if {$stub_length > 0} {
-        rect metal1 $stub_x $inner [expr {$stub_x + $stub_length}] $outer
-    }
-}
 
 # ----------------------------------------------------------------------------
 # Supply trunks and the switch straps
 # ----------------------------------------------------------------------------
 # vss runs down the left edge and vdd down the right, both on metal 4.
-# Each vss strap leaves for the trunk from its left half, so the replica
-# tie at its centre carries no core current. The rails beyond the switch
-# rows carry vsh and meet on a trunk of their own.
+# Each vss strap leaves for the trunk from its left half. The rails beyond
+# the switch rows carry vsh and meet on a trunk of their own.
 
 set vss_x    -40.0
 set vdd_x    [expr {$replica_x + 45.0}]
