@@ -4,8 +4,7 @@ Layout of mixer_core
 
 mixer_core holds the two switched NMOS pairs and their source switch
 inverters, the load with its gain-mode resistor and trim sink, the IF
-filter capacitors, and the switched replica half-branch that sets the gate
-bias. It is drawn by layout/mixer_core.tcl, which places the kit's Magic
+filter capacitors, and the replica half-branch that sets the gate bias. It is drawn by layout/mixer_core.tcl, which places the kit's Magic
 device generators by coordinates and joins them with straight wires. Every
 device size is a variable at the head of the script, the pair-finger
 length ``pair_l`` among them. ``make layout`` writes
@@ -38,15 +37,13 @@ top to bottom.
      - mirror image of the rail beyond switch A
    * - switch B
      - NMOS 6 x 6 / 0.15 um (lvt) and PMOS 4 x 5 / 0.15 um (standard)
-       side by side over the middle of the row, the replica's switches
-       RNB (2.55 um) and RPB (1.9 um) at the right-hand end, level with
-       the rsb riser, and the replica's contact chain beyond them
+       side by side over the middle of the row
      - mirror image of switch A about the pair row
    * - src_b collector
      - metal 3 bar 1 um high, 2.8 um beyond the fingers, across the eight
-       src_b risers, continued over the near halves of both switch
-       devices
-     - risers placed symmetrically about the axis
+       src_b risers and on to the replica's src_b riser, continued over
+       the near halves of both switch devices
+     - core risers placed symmetrically about the axis
    * - gate buses
      - gate_p inner (1 um beyond the fingers) and gate_n outer (2 um)
        above the row, the reverse below, joined at the left end
@@ -60,7 +57,7 @@ top to bottom.
        MB2 and MB1 about its own centre, so the four devices share one
        centroid
    * - src_a collector and switch A
-     - as for src_b and switch B, with RNA and RPA
+     - as for src_b and switch B
      - mirror images
    * - PMOS sources
      - four rows of 10-finger 2 / 1 um devices per side, the replica's
@@ -90,14 +87,15 @@ source strip and half a drain strip. Only the two MA1 fingers at the row
 ends have a whole drain strip. Each source strip leaves at its outer end,
 src_b at the top and src_a at the bottom, through a stack of two via 1
 and two via 2 cuts onto a metal 3 riser 0.4 um wide of its own, which
-crosses the gate buses to the collector bar. The output bands run the
-whole row on metal 2, if_p above if_n, between two vss shields, and no
-source metal crosses them except the fingers' own strips.
+crosses the gate buses to the collector bar. The replica's two source
+strips leave in the same way, and each collector bar runs on past the row
+just far enough to take the replica's riser (section 3). The output bands
+run the whole row on metal 2, if_p above if_n, between two vss shields,
+and no source metal crosses them except the fingers' own strips.
 
-The replica's source-node stubs lie to the right of the pair row, and its
-drain filter (0.35 x 20 um res_high_po and a 5 x 5 um MIM) stands at the
-right-hand edge beside the rd trunk, which runs down from the replica
-group on metal 2.
+The replica's drain filter (0.35 x 20 um res_high_po and a 5 x 5 um MIM)
+stands at the right-hand edge beside the rd trunk, which runs down from
+the replica group on metal 2.
 
 Both outputs leave the row at its left end and come down the axis of the
 load on metal 3 trunks 1.2 um wide, if_n crossing the if_p trunk once on a
@@ -114,8 +112,7 @@ vdd trunk down the right, a vdd plane over the PMOS sources and the R_CM
 heads, and a vsh rail beyond each switch row. The two vsh rails meet on a
 metal 4 trunk to the right of the row.
 
-The switch PMOS of the core and of the replica take their sources and
-their n-wells from vsh. Each stands in a well of its own, tied through its
+The switch PMOS take their sources and their n-wells from vsh. Each stands in a well of its own, tied through its
 ring to its vsh strap. The nearest vdd well, that of the load PMOS
 sources, lies 10.8 um below the wells of switch A, against the kit's
 n-well spacing of 1.27 um.
@@ -184,60 +181,42 @@ benches that probe them.
 ===============================
 
 The replica group is one diffusion of four fingers from the pair row's own
-generator: a dummy, RA, RB and a dummy, over the strips vss, rsa, rd, rsb
-and vss. RA and RB share the rd strip, and each shares its source strip
-with a dummy finger whose gate and outer strip are on vss, so each replica
-finger has half a source strip and half a drain strip, as a core finger
-has, with the same contacts, the same via stack and a riser of the same
-width. The dummy fingers are off devices with a drain on rsa or rsb, so
-LVS needs them, and the replica netlist lists them (XRDA, XRDB). Each
-replica riser runs out to its switches at the right-hand end of its switch
-row, which stand level with the riser, so the links of A and B are equal
-(1.7 um).
+generator: a dummy, RA, RB and a dummy, over the strips vss, src_a, rd,
+src_b and vss. RA and RB share the rd strip, and each shares its source
+strip with a dummy finger whose gate and outer strip are on vss, so each
+replica finger has half a source strip and half a drain strip, as a core
+finger has, with the same contacts and the same via stack. The dummy
+fingers are off devices with a drain on src_a or src_b, so LVS needs
+them, and the replica netlist lists them (XRDA, XRDB).
 
-Each replica switch source returns to vss at one point, the centre of the
-outer edge of its core switch's vss strap, where a metal 3 stub and four
-via 3 cuts take it onto a metal 4 tie line 1.4 um wide. The core current
-leaves the strap for the vss trunk through via arrays in the strap's left
-half, away from the tie. Between the replica NMOS source and the tie line
-lies a contact chain. It is listed below in the order the current meets
-it.
+RA and RB take their sources from the core's source nodes, so the replica
+has no switch, vss tie or return path of its own. While switch A
+conducts, the current of RA leaves through the same collector, switch and
+vss strap as that of pair A. Each replica source strip leaves at its outer
+end through the core strips' via stack onto a metal 3 riser of the core
+risers' width and length, and the collector bar of its node runs on over
+the riser. The two connections are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 92
+   :widths: 46 27 27
 
-   * - Step
-     - Drawn
-   * - 1
-     - metal 2 from the NMOS source strip, 0.4 um wide for 5.0 um and
-       0.6 um wide for 4.9 um
-   * - 2
-     - two via 1 cuts onto a metal 1 row
-   * - 3
-     - five mcons and six licons in that row on an n diffusion
-   * - 4
-     - six licons and five mcons in a second row 0.37 um away on the same
-       diffusion
-   * - 5
-     - two via 1 cuts, then three via 2 and three via 3 cuts onto the tie
-       line
+   * - Drawn
+     - RA to src_a
+     - RB to src_b
+   * - via stack at the strip's outer end
+     - 2 via 1 and 2 via 2 cuts
+     - 2 via 1 and 2 via 2 cuts
+   * - metal 3 riser to the bar
+     - 0.4 by 3.75 um
+     - 0.4 by 3.75 um
+   * - collector bar run past the core's, 1 um high
+     - 3.04 um
+     - 4.12 um
 
-With the replica's own strips the chain makes the replica's return path
-sixteen times the core switch's in licons, in mcons and vias and in
-metal, each kind within 7 % by hand, since the replica switch carries a
-sixteenth of the core switch's current. Only n diffusion, which the
-chain's rows need between them, is in excess. Section 6 gives the counts. The chain replaces the
-metal 1 ballast of the earlier layout, whose resistance followed metal's
-temperature coefficient while the core's path is mostly contacts.
-
-The replica's source-node load comes from drawn geometry. A metal 3 feeder
-runs from each replica riser, just beyond the collector bars, to a metal 1
-stub 10 um wide beside the pair row over bare substrate, and the stub's
-length (``stub_length``) is the fine tuning element. With the switch PMOS
-on vsh the stub moves the untrimmed drop by only 0.2 mV per um at tt,
-while the replica NMOS width moves it by about 25 mV per 0.1 um, so the
-NMOS width sets the drop and the stub trims it (section 7).
+RB's source strip lies two strip pitches (1.08 um) further out than RA's,
+so the src_b run is that much longer. The two nodes still match within
+0.3 % (section 5).
 
 4. Checks
 =========
@@ -255,48 +234,54 @@ in section 8.
 The wiring capacitance of the nets that the plan budgets is given below,
 summed from the capacitors of the netlist that ``signoff extract
 signoff/mixer_core.toml mixer_core`` writes, with the devices' own
-capacitance left to their models. The earlier column is the layout of the
-previous release, with units of two fingers around a shared drain,
-extracted in the same way.
+capacitance left to their models. The column of the replica's own
+switches is this row before the replica moved onto the core's source
+nodes. The earlier column is the layout of the previous release, with
+units of two fingers around a shared drain, extracted in the same way.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 26 14
+   :widths: 16 17 17 17 19 14
 
    * - Net
      - Extracted
+     - Replica's own switches
      - Earlier
      - Budget
      - Met
    * - src_a, src_b
+     - 58.2, 58.4 fF
      - 53.6, 53.4 fF
      - 80.9, 79.0 fF
      - at most 25 fF, equal within 2 %
-     - equal (0.3 % apart), not size
+     - equal (0.2 % apart), not size
    * - gate_p, gate_n
+     - 34.3, 34.2 fF
      - 34.3, 34.2 fF
      - 35.6, 35.6 fF
      - at most 25 fF, equal within 2 %
      - equal, not size
    * - drv_p, drv_n
+     - 6.9, 6.9 fF
      - 12.3, 12.4 fF
      - 13.2, 13.2 fF
      - at most 15 fF
      - yes
    * - if_p, if_n
      - 166.2, 162.6 fF
+     - 166.2, 162.6 fF
      - 171.3, 171.8 fF
      - at most 30 fF
      - no
-   * - rsa, rsb (replica)
-     - 9.2, 9.1 fF
-     - 10.1, 10.2 fF
-     - set by the untrimmed drop
-     -
 
-Of src_a's 53.6 fF, 14.0 fF goes to each output, 10.8 fF to vss, 4.7 fF to
-vsh, 7.8 fF to the gates, 1.8 fF to drv_p and 0.2 fF to src_b. The
-fingers' own strips set most of it. Each finger has one source strip and
+Of src_a's 58.2 fF, 14.1 fF goes to if_p and 14.0 fF to if_n, 13.5 fF to
+vss, 4.7 fF to vsh, 7.8 fF to the gates, 1.8 fF to drv_p, 1.7 fF to the
+replica drain rd, 0.5 fF to vb and 0.3 fF to src_b. The replica's source
+strip brings 4.6 fF to each node, by its coupling to rd, to its dummy's
+vss strip and to vb. The replica's own source nodes (9.2 and 9.1 fF with
+their switches, stub and feeders) are gone, and so are the drive lines to
+the replica's switches, which held 5.4 fF of drv_p and drv_n. The
+fingers' own strips set most of the source-node wiring. Each finger has one source strip and
 one drain strip beside its gate, each with its local interconnect and its
 metal 1 strap, so every micrometre of pair width couples a source strip
 to an output strip however the fingers are arranged: 24.7 fF per node by
@@ -304,65 +289,62 @@ hand (sidewall terms of the technology file at the 0.54 um strip pitch)
 and 28.0 fF extracted. The strips' fringe to the gates adds 8.0 fF, and
 the switches' own strips 10.4 fF to vss, vsh and drv. With every finger
 keeping its full contact rows and metal 1 strap, about 43 fF of the
-wiring is therefore fixed by the devices, and the routing drawn (risers,
-collector bar and plate, shields) adds about 7 fF. The 25 fF budget
+wiring is therefore fixed by the core's devices and 4.6 fF by the replica
+finger's strip, and the routing drawn (risers, collector bar and plate,
+shields) adds about 7 fF. The 25 fF budget
 leaves no room for the strips' own coupling and cannot be met with this
 row (failure note 9.10).
 
-The whole load of a source node is split below for src_a, by hand from
-the strips drawn and from the extracted netlist (the area, perimeter and
-width of every device on the node), with the kit's typical model
-coefficients: nfet_01v8_lvt junction 1.21 fF/um2, gate-edge sidewall
-0.18 fF/um (the models count the gate edge in ps), gate overlap and
-fringe 0.25 fF/um of width, and the pfet_01v8 drain junctions of the
-switch PMOS against their well at vsh. Junctions are given at zero bias
-and as their charge over the node's swing divided by the swing. The swing
-at tt was read in the power bench's own netlist with the source-node
-levels added to its measures: 0.05 to 0.75 V on the earlier geometry
-(run lev_vsh0) and 0.05 to 0.96 V on this one (run lev_final), both rerun
-with the run folder's own .spiceinit. src_b differs only in its wiring.
+The whole load of a source node is split below for src_a, from the
+extracted netlist (the area, perimeter and width of every device on the
+node), with the kit's typical model coefficients: nfet_01v8_lvt junction
+1.21 fF/um2, gate-edge sidewall 0.18 fF/um (the models count the gate
+edge in ps), gate overlap and fringe 0.25 fF/um of width, and the
+pfet_01v8 drain junctions of the switch PMOS against their well at vsh.
+Junctions are given at zero bias and as their charge over the node's
+swing divided by the swing. The swing at tt was read in the power bench's
+own netlist with the source-node levels added to its measures: 0.05 to
+0.75 V on the earlier geometry (run lev_vsh0) and 0.05 to 0.96 V on the
+row with the replica's own switches (run lev_final), both rerun with the
+run folder's own .spiceinit. The drawn column takes the latter swing,
+since the power bench has not been rerun on this row. The wiring was
+also counted by hand from the strips drawn, at 62 fF for the earlier
+geometry and 48.5 fF for the row with the replica's own switches. src_b
+differs only in its wiring.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 16 16 16 16
+   :widths: 40 20 20 20
 
    * - Term
-     - Earlier, by hand
-     - Earlier, extracted
-     - Drawn, by hand
-     - Drawn, extracted
+     - Earlier
+     - Replica's own switches
+     - Drawn
    * - wiring
-     - 62 fF
      - 80.9 fF
-     - 48.5 fF
      - 53.6 fF
-   * - pair source junctions at 0 V
-     - 108.3 fF
+     - 58.2 fF
+   * - pair and replica source junctions at 0 V
      - 108.3 fF
      - 68.3 fF
-     - 68.3 fF
-   * - pair source junctions over the swing
-     - 88.8 fF
+     - 76.8 fF
+   * - pair and replica source junctions over the swing
      - 88.8 fF
      - 51.7 fF
-     - 51.7 fF
-   * - pair gate overlap and fringe
+     - 58.2 fF
+   * - pair and replica gate overlap and fringe
      - 46.0 fF
      - 46.0 fF
-     - 46.0 fF
-     - 46.0 fF
-   * - pair channel while on (two thirds of Cox W L)
+     - 51.8 fF
+   * - pair and replica channel while on (two thirds of Cox W L)
      - 240 fF
      - 240 fF
-     - 240 fF
-     - 240 fF
+     - 255 fF
    * - switch NMOS drains over the swing (13.7 fF at 0 V)
-     - 10.9 fF
      - 10.9 fF
      - 10.4 fF
      - 10.4 fF
    * - switch PMOS drains over the swing
-     - 4.9 fF
      - 4.9 fF
      - 5.1 fF
      - 5.1 fF
@@ -370,24 +352,27 @@ with the run folder's own .spiceinit. src_b differs only in its wiring.
      - 9.7 fF
      - 9.7 fF
      - 9.7 fF
-     - 9.7 fF
    * - all but the channel, over the swing
-     - 222 fF
      - 241 fF
-     - 171 fF
      - 177 fF
+     - 193 fF
 
 The pair's channel is there only while the pair conducts and leaves with
 its charge as the source passes cut-off, near 0.5 V, so it is listed
 apart. The shared source strips halve the junction area (55.7 to
 27.8 um2), while the gate-edge sidewall, 16 fingers of 12 um either way,
 stays, so the junctions fall by 42 % over the swing rather than by half.
-Without the channel each node carries 27 % less capacitance than before.
+RA and its dummy now add one source side each to src_a, as a core finger
+does, so the junction and overlap terms rise by an eighth and the channel
+by a sixteenth, since only RA conducts. Without the channel each node
+carries 20 % less capacitance than on the earlier geometry and 9 % more
+than with the replica's own switches.
 
 The power bench at tt (``signoff sim signoff/estuary_mixer.toml power
 --corner tt``, mixer_core extracted, the other blocks on their
-schematics) gave the figures below, before on the earlier geometry with
-vsh drawn and after on the drawn core.
+schematics) gave the figures below on the earlier geometry with vsh drawn
+and on the row with the replica's own switches. It has not been rerun
+since the replica moved onto the core's source nodes.
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +380,7 @@ vsh drawn and after on the drawn core.
 
    * - Figure at tt
      - Earlier geometry (power_tt_vsh0)
-     - Drawn core (power_tt_final)
+     - Replica's own switches (power_tt_final)
    * - power_high_mw
      - 9.522 mW
      - 9.561 mW
@@ -418,295 +403,141 @@ vsh drawn and after on the drawn core.
 The rail delivers nearly the same charge as before. The switch PMOS, on a
 rail of 1.34 V, is still charging its node at the end of the half period,
 so with less capacitance each node rises further (0.96 V against 0.75 V)
-on about the same charge. mixer_core draws 0.07 mW more because the
-replica now holds the drop 19 mV higher (section 7). The power netlist
-of this row before the replica was nulled again (run power_tt_row1,
-9.507 mW) was copied with the switch PMOS of core and replica narrowed by
-a quarter (15 um and 1.43 um), not committed, and read 9.217 mW with the
-nodes reaching 0.83 V (run lev_row1_p15), so the capacitance cut becomes
-a saving once the switch PMOS or vsh is set for it (failure note 9.11).
+on about the same charge. mixer_core drew 0.07 mW more because the
+replica then held the drop 19 mV higher. A copy of an earlier power
+netlist of that row (run power_tt_row1, 9.507 mW) with the switch PMOS of
+core and replica narrowed by a quarter (15 um and 1.43 um) read 9.217 mW
+with the nodes reaching 0.83 V (run lev_row1_p15), so the capacitance cut
+becomes a saving once the switch PMOS or vsh is set for it (failure note
+9.11). The switch PMOS now also charges the replica's source strip and
+the channel of RA, 16 fF more over the swing without the channel, so
+these figures are expected to move on the next power run.
 
-6. Resistance of the core and replica paths
-===========================================
+6. Source potential of core and replica
+=======================================
 
-Sign-off extraction gives capacitance only, so the resistance of the paths
-that the core and its replica do not share exactly is checked here by
-hand. Any difference between the potentials of the core's and the
-replica's sources reaches the drop multiplied by about 13, and the plan
-holds it under 0.5 mV.
+Any difference between the potentials of the core's and the replica's
+sources reaches the drop multiplied by about 13, and the plan holds it
+under 0.5 mV at every corner. Sign-off extraction gives capacitance only,
+so the difference is counted here by hand and on the resistance network
+that ``signoff extract sweeps/rc.toml mixer_core`` writes.
 
-The sheet and contact resistances at 27 C are the kit's, from the extract
-section (typical style) of its Magic technology file
-(libs.tech/magic/sky130A.tech under $PDK_ROOT/sky130A), which Magic's
-resistance extraction also uses. The first-order temperature coefficients come from the kit's
-ngspice resistor models, by the parameter named. Both are listed below.
+The replica shares the core's source node, switch and vss return, so no
+part of the path beyond the collector bar differs between them, at any
+temperature. A difference remains inside the node. A core source strip
+carries the current of two conducting fingers, while the replica's strip
+carries that of RA alone, because the dummy beside it is off. At equal
+finger current the contacts, metal 1 strap, via stack and riser of a core
+strip therefore carry twice the current of the replica's, and the
+replica's source sits lower by one finger's current times their
+resistance. The strips' junctions are equal, so their discharge currents
+are too, and the pair's device current alone is counted: 3.2 mA in a
+switch's conduction window at tt, 0.20 mA for each of the 16 fingers and
+for RA.
+
+The shared parts of one strip are counted below with the kit's
+resistances at 27 C, from the extract section (typical style) of its
+Magic technology file (libs.tech/magic/sky130A.tech under
+$PDK_ROOT/sky130A), and the first-order temperature coefficients of its
+ngspice resistor models. A metal 1 strap fed evenly along its length and
+left at one via stack counts a third of its length.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 24 18 18
+   :widths: 30 34 18 18
 
-   * - Layer or cut
+   * - Part
+     - Drawn
      - Resistance at 27 C
      - Coefficient
-     - Kit parameter
-   * - n diffusion
-     - 120 ohm per square
-     - 1.42e-3 per K
-     - tc1rsn
-   * - local interconnect
-     - 12.8 ohm per square
-     - 0.60e-3 per K
-     - tc1rl1
-   * - metal 1, metal 2
-     - 0.125 ohm per square
-     - 3.18e-3, 3.16e-3 per K
-     - tc1rm1, tc1rm2
-   * - metal 3, metal 4
-     - 0.047 ohm per square
-     - 3.42e-3 per K
-     - tc1rm3, tc1rm4
-   * - licon on n diffusion
-     - 185 ohm per cut
+   * - licons on n diffusion
+     - 35 cuts of 185 ohm
+     - 5.29 ohm
      - 0.23e-3 per K
-     - tc1rcn
-   * - mcon
-     - 9.3 ohm per cut
+   * - mcons
+     - 33 cuts of 9.3 ohm
+     - 0.28 ohm
      - 1.07e-3 per K
-     - tc1rcl1
+   * - metal 1 strap
+     - 12 by 0.23 um at 0.125 ohm per square
+     - 2.17 ohm
+     - 3.18e-3 per K
    * - via 1
-     - 4.5 ohm per cut
+     - 2 cuts of 4.5 ohm
+     - 2.25 ohm
      - 1.08e-3 per K
-     - tc1rvia
-   * - via 2, via 3
-     - 3.41 ohm per cut
+   * - via 2
+     - 2 cuts of 3.41 ohm
+     - 1.71 ohm
      - 2.37e-3 per K
-     - tc1rvia2, tc1rvia3
-
-The resistance of each path is given as the potential of the pair
-fingers' sources over the tie point, divided by the path's current. Cut
-counts were read from the drawn GDS. A term carried by several strips is
-weighted by the current of each: the core's eight source strips carry an
-eighth each, its three switch drain strips a third each, and its switch
-source strips a sixth (end strips) or a third (inner strips), which
-weights a strip's resistance by 10/36. A metal 1 strip fed evenly along
-its length and left at one via stack counts a third of its length, as the
-fingers' average sees it. The n diffusion of a finger is counted from the
-gate edge to the centre of its contact row (0.145 um), as Magic's
-resistance extraction counts it. The paths are split below by segment, at
-27 C.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 48 16
-
-   * - Segment
-     - Drawn
-     - Resistance
-   * - core, pair source strips
-     - 8 strips of 12 um, each 35 licons, 33 mcons, 2 via 1 and 2 via 2
-       cuts at its outer end
-     - 1.51 ohm
-   * - core, risers and collector
-     - 8 metal 3 risers of 3.35 by 0.4 um, the bar and the plate
-     - 0.10 ohm
-   * - core, switch drain strips
-     - 3 strips of 6 um, each 17 licons, 16 mcons, 8 via 1 and 7 via 2
-       cuts
-     - 4.75 ohm
-   * - core, switch source strips
-     - 4 strips of 6 um, as the drain strips, onto the vss strap
-     - 4.05 ohm
-   * - replica, pair source strip
-     - 1 strip, as a core strip, carrying one finger's current
-     - 12.80 ohm
-   * - replica, riser and link
-     - metal 3 of 6.65 by 0.4 um and 1.72 by 0.4 um, one via 2 cut
-     - 4.39 ohm
-   * - replica, switch drain strip
-     - 1 strip of 2.55 um, 7 licons, 7 mcons, 3 via 1 cuts
-     - 36.2 ohm
-   * - replica, switch source strip
-     - as the drain strip
-     - 36.2 ohm
-   * - replica, metal 2 to the chain
-     - 5.0 by 0.4 um and 4.9 by 0.6 um
-     - 2.57 ohm
-   * - replica, contact chain
-     - 2 via 1, 5 mcons, 6 licons, 0.2 um of n diffusion 1.9 um wide,
-       6 licons, 5 mcons, 2 via 1 cuts and the metal 1 of its rows
-     - 83.8 ohm
-   * - replica, stack and tie
-     - 3 via 2 and 3 via 3 cuts, 21.9 um of metal 4 1.4 um wide, 4 via 3
-       cuts and the metal 3 stub
-     - 4.0 ohm
-
-Grouped by kind, so that kinds of nearly the same coefficient go together,
-the two paths compare as given below. The replica column aims at sixteen
-times the core's.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Kind
-     - Core
-     - 16 x core
-     - Replica
-   * - licon
-     - 7.31 ohm
-     - 117.0 ohm
-     - 119.8 ohm
-   * - mcon and via 1
-     - 1.02 ohm
-     - 16.2 ohm
-     - 16.4 ohm
-   * - via 2 and via 3
-     - 0.51 ohm
-     - 8.2 ohm
-     - 8.2 ohm
-   * - metal 1 and metal 2
-     - 0.40 ohm
-     - 6.4 ohm
-     - 6.0 ohm
-   * - metal 3 and metal 4
-     - 0.11 ohm
-     - 1.7 ohm
-     - 1.8 ohm
-   * - n diffusion
-     - 1.06 ohm
-     - 16.9 ohm
-     - 27.7 ohm
+   * - metal 3 riser
+     - 3.35 by 0.4 um from the stack, 0.047 ohm per square
+     - 0.39 ohm
+     - 3.42e-3 per K
    * - all
-     - 10.41 ohm
-     - 166.5 ohm
-     - 180.0 ohm
+     -
+     - 12.09 ohm
+     - 1.34e-3 per K
 
-The n diffusion is the one kind the replica holds in excess, because the
-chain's licons need 12.6 ohm of diffusion between their rows, for which
-the core path has no counterpart. The currents are those of a switch's conduction window at tt:
-3.2 mA of device current and 0.9 mA to discharge its source node (the rail
-current of run power_tt_final, 0.90 mA for two nodes, over half a period),
-4.1 mA in all for a core switch and 0.256 mA for a replica switch. The
-paths at the three temperatures of the corners are given below.
+By hand the replica's source sits 2.42 mV below a core finger's, less
+0.05 mV for the replica's current along the 5 to 6 um of collector bar
+between its riser and the plate. The network was solved at DC with
+0.20 mA into the source terminal of every conducting finger of pair A
+and of RA, each switch NMOS finger returning to vss through an equal
+66 ohm. It puts the replica's source 2.19 mV below the mean of the core
+fingers' sources, which spread over 0.19 mV, and 2.20 mV for src_b and
+RB. The network's figure, scaled by the hand count's coefficient, is
+given below at the three temperatures of the corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 16 16 20 18
+   :widths: 25 25 25 25
 
    * - Temperature
-     - Core
-     - Replica
-     - 16 x core
-     - Sources, core and replica
+     - Shared parts, by hand
      - Replica minus core
+     - Referred to the drop
    * - -40 C
-     - 9.93 ohm
-     - 171.4 ohm
-     - 158.9 ohm
-     - 40.72, 43.92 mV
-     - 3.20 mV
+     - 11.00 ohm
+     - -1.99 mV
+     - about -26 mV
    * - 27 C
-     - 10.41 ohm
-     - 180.0 ohm
-     - 166.5 ohm
-     - 42.67, 46.13 mV
-     - 3.47 mV
+     - 12.09 ohm
+     - -2.19 mV
+     - about -28 mV
    * - 85 C
-     - 10.82 ohm
-     - 187.5 ohm
-     - 173.1 ohm
-     - 44.36, 48.05 mV
-     - 3.69 mV
+     - 13.03 ohm
+     - -2.36 mV
+     - about -31 mV
 
-From -40 to 85 C the difference moves by 0.49 mV, about 6 mV of drop,
-nearly all of it from the replica's excess n diffusion (1.42e-3 per K
-against 0.23e-3 for the licons it stands beside). A metal 1 ballast of
-the chain's resistance would move it by 3.3 mV more at 85 C.
+The difference is four times the plan's 0.5 mV and moves by 0.37 mV from
+-40 to 85 C. Capacitance-only extraction does not see it, so the
+sign-off drop and the trim runs of section 7 leave it out, and the
+resistance record (section 10) is the check. It would vanish if the
+replica's source strip carried two conducting fingers, as a core strip
+does.
 
-The resistor network of the netlist that ``signoff extract sweeps/rc.toml
-mixer_core`` writes was solved at DC with the same currents, each pair
-finger and each switch finger feeding its share at its own terminal, and
-each path's potential taken against the tie point with the other path's
-current off. It gives 10.63 ohm for the core path (6.46 ohm to the switch
-drains and 4.17 ohm from the switch sources to the tie) and 169.1 ohm for
-the replica (53.7 and 115.4 ohm), so the replica's sources sit 0.26 mV
-below the core's at 27 C for switch A and 0.25 mV for switch B. The hand
-count and the network agree on the core path to 0.22 ohm and on the
-replica's side of the source node to 0.3 ohm, and part on the replica's
-switch source and contact chain, where the hand count is 11 ohm higher.
-The chain was sized on the network, as the earlier ballast was, which puts
-the hand count 3.5 mV over at 27 C. The resistance record (section 10)
-will show which of the two holds. The network is extracted at one
-temperature, so the drift above rests on the hand count alone.
+Before this change the replica had switches of its own, and a contact
+chain on n diffusion in each of their vss ties made its return path
+sixteen times the core switch's, kind by kind. That hand count left
+3.47 mV between the sources at 27 C, moving by 0.49 mV from -40 to 85 C,
+and the network left 0.26 mV.
 
 The R_CM heads and the load were not redrawn. Their metal paths from the
 vdd plane differ by 0.29 mV, which enters the drop directly and is
 0.02 mV when referred to the sources (earlier count).
 
-7. Nulling the untrimmed drop
-=============================
+7. Untrimmed drop
+=================
 
-The replica is nulled on the trim bench with mixer_core extracted
+The untrimmed drop is read on the trim bench with mixer_core extracted
 (``signoff sim signoff/estuary_mixer.toml trim --corner CORNER --samples
-0``), reading VDD - VCM at code 1000 (trim.cm_drop_untrimmed_v). The runs
-made on this core are listed below in order, each with its output folder
-under build/runs. All are on the extracted layout, with the switch PMOS
-on vsh and the bias block's first-cut regulator on its schematic.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 14 10 16 20
-
-   * - Layout
-     - Replica NMOS
-     - Stub
-     - Drop at tt
-     - Run
-   * - interdigitated row, metal 1 ballast
-     - 2.63 um
-     - 5.2 um
-     - 0.8807 V
-     - trim_tt_row1
-   * - contact chain
-     - 2.63 um
-     - 5.2 um
-     - 0.8806 V
-     - trim_tt_chain_s5p2
-   * - contact chain
-     - 2.63 um
-     - 12 um
-     - 0.8819 V
-     - trim_tt_s12
-   * - contact chain
-     - 2.55 um
-     - 12 um
-     - 0.9019 V
-     - trim_tt_n255_s12
-   * - contact chain, rows of 7 and 6 licons
-     - 2.55 um
-     - 2 um
-     - 0.8997 V
-     - trim_tt_n255_s2
-   * - drawn (rows of 6 licons)
-     - 2.55 um
-     - 2 um
-     - 0.8997 V
-     - trim_tt_final
-
-Capacitance-only extraction gives the ballast and the chain the same
-drop, as it should. The stub moves the drop by 0.19 mV per um at
-2.63 um (5.2 to 12 um) and 0.22 mV per um at 2.55 um (12 to 2 um), where
-it moved 2.9 mV per um with the switch PMOS on vdd. The replica NMOS
-moves it by 25 mV per 0.1 um (2.63 to 2.55 um with a 12 um stub), that is
-1.25 mV for each 5 nm step of the drawing grid. The NMOS width therefore
-sets the drop and the stub trims it: when the bias regulator changes, a
-step of the NMOS width and then the stub, within 0.2 mV per um, null it
-again.
-
-The drawn core reads the untrimmed drop given below at the three corners
-(runs trim_tt_final, trim_ss_cold_final and trim_ff_hot_final under
-build/runs), with the code that the search finds at 27 C and 1.8 V and
-the drop held at the corner with that code.
+0``), as VDD - VCM at code 1000 (trim.cm_drop_untrimmed_v). The replica
+now takes its source waveform from the core's own nodes, so it has no
+element of its own to null the drop with. The drawn core reads the
+figures below (runs trim_tt, trim_ss_cold and trim_ff_hot under build),
+with the code that the search finds at 27 C and 1.8 V and the drop held
+at the corner with that code.
 
 .. list-table::
    :header-rows: 1
@@ -717,28 +548,33 @@ the drop held at the corner with that code.
      - ss_cold
      - ff_hot
    * - untrimmed, code 1000
-     - 0.8997 V
-     - 0.8872 V
-     - 0.8812 V
+     - 0.9032 V
+     - 0.9077 V
+     - 0.8919 V
    * - code found
      - 1000
      - 1000
      - 1000
    * - held, high mode
-     - 0.8996 V
-     - 0.8870 V
-     - 0.8809 V
+     - 0.9031 V
+     - 0.9073 V
+     - 0.8921 V
    * - held, low mode
-     - 0.8990 V
-     - 0.8864 V
-     - 0.8803 V
+     - 0.9030 V
+     - 0.9071 V
+     - 0.8918 V
 
-Both corners sit under tt, ss_cold by 12.5 mV and ff_hot by 18.5 mV,
-where the earlier core with the switch PMOS on vdd read 0.901, 0.905 and
-0.890 V. The start-up bench allows 20 mV at every corner, so ff_hot has
-1.5 mV left, and the mismatch record has less room at 0.86 V than before.
-The nulling of the earlier layouts, with unshared source strips and the
-metal 1 ballast, is recorded in failure notes 9.3, 9.6 and 9.8.
+ss_cold sits 4.5 mV over tt and ff_hot 11.3 mV under it. The start-up
+bench allows 20 mV about 0.9 V at every corner, so ff_hot, the nearest,
+has 11.9 mV left. The figures leave out the source-potential difference
+of section 6, which would lower the drop by about 28 mV at tt.
+
+Until this change the replica had switches of its own, and the drop was
+nulled by their NMOS width (2.55 um) with a metal 1 stub on each replica
+source node as a fine trim. That core read 0.8997, 0.8872 and 0.8812 V at
+tt, ss_cold and ff_hot (runs trim_tt_final, trim_ss_cold_final and
+trim_ff_hot_final), with 18.5 mV between tt and ff_hot. The nulling of
+the earlier layouts is recorded in failure notes 9.3, 9.6, 9.8 and 9.10.
 
 8. Sign-off result
 ==================
@@ -746,10 +582,10 @@ metal 1 ballast, is recorded in failure notes 9.3, 9.6 and 9.8.
 ``signoff run signoff/mixer_core.toml`` ended SIGNOFF PASS on the drawn
 core: zero DRC errors in both decks, an LVS match, extraction, and the
 planted layout fault caught by LVS (if_p short of the MB1 fingers). The
-gain bench of that run, with this cell extracted (capacitance only), the
-other blocks on their schematics and the switch PMOS on vsh, gave the
-figures below. The earlier core, with its switch PMOS on vdd, read 25.37,
-26.51 and 23.77 dB.
+gain bench of that run, with this cell extracted (capacitance only) and
+the other blocks on their schematics, gave the figures below. The row with
+the replica's own switches read 24.86, 25.89 and 23.10 dB, and the earlier
+core, with its switch PMOS on vdd, 25.37, 26.51 and 23.77 dB.
 
 .. list-table::
    :header-rows: 1
@@ -760,17 +596,17 @@ figures below. The earlier core, with its switch PMOS on vdd, read 25.37,
      - ss_cold
      - ff_hot
    * - High-mode gain, at least 14 dB
-     - 24.86 dB
-     - 25.89 dB
-     - 23.10 dB
+     - 24.85 dB
+     - 26.33 dB
+     - 23.00 dB
    * - Gain step (printed)
-     - 8.22 dB
-     - 7.95 dB
      - 8.21 dB
+     - 8.00 dB
+     - 8.20 dB
    * - Drop at code 1000 (printed)
-     - 0.9008 V
-     - 0.8882 V
-     - 0.8826 V
+     - 0.9048 V
+     - 0.9092 V
+     - 0.8933 V
 
 9. Departures from the plan
 ===========================
@@ -778,18 +614,14 @@ figures below. The earlier core, with its switch PMOS on vdd, read 25.37,
 The drawing departs from the plan in these points. The two switch
 inverters stand above and below the pair row rather than side by side
 beneath it, so that each source net leaves the row on its own side
-without crossing the other, and each replica switch is tied to its own
-core switch's strap, at one point on each. The replica's ties carry a
-contact chain on n diffusion, which the plan did not foresee, because the
-core switch's shared strips give it fewer contacts per unit of current
-than the replica's single fingers have. The source nodes' wiring is
-53.6 and 53.4 fF against the 25 fF budget, because the fingers' own
-strips hold about 43 fF of it (section 5). The untrimmed drop is nulled
-by the replica NMOS width, with the stub as a fine trim, since the stub
-moves the drop by only 0.2 mV per um with the switch PMOS on vsh
-(section 7). The source-node stub is a metal 1 plate, since a metal 3
-line moved the drop too little at the first size freeze (failure note
-9.3). Each PMOS source is four rows of 10 fingers, since one row of 40
+without crossing the other. The replica has no switches, vss ties or
+source-node stub of its own. RA and RB take their sources from src_a and
+src_b (section 3), so nothing is left to null the untrimmed drop with,
+and the replica's source sits about 2.2 mV below the core's in the
+resistance network, against the plan's 0.5 mV (section 6). The source
+nodes' wiring is 58.2 and 58.4 fF against the 25 fF budget, because the
+fingers' own strips hold about 48 fF of it (section 5). Each PMOS source
+is four rows of 10 fingers, since one row of 40
 was wider than the block. The replica's drain filter stands at the
 right-hand edge, and the mode inverter beside the R_D switch.
 
