@@ -4,13 +4,13 @@ Layout of mixer_core
 
 mixer_core holds the two switched NMOS pairs and their source switch
 inverters, the load with its gain-mode resistor and trim sink, the IF
-filter capacitors, and the replica half-branch that sets the gate bias. It is drawn by layout/mixer_core.tcl, which places the kit's Magic
-device generators by coordinates and joins them with straight wires. Every
-device size is a variable at the head of the script, the pair-finger
-length ``pair_l`` among them. ``make layout`` writes
-build/gds/mixer_core.gds, and ``make layout-png`` draws
-doc/mixer_core_layout.png from it. The cell measures 100 by 196 um
-(signoff reports 19,597 um2).
+filter capacitors, and the replica half-branch that sets the gate bias. It
+is drawn by layout/mixer_core.tcl, which places the kit's Magic device
+generators by coordinates and joins them with straight wires. Every device
+size is a variable at the head of the script, the pair-finger length
+``pair_l`` among them. ``make layout`` writes build/gds/mixer_core.gds,
+and ``make layout-png`` draws doc/mixer_core_layout.png from it. The cell
+measures 100 by 196 um (signoff reports 19,597 um2).
 
 .. image:: mixer_core_layout.png
    :width: 300
@@ -112,10 +112,10 @@ vdd trunk down the right, a vdd plane over the PMOS sources and the R_CM
 heads, and a vsh rail beyond each switch row. The two vsh rails meet on a
 metal 4 trunk to the right of the row.
 
-The switch PMOS take their sources and their n-wells from vsh. Each stands in a well of its own, tied through its
-ring to its vsh strap. The nearest vdd well, that of the load PMOS
-sources, lies 10.8 um below the wells of switch A, against the kit's
-n-well spacing of 1.27 um.
+The switch PMOS take their sources and their n-wells from vsh. Each stands
+in a well of its own, tied through its ring to its vsh strap. The nearest
+vdd well, that of the load PMOS sources, lies 10.8 um below the wells of
+switch A, against the kit's n-well spacing of 1.27 um.
 
 The finger pitch of the row, its dummies and the replica group follows
 ``pair_l``. Below 0.25 um the poly contacts at both ends of every finger
@@ -216,7 +216,7 @@ the riser. The two connections are listed below.
 
 RB's source strip lies two strip pitches (1.08 um) further out than RA's,
 so the src_b run is that much longer. The two nodes still match within
-0.3 % (section 5).
+0.2 % (section 5).
 
 4. Checks
 =========
@@ -280,20 +280,20 @@ replica drain rd, 0.5 fF to vb and 0.3 fF to src_b. The replica's source
 strip brings 4.6 fF to each node, by its coupling to rd, to its dummy's
 vss strip and to vb. The replica's own source nodes (9.2 and 9.1 fF with
 their switches, stub and feeders) are gone, and so are the drive lines to
-the replica's switches, which held 5.4 fF of drv_p and drv_n. The
-fingers' own strips set most of the source-node wiring. Each finger has one source strip and
-one drain strip beside its gate, each with its local interconnect and its
-metal 1 strap, so every micrometre of pair width couples a source strip
-to an output strip however the fingers are arranged: 24.7 fF per node by
-hand (sidewall terms of the technology file at the 0.54 um strip pitch)
-and 28.0 fF extracted. The strips' fringe to the gates adds 8.0 fF, and
-the switches' own strips 10.4 fF to vss, vsh and drv. With every finger
-keeping its full contact rows and metal 1 strap, about 43 fF of the
-wiring is therefore fixed by the core's devices and 4.6 fF by the replica
-finger's strip, and the routing drawn (risers, collector bar and plate,
-shields) adds about 7 fF. The 25 fF budget
-leaves no room for the strips' own coupling and cannot be met with this
-row (failure note 9.10).
+the replica's switches, which held 5.4 fF of drv_p and drv_n. The fingers'
+own strips set most of the source-node wiring. Each finger has one source
+strip and one drain strip beside its gate, each with its local
+interconnect and its metal 1 strap, so every micrometre of pair width
+couples a source strip to an output strip however the fingers are
+arranged: 24.7 fF per node by hand (sidewall terms of the technology file
+at the 0.54 um strip pitch) and 28.0 fF extracted. The strips' fringe to
+the gates adds 8.0 fF, and the switches' own strips 10.4 fF to vss, vsh
+and drv. With every finger keeping its full contact rows and metal 1
+strap, about 43 fF of the wiring is therefore fixed by the core's devices
+and 4.6 fF by the replica finger's strip, and the routing drawn (risers,
+collector bar and plate, shields) adds about 7 fF. The 25 fF budget leaves
+no room for the strips' own coupling and cannot be met with this row
+(failure note 9.10).
 
 The whole load of a source node is split below for src_a, from the
 extracted netlist (the area, perimeter and width of every device on the
