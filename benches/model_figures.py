@@ -266,6 +266,13 @@ XLO   lo_p lo_n drv_p drv_n vdd 0 lo_buffer
 XCORE gate_p gate_n drv_p drv_n if_p if_n vb_bias rdf vsh vbp vbn mode trim3 trim2 trim1 trim0 vdd 0 mixer_core
 XBIAS vref rdf vb_bias vsh vbp vbn vdd 0 bias
 
+* rail pre-load
+* The switching is a load step on vsh, which the regulator takes 100 to
+* 150 ns to follow. This current, about the core's switching current,
+* holds vsh near its loaded level in the operating point and hands over
+* to the switches in the first 10 ns.
+IPRE  vsh 0 pwl(0 0.85m 10n 0)
+
 .control
 set num_threads=1
 set wr_singlescale
