@@ -54,10 +54,11 @@ II4 0   o4 dc 0 ac 0
 
 * rail load
 * With pair A held on, the switching load of the source nodes stands as
-* its average, the largest that the power bench reads (0.82 to 0.98 mA at
-* tt, ss_cold and ff_hot). In the LO-absent state the rail carries only
-* its own reference and minimum load.
-.param iload = 0.98m
+* its average, over the largest that the power bench reads with the core
+* extracted (0.95 mA at tt, 0.92 mA at ss_cold, 1.03 mA at ss, 85 C,
+* 1.62 V). In the LO-absent state the rail carries only its own reference
+* and minimum load.
+.param iload = 1.05m
 ILOAD vsh 0 {(1-drvn)*iload}
 
 * ----------------------------------------------------------------------------

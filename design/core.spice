@@ -54,16 +54,20 @@ XMB2_7 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=
 * NMOS 36 / 0.15 in six fingers: at ss, 85 C and 1.62 V it holds the node
 * near 0.09 V with both devices conducting, under the 0.1 V that the
 * start-up check asks. Wider costs LO buffer and crowbar power.
-* PMOS 20 / 0.15, the standard device in four fingers: at L = 0.15 it
-* gives about twice the current of the lvt device (whose shortest L is
-* 0.35) for each fF of gate at 85 C and 1.7 times at -40 C. It lifts the
-* node and its 81 fF of drawn wiring to about 1 V at ss_cold and
-* 1.1 V at ss, 85 C and 1.62 V within the half period, over VDD/2.
+* PMOS 22 / 0.15, the standard device in four fingers, source and well on
+* the rail vsh: at L = 0.15 it gives about twice the current of the lvt
+* device (whose shortest L is 0.35) for each fF of gate at 85 C and 1.7
+* times at -40 C. Its current for a given vsh sets how far over vb the
+* node rises in a half period. At 20 um the node stopped 0.09 V over vb at
+* ff, 1.62 V, 85 C, where the drv edges are slowest; 22 um lifts it to
+* 0.15 V there for 0.17 mW at tt. A lower R_Q would lift vsh instead, but
+* at ss, -40 C and 1.62 V vsh already sits 55 mV under VDD and the rail
+* loop loses its gain (bias.spice).
 XSNA src_a drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.94 as=7.68 pd=37.7 ps=50.3
-XSPA src_a drv_p vsh vsh sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.30 as=4.75 pd=20.9 ps=31.4
+XSPA src_a drv_p vsh vsh sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=4 ad=3.63 as=5.23 pd=22.9 ps=34.4
 
 * source switch B
 XSNB src_b drv_n vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.94 as=7.68 pd=37.7 ps=50.3
-XSPB src_b drv_n vsh vsh sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.30 as=4.75 pd=20.9 ps=31.4
+XSPB src_b drv_n vsh vsh sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=4 ad=3.63 as=5.23 pd=22.9 ps=34.4
 
 .ends core

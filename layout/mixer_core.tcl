@@ -14,7 +14,7 @@ set pair_fingers    8
 set switch_n_w      6
 set switch_n_l      0.15
 set switch_n_nf     6
-set switch_p_w      5
+set switch_p_w      5.5
 set switch_p_l      0.15
 set switch_p_nf     4
 set source_w        2
