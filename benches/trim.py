@@ -3,6 +3,8 @@
 # trim.py -- common-mode trim search and held reading
 # ============================================================================
 
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
@@ -24,6 +26,12 @@ EDGE = 10e-12
 
 ROOT = Path(__file__).resolve().parent.parent
 MISMATCH_PROBE = "@c.xdut.xrf.xcb1.c1[capacitance]"
+
+# Searches shared by the runs of one bench, in a folder beside the run
+# folders. A mismatch sample is held at four supply and temperature points,
+# each a run of its own, but its search at 27 C and 1.8 V is the same deck
+# at all four, so it is simulated once.
+SHARED_SEARCHES = "shared_searches"
 
 
 class TrimError(Exception):
@@ -156,6 +164,68 @@ def deck(header, netlist, vdd, temp, codes, modes):
     return "\n".join(lines) + "\n"
 
 
+def search_header(text):
+    """The run's header set to the search's own temperature and supply.
+
+    Comment lines, the .temp line and the vdd parameter name the run's
+    point, and the search sets its own, so they are dropped and the search's
+    are added. Every other line, the sample's seed among them, is kept.
+    """
+    kept = []
+    for line in text.splitlines():
+        bare = line.strip().lower()
+        if bare.startswith("*") or bare.startswith(".temp") or re.match(r"\.param\s+vdd\s*=", bare):
+            continue
+        kept.append(line)
+    kept += [f".temp {SEARCH_TEMP}", f".param vdd={SEARCH_VDD}"]
+    return "\n".join(kept) + "\n"
+
+
+def search_key(header_text, netlist_text, deck_text):
+    """Hash of everything the search simulates, with includes given by content."""
+    body = "\n".join(line for line in deck_text.splitlines()
+                     if not line.lower().startswith(".include"))
+    digest = hashlib.sha256()
+    for part in (header_text, netlist_text, body):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:32]
+
+
+def shared_search(folder, header_text, netlist_text):
+    """Drops and probe of the search, simulated here or read from a sibling run.
+
+    The lock is held while the search runs, so a sibling with the same deck
+    waits for it instead of running it again. A stored result that cannot
+    be read fails, as a log would.
+    """
+    header = folder / "search_header.spice"
+    header.write_text(header_text)
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    text = deck(header, netlist, SEARCH_VDD, SEARCH_TEMP, list(range(CODES)), [1] * CODES)
+    key = search_key(header_text, netlist_text, text)
+    shared = folder.parent / SHARED_SEARCHES
+    shared.mkdir(exist_ok=True)
+    names = [f"drop{index}" for index in range(CODES)] + ["mismatch"]
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        stored = shared / f"{key}.txt"
+        if stored.exists():
+            values = read_measures(stored.read_text(errors="replace"), names)
+            origin = stored.read_text(errors="replace").splitlines()[0]
+            print(f"trim: search read from {origin.lstrip('* ')}", file=sys.stderr)
+        else:
+            drops, probe = simulate(folder, "search", text, CODES)
+            lines = [f"* {folder.name}"]
+            lines += [f"drop{index} = {drop!r}" for index, drop in enumerate(drops)]
+            lines.append(f"mismatch = {probe!r}")
+            partial = shared / f"{key}.part"
+            partial.write_text("\n".join(lines) + "\n")
+            partial.replace(stored)
+            return drops, probe
+    return [values[f"drop{index}"] for index in range(CODES)], values["mismatch"]
+
+
 def run_deck(folder, name, text):
     """Run one deck in batch in the run folder and return its log."""
     (folder / f"{name}.sp").write_text(text)
@@ -195,9 +265,8 @@ def main():
         return 2
 
     try:
-        codes = list(range(CODES))
-        drops, probe_search = simulate(folder, "search", deck(
-            header, netlist, SEARCH_VDD, SEARCH_TEMP, codes, [1] * CODES), CODES)
+        drops, probe_search = shared_search(
+            folder, search_header(Path(header).read_text()), Path(netlist).read_text())
         code = nearest_code(drops)
 
         held, probe_held = simulate(folder, "held", deck(

@@ -1229,3 +1229,45 @@ were not committed.
    L-match retuned for the larger gate load and the rows run again, and
    the stretch row stays missed at ff_hot with the best figure in the
    pending list.
+
+11.6 Start-up at ff, 1.62 V, 85 C short of its high level
+   ``make crossings`` with the start-up bench on the drawn core with the
+   rail and the shared-source replica (commit 8c1ae84, switch PMOS 20 um,
+   R_Q 24 um) settled at ss, -40 C, 1.62 V (2.15 us) but printed no figure
+   at ff, 1.62 V, 85 C with typical passives. Every other check there had
+   settled by 1.41 us, while the source nodes peaked at 0.815 V against
+   the check's vb + 0.1 V, 0.818 V. The power bench at that crossing read
+   the lowest period maximum 0.092 V over vb, with vsh at 1.176 V, against
+   0.171 V at ff_hot (1.98 V, low passives) and 0.181 V at tt.
+
+   Two levers were run through the power and stability benches, with the
+   crossing corners in a scratch copy of the crossing configuration (not
+   committed). The high level is the power bench's lowest period maximum
+   over vb, the low level the highest period minimum, and the loop gain
+   that of the rail at full load (0.98 mA) at ss, -40 C, 1.62 V with
+   typical passives.
+
+   ===========================  ===========  =========  ==========  ============
+   Edit                         High, ff     Power, tt  Low, ss     Rail loop
+                                1.62 V 85 C             1.62 V 85 C ss -40 C
+   ===========================  ===========  =========  ==========  ============
+   none                         0.092 V      9.42 mW    0.092 V     16.4 dB
+   R_Q 22 um                    0.147 V      9.56 mW    0.093 V     no gain
+   R_Q 23 um                                                        no gain
+   switch PMOS 24 um            0.197 V      9.75 mW    0.097 V
+   switch PMOS 22 um            0.146 V      9.59 mW    0.094 V     16.4 dB
+   ===========================  ===========  =========  ==========  ============
+
+   Cause: the reference finger sees vsh, vb and R_Q but not the drv
+   waveform, whose swing follows VDD, and with typical passives R_Q is
+   higher than at ff_hot; the runs did not separate the two. A lower R_Q
+   lifts vsh at every corner, and at ss, -40 C, 1.62 V, where vsh already
+   sits about 55 mV under VDD, the pass device then leaves the loop with
+   no gain at full load (no unity-gain crossing). Fix: the switch PMOS of
+   both switches is 22 um in four fingers of 5.5 um, in the netlist and
+   the layout, which raises the switch current at the same vsh. The
+   stability bench's full load went from 0.98 to 1.05 mA, over the
+   largest rail current the power bench now reads (1.03 mA at ss, 85 C,
+   1.62 V), and the rail loop keeps 14.8 dB at ss, -40 C, 1.62 V with it.
+   The 24 um PMOS took the low level at ss, 85 C, 1.62 V to within 3 mV
+   of the start-up check's 0.1 V and was not taken.

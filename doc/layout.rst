@@ -36,7 +36,7 @@ top to bottom.
      - metal 4, 2 um wide, beyond switch B
      - mirror image of the rail beyond switch A
    * - switch B
-     - NMOS 6 x 6 / 0.15 um (lvt) and PMOS 4 x 5 / 0.15 um (standard)
+     - NMOS 6 x 6 / 0.15 um (lvt) and PMOS 4 x 5.5 / 0.15 um (standard)
        side by side over the middle of the row
      - mirror image of switch A about the pair row
    * - src_b collector
