@@ -13,21 +13,29 @@ schematic, as in the sign-off configuration, and hold the specification's
 limits unchanged. signoff words the status of such a figure as met on the
 schematic, because three of the four blocks are schematics.
 
-The runs of sections 4 and 5 were made on the core of this release (12 um
-pair fingers, replica inside mixer_core). Every row was met at every
-crossing except the start-up row at ss_hot_low_vdd and ff_hot_low_vdd,
-which printed no figure. At ss_hot_low_vdd the source nodes fall only to
-0.103 V, over the check's 0.1 V, and at ff_hot_low_vdd the drop at code
-1000 ends 26 mV from 0.9 V, over the check's 20 mV (failure note 9.9).
-Both stand in signoff/pending. The worst of the other figures were a
-high-mode gain of 24.39 dB at ff_hot_low_vdd, a noise estimate of
-16.09 dB at ss_hot_low_vdd, S11 of -15.74 dB and a phase margin of
-61.8 degrees at ff_cold_high_rc, and a trimmed drop of 0.873 to 0.910 V.
-An earlier run of this set, before the second LO inverter was widened,
-found start-up at ss_hot_low_vdd unsettled, because the source nodes
-missed their high level (failure note 7.3). That case is kept in the
-sign-off configuration as the row startup_ss_hot, at the ss_cold corner
-held at 85 C, with high passives.
+The runs of sections 4 and 5 were made on the core of this release, with
+the switch PMOS on the rail vsh, 22 um switch PMOS and the replica fingers
+on the core's source nodes (commit 6054e17 for the start-up, noise,
+LO-level and stability runs, and the trim-bench change of ec2ec51, which
+leaves every figure as it was, for the gain, trim and s11 runs). Every
+row was met at every crossing. Both start-up runs that printed no figure
+on the earlier cores now settle: ss_hot_low_vdd in 1.62 us with the
+source nodes falling to 0.095 V against the check's 0.1 V, and
+ff_hot_low_vdd in 1.42 us with the nodes rising to 0.877 V against the
+check's vb + 0.1 V, 0.820 V (failure notes 9.9 and 11.6). The worst of
+the other figures are a high-mode gain of 23.88 dB and a gain step of
+7.98 dB at ff_hot_low_vdd, a step of 7.90 dB, S11 of -15.59 dB and a phase
+margin of 62.6 degrees at ff_cold_high_rc, a trimmed drop of 0.888 to
+0.906 V, and a noise estimate of 15.61 dB at ss_hot_low_vdd and 15.05 dB
+at ff_hot_low_vdd, which meet the 18 dB row but not the 14.5 dB aimed for
+at the crossings (signoff/pending, noise_stretch_ff_hot). The noise
+bench's commutation factor reads 0.946, 0.955, 0.915, 0.969 and 0.987 at
+ss_cold_typ_rc, ff_hot_low_vdd, ss_hot_low_vdd, ss_cold_low_rc and
+ff_cold_high_rc. An earlier run of this set, before the second LO
+inverter was widened, found start-up at ss_hot_low_vdd unsettled, because
+the source nodes missed their high level (failure note 7.3). That case is
+kept in the sign-off configuration as the row startup_ss_hot, at the
+ss_cold corner held at 85 C, with high passives.
 
 1. Crossings
 ============
@@ -115,7 +123,8 @@ own.
    * - stability
      - phase_margin
      - at least 45 deg
-     - smallest phase margin of OTA 1, OTA 2 and the LO input stage
+     - smallest phase margin of OTA 1, OTA 2, the LO input stage and the
+       vsh rail at zero and full load
    * - stability
      - ota2_error
      - at most 8 mV
@@ -162,10 +171,13 @@ values.csv stops the table, and the next ``make crossings`` repeats only
 the runs without one. The s11 post script needs scikit-rf from build/venv,
 which .ci/run creates.
 
-One crossing takes about 17 CPU minutes with the core extracted, of which
-the start-up run takes 12, the trim run 2.8 and the gain run 1.8. The
-stability, s11 and noise runs take a few seconds each. The whole set is
-therefore about 85 CPU minutes, or 30 minutes with ``make -j3 crossings``.
+One crossing takes about 21 CPU minutes with the core extracted, of which
+the start-up run takes 14, the trim run 2.8, the gain run 1.7 and the
+noise run 1.3; the stability and s11 runs take a few seconds each (CPU
+time of each ngspice process, read every 5 s while the runs of this
+release were made, with other runs on the machine). The whole set is
+therefore about 105 CPU minutes, or 40 minutes with ``make -j3
+crossings``.
 
 The lo_level runs are made on their own with
 
@@ -174,7 +186,7 @@ The lo_level runs are made on their own with
     make -j2 crossings-lo
 
 which runs the same command for the five crossings of lo_level only and
-writes section 5. Each run takes about 1.2 CPU minutes.
+writes section 5. Each run takes about 2 CPU minutes.
 
 A ``signoff run`` of sweeps/crossings.toml works as well, with the note
 that its limits are its own, but it gives one status for each row over all
@@ -206,271 +218,271 @@ the log of its run.
      - Run
    * - gain_high
      - ss_cold_typ_rc
-     - 25.80 dB
+     - 25.74 dB
      - at least 14 dB
      - met on the schematic
      - build/crossings/gain/ss_cold_typ_rc
    * - gain_high
      - ff_hot_low_vdd
-     - 24.39 dB
+     - 23.88 dB
      - at least 14 dB
      - met on the schematic
      - build/crossings/gain/ff_hot_low_vdd
    * - gain_high
      - ss_hot_low_vdd
-     - 24.52 dB
+     - 24.37 dB
      - at least 14 dB
      - met on the schematic
      - build/crossings/gain/ss_hot_low_vdd
    * - gain_high
      - ss_cold_low_rc
-     - 25.08 dB
+     - 24.98 dB
      - at least 14 dB
      - met on the schematic
      - build/crossings/gain/ss_cold_low_rc
    * - gain_high
      - ff_cold_high_rc
-     - 26.73 dB
+     - 25.91 dB
      - at least 14 dB
      - met on the schematic
      - build/crossings/gain/ff_cold_high_rc
    * - gain_step
      - ss_cold_typ_rc
-     - 8.049 dB
+     - 8.037 dB
      - at least 6, at most 10 dB
      - met on the schematic
      - build/crossings/gain/ss_cold_typ_rc
    * - gain_step
      - ff_hot_low_vdd
-     - 8.060 dB
+     - 7.980 dB
      - at least 6, at most 10 dB
      - met on the schematic
      - build/crossings/gain/ff_hot_low_vdd
    * - gain_step
      - ss_hot_low_vdd
-     - 8.321 dB
+     - 8.290 dB
      - at least 6, at most 10 dB
      - met on the schematic
      - build/crossings/gain/ss_hot_low_vdd
    * - gain_step
      - ss_cold_low_rc
-     - 8.167 dB
+     - 8.161 dB
      - at least 6, at most 10 dB
      - met on the schematic
      - build/crossings/gain/ss_cold_low_rc
    * - gain_step
      - ff_cold_high_rc
-     - 7.961 dB
+     - 7.898 dB
      - at least 6, at most 10 dB
      - met on the schematic
      - build/crossings/gain/ff_cold_high_rc
    * - cm_high
      - ss_cold_typ_rc
-     - 0.9042 V
+     - 0.8973 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ss_cold_typ_rc
    * - cm_high
      - ff_hot_low_vdd
-     - 0.8737 V
+     - 0.9028 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ff_hot_low_vdd
    * - cm_high
      - ss_hot_low_vdd
-     - 0.9004 V
+     - 0.8899 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ss_hot_low_vdd
    * - cm_high
+     - ss_cold_low_rc
+     - 0.9065 V
+     - at least 0.86, at most 0.94 V
+     - met on the schematic
+     - build/crossings/trim/ss_cold_low_rc
+   * - cm_high
+     - ff_cold_high_rc
+     - 0.8886 V
+     - at least 0.86, at most 0.94 V
+     - met on the schematic
+     - build/crossings/trim/ff_cold_high_rc
+   * - cm_low
+     - ss_cold_typ_rc
+     - 0.8973 V
+     - at least 0.86, at most 0.94 V
+     - met on the schematic
+     - build/crossings/trim/ss_cold_typ_rc
+   * - cm_low
+     - ff_hot_low_vdd
+     - 0.9028 V
+     - at least 0.86, at most 0.94 V
+     - met on the schematic
+     - build/crossings/trim/ff_hot_low_vdd
+   * - cm_low
+     - ss_hot_low_vdd
+     - 0.8900 V
+     - at least 0.86, at most 0.94 V
+     - met on the schematic
+     - build/crossings/trim/ss_hot_low_vdd
+   * - cm_low
      - ss_cold_low_rc
      - 0.9061 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ss_cold_low_rc
-   * - cm_high
-     - ff_cold_high_rc
-     - 0.9103 V
-     - at least 0.86, at most 0.94 V
-     - met on the schematic
-     - build/crossings/trim/ff_cold_high_rc
-   * - cm_low
-     - ss_cold_typ_rc
-     - 0.9038 V
-     - at least 0.86, at most 0.94 V
-     - met on the schematic
-     - build/crossings/trim/ss_cold_typ_rc
-   * - cm_low
-     - ff_hot_low_vdd
-     - 0.8733 V
-     - at least 0.86, at most 0.94 V
-     - met on the schematic
-     - build/crossings/trim/ff_hot_low_vdd
-   * - cm_low
-     - ss_hot_low_vdd
-     - 0.9003 V
-     - at least 0.86, at most 0.94 V
-     - met on the schematic
-     - build/crossings/trim/ss_hot_low_vdd
-   * - cm_low
-     - ss_cold_low_rc
-     - 0.9056 V
-     - at least 0.86, at most 0.94 V
-     - met on the schematic
-     - build/crossings/trim/ss_cold_low_rc
    * - cm_low
      - ff_cold_high_rc
-     - 0.9095 V
+     - 0.8884 V
      - at least 0.86, at most 0.94 V
      - met on the schematic
      - build/crossings/trim/ff_cold_high_rc
    * - s11
      - ss_cold_typ_rc
-     - -23.64 dB
+     - -23.27 dB
      - at most -10 dB
      - met on the schematic
      - build/crossings/s11/ss_cold_typ_rc
    * - s11
      - ff_hot_low_vdd
-     - -22.96 dB
+     - -22.45 dB
      - at most -10 dB
      - met on the schematic
      - build/crossings/s11/ff_hot_low_vdd
    * - s11
      - ss_hot_low_vdd
-     - -23.66 dB
+     - -23.11 dB
      - at most -10 dB
      - met on the schematic
      - build/crossings/s11/ss_hot_low_vdd
    * - s11
      - ss_cold_low_rc
-     - -22.65 dB
+     - -22.71 dB
      - at most -10 dB
      - met on the schematic
      - build/crossings/s11/ss_cold_low_rc
    * - s11
      - ff_cold_high_rc
-     - -15.74 dB
+     - -15.59 dB
      - at most -10 dB
      - met on the schematic
      - build/crossings/s11/ff_cold_high_rc
    * - nf_high
      - ss_cold_typ_rc
-     - 12.53 dB
+     - 12.36 dB
      - at most 18 dB
      - met on the schematic
      - build/crossings/noise/ss_cold_typ_rc
    * - nf_high
      - ff_hot_low_vdd
-     - 15.37 dB
+     - 15.05 dB
      - at most 18 dB
      - met on the schematic
      - build/crossings/noise/ff_hot_low_vdd
    * - nf_high
      - ss_hot_low_vdd
-     - 16.09 dB
+     - 15.61 dB
      - at most 18 dB
      - met on the schematic
      - build/crossings/noise/ss_hot_low_vdd
    * - nf_high
      - ss_cold_low_rc
-     - 12.52 dB
+     - 12.33 dB
      - at most 18 dB
      - met on the schematic
      - build/crossings/noise/ss_cold_low_rc
    * - nf_high
      - ff_cold_high_rc
-     - 11.71 dB
+     - 11.64 dB
      - at most 18 dB
      - met on the schematic
      - build/crossings/noise/ff_cold_high_rc
    * - phase_margin
      - ss_cold_typ_rc
-     - 68.99 deg
+     - 69.72 deg
      - at least 45 deg
      - met on the schematic
      - build/crossings/stability/ss_cold_typ_rc
    * - phase_margin
      - ff_hot_low_vdd
-     - 69.52 deg
+     - 70.47 deg
      - at least 45 deg
      - met on the schematic
      - build/crossings/stability/ff_hot_low_vdd
    * - phase_margin
      - ss_hot_low_vdd
-     - 70.54 deg
+     - 70.80 deg
      - at least 45 deg
      - met on the schematic
      - build/crossings/stability/ss_hot_low_vdd
    * - phase_margin
      - ss_cold_low_rc
-     - 66.91 deg
+     - 67.86 deg
      - at least 45 deg
      - met on the schematic
      - build/crossings/stability/ss_cold_low_rc
    * - phase_margin
      - ff_cold_high_rc
-     - 61.77 deg
+     - 62.63 deg
      - at least 45 deg
      - met on the schematic
      - build/crossings/stability/ff_cold_high_rc
    * - ota2_error
      - ss_cold_typ_rc
-     - 1.251 mV
+     - 1.182 mV
      - at most 8 mV
      - met on the schematic
      - build/crossings/stability/ss_cold_typ_rc
    * - ota2_error
      - ff_hot_low_vdd
-     - 5.172 mV
+     - 5.038 mV
      - at most 8 mV
      - met on the schematic
      - build/crossings/stability/ff_hot_low_vdd
    * - ota2_error
      - ss_hot_low_vdd
-     - 2.869 mV
+     - 2.745 mV
      - at most 8 mV
      - met on the schematic
      - build/crossings/stability/ss_hot_low_vdd
    * - ota2_error
      - ss_cold_low_rc
-     - 1.399 mV
+     - 1.323 mV
      - at most 8 mV
      - met on the schematic
      - build/crossings/stability/ss_cold_low_rc
    * - ota2_error
      - ff_cold_high_rc
-     - 2.642 mV
+     - 2.594 mV
      - at most 8 mV
      - met on the schematic
      - build/crossings/stability/ff_cold_high_rc
    * - startup
      - ss_cold_typ_rc
-     - 1.950 us
+     - 2.135 us
      - at most 10 us
      - met on the schematic
      - build/crossings/startup/ss_cold_typ_rc
    * - startup
      - ff_hot_low_vdd
-     - no figure
+     - 1.418 us
      - at most 10 us
-     - not measured
+     - met on the schematic
      - build/crossings/startup/ff_hot_low_vdd
    * - startup
      - ss_hot_low_vdd
-     - no figure
+     - 1.620 us
      - at most 10 us
-     - not measured
+     - met on the schematic
      - build/crossings/startup/ss_hot_low_vdd
    * - startup
      - ss_cold_low_rc
-     - 1.653 us
+     - 1.713 us
      - at most 10 us
      - met on the schematic
      - build/crossings/startup/ss_cold_low_rc
    * - startup
      - ff_cold_high_rc
-     - 1.351 us
+     - 1.444 us
      - at most 10 us
      - met on the schematic
      - build/crossings/startup/ff_cold_high_rc
@@ -501,31 +513,31 @@ the log of its run.
      - Run
    * - lo_level
      - ss_cold_typ_rc
-     - 0.006635 dB
+     - 0.1586 dB
      - at most 0.5 dB
      - met on the schematic
      - build/crossings/lo_level/ss_cold_typ_rc
    * - lo_level
      - ff_hot_low_vdd
-     - 0.02190 dB
+     - 0.1047 dB
      - at most 0.5 dB
      - met on the schematic
      - build/crossings/lo_level/ff_hot_low_vdd
    * - lo_level
      - ss_hot_low_vdd
-     - 0.01313 dB
+     - 0.08568 dB
      - at most 0.5 dB
      - met on the schematic
      - build/crossings/lo_level/ss_hot_low_vdd
    * - lo_level
      - ss_cold_low_rc
-     - 0.1502 dB
+     - 0.1863 dB
      - at most 0.5 dB
      - met on the schematic
      - build/crossings/lo_level/ss_cold_low_rc
    * - lo_level
      - ff_cold_high_rc
-     - 0.06640 dB
+     - 0.04457 dB
      - at most 0.5 dB
      - met on the schematic
      - build/crossings/lo_level/ff_cold_high_rc

@@ -8,7 +8,7 @@ estuary-mixer datasheet
 Estuary-mixer is a double-balanced switched-transconductor downconversion
 mixer for the 2.4 GHz ZigBee receiver of a low-power radio chip, on SKY130
 with 1.8 V devices only. It converts 2.405 to 2.480 GHz to a 2.5 MHz low IF
-with 25.4 dB of conversion gain at typical, has two gain modes 8 dB apart,
+with 24.9 dB of conversion gain at typical, has two gain modes 8 dB apart,
 and holds its output common mode 0.9 V below VDD with a 4-bit production
 trim.
 
@@ -16,11 +16,15 @@ The RF is stepped up by an L-match onto the gates of two NMOS differential
 pairs. Each pair has its common source switched to ground by a CMOS
 inverter driven from the LO, so one pair conducts in each LO half period
 and the crossed drains commutate the IF current. Source switching needs no
-stacked switching quad, so the output keeps its swing at 1.62 V. A PMOS
+stacked switching quad, so the output keeps its swing at 1.62 V. The
+switch PMOS lift each source node from an internal rail vsh, which a
+regulator in the bias block sets so that the node stops a little over the
+pairs' gate bias rather than near VDD, since the charge that lifts it
+comes from VDD at every LO period. A PMOS
 current source in parallel with a poly resistor loads each output, and a
 switched differential resistor sets the low-gain mode. A replica loop
-around a one-eighth copy of the switched half-circuit, drawn beside the
-pairs, sets the gate bias, so every current tracks the load resistor and
+around a one-eighth copy of the half-circuit, drawn beside the pairs with
+its fingers' sources on the core's own source nodes, sets the gate bias, so every current tracks the load resistor and
 the drop VDD - VCM is a resistor ratio times the 0.45 V reference.
 
 ::
@@ -28,14 +32,16 @@ the drop VDD - VCM is a resistor ratio times the 0.45 V reference.
   rf_p, rf_n --> [rf_input] -- gate_p, gate_n --> [mixer_core] --> if_p, if_n
                   L-match      (centre tap vb)      core: pairs A, B, switches
                   200 R term                        load: R_CM, PMOS, R_D, trim sink
-                      ^                             replica: switched half-branch
-                      vb                                ^        |  ^
-                      |                          drv_p, drv_n   rdf vbp, vbn, mode, trim
-                      |                                 |        |  |
-  vref --> [bias] ----+--- vbp, vbn --------------------|--------|--+
-            OTA 1, Rrep, OTA 2 <------------------------|--------+
-                                                        |
-  lo_p, lo_n --> [lo_buffer] ---------------------------+
+                      ^                             replica: fingers on src_a, src_b
+                      vb                              ^       ^     |   ^
+                      |                         drv_p, drv_n  vsh   rdf vbp, vbn, mode, trim
+                      |                               |       |     |   |
+  vref --> [bias] ----+-------------------------------|-------+     |   |
+            OTA 1, Rrep, OTA 2 <----------------------|-------------+   |
+            vsh rail: reference finger, amplifier,    |                 |
+            pass PMOS, 17.6 pF ---- vbp, vbn ---------|-----------------+
+                                                      |
+  lo_p, lo_n --> [lo_buffer] -------------------------+
 
 2. Pins
 =======
@@ -110,23 +116,24 @@ ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
      -
 
 The LO range is the range that was run. In the LO sweep of ``make sweeps``
-(long sweeps record, section 2, transistors, core extracted) the high-mode
+(long sweeps record, section 2, transistors, core extracted, run on the
+core before the source-node rail and not run again on this one) the high-mode
 gain stays within 0.18 dB of its value at 0.3 V from 0.15 to 0.6 V peak per
 side at tt, ss_cold and ff_hot, and within 0.12 dB at 0.15 V with the LO at
-2.4025 and 2.4775 GHz. The lo_level row holds 0.15 V against 0.3 V at every
-corner, and one ``make crossings-lo`` run on this core read 0.01 to
-0.15 dB at the five crossings (crossing corners record, section 5). No level under 0.15 V or over 0.6 V is
+2.4025 and 2.4775 GHz. On this core the lo_level row holds 0.15 V against
+0.3 V within 0.09, 0.27 and 0.35 dB at tt, ss_cold and ff_hot (sign-off
+run), and ``make crossings-lo`` read 0.04 to 0.19 dB at the five
+crossings (crossing corners record, section 5). No level under 0.15 V or over 0.6 V is
 stated, and 0.6 V was not run at the crossings.
 
 4. Specification
 ================
 
-Every figure in the table below comes from one ``signoff run
-signoff/estuary_mixer.toml`` of this release, with mixer_core drawn and
+Every figure in the table below comes from the ``signoff run
+signoff/estuary_mixer.toml`` of ``.ci/run`` on a clean clone of commit
+6054e17, whose circuit is this release's, with mixer_core drawn and
 extracted (capacitance only) and rf_input, lo_buffer and bias on the
-schematic, except S11, which comes from one ``signoff sim`` run of its
-bench at each corner on the same circuit (the README says why). The
-minimum and maximum are taken over the three sign-off corners, and typical
+schematic. The minimum and maximum are taken over the three sign-off corners, and typical
 is tt. The model rows come from the model bench of the same run.
 
 .. list-table::
@@ -141,82 +148,128 @@ is tt. The model rows come from the model bench of the same run.
      - Source
    * - High-mode conversion gain
      - at least 14 dB
-     - 23.77 dB
-     - 25.37 dB
-     - 26.51 dB
+     - 23.06 dB
+     - 24.92 dB
+     - 26.39 dB
      - transistors
    * - Gain step, low to high mode
      - 6 to 10 dB
-     - 8.02 dB
-     - 8.27 dB
-     - 8.26 dB
+     - 8.00 dB
+     - 8.22 dB
+     - 8.22 dB
      - transistors
    * - VDD - VCM after trim, both modes
      - 0.86 to 0.94 V
      - 0.893 V
-     - 0.901 V
-     - 0.906 V
+     - 0.905 V
+     - 0.905 V
      - transistors
    * - VDD - VCM after trim, mismatch samples
      - 0.86 to 0.94 V
-     - 0.873 V
+     - 0.883 V
      -
-     - 0.921 V
+     - 0.914 V
      - transistors, 8 samples at tt over -40 and 85 C, 1.62 and 1.98 V
    * - Worst S11, 2.405 to 2.480 GHz
      - at most -10 dB
-     - -24.8 dB
-     - -23.6 dB
-     - -16.0 dB
+     - -25.2 dB
+     - -23.2 dB
+     - -15.8 dB
      - transistors
    * - Low-mode IIP3 per tone
      - at least -10 dBm
-     - -0.31 dBm
-     - 1.13 dBm
-     - 2.42 dBm
+     - -0.48 dBm
+     - 0.78 dBm
+     - 2.07 dBm
      - model
    * - SSB noise figure, high mode
      - at most 18 dB
-     - 12.44 dB
-     - 13.96 dB
-     - 15.16 dB
+     - 12.26 dB
+     - 13.71 dB
+     - 14.97 dB
      - estimate from .noise at the switch states
    * - Total power, high and low mode
      - at most 12 mW
      - 
-     - 11.78 mW
+     - 9.59 mW
      - 
      - transistors, tt only
    * - 2.4025 GHz tone into the 2.5 MHz IF
      - at least 14 dB
      - 
-     - 25.36 dB
+     - 24.91 dB
      - 
      - transistors, tt only
    * - Model gain minus transistor gain
      - within 1 dB
-     - -0.71 dB
-     - -0.60 dB
-     - -0.50 dB
+     - -0.51 dB
+     - -0.33 dB
+     - -0.22 dB
      - model against transistors
    * - Smallest phase margin
      - at least 45 deg
-     - 65.6 deg
-     - 66.2 deg
-     - 68.8 deg
+     - 66.9 deg
+     - 67.2 deg
+     - 69.5 deg
      - transistors
    * - Start-up after a 1 us supply ramp
      - at most 10 us
-     - 1.29 us
-     - 1.32 us
-     - 2.13 us
+     - 1.36 us
+     - 1.40 us
+     - 2.28 us
      - transistors
 
 The high-mode gain exceeds the 18 dB stretch goal at every corner. The
 noise figure meets the 14 dB stretch goal at tt and ss_cold and misses it
-at ff_hot. The low-mode IIP3 on transistors is -2.16 dBm per tone at ss_cold, 1.85 dB
-under the model's -0.31 dBm (section 7). Of the 11.78 mW at tt the LO buffer draws
-3.17 mW, mixer_core 8.30 mW and the bias block 0.31 mW.
+at ff_hot (14.97 dB). The low-mode IIP3 on transistors was -2.16 dBm per
+tone at ss_cold on the core before the rail, 1.85 dB under the model's
+-0.31 dBm of that core (section 7). The power at tt is split by block
+below (power bench of the same run); the rail's share is the current into
+mixer_core's vsh times VDD, and its reference, amplifier and minimum load
+are the rest of the bias block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Block
+     - tt
+     - ss_cold
+     - ff_hot
+   * - LO buffer
+     - 2.95 mW
+     - 1.75 mW
+     - 4.87 mW
+   * - mixer_core, from VDD
+     - 4.48 mW
+     - 3.58 mW
+     - 5.58 mW
+   * - bias, with the vsh rail
+     - 2.16 mW
+     - 1.99 mW
+     - 2.32 mW
+   * - of which the vsh rail's share
+     - 1.71 mW
+     - 1.65 mW
+     - 1.74 mW
+   * - total, high mode
+     - 9.59 mW
+     - 7.32 mW
+     - 12.77 mW
+   * - vsh
+     - 1.358 V
+     - 1.525 V
+     - 1.220 V
+   * - source-node high level over vb, lowest period
+     - 0.256 V
+     - 0.271 V
+     - 0.226 V
+   * - source-node low level, highest period
+     - 0.052 V
+     - 0.049 V
+     - 0.054 V
+
+The power row is stated at tt only; ff_hot, at 1.98 V, draws more.
 
 5. Output common mode
 =====================
@@ -235,26 +288,28 @@ corner's own supply and temperature.
      - ss_cold
      - ff_hot
    * - Untrimmed, code 1000
-     - 0.901 V
-     - 0.905 V
-     - 0.890 V
-   * - Trimmed, high mode
-     - 0.901 V
-     - 0.893 V
      - 0.906 V
-   * - Trimmed, low mode
-     - 0.901 V
+     - 0.908 V
      - 0.893 V
+   * - Trimmed, high mode
      - 0.905 V
+     - 0.897 V
+     - 0.894 V
+   * - Trimmed, low mode
+     - 0.905 V
+     - 0.897 V
+     - 0.893 V
 
 Mismatch moves the untrimmed drop and the trim takes it back. In the
 sign-off run 8 samples at tt, each held over -40 and 85 C and 1.62 and
-1.98 V, spread from 0.849 to 0.937 V untrimmed and stay within 0.873 to
-0.921 V trimmed, 13 mV inside the window at its nearest. The longer record
+1.98 V, spread from 0.897 to 0.970 V untrimmed and stay within 0.883 to
+0.914 V trimmed, 23 mV inside the window at its nearest. The longer record
 ``make mismatch`` (mismatch run record) gives the following, all from
-transistors with the core extracted. The ff_hot set ran on the core of
-this release, and the ss_cold and tt sets on the landed core with 9 um
-pair fingers and the replica in the bias block.
+transistors with the core extracted. None of its sets ran on this core:
+the ff_hot set ran on the 12 um core with its switch PMOS on VDD, and the
+ss_cold and tt sets on the landed core with 9 um pair fingers and the
+replica in the bias block. The record on this core follows with the next
+work.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +335,10 @@ pair fingers and the replica in the bias block.
 The tt set holds 60 samples, not 100, for lack of CPU time.
 
 The drop against every code is shown below at 27 C and 1.8 V, from the trim
-search on transistors and from the model (``make sweeps``). The model moves
+search on transistors and from the model (``make sweeps``, run on the core
+before the source-node rail and not run again on this one; the model bench
+of the sign-off run steps 14.4, 12.9 and 14.9 mV a code at tt, ss_cold and
+ff_hot on this core). The model moves
 the mid-scale drop of its own transistor run by the common-mode impedance
 times each code's sink current.
 
@@ -303,8 +361,8 @@ simulated by the model bench at the corner itself:
   gives exactly 1;
 * the transistor gain, from the same deck as the gain bench.
 
-The factors and the agreement are given below (model bench, one run per
-corner, core extracted).
+The factors and the agreement are given below (model bench of the sign-off
+run of section 4, one run per corner, core extracted).
 
 .. list-table::
    :header-rows: 1
@@ -315,44 +373,44 @@ corner, core extracted).
      - ss_cold
      - ff_hot
    * - Step-up
-     - 1.822
-     - 1.865
+     - 1.821
+     - 1.864
      - 1.736
    * - gm Zout, high mode
-     - 15.78
-     - 17.68
-     - 13.73
+     - 15.05
+     - 17.34
+     - 12.92
    * - gm Zout, low mode
-     - 6.30
-     - 7.34
-     - 5.42
+     - 5.90
+     - 7.13
+     - 5.00
    * - Commutation factor
-     - 0.946
-     - 0.929
-     - 0.959
+     - 0.971
+     - 0.956
+     - 0.971
    * - Model gain, high mode
-     - 24.77 dB
-     - 25.80 dB
-     - 23.26 dB
+     - 24.58 dB
+     - 25.87 dB
+     - 22.83 dB
    * - Transistor gain, high mode
-     - 25.37 dB
-     - 26.51 dB
-     - 23.77 dB
+     - 24.92 dB
+     - 26.39 dB
+     - 23.06 dB
    * - Model minus transistors
-     - -0.60 dB
-     - -0.71 dB
-     - -0.50 dB
+     - -0.33 dB
+     - -0.51 dB
+     - -0.22 dB
    * - Model gain step
-     - 7.98 dB
-     - 7.64 dB
-     - 8.06 dB
+     - 8.14 dB
+     - 7.72 dB
+     - 8.24 dB
    * - Transistor gain step
-     - 8.27 dB
-     - 8.02 dB
-     - 8.26 dB
+     - 8.22 dB
+     - 8.00 dB
+     - 8.21 dB
 
-The model reads 0.5 to 0.7 dB under the transistors, and further in low
-mode, where its step is 0.2 to 0.4 dB smaller. Two effects that the held
+The model reads 0.2 to 0.5 dB under the transistors, and its step is
+0.28 dB smaller at ss_cold and within 0.1 dB at tt and ff_hot. Two effects that the held
 deck leaves out were measured at tt on the extracted netlist of the
 earlier 18 um core, which read 0.93 dB under the transistors (edited
 copies of its model decks, not committed, and not repeated on this core).
@@ -361,7 +419,8 @@ gate bias by 10 mV and the commutation factor from 0.905 to 0.916 with
 the gates fed through rf_input, and with the LO running the differential
 output resistance in high mode read 1786 ohm against 1710 ohm held. With
 the 12 um fingers the gap fell from 0.82 to 1.10 dB to 0.50 to 0.71 dB,
-and the model keeps its held-switch terms. With the output left to
+and with the switch PMOS on the rail to 0.22 to 0.51 dB; the model keeps
+its held-switch terms. With the output left to
 settle at the held operating point, the pair pulled the IF about 0.3 V
 lower at ss_cold, and the model read 2.15 dB low there (failure notes,
 section 8).
@@ -382,13 +441,13 @@ the step-up at 2.403 GHz. The load's own non-linearity is not included.
      - ss_cold
      - ff_hot
    * - Gate intercept, differential peak
-     - 0.656 V
-     - 0.569 V
-     - 0.726 V
+     - 0.630 V
+     - 0.558 V
+     - 0.697 V
    * - Low-mode IIP3 per tone
-     - 1.13 dBm
-     - -0.31 dBm
-     - 2.42 dBm
+     - 0.78 dBm
+     - -0.48 dBm
+     - 2.07 dBm
 
 7. Linearity on transistors
 ===========================
@@ -396,12 +455,13 @@ the step-up at 2.403 GHz. The load's own non-linearity is not included.
 ``make twotone`` drives the whole mixer in low mode with two tones at
 2.4025 and 2.4035 GHz, the LO at 2.4 GHz, and reads the IF over one whole
 2 us common period (two-tone record, transistors, core extracted). At
-ss_cold, where the model's IIP3 is lowest, the record was made on the core
-of this release (two-tone record at ss_cold): -2.16 dBm per tone, with the
-IM3 products rising 29.3 dB over a 10 dB step, 1.85 dB under the model's
--0.31 dBm from the sign-off run. The tt record below was made on the
-landed core with 9 um pair fingers, before the LO buffer was resized, and
-was not run again on this core.
+ss_cold, where the model's IIP3 is lowest, the record was made on the 12 um
+core with its switch PMOS on VDD (two-tone record at ss_cold): -2.16 dBm
+per tone, with the IM3 products rising 29.3 dB over a 10 dB step, 1.85 dB
+under that core's model figure of -0.31 dBm; the model reads -0.48 dBm on
+this core. The tt record below was made on the landed core with 9 um pair
+fingers, before the LO buffer was resized. Neither was run again on this
+core.
 
 .. list-table::
    :header-rows: 1
@@ -458,7 +518,10 @@ them. Both figures are over 10 dB above the specification's -10 dBm.
 
 The conversion gain across the band is flat within 0.04 dB at tt
 (``make sweeps``, tone runs with the LO 2.5 MHz below the RF, transistors,
-core extracted).
+core extracted). Every record of this section ran on the core before the
+source-node rail and was not run again on this one; on this core the
+lo_level and s11 rows of the sign-off run and the crossings stand for
+them (sections 3 and 4).
 
 .. image:: gain_vs_frequency.png
 
@@ -512,7 +575,7 @@ multiplied by pi^2/8 for folding. The IF group is read at 2.5 MHz, and each
 core device's flicker noise is weighted by 1/4. The signal and the RF group
 pass through 2/pi times the commutation factor, which the noise bench
 measures on a copy of mixer_core running behind its own LO buffer for
-30 ns, normalised to the held-switch currents as in section 6 and bounded
+60 ns, normalised to the held-switch currents as in section 6 and bounded
 at 1, the square window's (failure note 6.2). The shares of the output
 noise are given below (model bench of the sign-off run, the same estimate
 as the noise bench).
@@ -526,29 +589,33 @@ as the noise bench).
      - ss_cold
      - ff_hot
    * - Core white channel noise, folded
-     - 68.1 %
-     - 64.4 %
-     - 69.8 %
+     - 67.3 %
+     - 63.8 %
+     - 69.3 %
    * - RF group (source, termination, inductor loss)
-     - 17.5 %
-     - 20.9 %
-     - 15.7 %
+     - 18.5 %
+     - 21.8 %
+     - 16.3 %
    * - IF group (load, sink, bias)
+     - 12.0 %
      - 12.3 %
-     - 12.6 %
-     - 12.2 %
+     - 11.9 %
    * - Core flicker noise
+     - 2.2 %
      - 2.1 %
-     - 2.0 %
-     - 2.3 %
+     - 2.4 %
    * - Commutation factor (noise bench)
-     - 0.947
-     - 0.934
-     - 0.958
+     - 0.973
+     - 0.952
+     - 0.972
    * - SSB noise figure
-     - 13.96 dB
-     - 12.44 dB
-     - 15.16 dB
+     - 13.71 dB
+     - 12.26 dB
+     - 14.97 dB
+
+The picture below is drawn by ``make plots`` from the model runs of
+``make sweeps``, which ran on the core before the source-node rail and
+were not run again on this one; the table above is this core's.
 
 .. image:: noise_contributors.png
 
@@ -557,9 +624,12 @@ as the noise bench).
 
 mixer_core is drawn by one Magic Tcl script from the kit's device
 generators (layout description, section 1). It holds the pairs and their
-switches, the load and trim sink, and the switched replica beside the pair
-row. Its area is 22888 um2. The extracted wiring capacitance against the
-plan's parasitic budget is given below.
+switches, the load and trim sink, and the replica beside the pair row,
+whose fingers take their sources from the core's source nodes. The switch
+PMOS stand in wells of their own on the rail vsh. Its area is 19597 um2.
+The extracted wiring capacitance against the plan's parasitic budget is
+given below, summed from the capacitors of the extracted netlist of the
+sign-off run of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -569,24 +639,26 @@ plan's parasitic budget is given below.
      - Extracted
      - Budget
    * - src_a, src_b
-     - 80.9, 79.0 fF
+     - 58.7, 58.8 fF
      - at most 25 fF, equal within 2 %
    * - gate_p, gate_n
-     - 35.6, 35.6 fF
+     - 34.3, 34.2 fF
      - at most 25 fF, equal within 2 %
    * - drv_p, drv_n
-     - 13.2, 13.2 fF
+     - 7.0, 7.0 fF
      - at most 15 fF
    * - if_p, if_n
-     - 171.3, 171.8 fF
+     - 166.2, 162.6 fF
      - at most 30 fF
 
 The source nodes, gates and outputs exceed their budgets, and every figure
-of this datasheet includes them. The two source nodes differ by 2.4 %.
-Each output carries 43 fF that Magic extracts between the plates of its
-filter MIM. The extraction is capacitance only, and the resistance of the
-paths that core and replica do not share is counted by hand in the layout
-description, section 6.
+of this datasheet includes them. The two source nodes differ by 0.2 %.
+Of each output's wiring, about 69 fF goes to vss, 24 fF to vdd, 15 fF
+to the other output and 14 fF to each source node. The extraction is capacitance only. The
+replica shares the core's source nodes, switches and vss return, and the
+difference that remains inside a source strip is counted by hand and on
+the resistance network in the layout description, section 6; one gain run
+with resistance extracted is in section 10 of that description.
 
 .. image:: mixer_core_layout.png
 

@@ -443,11 +443,13 @@ was done are listed below. D4 and D5 stay open for the next work.
        are cut off above about 0.5 V, so about 4.3 mW of the 11.78 mW
        charges the nodes and the power row has 0.22 mW left.
      - Blocks the noise stretch row, power-down and the I/Q pair
-     - Shared source strips in an interdigitated pair row (wiring 53.6
-       and 53.4 fF, over the 25 fF budget), pairs kept at 0.25 um since
-       shorter ones cost the step, and the switch PMOS on the regulated
-       rail vsh. The power reads 9.65 mW at tt (failure notes 9.10,
-       9.11 and 11.1 to 11.3).
+     - Shared source strips in an interdigitated pair row (wiring 58.7
+       and 58.8 fF with the replica fingers on the nodes, over the 25 fF
+       budget), pairs kept at 0.25 um since shorter ones cost the step,
+       and the switch PMOS on the regulated rail vsh. The power reads
+       9.59 mW at tt, of which 1.71 mW is the rail's share, with every row
+       met and the commutation factor higher at every corner (failure
+       notes 9.10, 9.11 and 11.1 to 11.3, sign-off of commit 6054e17).
      - power_high, source_high and source_low at every corner, and
        source_high_small_lo at ss_cold
    * - D2
@@ -470,14 +472,18 @@ was done are listed below. D4 and D5 stay open for the next work.
      - The start-up bench's high level is restated from vb (vb + 0.1 V)
        and a vsh settling check is added; the low level stays 0.1 V. The
        rail lowers the switching current through the switch NMOS, and the
-       shared-source replica holds the untrimmed drop at the corners.
+       shared-source replica holds the untrimmed drop at the corners. On
+       the drawn core with the rail the nodes then stopped 2 mV short of
+       vb + 0.1 V at ff, 1.62 V, 85 C, and the switch PMOS went from 20 to
+       22 um (failure note 11.6). Both crossings now settle, in 1.62 and
+       1.42 us.
      - the crossing start-up runs (doc/crossings.rst)
    * - D4
      - The model reads 0.5 to 0.7 dB under the transistors at every
        corner, one sign everywhere.
      - Degrades margin on model_gain
-     - Open, for the next work. With the rail the model reads -0.41 dB at
-       tt and -0.59 dB at ss_cold.
+     - Open, for the next work. With the rail the model reads -0.33, -0.51
+       and -0.22 dB at tt, ss_cold and ff_hot.
      - model_gain at every corner
    * - D5
      - The trimmed drop is 7.6 mV inside its window at its worst mismatch
@@ -510,7 +516,7 @@ ideal-rail run, and the plan was changed for each.
      - Blocks the 10 mW target from the rail alone
      - The capacitance was cut first, and the rail is on transistors in
        bias's supply branch, so its charge counts from vdd. The power bench
-       prints the rail's share (power_rail_mw, 1.62 mW at tt on the drawn
+       prints the rail's share (power_rail_mw, 1.71 mW at tt on the drawn
        core).
      - power_high with the rail's share printed
    * - V2
@@ -545,5 +551,7 @@ ideal-rail run, and the plan was changed for each.
        level over the start-up check at ss, 85 C, 1.62 V.
      - Blocks startup_ss_hot if power goes to gm
      - The device current did not grow (note 11.5), so the switch NMOS
-       stays 36 um; the low level is a row at every corner.
+       stays 36 um; the low level is a row at every corner (0.054 V at
+       most) and reads 0.095 V at the ss_hot_low_vdd crossing, where the
+       start-up run settles.
      - source_low, startup_ss_hot and the crossing start-up runs

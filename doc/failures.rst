@@ -482,6 +482,22 @@ unless the entry says they come from the extracted core.
    note 6.5 with the fault's edit, run by hand with the run folders'
    compatibility settings), over the 18 dB row.
 
+6.7 The OTA 2 fault stopped the noise post instead of failing its row
+   The sign-off of commit 6054e17 (``.ci/run`` on a clean clone) did not
+   count the planted OTA 2 fault as caught. At tt and ss_cold the noise
+   post stopped with "held on level ... is not above the off level" in the
+   commutation transient, and signoff takes a row without a figure as an
+   error, not as a row that went from pass to fail; at ff_hot the estimate
+   read 94.2 dB. Cause: with the dead gate bias no pair carries current in
+   the 60 ns commutation transient (note 6.4), so the commutation factor is
+   undefined, and the post, as a measurement script, stops rather than
+   print a figure. Fix: the fault is caught by the gain row, whose bench
+   reads the collapsed gain at every corner (-93.7, -136.6 and -66.3 dB at
+   tt, ss_cold and ff_hot, ``signoff sim`` of the gain bench on a copy
+   with the fault's patch applied); the noise post is unchanged. The
+   patch's context was renewed, since the bias subcircuit has gained the
+   rail and its hunk applied only at an offset.
+
 7. Noise margin and resizing
 ============================
 
@@ -1110,23 +1126,34 @@ rests 70 mV over vb.
    it still evaluated the param measures a second time after the block and
    printed failed. The block now ends with quit.
 
-10.9 Open items
-   The drawn mixer_core has no vsh port yet, so every figure above is from
-   the schematic, where the source nodes carry no wiring. With an LO of
-   0.15 V the high level reads 0.224 V over vb at tt but only 0.102 V at
-   ff_hot, since the replica does not see the LO level; the small-LO
-   source row is kept at ss_cold only, and the lo_level row still holds at
-   ff_hot. The start-up bench still judges the high level against VDD/2,
-   which the nodes barely reach at ff_hot (about 1.00 V against 0.99 V),
-   and the start-up copy there finds periods that miss it. Its untrimmed
-   drop check reads the schematic's offset (0.855 V at tt, 0.878 V at
-   ss_cold), so the bench prints no figure on the schematic. The replica shares the rail, and its source node rises
-   to 1.25 V at tt where the core's stops at 0.99 V (R_Q at 26 um), so it
-   must be nulled again on the extracted core. The high-mode gain reads
-   24.78 dB at tt and 22.81 dB at ff_hot, 0.42 and 0.71 dB under the same
-   schematic with the switches on VDD (gain bench), so the commutation
-   factor has to be read again before the rail is frozen. The total at
-   tt, 9.32 mW, is at the 9.3 mW aimed for on the schematic.
+10.9 Items left open on the schematic
+   The rail was first built and measured on the schematic, before the
+   drawn mixer_core had a vsh port, and the items below were left open
+   then. Each is closed as listed, on the extracted core (the figures are
+   from the ``.ci/run`` sign-off of commit 6054e17).
+
+   * The drawn core takes vsh on a metal 4 rail beyond each switch row,
+     the switch PMOS in wells of their own on it (layout description,
+     section 1).
+   * With an LO of 0.15 V the high level read only 0.102 V over vb at
+     ff_hot on the schematic. The small-LO source row stays at ss_cold,
+     where it reads 0.238 V, and the lo_level row, 0.35 dB at ff_hot
+     against 0.5 dB, covers ff_hot; the 22 um switch PMOS (note 11.6)
+     lifted the ff_hot small-LO level from 0.005 to 0.033 V over vb
+     (power bench with lo_amp 0.15 V, not a row).
+   * The start-up bench judges the high level against vb + 0.1 V rather
+     than VDD/2, and checks that vsh settles within 10 mV (note 5.4).
+   * The replica's own switched node rose far above the core's, and its
+     drop spread over the corners; the replica fingers now take their
+     sources from the core's source nodes (note 11.4). The untrimmed drop
+     reads 0.906, 0.908 and 0.893 V at tt, ss_cold and ff_hot.
+   * The high-mode gain on the schematic had fallen 0.42 and 0.71 dB at
+     tt and ff_hot. On the extracted core it reads 24.92, 26.39 and
+     23.06 dB, and the noise bench's commutation factor 0.973, 0.952 and
+     0.972, above the 0.947, 0.934 and 0.958 of the core with its switch
+     PMOS on VDD.
+   * The total at tt reads 9.59 mW on the extracted core, of which the
+     rail's share is 1.71 mW.
 
 11. Source-node charge
 ======================
@@ -1228,7 +1255,10 @@ were not committed.
    Not built: it needs the pair row redrawn with 18 um fingers, the
    L-match retuned for the larger gate load and the rows run again, and
    the stretch row stays missed at ff_hot with the best figure in the
-   pending list.
+   pending list. With the 22 um switch PMOS of note 11.6 the estimate
+   reads 13.71, 12.26 and 14.97 dB at tt, ss_cold and ff_hot (sign-off of
+   commit 6054e17), and 15.61 and 15.05 dB at ss_hot_low_vdd and
+   ff_hot_low_vdd (doc/crossings.rst), over the 14.5 dB aimed for there.
 
 11.6 Start-up at ff, 1.62 V, 85 C short of its high level
    ``make crossings`` with the start-up bench on the drawn core with the

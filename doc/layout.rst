@@ -306,8 +306,8 @@ swing divided by the swing. The swing at tt was read in the power bench's
 own netlist with the source-node levels added to its measures: 0.05 to
 0.75 V on the earlier geometry (run lev_vsh0) and 0.05 to 0.96 V on the
 row with the replica's own switches (run lev_final), both rerun with the
-run folder's own .spiceinit. The drawn column takes the latter swing,
-since the power bench has not been rerun on this row. The wiring was
+run folder's own .spiceinit. The drawn column, which has the 20 um
+switch PMOS, takes the latter swing. The wiring was
 also counted by hand from the strips drawn, at 62 fF for the earlier
 geometry and 48.5 fF for the row with the replica's own switches. src_b
 differs only in its wiring.
@@ -368,37 +368,53 @@ by a sixteenth, since only RA conducts. Without the channel each node
 carries 20 % less capacitance than on the earlier geometry and 9 % more
 than with the replica's own switches.
 
+With the switch PMOS at 22 um (failure note 11.6), the drawn core of this
+release, the extracted wiring reads 58.7 and 58.8 fF, and by width the
+switch PMOS drains grow from 5.1 to 5.6 fF and the switch gate-drain
+overlap from 9.7 to 10.0 fF; the junction terms were not counted again.
+The swing at tt is 0.052 to 1.007 V (power bench of the sign-off run of
+commit 6054e17, lowest period minimum and highest period maximum), with
+vb at 0.751 V.
+
 The power bench at tt (``signoff sim signoff/estuary_mixer.toml power
 --corner tt``, mixer_core extracted, the other blocks on their
-schematics) gave the figures below on the earlier geometry with vsh drawn
-and on the row with the replica's own switches. It has not been rerun
-since the replica moved onto the core's source nodes.
+schematics) gave the figures below on the earlier geometry with vsh drawn,
+on the row with the replica's own switches, and on the drawn core of this
+release (the power bench of the sign-off run of commit 6054e17, replica
+fingers on the core's source nodes, 22 um switch PMOS).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 31 23 23 23
 
    * - Figure at tt
      - Earlier geometry (power_tt_vsh0)
      - Replica's own switches (power_tt_final)
+     - This release
    * - power_high_mw
      - 9.522 mW
      - 9.561 mW
+     - 9.589 mW
    * - LO buffer
      - 3.063 mW
      - 3.063 mW
+     - 2.950 mW
    * - mixer_core
      - 4.390 mW
      - 4.464 mW
+     - 4.482 mW
    * - bias, with the vsh rail
      - 2.069 mW
      - 2.034 mW
+     - 2.157 mW
    * - vsh rail alone
      - 1.652 mW
      - 1.618 mW
-   * - vsh, source-node swing (lev_vsh0, lev_final)
+     - 1.711 mW
+   * - vsh, source-node swing (lev_vsh0, lev_final, sign-off)
      - 1.337 V, 0.05 to 0.75 V
      - 1.343 V, 0.05 to 0.96 V
+     - 1.358 V, 0.05 to 1.01 V
 
 The rail delivers nearly the same charge as before. The switch PMOS, on a
 rail of 1.34 V, is still charging its node at the end of the half period,
@@ -410,8 +426,11 @@ core and replica narrowed by a quarter (15 um and 1.43 um) read 9.217 mW
 with the nodes reaching 0.83 V (run lev_row1_p15), so the capacitance cut
 becomes a saving once the switch PMOS or vsh is set for it (failure note
 9.11). The switch PMOS now also charges the replica's source strip and
-the channel of RA, 16 fF more over the swing without the channel, so
-these figures are expected to move on the next power run.
+the channel of RA, 16 fF more over the swing without the channel, and
+the 22 um switch PMOS lifts each node further in its half period, so the
+rail carries 0.09 mW more than with the replica's own switches. The LO
+buffer draws 0.11 mW less, since it no longer drives the replica's
+switches.
 
 6. Source potential of core and replica
 =======================================
@@ -535,9 +554,9 @@ The untrimmed drop is read on the trim bench with mixer_core extracted
 0``), as VDD - VCM at code 1000 (trim.cm_drop_untrimmed_v). The replica
 now takes its source waveform from the core's own nodes, so it has no
 element of its own to null the drop with. The drawn core reads the
-figures below (runs trim_tt, trim_ss_cold and trim_ff_hot under build),
-with the code that the search finds at 27 C and 1.8 V and the drop held
-at the corner with that code.
+figures below (the trim runs of the sign-off of commit 6054e17, with the
+22 um switch PMOS), with the code that the search finds at 27 C and
+1.8 V and the drop held at the corner with that code.
 
 .. list-table::
    :header-rows: 1
@@ -548,25 +567,27 @@ at the corner with that code.
      - ss_cold
      - ff_hot
    * - untrimmed, code 1000
-     - 0.9032 V
-     - 0.9077 V
-     - 0.8919 V
+     - 0.9056 V
+     - 0.9080 V
+     - 0.8933 V
    * - code found
      - 1000
-     - 1000
+     - 0111
      - 1000
    * - held, high mode
-     - 0.9031 V
-     - 0.9073 V
-     - 0.8921 V
+     - 0.9055 V
+     - 0.8970 V
+     - 0.8936 V
    * - held, low mode
-     - 0.9030 V
-     - 0.9071 V
-     - 0.8918 V
+     - 0.9054 V
+     - 0.8969 V
+     - 0.8933 V
 
-ss_cold sits 4.5 mV over tt and ff_hot 11.3 mV under it. The start-up
+ss_cold sits 2.4 mV over tt and ff_hot 12.3 mV under it. The start-up
 bench allows 20 mV about 0.9 V at every corner, so ff_hot, the nearest,
-has 11.9 mV left. The figures leave out the source-potential difference
+has 13.3 mV left. With the 20 um switch PMOS the same bench read 0.9032,
+0.9077 and 0.8919 V (runs trim_tt, trim_ss_cold and trim_ff_hot under
+build, not kept). The figures leave out the source-potential difference
 of section 6, which would lower the drop by about 28 mV at tt.
 
 Until this change the replica had switches of its own, and the drop was
@@ -579,12 +600,14 @@ the earlier layouts is recorded in failure notes 9.3, 9.6, 9.8 and 9.10.
 8. Sign-off result
 ==================
 
-``signoff run signoff/mixer_core.toml`` ended SIGNOFF PASS on the drawn
-core: zero DRC errors in both decks, an LVS match, extraction, and the
+``signoff run signoff/mixer_core.toml`` of ``.ci/run`` on a clean clone of
+commit 6054e17 ended SIGNOFF PASS on the drawn core (area 19597 um2):
+zero DRC errors in both decks, an LVS match, extraction, and the
 planted layout fault caught by LVS (if_p short of the MB1 fingers). The
 gain bench of that run, with this cell extracted (capacitance only) and
 the other blocks on their schematics, gave the figures below. The row with
-the replica's own switches read 24.86, 25.89 and 23.10 dB, and the earlier
+the replica's own switches read 24.86, 25.89 and 23.10 dB, the 20 um
+switch PMOS on the shared-source replica 24.85, 26.33 and 23.00 dB, and the earlier
 core, with its switch PMOS on vdd, 25.37, 26.51 and 23.77 dB.
 
 .. list-table::
@@ -596,17 +619,17 @@ core, with its switch PMOS on vdd, 25.37, 26.51 and 23.77 dB.
      - ss_cold
      - ff_hot
    * - High-mode gain, at least 14 dB
-     - 24.85 dB
-     - 26.33 dB
-     - 23.00 dB
+     - 24.92 dB
+     - 26.39 dB
+     - 23.06 dB
    * - Gain step (printed)
-     - 8.21 dB
+     - 8.22 dB
      - 8.00 dB
-     - 8.20 dB
+     - 8.21 dB
    * - Drop at code 1000 (printed)
-     - 0.9048 V
-     - 0.9092 V
-     - 0.8933 V
+     - 0.9067 V
+     - 0.9110 V
+     - 0.8952 V
 
 9. Departures from the plan
 ===========================
