@@ -60,6 +60,10 @@ BIFQ  if_q 0 v = (v(if_p) - v(if_n))*sin(2*pi*{fif}*time)
 
 .control
 set num_threads=1
+* KLU solves the same equations as the default sparse solver, in less
+* CPU time on the extracted core. It breaks .noise, so it is set only in
+* decks with no .noise analysis.
+option klu
 .endc
 
 .end

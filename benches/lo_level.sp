@@ -96,6 +96,10 @@ XCLN  if_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .control
 set num_threads=1
+* KLU solves the same equations as the default sparse solver, in less
+* CPU time on the extracted core. It breaks .noise, so it is set only in
+* decks with no .noise analysis.
+option klu
 .endc
 
 .end

@@ -275,6 +275,8 @@ IPRE  vsh 0 pwl(0 0.85m 10n 0)
 
 .control
 set num_threads=1
+* KLU: the default solver's equations in less CPU time; no .noise here
+option klu
 set wr_singlescale
 set wr_vecnames
 save i(vhp) i(vhn)

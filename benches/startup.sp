@@ -8,11 +8,13 @@ startup -- settling of every self-biased node after a supply ramp
 
 * timing
 * The supply and vref ramp from 0 in 1 us with the LO parked. The LO is
-* switched on at tlo, after the ramp. The run ends at tend.
+* switched on at tlo, after the ramp. The run ends at tend, and a figure
+* is printed only for a run settled 1 us before it, so any settling later
+* than 2.5 us fails the row. The slowest corner, ss_cold, settles in 2.28 us.
 .param flo   = 2.4e9
 .param tramp = 1u
 .param tlo   = 1.2u
-.param tend  = 4u
+.param tend  = 3.5u
 
 * supply and static pins
 VDD   vdd     0 pwl(0 0 {tramp} {vdd})
@@ -98,7 +100,10 @@ CLB   low_b  0 1p
 BHB   0 high_b i = 1m*(1 - u(v(xdut.xcore.src_b) - v(high_level)))*u(5 - v(high_b)) - u(v(xdut.xcore.src_b) - v(high_level))*v(high_b)/10
 CHB   high_b 0 1p
 
-.tran 10p {tend}
+* Steps of at most 20 ps: against 10 ps the settling time moved by under
+* 3 ns and the end drop by under 1 mV at tt, ss_cold, ff_hot and the
+* startup_ss_hot point, for about a quarter less CPU (failure note 5.6).
+.tran 10p {tend} 0 20p
 .save lo_on vdd vref cm xdut.vb bias_p bias_n low_a high_a low_b high_b xdut.xbias.rep xdut.rdf vsh_avg xdut.vsh high_level xdut.xcore.src_a xdut.xcore.src_b
 
 * ----------------------------------------------------------------------------
@@ -113,6 +118,10 @@ CHB   high_b 0 1p
 * that ends unsettled prints no figure, so the row fails.
 .control
 set num_threads=1
+* KLU solves the same equations as the default sparse solver, in less
+* CPU time on the extracted core. It breaks .noise, so it is set only in
+* decks with no .noise analysis.
+option klu
 run
 linearize lo_on vdd vref cm xdut.vb bias_p bias_n low_a high_a low_b high_b xdut.xbias.rep xdut.rdf vsh_avg xdut.vsh high_level xdut.xcore.src_a xdut.xcore.src_b
 let last = length(time) - 1

@@ -144,6 +144,8 @@ def deck(header, netlist, vdd, temp, codes, modes):
         "",
         ".control",
         "set num_threads=1",
+        "* KLU: the default solver's equations in less CPU time; no .noise here",
+        "option klu",
         f"option temp={temp}",
         "save if_p if_n",
         f"tran 10p {stop:.6e}",
