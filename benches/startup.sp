@@ -90,14 +90,21 @@ BHL   high_level 0 v = max(v(xdut.vb), v(vb_avg)) + 0.1
 * Each timer charges at 1 V/ns and is cleared while its source node is
 * fully low (under 0.1 V) or fully high (over high_level), so it reads the
 * time in ns since that level was last reached, up to 5 ns. A node that
-* misses a level in any LO period lets its timer pass 0.5 ns.
-BLA   0 low_a  i = 1m*(1 - u(0.1 - v(xdut.xcore.src_a)))*u(5 - v(low_a)) - u(0.1 - v(xdut.xcore.src_a))*v(low_a)/10
+* misses a level in any LO period lets its timer pass 0.5 ns. The timers
+* start 1 ps into the run, and 1 TOhm gives each a DC path, so the
+* operating point has no floating node: with KLU a floating timer once
+* stopped the operating point on an infinite value (failure note 5.6).
+BLA   0 low_a  i = u(time - 1p)*(1m*(1 - u(0.1 - v(xdut.xcore.src_a)))*u(5 - v(low_a)) - u(0.1 - v(xdut.xcore.src_a))*v(low_a)/10)
+RLA   low_a 0 1t
 CLA   low_a  0 1p
-BHA   0 high_a i = 1m*(1 - u(v(xdut.xcore.src_a) - v(high_level)))*u(5 - v(high_a)) - u(v(xdut.xcore.src_a) - v(high_level))*v(high_a)/10
+BHA   0 high_a i = u(time - 1p)*(1m*(1 - u(v(xdut.xcore.src_a) - v(high_level)))*u(5 - v(high_a)) - u(v(xdut.xcore.src_a) - v(high_level))*v(high_a)/10)
+RHA   high_a 0 1t
 CHA   high_a 0 1p
-BLB   0 low_b  i = 1m*(1 - u(0.1 - v(xdut.xcore.src_b)))*u(5 - v(low_b)) - u(0.1 - v(xdut.xcore.src_b))*v(low_b)/10
+BLB   0 low_b  i = u(time - 1p)*(1m*(1 - u(0.1 - v(xdut.xcore.src_b)))*u(5 - v(low_b)) - u(0.1 - v(xdut.xcore.src_b))*v(low_b)/10)
+RLB   low_b 0 1t
 CLB   low_b  0 1p
-BHB   0 high_b i = 1m*(1 - u(v(xdut.xcore.src_b) - v(high_level)))*u(5 - v(high_b)) - u(v(xdut.xcore.src_b) - v(high_level))*v(high_b)/10
+BHB   0 high_b i = u(time - 1p)*(1m*(1 - u(v(xdut.xcore.src_b) - v(high_level)))*u(5 - v(high_b)) - u(v(xdut.xcore.src_b) - v(high_level))*v(high_b)/10)
+RHB   high_b 0 1t
 CHB   high_b 0 1p
 
 * Steps of at most 20 ps: against 10 ps the settling time moved by under
