@@ -31,7 +31,10 @@ at ff_hot_low_vdd, which meet the 18 dB row but not the 14.5 dB aimed for
 at the crossings (signoff/pending, noise_stretch_ff_hot). The noise
 bench's commutation factor reads 0.946, 0.955, 0.915, 0.969 and 0.987 at
 ss_cold_typ_rc, ff_hot_low_vdd, ss_hot_low_vdd, ss_cold_low_rc and
-ff_cold_high_rc. An earlier run of this set, before the second LO
+ff_cold_high_rc, against 0.928, 0.924, 0.869, 0.950 and 0.982 on the core
+with its switch PMOS on VDD (noise bench of commit f568995, ``signoff
+sim sweeps/crossings.toml noise`` at each crossing, run folders not
+kept). An earlier run of this set, before the second LO
 inverter was widened, found start-up at ss_hot_low_vdd unsettled, because
 the source nodes missed their high level (failure note 7.3). That case is
 kept in the sign-off configuration as the row startup_ss_hot, at the

@@ -665,11 +665,9 @@ with resistance extracted is in section 10 of that description.
 11. Sign-off status
 ===================
 
-Both configurations were run with ``signoff run`` on the circuit of this
-release, as given below. ``.ci/run`` on a clean clone with an empty HOME,
-which puts build/venv on the PATH, then ended SIGNOFF PASS on both, with
-every figure of the estuary_mixer run repeated to the digit, S11 read at
--23.6, -16.0 and -24.8 dB, and both circuit faults caught.
+Both configurations were run by ``.ci/run`` on a clean clone with an empty
+HOME, on commit 6054e17, whose circuit is this release's, and then on this
+release (README, section 2), as given below.
 
 .. list-table::
    :header-rows: 1
@@ -679,17 +677,16 @@ every figure of the estuary_mixer run repeated to the digit, S11 read at
      - Result
    * - signoff/mixer_core.toml
      - SIGNOFF PASS. Zero DRC errors in the KLayout deck and Magic's rules,
-       an LVS match, high-mode gain of 23.77 to 26.51 dB on the extracted
+       an LVS match, high-mode gain of 23.06 to 26.39 dB on the extracted
        core, and the planted layout fault (the drains of one pair device on
-       the wrong output) caught by LVS. Area 22888 um2.
+       the wrong output) caught by LVS. Area 19597 um2.
    * - signoff/estuary_mixer.toml
-     - Every specification and project row met at every corner except
-       S11, which gave no figure because the run was started without
-       build/venv on the PATH and its post-processing found no
-       scikit-rf. The s11 bench, run once per corner by ``signoff sim``
-       with build/venv on the PATH, met the row at every corner. The
-       OTA 2 fault was caught, and the termination fault could not be
-       judged in that run for the same reason.
+     - On commit 6054e17 every specification and project row was met at
+       every corner, but the OTA 2 fault was not counted as caught: the
+       noise post stopped without a figure at two corners (failure note
+       6.7). With the fault moved to the gain row (commit 9b75e59) the
+       run ended SIGNOFF PASS, with every figure the same, and both
+       circuit faults and the rail fault caught.
 
 The planted faults are patches in tests/faults/ that the check applies to
 a copy of the project, one row each, as given below.
@@ -702,8 +699,15 @@ a copy of the project, one row each, as given below.
      - Row
      - What it moves
    * - OTA 2 inputs swapped, so the replica loop has positive feedback
-     - nf_high
-     - vb is lost and the noise estimate reads 106 to 128 dB
+     - gain_high
+     - vb is lost and the high-mode gain reads -94, -137 and -66 dB at
+       tt, ss_cold and ff_hot
+   * - The rail amplifier's inputs swapped, so the vsh loop has positive
+       feedback
+     - phase_margin
+     - the stability bench finds the rail loop with no unity-gain
+       crossing and prints no phase margin at any corner, which fails the
+       row
    * - Termination resistors drawn at ten times their length
      - s11
      - the termination no longer matches the port, so S11 rises over
@@ -713,7 +717,8 @@ a copy of the project, one row each, as given below.
      - the extracted core no longer matches its schematic
 
 The stretch rows gate nothing. The high-mode gain exceeds 18 dB at every
-corner, and the noise estimate meets 14 dB at tt (13.96 dB) and ss_cold
-(12.44 dB) and misses it at ff_hot (15.16 dB). The extraction is
+corner, and the noise estimate meets 14 dB at tt (13.71 dB) and ss_cold
+(12.26 dB) and misses it at ff_hot (14.97 dB). The extraction is
 capacitance only, so gate and strap resistance are not simulated in
-sign-off.
+sign-off; the one resistance-extracted run is in the layout description,
+section 10.

@@ -460,8 +460,13 @@ was done are listed below. D4 and D5 stay open for the next work.
      - The replica fingers take their sources from the core's source
        nodes, so they share the core's switch and vss return and the two
        source potentials are equal at every temperature by construction
-       (layout description, section 6). The resistance record at tt was
-       run on the drawn core; ss_cold and ff_hot follow with the next
+       (layout description, section 6). One strip-level difference is
+       left: a core source strip carries two conducting fingers and the
+       replica's one, so the replica's source sits 2.19 mV lower at 27 C
+       by the resistance network. The resistance record at tt on the drawn
+       core reads the drop 23.3 mV under the capacitance-only figure,
+       over the 20 mV aimed for, and the step 0.16 dB lower; this stays
+       in signoff/pending, and ss_cold and ff_hot follow with the next
        work.
      - resistance table of the layout description and ``make rc`` at tt
    * - D3

@@ -250,6 +250,57 @@ unless the entry says they come from the extracted core.
    against 0.901 V extracted), so the schematic runs print no figure and
    are read from their lines per check.
 
+5.6 CI over its CPU budget
+   ``.ci/run`` on a clean clone of commit 6054e17 used 214.8 CPU minutes
+   (user time, 44.5 minutes of wall time on 8 cores, with crossing and
+   resistance runs on the machine as well), and of commit 9b75e59 177.6
+   minutes (35.1 minutes of wall time), against the 150 minutes that CI
+   allows. The CPU time of each ngspice process, read every 5 s, gave the
+   trim bench 104.8 and then 62.6 minutes for its 35 runs, the start-up
+   bench 55.0 and 58.8 minutes for its four, and the model bench 15 to
+   16 minutes for its three. Cause: each mismatch sample is held at four
+   supply and temperature points, each a run of its own, and each repeated
+   the sample's search at 27 C and 1.8 V; and the start-up run is a 4 us
+   transient with the extracted core at steps of at most 10 ps.
+
+   The measures taken, and those tried and left, are these.
+
+   * The trim bench runs each search once and the sample's other points
+     read it (commit ec2ec51); their figures are those of the earlier run
+     to every printed digit.
+   * The start-up deck takes steps of at most 20 ps. Against 10 ps the
+     settling time moved by 0.5, 2.4, 0.5 and 0.9 ns at tt, ss_cold,
+     ff_hot and the startup_ss_hot point, the end drop by at most 0.8 mV
+     and vsh by 0.2 mV, and the ss_cold run took 655 instead of 850 s
+     (copies of the sign-off run folders of 9b75e59, run by hand with
+     the folders' compatibility settings).
+   * The decks without .noise use the KLU solver. The held trim deck gave
+     the same drops to six digits in 66 to 71 s instead of 76 s, the gain
+     bench at tt the same figures, and the ss_cold start-up run, with the
+     20 ps steps, the same settling time within 0.1 ns in 577 s.
+   * The start-up run ends at 3.5 us instead of 4 us, which still leaves
+     ss_cold, the slowest at 2.28 us, the 1 us of settled record that the
+     bench asks; any settling after 2.5 us now fails the row.
+   * With KLU the start-up run at the startup_ss_hot point printed
+     "Error: 1, inf out of range for *" in one of the source-node timers
+     during the operating point, which signoff takes as a failed run
+     (``.ci/run`` on commit 6838f9d), although its figure was printed. The
+     timers' nodes had no DC path, so the operating point fell back to
+     gmin stepping, which the sparse solver had survived. Each timer now
+     starts 1 ps into the run and has 1 TOhm to ground; the point then
+     read 1.694 us with no error, and ss_cold 2.274 us (``signoff sim``
+     of the start-up bench at ss_cold).
+
+   ``.ci/run`` on a clean clone of commit b2fe1e5 then took 142.9 CPU
+   minutes of user time and 1614 s of wall time, and ended SIGNOFF PASS
+   on both configurations with every figure as on 9b75e59 except the
+   start-up times (2.274 against 2.277 us at ss_cold). The trim bench took
+   55.5, the start-up bench 36.2 and the model bench 15.5 minutes.
+   * Left: 20 ps steps in the trim bench moved the drops by 0.5 to 2.8 mV;
+     a 150 ns settling time left the search 7.4 mV short at ss_cold (0.14
+     mV at 300 ns); and windows of 24 instead of 36 LO periods per code
+     moved the drop by up to 2.4 mV.
+
 6. Noise
 ========
 

@@ -651,15 +651,17 @@ right-hand edge, and the mode inverter beside the R_D switch.
 10. Resistance record
 =====================
 
-The record below ran on the earlier layout, with units of two fingers
-around a shared drain, the metal 1 ballast and the switch PMOS on vdd. It
-has not been run on the drawn core.
-
-``make -j2 rc RC_CORNERS=tt`` was run on the drawn 12 um core, at tt only,
-because a gain run with resistance extracted took 79 minutes of ngspice
-time (sweeps/rc.toml) and the other corners would not have ended in the
-CPU at hand. The capacitance-only runs are the sign-off configuration's.
-The figures are given below.
+``make -j4 rc RC_CORNERS=tt`` was run on the drawn core of this release
+(commit 6054e17, replica fingers on the core's source nodes, 22 um switch
+PMOS), at tt only. The gain run with resistance extracted (sweeps/rc.toml)
+took 81.5 minutes of ngspice CPU time. The trim run with resistance was
+stopped after 22 CPU minutes, still in its code search and without a
+figure, so that the sign-off could be run on a quiet machine, and the
+drop with resistance comes from the gain bench alone; the table script of
+``make rc`` therefore stopped, and the table below was written from the
+runs' logs (build/rc/rc/gain/tt and build/rc/c/gain/tt). The
+capacitance-only runs are the sign-off configuration's, and read the same
+figures as the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -670,34 +672,31 @@ The figures are given below.
      - With resistance
      - Difference
    * - High-mode gain (gain bench)
-     - 25.37 dB
-     - 24.71 dB
-     - -0.66 dB
+     - 24.92 dB
+     - 24.46 dB
+     - -0.45 dB
    * - Gain step (gain bench)
-     - 8.27 dB
-     - 8.13 dB
-     - -0.14 dB, within 0.5 dB
+     - 8.22 dB
+     - 8.06 dB
+     - -0.16 dB, within 0.5 dB
    * - Drop at code 1000 (gain bench, cm_drop_v)
-     - 0.9013 V
-     - 0.9256 V
-     - +24.3 mV, over 20 mV
+     - 0.9067 V
+     - 0.8834 V
+     - -23.3 mV, over 20 mV
    * - Drop at code 1000 (trim bench, untrimmed)
-     - 0.9014 V
+     - 0.9056 V
      - no figure, stopped
      -
 
-The trim run with resistance was stopped after 101 minutes of wall time,
-still in its code search and without a figure, so the drop with
-resistance comes from the gain bench alone. The step is within its
-0.5 dB. The drop with resistance sits 24.3 mV
-above the capacitance-only figure, 4.3 mV over the 20 mV aimed for, where
-the landed layout with the replica outside the cell read 290 mV under it.
-Referred to the sources by the loop's gain of about 13, that is about
-1.9 mV between the replica's and the core's sources, or about 5.5 ohm at
-the replica switch's 0.344 mA. The metal 1 ballast in the replica's vss ties was set on the
-resistance network of the 18 um core with 7 um switch fingers, and the
-switches drawn now have 6 um fingers and a 2.63 um replica NMOS, so the
-ballast is now too long. Shortening it by about 5.5 ohm, a seventh of
-its 39 ohm, should bring the two paths together, and the stub must then be nulled
-again. That was not done, and the record stands in signoff/pending
-(rc_record_drop_tt). ss_cold and ff_hot were not run.
+The step stays within its 0.5 dB. The drop with resistance sits 23.3 mV
+under the capacitance-only figure, 3.3 mV over the 20 mV aimed for, and
+in the direction and near the size of section 6, where the replica's
+source sits 2.19 mV below the core's at 27 C, about 28 mV at the drop.
+The earlier layout, with the replica's own switches and a metal 1 ballast
+in their vss ties, read +24.3 mV on the same record, and the layout before
+it, with the replica outside the cell, 290 mV under. By the hand count of
+section 6 the difference would
+vanish if the replica's source strip carried two conducting fingers, as a
+core strip does, or if the replica's strip had half the contacts and via
+cuts of a core strip; neither was drawn, and the record stands in
+signoff/pending (rc_record_drop_tt). ss_cold and ff_hot were not run.

@@ -9,23 +9,30 @@ output common mode 0.9 V below VDD with a 4-bit production trim.
 Two NMOS differential pairs take the RF from an L-match. Each pair has its
 common source switched to ground by a CMOS inverter driven from the LO, so
 one pair conducts in each LO half period and the crossed drains commutate
-the IF current. A PMOS current source in parallel with a poly resistor
-loads each output, and a switched differential resistor sets the low-gain
-mode. A replica loop around a one-eighth copy of the switched half-circuit
-sets the gate bias, so every current tracks the load resistor and the drop
-VDD - VCM is a resistor ratio times the 0.45 V reference.
+the IF current. The switch PMOS lift each source node from an internal
+rail vsh, which a regulator in the bias block sets so that the nodes stop
+a little over the pairs' gate bias instead of near VDD. A PMOS current
+source in parallel with a poly resistor loads each output, and a switched
+differential resistor sets the low-gain mode. A replica loop around a
+one-eighth copy of the half-circuit, whose fingers take their sources from
+the core's own source nodes, sets the gate bias, so every current tracks
+the load resistor and the drop VDD - VCM is a resistor ratio times the
+0.45 V reference.
 
 ```
 rf_p, rf_n --> [rf_input] -- gate_p, gate_n --> [mixer_core] --> if_p, if_n
                 L-match      (centre tap vb)      core: pairs A, B, switches
                 200 R term                        load: R_CM, PMOS, R_D, trim sink
-                    ^                                 ^          ^
-                    vb                          drv_p, drv_n   vbp, vbn, mode, trim
-                    |                                 |          |
-vref --> [bias] ----+--- vbp, vbn -------------------------------+
-          OTA 1, Rrep, switched replica, OTA 2 <-- drv_p, drv_n
-                                              ^
-lo_p, lo_n --> [lo_buffer] -------------------+
+                    ^                             replica: fingers on src_a, src_b
+                    vb                              ^       ^     |   ^
+                    |                         drv_p, drv_n  vsh   rdf vbp, vbn, mode, trim
+                    |                               |       |     |   |
+vref --> [bias] ----+-------------------------------|-------+     |   |
+          OTA 1, Rrep, OTA 2 <----------------------|-------------+   |
+          vsh rail: reference finger, amplifier,    |                 |
+          pass PMOS, 17.6 pF ---- vbp, vbn ---------|-----------------+
+                                                    |
+lo_p, lo_n --> [lo_buffer] -------------------------+
 ```
 
 ## 1. Results
@@ -33,84 +40,97 @@ lo_p, lo_n --> [lo_buffer] -------------------+
 The datasheet, doc/datasheet.rst, gives every figure with its conditions,
 the model against the transistors, the long sweeps and the layout.
 
-Every figure below comes from one `signoff run signoff/estuary_mixer.toml`
-of this release, with mixer_core drawn and extracted (capacitance only) and
+Every figure below comes from the `signoff run signoff/estuary_mixer.toml`
+of `.ci/run` on a clean clone of this release with an empty HOME (commit
+b2fe1e5; the commits after it change documents only), with mixer_core drawn and extracted (capacitance only) and
 rf_input, lo_buffer and bias on the schematic, and each names the bench
-that made it. signoff words such a figure as met on the schematic, because
-three of the four blocks are schematics. S11 comes from one `signoff sim`
-run per corner of the same circuit instead, because the s11
-post-processing of that run found no scikit-rf outside build/venv (the run
-was started without `make`). The sign-off of `.ci/run` on a clean clone
-of this release, with build/venv on the PATH, gave the same figures to
-every digit, S11 included, and both configurations ended SIGNOFF PASS
-there.
+that made it. signoff words such a figure as met on the schematic,
+because three of the four blocks are schematics. The same run on commit
+6054e17, with the same circuit and the benches before the CPU measures of
+failure note 5.6, gave every figure the same except the start-up times,
+which moved by under 3 ns; the datasheet and the layout description name
+that run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| High-mode conversion gain | at least 14 dB | 25.37 dB | 26.51 dB | 23.77 dB | gain |
-| Gain step, low to high mode | 6 to 10 dB | 8.27 dB | 8.02 dB | 8.26 dB | gain |
-| VDD - VCM after trim, high mode | 0.86 to 0.94 V | 0.901 V | 0.893 V | 0.906 V | trim |
-| VDD - VCM after trim, low mode | 0.86 to 0.94 V | 0.901 V | 0.893 V | 0.905 V | trim |
-| VDD - VCM after trim, 8 mismatch samples at -40 and 85 C, 1.62 and 1.98 V | 0.86 to 0.94 V | 0.873 to 0.921 V | | | trim |
-| VDD - VCM at code 1000, untrimmed | printed | 0.901 V | 0.905 V | 0.890 V | trim |
-| VDD - VCM at code 1000, mismatch samples | printed | 0.849 to 0.937 V | | | trim |
-| Worst S11, 2.405 to 2.480 GHz | at most -10 dB | -23.6 dB | -16.0 dB | -24.8 dB | s11 (signoff sim) |
-| Low-mode IIP3 | at least -10 dBm | 1.13 dBm | -0.31 dBm | 2.42 dBm | model |
-| SSB noise figure, high mode (estimate from .noise at the switch states) | at most 18 dB | 13.96 dB | 12.44 dB | 15.16 dB | noise |
-| Total power, high and low mode | at most 12 mW | 11.78 mW | | | power |
-| 2.4025 GHz tone into the 2.5 MHz IF, high mode | at least 14 dB | 25.36 dB | | | iftone |
-| Model gain minus transistor gain | within 1 dB | -0.60 dB | -0.71 dB | -0.50 dB | model |
-| Smallest phase margin (OTA 1, OTA 2, LO input stage) | at least 45 deg | 66.2 deg | 68.8 deg | 65.6 deg | stability |
-| Start-up after a 1 us supply ramp | at most 10 us | 1.32 us | 2.13 us | 1.29 us | startup |
+| High-mode conversion gain | at least 14 dB | 24.92 dB | 26.39 dB | 23.06 dB | gain |
+| Gain step, low to high mode | 6 to 10 dB | 8.22 dB | 8.00 dB | 8.21 dB | gain |
+| VDD - VCM after trim, high mode | 0.86 to 0.94 V | 0.905 V | 0.897 V | 0.894 V | trim |
+| VDD - VCM after trim, low mode | 0.86 to 0.94 V | 0.905 V | 0.897 V | 0.893 V | trim |
+| VDD - VCM after trim, 8 mismatch samples at -40 and 85 C, 1.62 and 1.98 V | 0.86 to 0.94 V | 0.883 to 0.914 V | | | trim |
+| VDD - VCM at code 1000, untrimmed | printed | 0.906 V | 0.908 V | 0.893 V | trim |
+| VDD - VCM at code 1000, mismatch samples | printed | 0.897 to 0.970 V | | | trim |
+| Worst S11, 2.405 to 2.480 GHz | at most -10 dB | -23.2 dB | -15.8 dB | -25.2 dB | s11 |
+| Low-mode IIP3 | at least -10 dBm | 0.78 dBm | -0.48 dBm | 2.07 dBm | model |
+| SSB noise figure, high mode (estimate from .noise at the switch states) | at most 18 dB | 13.71 dB | 12.26 dB | 14.97 dB | noise |
+| Total power, high and low mode | at most 12 mW | 9.59 mW | | | power |
+| 2.4025 GHz tone into the 2.5 MHz IF, high mode | at least 14 dB | 24.91 dB | | | iftone |
+| Model gain minus transistor gain | within 1 dB | -0.33 dB | -0.51 dB | -0.22 dB | model |
+| Smallest phase margin (OTA 1, OTA 2, LO input stage, vsh rail) | at least 45 deg | 67.2 deg | 69.5 deg | 66.9 deg | stability |
+| Start-up after a 1 us supply ramp | at most 10 us | 1.40 us | 2.27 us | 1.36 us | startup |
 
 The stretch rows read as follows: the gain exceeds 18 dB at every corner,
 and the noise estimate meets 14 dB at tt and ss_cold and misses it at
-ff_hot. Of the 11.78 mW at tt, the LO buffer draws 3.17 mW, mixer_core
-8.30 mW and the bias block 0.31 mW (power bench). Four rows of this
-project's own hold cases of the plan's reviews and of the crossings: the
-OTA 2 error stays within 4.7 mV of its reference (limit 8 mV, stability
-bench), the noise bench's source reads exactly 290 K at every corner
-(noise bench), start-up at ss, 1.62 V and 85 C, where the LO chain once
-failed, settles in 1.58 us (limit 10 us, startup bench), and the
-high-mode gain with an LO of 0.15 V peak per side stays within 0.09 dB at
-tt, 0.14 dB at ss_cold and 0.04 dB at ff_hot of the gain at 0.3 V (limit
-0.5 dB, lo_level bench).
+ff_hot (14.97 dB), which stands in signoff/pending with the attempts of
+failure note 11.5. Of the 9.59 mW at tt (power bench), the LO buffer
+draws 2.95 mW, mixer_core 4.48 mW and the bias block 2.16 mW, of which
+1.71 mW is the vsh rail's share: the current into mixer_core's vsh times
+VDD, with vsh at 1.358 V. Before this release the total read 11.78 mW,
+of which about 4.3 mW charged the source nodes to near VDD; the levers
+and what each saved are in failure notes 11.1 to 11.3.
+
+Rows of this project's own hold cases of the plan's reviews and of the
+crossings, each at tt, ss_cold and ff_hot unless named:
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| OTA 2 error from its reference | at most 8 mV | 2.74 mV | 1.21 mV | 4.57 mV | stability |
+| Noise bench source over 4kTR at 290 K | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | noise |
+| Start-up at ss_cold's process, supply and passives, at 85 C | at most 10 us | | 1.69 us | | startup |
+| High-mode gain change, LO 0.15 V against 0.3 V per side | at most 0.5 dB | 0.09 dB | 0.27 dB | 0.35 dB | lo_level |
+| Source-node high level over vb | at least 0.1 V | 0.256 V | 0.271 V | 0.226 V | power |
+| Source-node high level over vb, LO 0.15 V per side | at least 0.1 V | | 0.238 V | | power |
+| Source-node low level | at most 0.1 V | 0.052 V | 0.049 V | 0.054 V | power |
+
+The commutation factor, the first harmonic of the core's current against
+a square window, reads 0.973, 0.952 and 0.972 at tt, ss_cold and ff_hot
+(noise bench), against 0.947, 0.934 and 0.958 with the switch PMOS on VDD.
 
 The replica half-branch that sets the gate bias is drawn inside mixer_core
-beside the pair row, from the same finger, so its source-node load is
-drawn geometry. Its offset is nulled by a metal 1 stub on each replica
-source node (doc/layout.rst). The extracted wiring capacitance of the
-drawn core is given below against the plan's parasitic budget, summed from
-the capacitors of the `signoff extract` netlist. The source nodes and
-outputs exceed their targets, and the figures above include them.
+beside the pair row. Its fingers take their sources from the core's
+source nodes, so they share the core's switches and vss return, and no
+separate path has to be matched over temperature (layout description,
+section 6). The extracted wiring capacitance of the drawn core is given
+below against the plan's parasitic budget, summed from the capacitors of
+the extracted netlist of the same run. The source nodes, gates and outputs
+exceed their budgets, and the figures above include them.
 
 | Net | Extracted | Budget |
 |---|---|---|
-| src_a, src_b | 80.9, 79.0 fF | at most 25 fF, equal within 2 % |
-| gate_p, gate_n | 35.6, 35.6 fF | at most 25 fF, equal within 2 % |
-| drv_p, drv_n | 13.2, 13.2 fF | at most 15 fF |
-| if_p, if_n | 171.3, 171.8 fF | at most 30 fF |
+| src_a, src_b | 58.7, 58.8 fF | at most 25 fF, equal within 2 % |
+| gate_p, gate_n | 34.3, 34.2 fF | at most 25 fF, equal within 2 % |
+| drv_p, drv_n | 7.0, 7.0 fF | at most 15 fF |
+| if_p, if_n | 166.2, 162.6 fF | at most 30 fF |
 
-The records kept outside CI ran on this release, with the core
-extracted, except the two-tone record at tt and the mismatch sets at
-ss_cold and tt, which ran on the landed core with 9 um pair fingers. In
-the long sweeps (doc/sweeps.rst) the high-mode gain stays within 0.18 dB
-of its 0.3 V value from 0.15 to 0.6 V of LO per side at tt, ss_cold and
-ff_hot, and within 0.12 dB at 0.15 V with the LO at 2.4025 and
-2.4775 GHz. The two-tone test at ss_cold (doc/twotone_ss_cold.rst, low
-mode) gives an IIP3 of -2.16 dBm per tone, 1.85 dB under the model's
--0.31 dBm. At the five crossing corners of doc/crossings.rst every row is
-met except start-up at ss, 1.62 V, 85 C and at ff, 1.62 V, 85 C (both
-with typical passives), which stand in signoff/pending (failure note
-9.9); the LO level row reads 0.01 to 0.15 dB there. In the
-mismatch record at ff_hot (doc/mismatch.rst, 30 samples, each held over
--40 and 85 C and 1.62 and 1.98 V) every sample stays within 0.868 to
-0.926 V after trim, 7.6 mV inside the window at its nearest (sample 16 at
-85 C and 1.62 V), and the untrimmed drop spreads from 0.837 to 0.961 V.
-The resistance record (`make rc`, layout description, section 10) ran
-at tt only: with resistance extracted the gain step moves by 0.14 dB and
-the drop at code 1000 by +24.3 mV, over the 20 mV aimed for, which stands
-in signoff/pending.
+The records kept outside CI ran on this release's circuit as follows.
+At the five crossing corners of doc/crossings.rst (commit 6054e17, gain,
+trim and s11 runs with the trim change of ec2ec51) every row is met: both
+start-up runs that printed no figure on the earlier cores now settle, in
+1.62 us at ss, 1.62 V, 85 C and 1.42 us at ff, 1.62 V, 85 C (both with
+typical passives), the LO level row reads 0.04 to 0.19 dB, and the noise
+estimate reads 11.64 to 15.61 dB, over the 14.5 dB aimed for at
+ss_hot_low_vdd and ff_hot_low_vdd. The commutation factor there reads
+0.915 to 0.987, higher at each crossing than on the core with its switch
+PMOS on VDD, where it read 0.869 to 0.982 (noise bench of commit f568995,
+run by hand at the same crossings). The
+resistance record (`make rc`, layout description, section 10) ran at tt
+only: with resistance extracted the gain falls 0.45 dB, the step 0.16 dB,
+and the drop at code 1000 23.3 mV, over the 20 mV aimed for, which stands
+in signoff/pending. The long sweeps (doc/sweeps.rst), the two-tone
+records (doc/twotone.rst, doc/twotone_ss_cold.rst) and the mismatch
+record (doc/mismatch.rst) ran on earlier cores, as each says, and were
+not run again on this one; the mismatch record on this core follows with
+the next work.
 
 ## 2. Set-up
 
@@ -166,25 +186,27 @@ draws the layout, runs `signoff run` on each configuration in signoff/
 (estuary_mixer.toml for the whole IP, mixer_core.toml for the drawn core
 with its DRC and LVS) and prints signoff/pending.
 
-The CPU time of one run of each bench with the core extracted is given
-below, read from ngspice's elapsed time or the run folder's file times in
-the sign-off run of section 1, on 8 cores. `.ci/run` took 1563 s on 8
-cores on a clean clone of this release with an empty HOME.
-The start-up bench is listed first in the
-configuration, so that its four runs overlap the 35 trim runs.
+The CPU time of each bench with the core extracted is given below, as the
+CPU time of each ngspice process read every 5 s during the `.ci/run` of
+section 1 on a clean clone with an empty HOME, on 8 cores (a start-up run
+of the bench at ss_cold ran beside it for its first 10 minutes).
+`.ci/run` took 142.9 CPU minutes of user time (8576.6 s, and 46.5 s of
+system time) and 1614 s of wall time, against CI's 150 CPU minutes; 136.7
+of the minutes are ngspice's. signoff starts the start-up runs after the
+trim runs, whatever the order of the configuration. Failure note 5.6 gives
+the measures that took it from 214.8 minutes.
 
-| Bench | Runs in CI | CPU per run |
-|---|---|---|
-| startup | 4 | 10.5 min |
-| trim | 35 | 2.3 min |
-| gain | 3, and 3 in mixer_core.toml | 1.5 min |
-| iftone | 1 | 1.6 min |
-| power | 1 | 0.8 min |
-| lo_level | 3 | 1.6 min |
-| model | 3 | 3.1 min |
-| noise | 3, and 3 runs of the planted OTA 2 fault | 42 s |
-| s11, stability | 3 each, and 3 s11 runs of the planted termination fault | under 5 s |
-
+| Bench | Runs in CI | CPU in all | CPU per run |
+|---|---|---|---|
+| trim | 35, of which 11 run their own search | 55.5 min | 1.6 min |
+| startup | 4 | 36.2 min | 9.1 min |
+| model | 3 | 15.5 min | 5.2 min |
+| lo_level | 3 | 5.5 min | 1.8 min |
+| gain | 3, 3 in mixer_core.toml and 3 of the planted OTA 2 fault | 13.9 min | 1.5 min |
+| power | 4 | 4.0 min | 1.0 min |
+| noise | 3 | 3.8 min | 1.3 min |
+| iftone | 1 | 2.1 min | 2.1 min |
+| s11, stability | 3 each, and runs of the planted termination and rail faults | under 0.2 min | under 5 s |
 
 ## 3. Pins
 
