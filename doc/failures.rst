@@ -15,7 +15,7 @@ unless the entry says they come from the extracted core.
    pfet_01v8_lvt in the design is drawn at L = 0.35 um or longer.
 
 1.2 Standard PMOS too slow to conduct at 1.62 V
-   pfet_01v8 at L = 1 um passes 3.6 uA at |Vgs| = 1.2 V in a 2 um device at
+   pfet_01v8 at L = 1 um passes 3.6 uA at ``|Vgs|`` = 1.2 V in a 2 um device at
    tt, so it cannot bias a current source at the low supply. The load, mirror
    and OTA-tail PMOS devices are pfet_01v8_lvt at L = 1 um.
 
@@ -282,7 +282,7 @@ unless the entry says they come from the extracted core.
      ss_cold, the slowest at 2.28 us, the 1 us of settled record that the
      bench asks; any settling after 2.5 us now fails the row.
    * With KLU the start-up run at the startup_ss_hot point printed
-     "Error: 1, inf out of range for *" in one of the source-node timers
+     ``Error: 1, inf out of range for *`` in one of the source-node timers
      during the operating point, which signoff takes as a failed run
      (``.ci/run`` on commit 6838f9d), although its figure was printed. The
      timers' nodes had no DC path, so the operating point fell back to
@@ -290,16 +290,16 @@ unless the entry says they come from the extracted core.
      starts 1 ps into the run and has 1 TOhm to ground; the point then
      read 1.694 us with no error, and ss_cold 2.274 us (``signoff sim``
      of the start-up bench at ss_cold).
+   * Left: 20 ps steps in the trim bench moved the drops by 0.5 to 2.8 mV;
+     a 150 ns settling time left the search 7.4 mV short at ss_cold (0.14
+     mV at 300 ns); and windows of 24 instead of 36 LO periods per code
+     moved the drop by up to 2.4 mV.
 
    ``.ci/run`` on a clean clone of commit b2fe1e5 then took 142.9 CPU
    minutes of user time and 1614 s of wall time, and ended SIGNOFF PASS
    on both configurations with every figure as on 9b75e59 except the
    start-up times (2.274 against 2.277 us at ss_cold). The trim bench took
    55.5, the start-up bench 36.2 and the model bench 15.5 minutes.
-   * Left: 20 ps steps in the trim bench moved the drops by 0.5 to 2.8 mV;
-     a 150 ns settling time left the search 7.4 mV short at ss_cold (0.14
-     mV at 300 ns); and windows of 24 instead of 36 LO periods per code
-     moved the drop by up to 2.4 mV.
 
 6. Noise
 ========
@@ -1328,16 +1328,16 @@ were not committed.
    that of the rail at full load (0.98 mA) at ss, -40 C, 1.62 V with
    typical passives.
 
-   ===========================  ===========  =========  ==========  ============
-   Edit                         High, ff     Power, tt  Low, ss     Rail loop
-                                1.62 V 85 C             1.62 V 85 C ss -40 C
-   ===========================  ===========  =========  ==========  ============
-   none                         0.092 V      9.42 mW    0.092 V     16.4 dB
-   R_Q 22 um                    0.147 V      9.56 mW    0.093 V     no gain
-   R_Q 23 um                                                        no gain
-   switch PMOS 24 um            0.197 V      9.75 mW    0.097 V
-   switch PMOS 22 um            0.146 V      9.59 mW    0.094 V     16.4 dB
-   ===========================  ===========  =========  ==========  ============
+   ===========================  ============  =========  ============  ============
+   Edit                         High, ff      Power, tt  Low, ss       Rail loop,
+                                1.62 V 85 C              1.62 V 85 C   ss -40 C
+   ===========================  ============  =========  ============  ============
+   none                         0.092 V       9.42 mW    0.092 V       16.4 dB
+   R_Q 22 um                    0.147 V       9.56 mW    0.093 V       no gain
+   R_Q 23 um                                                           no gain
+   switch PMOS 24 um            0.197 V       9.75 mW    0.097 V
+   switch PMOS 22 um            0.146 V       9.59 mW    0.094 V       16.4 dB
+   ===========================  ============  =========  ============  ============
 
    Cause: the reference finger sees vsh, vb and R_Q but not the drv
    waveform, whose swing follows VDD, and with typical passives R_Q is
