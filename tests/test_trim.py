@@ -98,7 +98,7 @@ def test_main_without_environment_fails(monkeypatch):
 
 HEADER = """* tt temp={temp} vdd={vdd} sample 1
 .param MC_MM_SWITCH=1
-.include /kit/models.spice
+.include models.spice
 .option seed={seed}
 .temp {temp}
 .param vdd={vdd}
@@ -118,8 +118,8 @@ def test_search_header_names_the_search_point():
 
 
 def test_search_key_joins_the_points_of_one_sample():
-    deck = ".include /a/header.spice\n.include /a/cells.spice\nVDD vdd 0 1.8\n"
-    other = ".include /b/header.spice\n.include /b/cells.spice\nVDD vdd 0 1.8\n"
+    deck = ".include point_a/header.spice\n.include point_a/cells.spice\nVDD vdd 0 1.8\n"
+    other = ".include point_b/header.spice\n.include point_b/cells.spice\nVDD vdd 0 1.8\n"
     first = trim.search_key(trim.search_header(header(-40, 1.62)), "cells", deck)
     second = trim.search_key(trim.search_header(header(85, 1.98)), "cells", other)
     assert first == second
