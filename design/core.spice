@@ -59,8 +59,8 @@ XMB2_7 if_n gate_p src_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=1.74 as=
 * device (whose shortest L is 0.35) for each fF of gate at 85 C and 1.7
 * times at -40 C. Its current for a given vsh sets how far over vb the
 * node rises in a half period. At 20 um the node stopped 0.09 V over vb at
-* ff, 1.62 V, 85 C, where the drv edges are slowest; 22 um lifts it to
-* 0.15 V there for 0.17 mW at tt. A lower R_Q would lift vsh instead, but
+* ff, 1.62 V, 85 C with typical passives, the lowest of the corners and
+* crossings run; 22 um lifts it to 0.15 V there for 0.17 mW at tt. A lower R_Q would lift vsh instead, but
 * at ss, -40 C and 1.62 V vsh already sits 55 mV under VDD and the rail
 * loop loses its gain (bias.spice).
 XSNA src_a drv_p vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.94 as=7.68 pd=37.7 ps=50.3
