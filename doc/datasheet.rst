@@ -58,7 +58,7 @@ to vdd and vss.
      - Description
    * - rf_p, rf_n
      - input
-     - RF port, 50 ohm differential, AC coupled by the balun
+     - RF port, 50 ohm differential, from a source that floats in common mode
    * - lo_p, lo_n
      - input
      - LO, 2.4 GHz differential, 0.3 V peak per side from 50 ohm, AC coupled inside
@@ -77,6 +77,11 @@ to vdd and vss.
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V, 0 V
+
+rf_p and rf_n sit at vb through the termination, so the source must have
+no DC path and no large capacitance to ground. Returned to ground through
+100 pF DC blocks, the mixer fails start-up at ss_cold (start-up bench with
+that source and the core extracted).
 
 3. Operating conditions
 =======================

@@ -214,7 +214,7 @@ The IP has the following pins. Digital pins are static CMOS levels.
 
 | Pin | Direction | Description |
 |---|---|---|
-| rf_p, rf_n | input | RF port, 50 ohm differential, AC coupled by the balun |
+| rf_p, rf_n | input | RF port, 50 ohm differential, from a source that floats in common mode |
 | lo_p, lo_n | input | LO, 2.4 GHz differential, 0.3 V peak per side, AC coupled inside |
 | if_p, if_n | output | IF output, VCM = VDD - 0.9 V, for a 0.5 pF next stage per side |
 | vref | input | 0.45 V reference |
