@@ -80,8 +80,10 @@ to vdd and vss.
 
 rf_p and rf_n sit at vb through the termination, so the source must have
 no DC path and no large capacitance to ground. Returned to ground through
-100 pF DC blocks, the mixer fails start-up at ss_cold (start-up bench with
-that source and the core extracted).
+100 pF DC blocks, the mixer fails start-up at ss_cold: the start-up bench
+so changed, with the core extracted, had not settled 14 us after the
+ramp. That run is not one of the project's benches and was not repeated
+for this datasheet.
 
 3. Operating conditions
 =======================
